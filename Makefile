@@ -1,0 +1,40 @@
+# BADGE: build, the main job and the tests.
+#   make          the ac bench at tt through signoff: gain and bandwidth at each x
+#   make test     the project's own tests (what .ci/run calls)
+#   make gmid     gm/ID tables of the four devices at the four corners (build/gmid)
+#   make size     the sizing script's table of each block's devices
+#   make logic    the calibration logic for d_cosim (build/logic/badge_cal.vvp)
+#   make signoff  the whole sign-off, every configuration in signoff/
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out signoff/badge.limits.toml,$(CONFIGS))
+
+.PHONY: all ac test pytest gmid size signoff clean
+
+all: ac
+
+include rtl/logic.mk
+
+ac: logic
+	$(SIGNOFF) sim signoff/badge.toml ac --corner tt
+	@grep -h '^acpt' build/signoff/badge.sim.ac/spec/ac/tt/run.log | sed 's/^acpt /  /'
+
+gmid: build/gmid/tt.csv
+
+build/gmid/tt.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py build/gmid
+
+size: gmid
+	$(PYTHON) sizing/size.py
+
+test: logic pytest logic-bench
+
+pytest: gmid
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+* cal: the whole IP from enable, with the calibration logic (rtl/badge_cal.sv
+* through d_cosim) closing the loop over the transistor comparator and trim DAC.
+* x = +0.7 during calibration. Until cal_done (and to 2.05 us) the source
+* carries {vcal} of differential DC and a 2 mV, 3 MHz tone through 100 ohm a
+* side, so a broken input short would be trimmed away as offset (reviews R10
+* and the second review's case 2); then the input difference is removed.
+* Prints:
+*   done_us         en rising to cal_done rising
+*   offset_raw_mv   |output offset| at x = +0.7 at mid-code 32 (before trim), averaged
+*                   over 0.75-0.95 us, while the logic waits with the inputs shorted
+*   offset_mv       |output offset| at x = +0.7 after calibration, 2.15-2.35 us
+*   offset_x0_mv, offset_xm07_mv   the same at x = 0 and x = -0.7 (review R11)
+*   code            the trim code held at the end
+.include ../netlist/badge.spice
+.include ../rtl/badge_cal_logic.spice
+.include include/fixture.sp
+.param vcal=5m
+.param fclk=20e6
+* input: CM 1.0 V; difference vcal + 2 mV tone until 2.05 us, then none
+Vdc fx_dc 0 pwl(0 {vcal} 2.05u {vcal} 2.06u 0)
+Btone fx_tone 0 v = {(time < 2.05e-6) ? 2e-3*sin(2*3.14159265*3e6*time) : 0}
+Bip fx_ip 0 v = 1.0 + (v(fx_dc) + v(fx_tone))/2
+Bim fx_im 0 v = 1.0 - (v(fx_dc) + v(fx_tone))/2
+Rip fx_ip inp 100
+Rim fx_im inm 100
+* gain control: x = +0.7 until 2.35 us, 0 until 2.65 us, then -0.7
+Vcp ctlp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.65u 0.9 2.66u 0.55)
+Vcn ctln 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.65u 0.9 2.66u 1.25)
+* clock: 0.2 ns edges through 50 ohm; en at 100 ns
+Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+Rclk fx_clk clk 50
+Ven fx_en 0 pwl(0 0 100n 0 100.2n {vdd})
+Ren fx_en en 50
+* the logic, driving the IP's digital inputs through 200 ohm
+Xlogic clk en bias_ok cmp lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done badge_cal_logic
+Rt0 lt0 t0 200
+Rt1 lt1 t1 200
+Rt2 lt2 t2 200
+Rt3 lt3 t3 200
+Rt4 lt4 t4 200
+Rt5 lt5 t5 200
+Rcal lcal cal 200
+Cdone cal_done 0 10f
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+.control
+set noaskquit
+save v(clk) v(en) v(outp) v(outm) v(cal_done) v(cal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bias_ok) v(cmp)
+tran 0.1n 2.95u 0 0.5n
+let vd = (v(outp) - v(outm))*1000
+meas tran tdone when v(cal_done)=0.9 rise=1
+let done_us = (tdone - 100.1n)*1e6
+echo "done_us = $&done_us"
+meas tran raw avg vd from=0.75u to=0.95u
+meas tran off07 avg vd from=2.15u to=2.35u
+meas tran off00 avg vd from=2.5u to=2.65u
+meas tran offm07 avg vd from=2.8u to=2.95u
+let offset_raw_mv = abs(raw)
+let offset_mv = abs(off07)
+let offset_x0_mv = abs(off00)
+let offset_xm07_mv = abs(offm07)
+echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_x0_mv = $&offset_x0_mv"
+echo "offset_xm07_mv = $&offset_xm07_mv"
+echo "offset_signed_mv = $&off07"
+meas tran b0 find v(t0) at=2.9u
+meas tran b1 find v(t1) at=2.9u
+meas tran b2 find v(t2) at=2.9u
+meas tran b3 find v(t3) at=2.9u
+meas tran b4 find v(t4) at=2.9u
+meas tran b5 find v(t5) at=2.9u
+let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
+echo "code = $&code"
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave.txt vd v(cal) v(cal_done) v(cmp) v(bias_ok) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(clk) v(en)
+.endc
+.end

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Post script of the ac bench: gain range, exponential-law error, bandwidth.
+
+The ac deck prints one line a gain setting:
+    acpt x=<x> gain_db=<dB at 1 MHz> bw_hz=<-3 dB frequency> gd50_ns=<group delay at 50 MHz>
+This script reads those lines from the run's log ($SIGNOFF_DIR/run.log, or a
+path given as the first argument) and prints:
+    range_db      gain at the largest x less gain at the smallest x (signed, so a
+                  swapped control polarity shows as a negative range)
+    law_err_db    largest distance, in dB, of the gain from a straight line in x
+                  fitted by least squares over the central 20 dB of the range
+                  (the settings whose gain lies within 10 dB of the range's middle)
+    bw_min_mhz    smallest -3 dB bandwidth over every setting
+    gd_spread_ns  largest less smallest group delay at 50 MHz over every setting
+    gain_max_db, gain_min_db
+It exits non-zero, printing why, when a line is missing, garbled or not finite,
+when fewer than 5 settings were read, when two settings share an x, or when the
+range is under 20 dB (the central 20 dB then does not exist).
+"""
+import math
+import os
+import re
+import sys
+
+LINE = re.compile(r"^acpt\s+(.*)$")
+FIELDS = ("x", "gain_db", "bw_hz", "gd50_ns")
+
+
+class BadInput(Exception):
+    pass
+
+
+def read_points(text):
+    """[(x, gain_db, bw_hz, gd50_ns)] from the deck's acpt lines, sorted by x."""
+    points = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        pairs = dict(part.split("=", 1) for part in match[1].split() if "=" in part)
+        if sorted(pairs) != sorted(FIELDS):
+            raise BadInput(f"line {number}: expected {', '.join(FIELDS)}, got: {line.strip()}")
+        try:
+            values = tuple(float(pairs[name]) for name in FIELDS)
+        except ValueError:
+            raise BadInput(f"line {number}: a field is not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BadInput(f"line {number}: a field is not finite: {line.strip()}")
+        points.append(values)
+    if len(points) < 5:
+        raise BadInput(f"only {len(points)} acpt lines; at least 5 gain settings are needed")
+    xs = [point[0] for point in points]
+    if len(set(xs)) != len(xs):
+        raise BadInput("two acpt lines have the same x")
+    return sorted(points)
+
+
+def fit_line(xs, ys):
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return slope, my - slope * mx
+
+
+def law_error(xs, gains, span_db=20.0):
+    """Largest |gain - line| over the settings within span_db/2 of the range's middle."""
+    top, bottom = max(gains), min(gains)
+    if top - bottom < span_db:
+        raise BadInput(f"the range is {top - bottom:.2f} dB, under the {span_db:g} dB over which the law is judged")
+    middle = (top + bottom) / 2
+    chosen = [(x, g) for x, g in zip(xs, gains) if abs(g - middle) <= span_db / 2]
+    if len(chosen) < 3:
+        raise BadInput(f"only {len(chosen)} settings lie in the central {span_db:g} dB")
+    cx, cg = zip(*chosen)
+    slope, offset = fit_line(cx, cg)
+    return max(abs(g - (slope * x + offset)) for x, g in chosen), slope
+
+
+def figures(points):
+    xs, gains, bws, gds = (list(column) for column in zip(*points))
+    err, slope = law_error(xs, gains)
+    return {
+        "range_db": gains[-1] - gains[0],
+        "law_err_db": err,
+        "law_slope_db": slope,
+        "bw_min_mhz": min(bws) / 1e6,
+        "gd_spread_ns": max(gds) - min(gds),
+        "gain_max_db": max(gains),
+        "gain_min_db": min(gains),
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(path) as stream:
+            text = stream.read()
+        result = figures(read_points(text))
+    except (OSError, BadInput) as error:
+        print(f"law.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Post script of the stab bench: phase margins of the loops shown by a closed-loop step.
+
+Reads $SIGNOFF_DIR/stab_step.txt (wrdata with wr_singlescale and wr_vecnames:
+'time name ...'; the step is applied at t_step = 100 ns) and the AC probe's
+pm_cmfb_deg from $SIGNOFF_DIR/run.log. For each stepped loop output, the
+overshoot OS = (peak excursion - final step) / final step, with the initial
+value the mean over 20 ns before the step and the final one the mean over the
+last 20 ns, gives the damping of a second-order loop,
+    zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2),
+and its phase margin
+    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
+With no overshoot (zeta >= 1) the margin is at least 76.3 deg, and that bound is
+printed. Prints pm_<name>_deg for each, pm_min_deg over them and the probed
+CMFB loop, and a line naming each method. Exits non-zero on a missing or
+garbled file, a missing pm_cmfb_deg, or a step smaller than 10 uV.
+"""
+import math
+import os
+import re
+import sys
+
+T_STEP = 100e-9
+
+
+class BadInput(Exception):
+    pass
+
+
+def read_waves(text):
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 10 or rows[0][0].lower() != "time":
+        raise BadInput("the step file has no 'time ...' header or too few rows")
+    names = rows[0][1:]
+    data = []
+    for row in rows[1:]:
+        if len(row) != len(names) + 1:
+            raise BadInput("a row of the step file has the wrong number of fields")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise BadInput("a row of the step file is not numbers") from None
+        if not all(math.isfinite(v) for v in values):
+            raise BadInput("the step file holds a non-finite value")
+        data.append(values)
+    return names, data
+
+
+def overshoot(times, values, t_step=T_STEP, window=20e-9):
+    before = [v for t, v in zip(times, values) if t_step - window <= t < t_step]
+    after = [v for t, v in zip(times, values) if t >= times[-1] - window]
+    if not before or not after:
+        raise BadInput("the step file does not span the windows before the step and at the end")
+    start, final = sum(before) / len(before), sum(after) / len(after)
+    step = final - start
+    if abs(step) < 1e-5:
+        raise BadInput(f"the step is only {step * 1e6:.3g} uV")
+    peak = max((v - start) / step for t, v in zip(times, values) if t >= t_step)
+    return peak - 1.0
+
+
+def phase_margin(os_ratio):
+    """Degrees, for a second-order loop with this overshoot; 76.3 (zeta = 1) when there is none."""
+    if os_ratio <= 1e-6:
+        zeta = 1.0
+    else:
+        log = math.log(min(os_ratio, 0.999))
+        zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def figures(step_text, log_text):
+    match = re.search(r"^pm_cmfb_deg\s*=\s*(\S+)", log_text, re.M)
+    if not match:
+        raise BadInput("run.log has no pm_cmfb_deg")
+    try:
+        cmfb = float(match[1])
+    except ValueError:
+        raise BadInput(f"pm_cmfb_deg is not a number: {match[1]}") from None
+    if not math.isfinite(cmfb):
+        raise BadInput("pm_cmfb_deg is not finite")
+    names, data = read_waves(step_text)
+    times = [row[0] for row in data]
+    result, lines = {}, ["method: cmfb by Middlebrook/Tian probe between cmo and pg (AC)"]
+    for index, name in enumerate(names, 1):
+        os_ratio = overshoot(times, [row[index] for row in data])
+        result[f"os_{name}_pct"] = 100 * os_ratio
+        result[f"pm_{name}_deg"] = phase_margin(os_ratio)
+        lines.append(f"method: {name} by closed-loop step, overshoot {100 * os_ratio:.2f} %, second-order fit")
+    result["pm_min_deg"] = min([cmfb] + [value for key, value in result.items() if key.startswith("pm_")])
+    return result, lines
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    step = argv[1] if len(argv) > 1 else os.path.join(folder, "stab_step.txt")
+    log = argv[2] if len(argv) > 2 else os.path.join(folder, "run.log")
+    try:
+        with open(step) as a, open(log) as b:
+            result, lines = figures(a.read(), b.read())
+    except (OSError, BadInput) as error:
+        print(f"stab_step.py: error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,120 @@
+* badge_out: BADGE output stage (OUT), fixed gain 8-10 (18-20 dB).
+*
+* Cascoded NMOS input pair, source-degenerated between two tail sinks; PMOS
+* current-source loads whose gates (pg) the common-mode loop drives; res_high_po
+* loads RL from each output to a centre tap that senses the output common mode;
+* a 5-transistor error amplifier compares the tap with vocm (output cmo; badge
+* joins cmo and pg).
+* Polarity: outp - outm = +A (inp - inm); the pair device gated by inp drains on outm.
+*
+* Gain A = Gm (RL || ro_load), Gm = gm / (1 + gm RS/2): gm about 18 mS at 1.05 mA a
+* side (gm/ID about 17), RS 63 ohm, so Gm about 12 mS; RL 1.23 kohm || ro_load about
+* 6 kohm, so A about 8.9 (19 dB at tt, 18.3-19.7 dB over the corners).
+* The degeneration (gm RS/2 about 0.6) makes A lean on the poly ratio RL/RS and
+* cuts the spread of gm over corners by about 1/1.6; it also lowers HD3 by about
+* the same factor, and the wide pair's low Vgs gives the tails their headroom.
+* HD3 is set by vod / (2 I RL): about 0.25-0.3% at 0.8 Vppd with I = 1.05 mA.
+* Output pole 1/(2 pi (RL || ro_load) Cout): Cout = 0.4 pF pin + about 0.1 pF of
+* own drains and wiring; RL is +21% at ss_hot (poly high and hot), where the
+* block bench still shows about 260 MHz.
+* CM loop: error amplifier (gm about 80 uS into cmo = pg, about 1 pF of load gates
+* plus CC) then the loads (2 x gm about 10 mS into the outputs' CM node). CC from
+* cmo to the tap adds a zero at gm_ea / CC that keeps the phase near -105 degrees
+* at the crossing (about 200 MHz; 70-77 degrees of margin over the corners). The
+* tap is a differential virtual ground, so CC loads only the common mode.
+* Bias: ibo (20 uA sourced in) into MB0; each tail is 64.5 x MB0 in width (about
+* 1.05 mA at the tails' low Vds), the error amplifier's tail a half. The cascode
+* gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
+* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 22.8 kohm
+* resistors, one to each tail, so the pair keeps Vds = 10 uA x 22.8 kohm, about
+* 0.23 V, whatever the input common mode; ibo follows 1/R of the same poly, so
+* I R holds over corners.
+* Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
+* need an input CM of about 0.9 V or more for 50 mV over Vdsat (0.85 V gives 25 mV).
+*
+* Ports: vdd vss, inp inm (from S2, CM 0.75-0.95 V), outp outm (0.4 pF each),
+* vocm (0.9 V, gate only), ibo (20 uA in), cmo (error amplifier out), pg (load gates).
+
+.subckt badge_out vdd vss inp inm outp outm vocm ibo cmo pg
+
+* --- bias: ibo diode and tail mirrors (nfet_01v8 L = 0.3, gm/ID about 18) ---
+* diode at 20 uA, W 8 um; the tails keep its density (2.5 uA/um, Vdsat about 0.08 V)
+XMB0 ibo ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+* two tails, one a side, 64.5 x MB0 in width: 1.05 mA each at Vds of about 0.15 V
+* (the short device loses about 20% against MB0 at 0.7 V); the tail nodes sit at
+* input CM - Vgs(pair), about 0.15-0.2 V at 0.85 V in
+XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=516 l=0.3 nf=43 ad=76.56 as=76.56 pd=541.0 ps=541.0 m=1
+XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=516 l=0.3 nf=43 ad=76.56 as=76.56 pd=541.0 ps=541.0 m=1
+* error amplifier tail, 0.5 x MB0 = 10 uA (about 8 uA at its Vds)
+XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+
+* --- input pair: nfet_01v8_lvt L = 0.15, 1.05 mA a side at gm/ID about 17 ---
+* wide and short: Vgs about 0.66 V at tt (tail headroom), about 90 fF of gate on
+* S2's node; separate instances so that mismatch is drawn for each
+XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
+XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
+* degeneration RS between the sources, 63 ohm: five res_high_po of 316 ohm
+* (w 2: 160 ohm head + 325 (l + 0.247)/w body) in parallel; no DC current flows in it
+XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+* --- cascodes: keep the pair's Cgd off Miller multiplication (review R3, R4) ---
+* nfet_01v8_lvt L = 0.15, W 50: Vdsat about 0.13 V, drain about 25 fF on each output
+XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
+XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
+
+* --- cascode bias that follows the tail nodes ---
+* cascode-bias source: 20 uA from ibo through its own PMOS mirror (MNB into
+* the diode MPB, copied by MRP). It must not hang on pg: at power-up the
+* output CM starts high, the CM loop drives pg to vdd, and a source on pg
+* would then leave the cascodes and the pair off for good (startup bench).
+XMNB pb ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
+XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* 22.8 kohm to each tail (10 uA each, the same into both sides): 10 uA x 22.8 k,
+* about 0.23 V = Vds of the pair (Vdsat about 0.11-0.17 V); the rest of the stack
+* below the lowest output (0.7 V) goes to the cascode
+XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.5 l=34
+XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.5 l=34
+
+* --- PMOS loads: pfet_01v8_lvt L = 0.5, 1.05 mA at gm/ID about 6 ---
+* lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;
+* Vdsat about 0.35 V, so Vsd >= 0.6 V (ss_cold 1.7 V, output at 1.1 V) keeps them
+* clear of the saturation edge, whose bend added HD3 at L = 1; ro about 6 kohm
+XMP1 outm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
+XMP2 outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
+
+* --- load resistors RL = 1.23 kohm each to the centre tap (res_high_po, w = 2) ---
+* 345.8/(w+0.156) head + 325 (l+0.247)/w body = 160 + 1070 ohm
+XRL1 outp tap vss sky130_fd_pr__res_high_po w=2 l=6.34
+XRL2 outm tap vss sky130_fd_pr__res_high_po w=2 l=6.34
+
+* --- CM error amplifier: 5 transistors, tap on the non-inverting side ---
+* tap up -> MEA1 more current -> MEP1/MEP2 mirror more -> cmo up -> loads less -> outputs down
+* lvt NMOS pair in weak inversion (about 4 uA each, gm/ID about 20): its tail keeps
+* about 0.2 V at ss_cold
+XMEA1 ed tap etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMEA2 cmo vocm etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+* mirror near the loads' density (about 4 uA in W/L = 0.75/0.5 against 1.05 mA in
+* 150/0.5): at balance cmo = vdd - Vsg(load), so the loop starts near its operating point
+XMEP1 ed ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+XMEP2 cmo ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+* CM loop capacitor, about 0.5 pF (MIM, 2 fF/um2), cmo to tap
+XCC cmo tap sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* --- estimated wire loads ---
+Cw_outp outp vss 8f $ estimated wire load
+Cw_outm outm vss 8f $ estimated wire load
+Cw_xp xp vss 3f $ estimated wire load
+Cw_xm xm vss 3f $ estimated wire load
+Cw_tailp tailp vss 3f $ estimated wire load
+Cw_tailm tailm vss 3f $ estimated wire load
+Cw_tap tap vss 3f $ estimated wire load
+Cw_cmo cmo vss 3f $ estimated wire load
+Cw_pb pb vss 2f $ estimated wire load
+
+.ends badge_out

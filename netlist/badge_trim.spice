@@ -1,0 +1,108 @@
+* badge_trim: BADGE 6-bit offset-trim current DAC (TRIM), common-mode free.
+*
+* Code c (t5 the MSB) puts (2c - 63) Iu into tp and takes the same out of tm,
+* Iu = itr/64 (about 0.31 uA with itr = 20 uA). 63 unit pairs in six binary
+* groups; group k is one PMOS source and one NMOS sink, each a single device
+* with m = mult = 2^k (the kit's mismatch scales with 1/sqrt(w l mult)), and four
+* steering switches: bit k = 1 sends the source to tp and the sink to tm, bit k = 0
+* the source to tm and the sink to tp. Each side thus always gets as much source
+* as sink current in total, and the block carries no common-mode current into
+* S2's outputs (review R9).
+* DNL: the MSB step is the difference of group 5 and groups 0-4, sigma about
+* sqrt(63) x (unit sigma)/sqrt(2); the unit devices below are long and in strong
+* inversion (WL 4 and 8 um2) for a unit sigma of about 1%: worst DNL 0.08-0.13 LSB
+* in six fixed-seed mismatch samples at tt (budget 0.25 LSB).
+* Headroom at ss_cold 1.7 V, tp/tm at 0.75-0.95 V: the PMOS sources keep
+* Vsd about 0.7 V (Vdsat about 0.3 V), the NMOS sinks Vds about 0.75 V (Vdsat about 0.25 V);
+* the lvt PMOS switches conduct with the gate at 0 V, the NMOS switches with the
+* gate at vdd.
+* Ports: vdd vss; itr (the core sinks about 20 uA from the PMOS diode here,
+* node at about vdd - 0.85 V); t0..t5 (1.8 V CMOS, buffered here); tp, tm (to o2p, o2m).
+
+.subckt badge_trim vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
+
+* --- reference: PMOS diode of 64 units carries itr, so each unit copy is itr/64 ---
+* pfet_01v8_lvt so that itr sits at about 0.6-1.0 V, leaving the core's sink headroom
+XMRD itr itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
+* 16 PMOS units (itr/4 = 5 uA) into an NMOS diode of 16 NMOS units: the sinks' reference
+XMRC nref itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XMRN nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+
+* --- input buffers: tk -> tkb (inverted) -> tkd (true); minimum inverters, PMOS 2x
+XIt0bn t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt0bp t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt0dn t0d t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt0dp t0d t0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt1bn t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt1bp t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt1dn t1d t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt1dp t1d t1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt2bn t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt2bp t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt2dn t2d t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt2dp t2d t2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt3bn t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt3bp t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt3dn t3d t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt3dp t3d t3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt4bn t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt4bp t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt4dn t4d t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt4dp t4d t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt5bn t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt5bp t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+XIt5dn t5d t5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XIt5dp t5d t5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
+
+* --- six groups, group k = 2^k units: source MSk and sink MKk, each one device
+* with m = mult = 2^k; unit PMOS source W/L = 0.5/8 (same as the diode's units),
+* unit NMOS sink W/L = 0.5/16 (same as MRN's units): strong inversion, gm/ID about 6,
+* WL 4 and 8 um2 a unit for about 1% sigma.
+* Switches: bit = 1 sends the source to tp (SPk1, gate tkb low) and the sink to tm
+* (SNk1, gate tkd high); bit = 0 the source to tm (SPk0) and the sink to tp (SNk0).
+* lvt PMOS switches W 1 L 0.35 (|Vgs| >= 0.75 V with the gate at 0 V);
+* NMOS switches nfet_01v8 W 0.5 L 0.15 (gate at vdd); both tiny against the units' ro.
+* group 0: 1 unit(s)
+XMS0 sd0 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
+XMK0 kd0 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
+XSP01 tp t0b sd0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP00 tm t0d sd0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN01 tm t0d kd0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN00 tp t0b kd0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* group 1: 2 unit(s)
+XMS1 sd1 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+XMK1 kd1 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+XSP11 tp t1b sd1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP10 tm t1d sd1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN11 tm t1d kd1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN10 tp t1b kd1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* group 2: 4 unit(s)
+XMS2 sd2 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+XMK2 kd2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+XSP21 tp t2b sd2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP20 tm t2d sd2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN21 tm t2d kd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN20 tp t2b kd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* group 3: 8 unit(s)
+XMS3 sd3 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XMK3 kd3 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XSP31 tp t3b sd3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP30 tm t3d sd3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN31 tm t3d kd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN30 tp t3b kd3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* group 4: 16 unit(s)
+XMS4 sd4 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XMK4 kd4 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XSP41 tp t4b sd4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP40 tm t4d sd4 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN41 tm t4d kd4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN40 tp t4b kd4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* group 5: 32 unit(s)
+XMS5 sd5 itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+XMK5 kd5 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+XSP51 tp t5b sd5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSP50 tm t5d sd5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XSN51 tm t5d kd5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XSN50 tp t5b kd5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+
+.ends badge_trim

@@ -1,0 +1,306 @@
+// tb_badge_cal: self-checking Icarus bench of rtl/badge_cal.sv, with its
+// reset test. Run by benches/logic.sh; prints "failures = N" and
+// "x_outputs = N" at the end, details on the lines before.
+//
+// Plant (behavioural, in this bench only): the VGA's output at maximum gain
+// is (off_lsb + trim - 32) LSB; the comparator is clocked by clk AND cal,
+// decides on the code held just before the edge, and its output changes 2 ns
+// after the edge. The right answer is the largest code whose output is not
+// above zero: floor(32 - off_lsb), clamped to 0..63.
+//
+// Checks:
+//   sweep      every code and beyond both ends, both signs, with ties and
+//              fractions, at 20 and 25 MHz, several bias_ok delays and clock
+//              phases: final code; cal rises at the 3rd edge after en; cal_done
+//              rises (and cal falls) at the 30th edge after bias_ok (2 of
+//              synchroniser, 16 of wait, 12 of search); done within 2 us of en
+//              with bias_ok 300 ns after en; code, cal and cal_done held after.
+//   bias       bias_ok missing, or high for less than 16 cycles: cal_done stays
+//              low, cal high, trim at mid-scale; bias_ok lost in the search:
+//              the wait restarts and the code is still right.
+//   en drop    en falls at every cycle of a calibration and after it: every
+//              output is back to reset at once (asynchronously) and stays so;
+//              a new calibration afterwards is right.
+//   monitor    cal_done never rises unless bias_ok was high for 18 edges since en
+//              rose.
+//   reset      inputs unknown at the start, then en low, then high: from the
+//              first clk edge after en fell, any unknown (X or Z) output, at any
+//              edge or output change for the rest of the run, counts in
+//              x_outputs. cmp stays unknown until the comparator's first
+//              decision.
+
+`timescale 1ns / 1ps
+
+module tb_badge_cal;
+
+    logic       clk = 1'b0;
+    logic       en;
+    logic       bias_ok;
+    logic       cmp;
+    logic [5:0] trim;
+    logic       cal;
+    logic       cal_done;
+
+    badge_cal dut (
+        .clk     (clk),
+        .en      (en),
+        .bias_ok (bias_ok),
+        .cmp     (cmp),
+        .trim    (trim),
+        .cal     (cal),
+        .cal_done(cal_done)
+    );
+
+    // ---- clock: the period may change between runs --------------------------
+    real period = 50.0;
+    always #(period / 2.0) clk = ~clk;
+
+    // ---- plant ---------------------------------------------------------------
+    real off_lsb = 0.0;
+    always @(posedge clk) begin
+        if (cal === 1'b1)
+            cmp <= #2 ((off_lsb + $itor(trim) - 32.0) > 0.0);
+    end
+
+    // ---- bookkeeping -----------------------------------------------------------
+    int failures = 0;
+    int checks = 0;
+    int x_outputs = 0;
+    bit x_watch = 1'b0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // Reset test: any unknown output once watching has begun. (Icarus 13's
+    // $isunknown is wrong on a concatenation: use the XOR reduction.)
+    always @(clk or trim or cal or cal_done) begin
+        if (x_watch && ((^{trim, cal, cal_done}) === 1'bx)) begin
+            x_outputs++;
+            if (x_outputs <= 5)
+                $display("X at %0.1f ns: trim=%b cal=%b cal_done=%b", $realtime, trim, cal, cal_done);
+        end
+    end
+
+    // Edge counts since en and bias_ok last rose; the R12 monitor.
+    int edges_en = 0;       // rising clk edges since en rose
+    int edges_bias = 0;     // rising clk edges since bias_ok last rose
+    int bias_high = 0;      // rising clk edges with bias_ok high since en rose
+    always @(posedge clk) begin
+        edges_en++;
+        edges_bias++;
+        if (bias_ok === 1'b1) bias_high++;
+    end
+    always @(posedge en) begin edges_en = 0; bias_high = 0; end
+    always @(posedge bias_ok) edges_bias = 0;
+    always @(posedge cal_done)
+        check(bias_high >= 18, $sformatf("cal_done rose after only %0d edges of bias_ok", bias_high));
+
+    function automatic int expected_code(input real off);
+        real c;
+        c = $floor(32.0 - off);
+        if (c < 0.0) c = 0.0;
+        if (c > 63.0) c = 63.0;
+        return int'(c);
+    endfunction
+
+    // Time of the next rising edge from now.
+    task automatic to_phase(input real frac);
+        @(posedge clk);
+        #(frac * period);
+    endtask
+
+    // en low: outputs back to reset at once, and held.
+    task automatic drop_en(input string where);
+        en = 1'b0;
+        #0.1;
+        check(trim === 6'b100000 && cal === 1'b0 && cal_done === 1'b0,
+              $sformatf("%s: outputs not reset at once after en fell (trim=%b cal=%b done=%b)",
+                        where, trim, cal, cal_done));
+        bias_ok = 1'b0;
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            check(trim === 6'b100000 && cal === 1'b0 && cal_done === 1'b0,
+                  $sformatf("%s: outputs left reset while en low", where));
+        end
+    endtask
+
+    // One calibration from en low; bias_ok rises bias_ns after en.
+    task automatic calibrate(input real per, input real off, input real phase,
+                             input real bias_ns, input bit check_time);
+        real t_en, t_done;
+        int  want;
+        string tag;
+        tag = $sformatf("per %0.0f ns off %0.2f LSB", per, off);
+        want = expected_code(off);
+        en = 1'b0;
+        bias_ok = 1'b0;
+        period = per;
+        off_lsb = off;
+        to_phase(phase);
+        en = 1'b1;
+        t_en = $realtime;
+        fork
+            begin
+                #(bias_ns);
+                bias_ok = 1'b1;
+            end
+            begin
+                fork : wait_cal
+                    @(posedge cal);
+                    #(1000.0) ;
+                join_any
+                disable wait_cal;
+                check(cal === 1'b1 && edges_en == 3,
+                      $sformatf("%s: cal %b %0d edges after en, want 1 at 3", tag, cal, edges_en));
+            end
+        join
+        fork : wait_done
+            @(posedge cal_done);
+            #(5000.0) ;
+        join_any
+        disable wait_done;
+        t_done = $realtime;
+        check(cal_done === 1'b1, $sformatf("%s: no cal_done", tag));
+        check(edges_bias == 30, $sformatf("%s: cal_done %0d edges after bias_ok, not 30", tag, edges_bias));
+        if (check_time)
+            check(t_done - t_en <= 2000.0, $sformatf("%s: done after %0.1f ns", tag, t_done - t_en));
+        #1;
+        check(cal === 1'b0, $sformatf("%s: cal still high at done", tag));
+        check(trim == 6'(want), $sformatf("%s: code %0d, want %0d", tag, trim, want));
+        // Held: the comparator's output may do anything now.
+        repeat (8) begin
+            @(posedge clk);
+            cmp <= #3 ~cmp;
+            #1;
+            check(trim == 6'(want) && cal_done === 1'b1 && cal === 1'b0,
+                  $sformatf("%s: code or flags not held after done", tag));
+        end
+    endtask
+
+    initial begin
+        real per;
+        int n, k;
+        real fr [3];
+        fr[0] = 0.0; fr[1] = 0.3; fr[2] = -0.45;
+
+        // ---- reset test: unknown inputs, then en low, then high -------------
+        en = 1'bx;
+        bias_ok = 1'bx;
+        cmp = 1'bx;
+        repeat (3) @(posedge clk);
+        #7 en = 1'b0;
+        @(posedge clk);
+        x_watch = 1'b1;   // from the first edge after reset, for the whole run
+        #3 bias_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        #11 en = 1'b1;
+        #300 bias_ok = 1'b1;
+        @(posedge cal_done);
+        #1 check(trim == 6'(expected_code(0.0)), "reset test: wrong code");
+
+        // ---- sweep: all codes and beyond, both signs, 20 and 25 MHz ------------
+        foreach (fr[f]) begin
+            for (n = -40; n <= 40; n++) begin
+                per = (n % 2 == 0) ? 50.0 : 40.0;
+                calibrate(per, n + fr[f], 0.05 + 0.9 * ((n + 40) % 7) / 7.0, 300.0, 1'b1);
+                calibrate((per == 50.0) ? 40.0 : 50.0, n + fr[f], 0.61, 300.0, 1'b1);
+            end
+        end
+        // bias_ok late or early: counts still hold (no time limit then).
+        calibrate(50.0, 5.3, 0.2, 900.0, 1'b0);
+        calibrate(40.0, -7.6, 0.7, 20.0, 1'b1);
+
+        // ---- bias_ok missing: cal_done must stay low ----------------------------
+        for (k = 0; k < 2; k++) begin
+            period = (k == 0) ? 50.0 : 40.0;
+            en = 1'b0;
+            bias_ok = 1'b0;
+            to_phase(0.3);
+            en = 1'b1;
+            repeat (3) @(posedge clk);   // cal rises at the third edge
+            repeat (200) begin
+                @(posedge clk);
+                #1 check(cal_done === 1'b0 && cal === 1'b1 && trim === 6'b100000,
+                         "bias_ok missing: cal_done high, cal low or trim moved");
+            end
+            // bias_ok high for 15 cycles at a time: never 16 in a row.
+            repeat (10) begin
+                bias_ok = 1'b1;
+                repeat (15) @(posedge clk);
+                #3 bias_ok = 1'b0;
+                repeat (4) @(posedge clk);
+                #1 check(cal_done === 1'b0 && trim === 6'b100000,
+                         "bias_ok short pulses: cal_done high or trim moved");
+            end
+        end
+
+        // ---- bias_ok lost in the search: wait restarts, code still right --------
+        // Search edges are 18..29 after bias_ok rose; a drop after edge 27 is
+        // synchronised only at the done edge, and ignored then.
+        for (k = 0; k < 10; k++) begin
+            period = 50.0;
+            off_lsb = 11.3 - 2.0 * k;
+            en = 1'b0;
+            bias_ok = 1'b0;
+            to_phase(0.4);
+            en = 1'b1;
+            #300 bias_ok = 1'b1;
+            repeat (18 + k) @(posedge clk);   // into the search, step k/2
+            #5 bias_ok = 1'b0;
+            repeat (3) @(posedge clk);
+            #1 check(trim === 6'b100000 && cal_done === 1'b0 && cal === 1'b1,
+                     $sformatf("bias_ok lost at search edge %0d: not back to the wait", k));
+            #7 bias_ok = 1'b1;
+            fork : wait_again
+                @(posedge cal_done);
+                #(5000.0) ;
+            join_any
+            disable wait_again;
+            #1;
+            check(cal_done === 1'b1 && edges_bias == 30 && trim == 6'(expected_code(off_lsb)),
+                  $sformatf("bias_ok lost at search edge %0d: done %b after %0d edges, code %0d want %0d",
+                            k, cal_done, edges_bias, trim, expected_code(off_lsb)));
+        end
+
+        // ---- en dropped at every cycle of a calibration, then a new one ---------
+        for (k = 0; k < 40; k++) begin
+            per = (k % 2 == 0) ? 50.0 : 40.0;
+            period = per;
+            off_lsb = -20.3 + k;
+            en = 1'b0;
+            bias_ok = 1'b0;
+            to_phase(0.1);
+            en = 1'b1;
+            fork
+                #300 bias_ok = 1'b1;
+                begin
+                    repeat (k) @(posedge clk);
+                    #(0.37 * per);
+                end
+            join_any
+            drop_en($sformatf("en dropped at cycle %0d", k));
+            disable fork;
+            calibrate(per, 25.7 - k, 0.5, 300.0, 1'b1);
+        end
+        drop_en("en dropped after done");
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("x_outputs = %0d", x_outputs);
+        $finish;
+    end
+
+    // A hang is a failure: the summary is never printed, and the script fails.
+    initial begin
+        #5ms;
+        $display("FAIL: bench timed out");
+        $fatal(1);
+    end
+
+endmodule

@@ -1,0 +1,101 @@
+"""Tests of the ac bench's post script (benches/law.py): known answers, worst picks
+in both orders, and inputs that must fail."""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import law  # noqa: E402
+
+
+def lines(points):
+    return "\n".join(f"acpt x={x:.2f} gain_db={g:.6f} bw_hz={b:.6e} gd50_ns={d:.6f}" for x, g, b, d in points)
+
+
+def linear(slope=20.0, offset=10.0, bw=300e6, gd=1.0):
+    xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
+    return [(x, slope * x + offset, bw, gd) for x in xs]
+
+
+def test_known_line():
+    result = law.figures(law.read_points(lines(linear(slope=20.0))))
+    assert result["range_db"] == pytest.approx(28.0, abs=1e-3)  # 20 dB per unit x over 1.4
+    assert result["law_err_db"] == pytest.approx(0.0, abs=1e-4)
+    assert result["law_slope_db"] == pytest.approx(20.0, rel=1e-4)
+    assert result["bw_min_mhz"] == pytest.approx(300.0, rel=1e-6)
+
+
+def test_known_bump_in_the_centre():
+    points = linear(slope=20.0)
+    points = [(x, g + (2.0 if x == 0.0 else 0.0), b, d) for x, g, b, d in points]
+    err = law.figures(law.read_points(lines(points)))["law_err_db"]
+    # A 2 dB bump on one of the 21 central settings: the line moves by 2/21 dB
+    # there, so the largest residual is 2 - 2/21 = 1.905 dB (half of 2 would be 1).
+    assert err == pytest.approx(2.0 - 2.0 / 21, abs=2e-3)
+
+
+def test_only_the_central_20_db_is_judged():
+    points = linear(slope=20.0)
+    # 3 dB off at x = +0.7, which lies 14 dB above the middle: outside the central 20 dB.
+    points = [(x, g + (3.0 if x == 0.7 else 0.0), b, d) for x, g, b, d in points]
+    assert law.figures(law.read_points(lines(points)))["law_err_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_swapped_control_sign_gives_negative_range():
+    result = law.figures(law.read_points(lines(linear(slope=-20.0))))
+    assert result["range_db"] == pytest.approx(-28.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_smallest_bandwidth_in_either_order(where):
+    points = linear()
+    low = list(points[where])
+    low[2] = 120e6
+    points[where] = tuple(low)
+    assert law.figures(law.read_points(lines(points)))["bw_min_mhz"] == pytest.approx(120.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first,last", [(0.5, 1.7), (1.7, 0.5)])
+def test_group_delay_spread_in_either_order(first, last):
+    points = linear()
+    points[0] = points[0][:3] + (first,)
+    points[-1] = points[-1][:3] + (last,)
+    assert law.figures(law.read_points(lines(points)))["gd_spread_ns"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_lines_out_of_order_are_sorted():
+    points = linear()
+    assert law.figures(law.read_points(lines(points[::-1])))["range_db"] == pytest.approx(28.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    lines(linear()[:4]),
+    lines(linear()).replace("gain_db=", "gain=", 1),
+    lines(linear()).replace("bw_hz=3", "bw_hz=x3", 1),
+    lines(linear()) + "\nacpt x=0.10 gain_db=nan bw_hz=1e8 gd50_ns=1",
+    lines(linear()) + "\n" + lines(linear()[:1]),
+    lines(linear(slope=10.0)),  # 14 dB of range: no central 20 dB to judge
+])
+def test_bad_input_fails(text):
+    with pytest.raises(law.BadInput):
+        law.figures(law.read_points(text))
+
+
+def test_missing_file_exits_non_zero(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/law.py"), str(tmp_path / "none.log")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "error" in done.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\n" + lines(linear()) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/law.py"), str(log)], capture_output=True, text=True)
+    assert done.returncode == 0
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert math.isclose(float(values["range_db"]), 28.0, abs_tol=1e-3)

@@ -1,0 +1,66 @@
+# BADGE block interfaces
+
+Ports, levels and currents between the blocks of `badge` (netlist/badge.spice).
+Each block is one `.subckt` in its own file under netlist/, with ports in the
+order given here. Figures are design targets at tt (1.8 V, 27 C) unless a
+corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
+125 C, ff_cold 1.9 V -40 C (slow corners with high poly resistance, fast with low).
+
+## Signal path and levels
+
+| net | from | to | level |
+|---|---|---|---|
+| inp, inm | bench, 100 ohm a side | badge_insw | CM 1.0 V +-50 mV |
+| gp, gm | badge_insw | badge_core (S1 gates) | = inp/inm in signal mode; tied to v10 during cal |
+| o2p, o2m | badge_core (S2 outputs) | badge_out inputs, badge_trim outputs | CM about 0.75-0.95 V (S2's NMOS diode loads on LS2 = vss + ~0.35 V); small-signal impedance about 1 kohm at x = +0.7 |
+| outp, outm | badge_out | pins (0.4 pF each), badge_comp | CM = vocm = 0.9 V, 0.8 Vppd differential at most |
+| vocm | pin (1 kohm in benches) | badge_out | 0.9 V, no DC load |
+| ctlp, ctln | pins | badge_core (CTL) | CM 0.9 V, x = (ctlp - ctln)/1.0 V |
+
+## Bias (all from iref = 20 uA into the iref pin; it follows 1/R of res_high_po, 0.83 times at ss_hot)
+
+| net | from | to | what |
+|---|---|---|---|
+| ibc | badge_bias (PMOS drain) | badge_core (NMOS diode to vss) | 20 uA sourced into the core |
+| ibo | badge_bias (PMOS drain) | badge_out (NMOS diode to vss) | 20 uA sourced into OUT |
+| v12 | badge_bias | badge_core (CTL's 2:1 dividers) | 1.2 V +-50 mV at every corner while sourcing a constant 7.5 uA (the dividers are 40 k + 40 k a pin and the control CM is 0.9 V, so their current does not depend on x) |
+| v10 | badge_bias | badge_insw | 1.0 V +-50 mV, gate load only |
+| itr | badge_core (NMOS drain, sinks) | badge_trim (PMOS diode from vdd) | reference of the trim units, about 20 uA, scaled from the core's I0 |
+| bias_ok | badge_bias | logic | 1.8 V CMOS, driven by an inverter; 1 once the mirrored reference current flows |
+
+## Digital (1.8 V CMOS; every block buffers each digital input with its own inverter)
+
+| net | from | to | meaning |
+|---|---|---|---|
+| en | pin | badge_bias, logic | 0 = power-down: every bias off (gate pull-downs), logic reset |
+| clk | pin (50 ohm, 0.2 ns edges) | badge_comp, logic | 20-25 MHz calibration clock |
+| cal | logic | badge_insw, badge_comp | 1 during calibration: inputs opened and S1's gates tied to v10; comparator clocked (clk AND cal) |
+| t0..t5 | logic | badge_trim | trim code, t5 the MSB; a higher code makes v(outp) - v(outm) more positive |
+| cmp | badge_comp | logic | 1 when the filtered v(outp) > v(outm); valid from 2 ns after a rising clk edge (while cal = 1) until the next rising edge |
+
+The SAR keeps a trial bit when cmp = 0 (the output is still below zero with it)
+and clears it when cmp = 1.
+
+## Subcircuits
+
+    .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr
+    .subckt badge_out   vdd vss inp inm outp outm vocm ibo cmo pg
+    .subckt badge_trim  vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
+    .subckt badge_comp  vdd vss inp inm clk cal cmp
+    .subckt badge_insw  vdd vss inp inm gp gm v10 cal
+    .subckt badge_bias  vdd vss iref en bias_ok ibc ibo v12 v10
+    .subckt badge       vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+
+badge_out's CMFB error amplifier output (cmo) and its PMOS load gates (pg) are
+separate ports, joined in badge, so that the stab bench can open the loop there
+with no ideal element inside the IP.
+
+badge_trim: code c gives a current (2c - 63)*Iu into tp and the same out of tm
+(63 unit pairs in six binary groups, each group one device with m = 2^k, each a
+matched source and sink steered to one side or the other), so it carries no
+common-mode current. tp goes to o2p, tm to o2m. Iu = itr/64 nominally.
+
+Polarity: every block is non-inverting from its p input to its p output:
+o2p - o2m = +A_core (gp - gm); outp - outm = +A_out (inp - inm) for badge_out
+(its pair device gated by inp has its drain on outm); so outp - outm = +A (inp - inm)
+for the whole VGA.
