@@ -7,7 +7,11 @@
 * Prints:
 *   done_us         en rising to cal_done rising
 *   offset_raw_mv   |output offset| at x = +0.7 at mid-code 32 (before trim), averaged
-*                   over 0.75-0.95 us, while the logic waits with the inputs shorted
+*                   from 0.7 us until 40 ns before the search starts (0.19 us +
+*                   17 clock periods), while the logic waits with the inputs shorted
+*   offset_in_mv    output at x = +0.7 after calibration with the source's
+*                   difference still on (1.7-2.033 us, one period of the tone):
+*                   about the gain times vcal, which shows that vcal reaches the IP
 *   offset_mv       |output offset| at x = +0.7 after calibration, 2.15-2.35 us
 *   offset_x0_mv, offset_xm07_mv   the same at x = 0 and x = -0.7 (review R11)
 *   code            the trim code held at the end
@@ -16,6 +20,8 @@
 .include include/fixture.sp
 .param vcal=5m
 .param fclk=20e6
+* the clock frequency as a node, so that .control can use it
+Vfclk fx_fclk 0 {fclk}
 * input: CM 1.0 V; difference vcal + 2 mV tone until 2.05 us, then none
 Vdc fx_dc 0 pwl(0 {vcal} 2.05u {vcal} 2.06u 0)
 Btone fx_tone 0 v = {(time < 2.05e-6) ? 2e-3*sin(2*3.14159265*3e6*time) : 0}
@@ -44,13 +50,16 @@ Cdone cal_done 0 10f
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
-save v(clk) v(en) v(outp) v(outm) v(cal_done) v(cal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bias_ok) v(cmp)
+save v(fx_fclk) v(clk) v(en) v(outp) v(outm) v(cal_done) v(cal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bias_ok) v(cmp)
 tran 0.1n 2.95u 0 0.5n
 let vd = (v(outp) - v(outm))*1000
 meas tran tdone when v(cal_done)=0.9 rise=1
 let done_us = (tdone - 100.1n)*1e6
 echo "done_us = $&done_us"
-meas tran raw avg vd from=0.75u to=0.95u
+meas tran fclkv find v(fx_fclk) at=1u
+let rawto = 0.19e-6 + 17/fclkv
+meas tran raw avg vd from=0.7u to=$&rawto
+meas tran offin avg vd from=1.7u to=2.0333u
 meas tran off07 avg vd from=2.15u to=2.35u
 meas tran off00 avg vd from=2.5u to=2.65u
 meas tran offm07 avg vd from=2.8u to=2.95u
@@ -63,6 +72,7 @@ echo "offset_mv = $&offset_mv"
 echo "offset_x0_mv = $&offset_x0_mv"
 echo "offset_xm07_mv = $&offset_xm07_mv"
 echo "offset_signed_mv = $&off07"
+echo "offset_in_mv = $&offin"
 meas tran b0 find v(t0) at=2.9u
 meas tran b1 find v(t1) at=2.9u
 meas tran b2 find v(t2) at=2.9u

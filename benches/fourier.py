@@ -11,13 +11,10 @@ It exits non-zero when the block, the THD line or the first three harmonics
 are missing or garbled, or when the fundamental is not the largest line.
 """
 import math
-import os
 import re
 import sys
 
-
-class BadInput(Exception):
-    pass
+from postlib import BadInput, run
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -50,16 +47,7 @@ def parse(text):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as stream:
-            result = parse(stream.read())
-    except (OSError, BadInput) as error:
-        print(f"fourier.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("fourier.py", "run.log", parse, argv)
 
 
 if __name__ == "__main__":

@@ -18,16 +18,13 @@ when fewer than 5 settings were read, when two settings share an x, or when the
 range is under 20 dB (the central 20 dB then does not exist).
 """
 import math
-import os
 import re
 import sys
 
+from postlib import BadInput, run
+
 LINE = re.compile(r"^acpt\s+(.*)$")
 FIELDS = ("x", "gain_db", "bw_hz", "gd50_ns")
-
-
-class BadInput(Exception):
-    pass
 
 
 def read_points(text):
@@ -92,17 +89,7 @@ def figures(points):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as stream:
-            text = stream.read()
-        result = figures(read_points(text))
-    except (OSError, BadInput) as error:
-        print(f"law.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("law.py", "run.log", lambda text: figures(read_points(text)), argv)
 
 
 if __name__ == "__main__":

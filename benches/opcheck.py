@@ -19,16 +19,13 @@ Exits non-zero on a missing setting (-0.7, 0, +0.7, +0.8), a missing or
 garbled table, or a non-finite number.
 """
 import math
-import os
 import re
 import sys
 
+from postlib import BadInput, run
+
 F, I0_UA, IREF_UA = 0.15, 150.0, 20.0
 BLOCKS = ("m.xdut.xip.xcore.", "m.xdut.xip.xout.")
-
-
-class BadInput(Exception):
-    pass
 
 
 def number(word):
@@ -107,17 +104,10 @@ def figures(text):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as stream:
-            result, device = figures(stream.read())
-    except (OSError, BadInput) as error:
-        print(f"opcheck.py: error: {error}", file=sys.stderr)
-        return 1
-    print(f"worst device: {device}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute(text):
+        result, device = figures(text)
+        return result, [f"worst device: {device}"]
+    return run("opcheck.py", "run.log", compute, argv)
 
 
 if __name__ == "__main__":

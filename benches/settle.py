@@ -11,12 +11,9 @@ each, and slowest = index of the slowest signal. Exits non-zero when the file
 is missing, garbled, shorter than 300 ns, or holds a non-finite value.
 """
 import math
-import os
 import sys
 
-
-class BadInput(Exception):
-    pass
+from postlib import BadInput, run
 
 
 def read_table(text):
@@ -70,18 +67,8 @@ def figures(text, t_en_ns=200.0):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "startup.txt")
-    try:
-        t_en = float(argv[2]) if len(argv) > 2 else 200.0
-        with open(path) as stream:
-            result = figures(stream.read(), t_en)
-    except (OSError, ValueError, BadInput) as error:
-        print(f"settle.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    t_en = float(argv[2]) if len(argv) > 2 else 200.0
+    return run("settle.py", "startup.txt", lambda text: figures(text, t_en), argv[:2])
 
 
 if __name__ == "__main__":

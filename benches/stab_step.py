@@ -20,11 +20,9 @@ import os
 import re
 import sys
 
+from postlib import BadInput
+
 T_STEP = 100e-9
-
-
-class BadInput(Exception):
-    pass
 
 
 def read_waves(text):

@@ -11,15 +11,12 @@ first argument). Every code 0..63 must be there once. Prints
 Exits non-zero on a missing, repeated or garbled code, or a zero full scale.
 """
 import math
-import os
 import re
 import sys
 
+from postlib import BadInput, run
+
 LINE = re.compile(r"^trimpt\s+code=(\S+)\s+off_mv=(\S+)\s*$")
-
-
-class BadInput(Exception):
-    pass
 
 
 def read_codes(text):
@@ -59,16 +56,7 @@ def figures(offsets):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    try:
-        with open(path) as stream:
-            result = figures(read_codes(stream.read()))
-    except (OSError, BadInput) as error:
-        print(f"trimcodes.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("trimcodes.py", "run.log", lambda text: figures(read_codes(text)), argv)
 
 
 if __name__ == "__main__":

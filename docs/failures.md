@@ -1,0 +1,112 @@
+# Design failures met
+
+Each failure met while building BADGE, with its cause and its fix. "tt" and the
+corner names are the specification's corners; figures come from the named
+bench run through `signoff sim` unless said otherwise.
+
+## Gain core (badge_gcn, badge_gcp, badge_ctl)
+
+1. **Masters on separate replica nodes missed.** S1's steering copies gave
+   181 uA where 3 x 50 uA was meant (core bench, tt, x = 0). Cause: the replica
+   of LS1 (six series units of S1's level-shift resistor carrying a sixth of its
+   current) sat 22 mV below LS1, because the replica's currents come from copies
+   at other Vds; at gm/ID 10 that is 22 % of current. Fix: each master stands on
+   LS1 (LS2) itself, and its complement current hangs on the same node, so the
+   node's current stays constant and master and copy see one source potential.
+2. **x compressed to 0.6 at x = 0.7.** Cause: Rdeg was sized with 325 ohm/sq on
+   the drawn 1 um width; res_high_po's effective width is about 0.84 um, so Rdeg
+   was 11.8 k and Ib*Rdeg 0.58 V. Fix: Rdeg 25.5 um long (10.2 k).
+3. **Bench iref 22 % high.** The fixture's bandgap-over-poly resistor (1 um x
+   150 um) gave 24.4 uA, so Ib rose and x fell to 0.57 of its value (op bench,
+   tt). Fix: 183.5 um, 20.0 uA at tt.
+4. **S1's diode current 18 % high at x = +0.7** (op bench, tt: 79.8 uA against
+   67.5 uA). Cause: the sinks I0(1-x) run at Vds = CM1, 0.9 V, against 0.3-0.55 V
+   at their master, about 10 uA more. Fix: the floor is cut from 9 to 5 units;
+   the sum is within 5 % at x = 0 and +0.7 (op bench, tt: diode error 9.3 %
+   worst, at x = -0.7 on S2).
+5. **OUT's tails at 45 mV over Vdsat at x = +0.7** (op bench, tt, input CM
+   0.95 V). Cause: S2's output CM falls with x (its diode carries less current)
+   and Voff2 was 0.185 V. Fix: Voff2 0.24 V (S2's level-shift resistor 0.75 um
+   long); smallest margin then 111 mV at tt.
+6. **CTL's local loops at 42 degrees** (stab bench, tt: 27 % overshoot of gnp
+   after a 20 mV control step). Cause: the level-shifting follower drives the
+   gates of every copy (about 0.7 pF) from 1/gm of 20 uA, a second pole near
+   100 MHz. Fix: follower bias 40 uA and 400 fF (MIM) on each FVF drain node;
+   57 degrees at tt.
+7. **THD 1.28 % at tt** (thd bench, 0.8 Vppd, 20 MHz, x = +0.7). Cause: S2's
+   diode load (16 um) ran at gm/ID 17 at x = +0.7, so m = gm/ID * swing was
+   0.46 against the budget's 0.3 (review R3). Fix: 8 um, 0.75 % at tt. Still
+   open: 1.20 % at ss_cold and 1.39 % at ff_cold (see signoff/pending).
+8. **Trim span 235 mV** (trim bench, tt, against 300 mV). Cause: the trim
+   reference (20 uA) was sized before S2's diode impedance at x = +0.7 was
+   known. Fix: 30 uA (12 units), span 355 mV at tt.
+9. **Trim DAC's ends are steeper than its middle.** With mismatch, a sample
+   needed code 3: at the end codes the DAC takes up to 27 uA from one side of S2's
+   61 uA diode, whose gm then falls and whose step in output grows (cal bench,
+   tt, raw offset 500 mV cancelled to 9 mV). The search still converges. Not
+   fixed yet; the DNL row holds the nominal curve.
+
+## Output stage (badge_out)
+
+10. **Start-up deadlock.** The output common mode stayed at 1.2-1.5 V after
+    enable and power was 3.6 mW where 7.8 mW was meant (startup and power
+    benches, tt). Cause: the cascode bias source was a replica of the loads on
+    pg; at power-up the CM loop drives pg to vdd, which turned the replica,
+    the cascodes and the pair off for good. Fix: the cascode bias current comes
+    from ibo through its own PMOS mirror; start-up then settles in 424 ns.
+11. One 2 mA tail with an L = 0.15 pair at 0.85 V input CM: the tail sat at
+    0.105 V, gave 1.6 mA, 17 dB and 0.53 % THD. Cause: the pair's Vgs with body
+    effect. Fix: a wider pair at gm/ID about 17, two tails sized for 0.15 V, and
+    source degeneration.
+12. An L = 0.3 pair at gm/ID 11 gave 0.47 % THD. Cause: HD3 follows
+    vod/(2 I RL). Fix: 1.05 mA a side, RL 1.23 kohm, degeneration.
+13. Without degeneration the gain spread 18.4-21.0 dB over the corners. Fix:
+    63 ohm between the sources: 18.3-19.7 dB.
+14. PMOS loads at L = 1 (Vdsat 0.45 V at ss_hot) added about 0.2 % of HD3 at
+    the top of the swing. Fix: L = 0.5.
+15. The CM loop's crossover came at 340-460 MHz, not the 25 MHz planned: the
+    Miller capacitor from cmo to the tap is a feedforward path, the tap being
+    the error amplifier's input. Margin is 68-77 degrees (OUT alone) and 76
+    degrees in the whole IP at tt, so it stays.
+
+## Comparator, input switches, bias (badge_comp, badge_insw, badge_bias)
+
+16. A NAND SR latch loaded the StrongARM's outputs by an amount that depends
+    on the held state: 2.1 mV of hysteresis. Fix: equal inverters on both
+    outputs and a NOR latch; nominal offset 0.1 mV.
+17. A standard-Vt input pair took 6 ns to decide at 0.7 V CM, ss_cold. Fix: an
+    lvt pair of 30 um2 a device (offset sigma about 1.2 mV in 12 seeds run by
+    hand).
+18. Kickback: the tail node's 0.3 V fall pushed the filtered inputs down by
+    140 mV through the pair's Cgs; decisions took 2.75 ns. Fix: 30 fF from the
+    clock to each filtered input, 1.2 ns.
+19. bias_ok never rose: the weak sink 0.42/4 sank 14 uA; 0.42/20 fell in a
+    model bin with a negative Pclm, fatal at ss. Fix: four 0.42/8 in series.
+20. A 16/2 lvt PMOS mirror left v12 43 mV low at ss_cold (0.5 V of Vsd). Fix:
+    PMOS 72/3 and NMOS 8/4; 26 mV low, still open against the +-50 mV target
+    with mismatch not yet run.
+
+## Calibration logic and co-simulation
+
+21. **The logic ran at twice the clock in the cal bench** (every search step in
+    one cycle, done at 0.83 us, offset 78 mV). Cause: the input bridge had a
+    band between in_low and in_high; a time step inside it turned each rising
+    clock edge into 0 -> X -> 1, two posedges for Icarus. The logic's own smoke
+    test, with coarser steps, never showed it. Fix: one threshold, vdd/2
+    (rtl/badge_cal_logic.spice); done at 1.58 us, offsets 0.6-12.6 mV over 10
+    samples at tt.
+22. ngspice does not expand $ROOT, and hangs with no message on a missing
+    .vvp. Fix: signoff replaces $ROOT; the test replaces it too, checks the file
+    first and runs with a time-out.
+23. Icarus 13's $isunknown gave 1 on an all-known concatenation (57,092 false
+    unknowns in the reset test). Fix: the XOR reduction, (^{...}) === 1'bx.
+24. The flow report's max-fanout count crashed OpenROAD with no max fanout set,
+    and find_timing_paths is not sorted worst first (first cut reported 39 ns
+    of setup slack). Fix: no fanout count; the least slack over every path.
+
+## Benches
+
+25. In ngspice control scripts, `let k = k + 1` after `op` or `reset` lands in
+    the new plot, so a while loop over k does not end; `{vdd}` is not known in
+    .control; `>` is a redirection. Fix: foreach lists, measured supply or fixed
+    thresholds, `gt`.
