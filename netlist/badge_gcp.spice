@@ -33,11 +33,13 @@ XMsm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=4
 * Floor f*I0 = 22.5 uA into each output: 9 units of gpf (review R2).
 XMfp outp gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
 XMfm outm gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9
-* Diode loads: lvt NMOS on ls, W = 8, L = 0.15: the swing at 0.8 Vppd out is
-* about +-25 mV a side here, so m = gm/ID * swing <= 0.3 needs gm/ID <= 12 at
-* x = +0.7 (review R3): 8 um carries 62 uA at about 8 uA/um. Vgs 0.6-0.8 V
-* over 62-290 uA; short L keeps the node fast. (W = 16 gave gm/ID 17, m = 0.46
-* and 1.3 % THD at tt.)
+* Diode loads: lvt NMOS on ls, W = 8, L = 0.15. The swing here at 0.8 Vppd
+* out is about +-24 mV a side, and the diode carries least at x = +0.7, where
+* m = gm/ID * swing sets its distortion (review R3 budgets m <= 0.3). W = 8
+* puts 62 uA at 8 uA/um: gm/ID about 17 by the tables (sizing/size.py), 19.6
+* with 16 um, so m is about 0.4: THD 0.75 % at tt against 1.28 % with 16 um
+* (thd bench); still over the budget, as the cold corners show. Vgs 0.65-0.8 V
+* over 62-290 uA; short L keeps the node fast.
 XMdp outp outp ls vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMdm outm outm ls vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * Steering sinks I0(1+x) to ls: 9 units of the master XMns, which stands on

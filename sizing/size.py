@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Sizing of BADGE's gain core from the gm/ID tables (build/gmid, from 'make gmid').
+"""Sizing of BADGE's gain core and output stage from the gm/ID tables (build/gmid, from 'make gmid').
 
 For each device whose current follows x, the chosen W and L (those in
-netlist/badge_gcn.spice, badge_gcp.spice and badge_ctl.spice) are looked up
+netlist/badge_gcn.spice, badge_gcp.spice, badge_ctl.spice and badge_out.spice) are looked up
 at the design current at x = -0.7, 0 and +0.7, at each corner, and the table
 prints gm/ID, Vgs and Vdsat there, with the stage gains that follow:
 A = gm(pair) / gm(diode). Design currents: I0 = 150 uA, Ib = I0/3, f = 0.15.
@@ -26,11 +26,16 @@ DEVICES = {
     "S1 tail (gcn XMt)": ("nfet_01v8", 0.5, 96, lambda x: 2 * I0 * (1 + x), "source"),
     "S1 steering (gcn XMcp/XMcm)": ("pfet_01v8_lvt", 0.5, 90, lambda x: I0 * (1 + x), "source"),
     "S2 pair (gcp XM1/XM2)": ("pfet_01v8_lvt", 0.35, 80, lambda x: I0 * (1 + x), "pair"),
-    "S2 diode (gcp XMdp/XMdm)": ("nfet_01v8_lvt", 0.15, 16, lambda x: I0 * (1 - x + F), "diode"),
+    "S2 diode (gcp XMdp/XMdm)": ("nfet_01v8_lvt", 0.15, 8, lambda x: I0 * (1 - x + F), "diode"),
     "S2 tail (gcp XMt)": ("pfet_01v8", 0.5, 360, lambda x: 2 * I0 * (1 + x), "source"),
     "S2 steering (gcp XMcp/XMcm)": ("nfet_01v8", 0.5, 36, lambda x: I0 * (1 + x), "source"),
     "CTL M1 (ctl XM1p/XM1m)": ("nfet_01v8_lvt", 0.5, 20, lambda x: IB, "pair"),
     "CTL M2 (ctl XM2p/XM2m)": ("nfet_01v8", 0.5, 16, lambda x: IB * (1 + x), "source"),
+    # blocks whose currents do not follow x (badge_out, badge_comp at its tail's share)
+    "OUT pair (out XM1/XM2)": ("nfet_01v8_lvt", 0.15, 120, lambda x: 1.05e-3, "fixed"),
+    "OUT tail (out XMTP/XMTM)": ("nfet_01v8", 0.3, 516, lambda x: 1.05e-3, "fixed"),
+    "OUT load (out XMP1/XMP2)": ("pfet_01v8_lvt", 0.5, 150, lambda x: 1.05e-3, "fixed"),
+    "OUT cascode (out XM3/XM4)": ("nfet_01v8_lvt", 0.15, 50, lambda x: 1.05e-3, "fixed"),
 }
 
 

@@ -31,7 +31,14 @@ def run_smoke(tmp_path, vos, root=ROOT):
     text, n = re.subn(r"^\.param vos=\S+", f".param vos={vos}", text, flags=re.M)
     if n != 1:
         raise ValueError("the deck has no '.param vos=' line")
-    text = text.replace("$ROOT", str(root))
+    # ngspice lowers the case of a path in sim_args, so a project folder with a
+    # capital letter in its path would make it hang: link the logic here and
+    # name it by a relative path, as signoff does for its runs.
+    link = tmp_path / "badge_cal.vvp"
+    link.symlink_to(vvp)
+    if "$ROOT/build/logic/badge_cal.vvp" not in text:
+        raise ValueError("the deck does not load $ROOT/build/logic/badge_cal.vvp")
+    text = text.replace("$ROOT/build/logic/badge_cal.vvp", "./badge_cal.vvp")
     deck = tmp_path / "cosim_smoke.sp"
     deck.write_text(text)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
