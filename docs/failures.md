@@ -110,3 +110,14 @@ bench run through `signoff sim` unless said otherwise.
     the new plot, so a while loop over k does not end; `{vdd}` is not known in
     .control; `>` is a redirection. Fix: foreach lists, measured supply or fixed
     thresholds, `gt`.
+
+## Mismatch
+
+26. **Raw offsets of up to 1 V at maximum gain** (cal bench, 40 samples: 31-500
+    mV at tt, 1000 mV at ss_cold, beyond the trim span in two samples). Cause:
+    the core's mirrors were written as m = N copies of a unit; the kit's
+    mismatch term is scaled by 1/sqrt(w l mult), and with mult left at 1 each
+    instance drew the spread of a single 2 um2 unit (about 4 % in current for
+    the tails and steering sources), not of N units. Fix: mult = N beside
+    m = N on every such instance; raw offsets 12-164 mV over 10 samples at tt,
+    worst offset after calibration 13.1 mV.
