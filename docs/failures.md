@@ -39,12 +39,13 @@ bench run through `signoff sim` unless said otherwise.
    open: 1.20 % at ss_cold and 1.39 % at ff_cold (see signoff/pending).
 8. **Trim span 235 mV** (trim bench, tt, against 300 mV). Cause: the trim
    reference (20 uA) was sized before S2's diode impedance at x = +0.7 was
-   known. Fix: 30 uA (12 units), span 355 mV at tt.
+   known. Fix: 30 uA (12 units), span 355 mV at tt (396 mV after the fix of
+   failure 7).
 9. **Trim DAC's ends are steeper than its middle.** With mismatch, a sample
    needed code 3: at the end codes the DAC takes up to 27 uA from one side of S2's
    61 uA diode, whose gm then falls and whose step in output grows (cal bench,
-   tt, raw offset 500 mV cancelled to 9 mV). The search still converges. Not
-   fixed yet; the DNL row holds the nominal curve.
+   tt, raw offset 500 mV cancelled to 9 mV, before the fix of failure 26). The
+   search still converges. Not fixed yet; the DNL row holds the nominal curve.
 
 ## Output stage (badge_out)
 
