@@ -87,6 +87,9 @@ Still pending (signoff/pending):
 - `crossings`: not run: each block's shortest bench at the specification's crossings (ss cold, ff hot at low supply, passives against transistors), outside CI
 - `mismatch_op`: not run: the op bench's diode currents with mismatch samples (review R2 asks for every sample at x = +0.7 and +0.8)
 - `v12_level`: open: badge_bias's v12 is 26 mV low at ss_cold (block bench, nominal); the +-50 mV target is not yet shown with mismatch
+- `comp_corners`: open: the comparator's offset sigma (1.29 mV at tt, 10 samples) and its decision delay with mismatch are not run at ss_cold, ss_hot and ff_cold
+- `ac_node_poles`: not built: the ac bench does not print each node's pole at x = +0.7 yet (review R4 asks for them)
+- `op_trim_full`: not run: the op bench's margins with the trim at full scale (codes 0 and 63) and the diode currents at those codes (reviews R5, R9)
 
 <!-- results:end -->
 
