@@ -15,13 +15,7 @@ Vcp ctlp 0 {0.9+xc/2}
 Vcn ctln 0 {0.9-xc/2}
 * Digital inputs held through 50 ohm: en = 1, cal = 0, clk = 0, trim = 32.
 .include include/drive_static.sp
-Vhi fx_hi 0 {vdd}
-Rt5 fx_hi t5 50
-Rt4 fx_lo t4 50
-Rt3 fx_lo t3 50
-Rt2 fx_lo t2 50
-Rt1 fx_lo t1 50
-Rt0 fx_lo t0 50
+.include include/trim_mid.sp
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit

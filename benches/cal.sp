@@ -50,7 +50,7 @@ Cdone cal_done 0 10f
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
-save v(fx_fclk) v(clk) v(en) v(outp) v(outm) v(cal_done) v(cal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(bias_ok) v(cmp)
+save v(fx_fclk) v(outp) v(outm) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 tran 0.1n 2.95u 0 0.5n
 let vd = (v(outp) - v(outm))*1000
 meas tran tdone when v(cal_done)=0.9 rise=1
@@ -81,8 +81,5 @@ meas tran b4 find v(t4) at=2.9u
 meas tran b5 find v(t5) at=2.9u
 let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
 echo "code = $&code"
-set wr_singlescale
-set wr_vecnames
-wrdata cal_wave.txt vd v(cal) v(cal_done) v(cmp) v(bias_ok) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(clk) v(en)
 .endc
 .end

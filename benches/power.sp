@@ -4,14 +4,8 @@
 * the average runs from 900 ns to 1200 ns.
 .include ../netlist/badge.spice
 Vdd vdd 0 pwl(0 0 100n {vdd})
-Vbg fx_bg 0 1.2
-XRref fx_bg fx_rr 0 sky130_fd_pr__res_high_po w=1 l=183.5 mult=1
-Vrsense fx_rr 0 0
-Fref 0 iref Vrsense 1
-Vocm fx_ocm 0 0.9
-Rocm fx_ocm vocm 1k
-Clp outp 0 0.4p
-Clm outm 0 0.4p
+.include include/iref.sp
+.include include/loads.sp
 Vip fx_ip 0 1.0
 Vim fx_im 0 1.0
 Rip fx_ip inp 100
@@ -20,16 +14,8 @@ Vcp ctlp 0 0.9
 Vcn ctln 0 0.9
 Ven fx_en 0 pwl(0 0 150n 0 150.2n {vdd})
 Ren fx_en en 50
-Vlo fx_lo 0 0
-Rcal fx_lo cal 50
-Rclk fx_lo clk 50
-Vhi fx_hi 0 pwl(0 0 100n {vdd})
-Rt5 fx_hi t5 50
-Rt4 fx_lo t4 50
-Rt3 fx_lo t3 50
-Rt2 fx_lo t2 50
-Rt1 fx_lo t1 50
-Rt0 fx_lo t0 50
+.include include/idle.sp
+.include include/trim_mid.sp
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit

@@ -20,7 +20,9 @@ Vocm fx_ocm 0 0.9
 Vip fx_ip 0 1.0
 Vim fx_im 0 1.0
 .include include/drive_static.sp
+* trim at mid-code 32 on both copies
 Vhi fx_hi 0 {vdd}
+Vlo fx_lo 0 0
 * gain control x = +0.7; copy 1's ctlp steps by 20 mV at 100 ns
 Vcp1 ctlp1 0 pwl(0 1.25 100n 1.25 100.2n 1.27)
 Vcp2 ctlp2 0 1.25
