@@ -90,6 +90,7 @@ Still pending (signoff/pending):
 - `comp_corners`: open: the comparator's offset sigma (1.29 mV at tt, 10 samples) and its decision delay with mismatch are not run at ss_cold, ss_hot and ff_cold
 - `ac_node_poles`: not built: the ac bench does not print each node's pole at x = +0.7 yet (review R4 asks for them)
 - `op_trim_full`: not run: the op bench's margins with the trim at full scale (codes 0 and 63) and the diode currents at those codes (reviews R5, R9)
+- `op_probes`: open: the op bench reads diode currents and margins by internal device names (@m..., show), which badge_core's extracted netlist will not keep; ports or probes are needed once the core is drawn
 
 <!-- results:end -->
 
