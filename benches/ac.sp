@@ -10,9 +10,7 @@ Vip fx_ip 0 dc 1.0 ac 0.5
 Vim fx_im 0 dc 1.0 ac 0.5 180
 Rip fx_ip inp 100
 Rim fx_im inm 100
-* Gain control from the AGC: CM 0.9 V, x = (ctlp - ctln)/1.0 V.
-Vcp ctlp 0 {0.9+xc/2}
-Vcn ctln 0 {0.9-xc/2}
+.include include/ctl.sp
 * Digital inputs held through 50 ohm: en = 1, cal = 0, clk = 0, trim = 32.
 .include include/drive_static.sp
 .include include/trim_mid.sp

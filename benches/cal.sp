@@ -30,8 +30,11 @@ Bim fx_im 0 v = 1.0 - (v(fx_dc) + v(fx_tone))/2
 Rip fx_ip inp 100
 Rim fx_im inm 100
 * gain control: x = +0.7 until 2.35 us, 0 until 2.65 us, then -0.7
-Vcp ctlp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.65u 0.9 2.66u 0.55)
-Vcn ctln 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.65u 0.9 2.66u 1.25)
+* (10 ns edges, through 1 kohm a pin: the AGC's output impedance, review F7)
+Vcp fx_cp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.65u 0.9 2.66u 0.55)
+Vcn fx_cn 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.65u 0.9 2.66u 1.25)
+Rcp fx_cp ctlp 1k
+Rcn fx_cn ctln 1k
 * clock: 0.2 ns edges through 50 ohm; en at 100 ns
 Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Rclk fx_clk clk 50

@@ -11,8 +11,7 @@ Vip fx_ip 0 0.95
 Vim fx_im 0 0.95
 Rip fx_ip inp 100
 Rim fx_im inm 100
-Vcp ctlp 0 {0.9+xc/2}
-Vcn ctln 0 {0.9-xc/2}
+.include include/ctl.sp
 .include include/drive_static.sp
 .include include/trim_mid.sp
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge

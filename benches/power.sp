@@ -10,8 +10,8 @@ Vip fx_ip 0 1.0
 Vim fx_im 0 1.0
 Rip fx_ip inp 100
 Rim fx_im inm 100
-Vcp ctlp 0 0.9
-Vcn ctln 0 0.9
+.param xc=0
+.include include/ctl.sp
 Ven fx_en 0 pwl(0 0 150n 0 150.2n {vdd})
 Ren fx_en en 50
 .include include/idle.sp

@@ -24,9 +24,14 @@ Vim fx_im 0 1.0
 Vhi fx_hi 0 {vdd}
 Vlo fx_lo 0 0
 * gain control x = +0.7; copy 1's ctlp steps by 20 mV at 100 ns
-Vcp1 ctlp1 0 pwl(0 1.25 100n 1.25 100.2n 1.27)
-Vcp2 ctlp2 0 1.25
-Vcn ctln 0 0.55
+* (through 1 kohm a pin: the AGC's output impedance, review F7)
+Vcp1 fx_cp1 0 pwl(0 1.25 100n 1.25 100.2n 1.27)
+Vcp2 fx_cp2 0 1.25
+Vcn fx_cn 0 0.55
+Rcp1 fx_cp1 ctlp1 1k
+Rcp2 fx_cp2 ctlp2 1k
+Rcn1 fx_cn ctln1 1k
+Rcn2 fx_cn ctln2 1k
 
 * copy 1: series voltage injection at the break, + side on pg
 Fref1 0 iref1 Vrsense 1
@@ -36,7 +41,7 @@ Rim1 fx_im inm1 100
 Clp1 outp1 0 0.4p
 Clm1 outm1 0 0.4p
 Vinj1 pg1 cmo1 dc 0 ac 1
-X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln iref1 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp1 ok1 cmo1 pg1 badge_loops
+X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln1 iref1 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp1 ok1 cmo1 pg1 badge_loops
 
 * copy 2: shunt current injection into cmo, the break closed by a 0 V source
 Fref2 0 iref2 Vrsense 1
@@ -47,7 +52,7 @@ Clp2 outp2 0 0.4p
 Clm2 outm2 0 0.4p
 Vinj2 pg2 cmo2 dc 0
 Iinj2 0 cmo2 dc 0 ac 1
-X2 vdd 0 inp2 inm2 outp2 outm2 vocm2 ctlp2 ctln iref2 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp2 ok2 cmo2 pg2 badge_loops
+X2 vdd 0 inp2 inm2 outp2 outm2 vocm2 ctlp2 ctln2 iref2 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp2 ok2 cmo2 pg2 badge_loops
 
 .control
 set noaskquit
@@ -69,10 +74,10 @@ let ugf_cmfb_mhz = ugf / 1e6
 echo "cmfb_t0_db = $&t0_db"
 echo "ugf_cmfb_mhz = $&ugf_cmfb_mhz"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
-save v(x1.xcore.gnm) v(x1.xcore.gnp)
+save v(x1.gnm) v(x1.gnp)
 tran 0.02n 300n 50n 0.05n
-let gnm = v(x1.xcore.gnm)
-let gnp = v(x1.xcore.gnp)
+let gnm = v(x1.gnm)
+let gnp = v(x1.gnp)
 wrdata stab_step.txt gnm gnp
 .endc
 .end

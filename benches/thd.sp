@@ -9,8 +9,8 @@ Vip fx_ip 0 dc 1.0 ac 0.5 sin(1.0 {ain/2} {fin})
 Vim fx_im 0 dc 1.0 ac 0.5 180 sin(1.0 {-ain/2} {fin})
 Rip fx_ip inp 100
 Rim fx_im inm 100
-Vcp ctlp 0 1.25
-Vcn ctln 0 0.55
+.param xc=0.7
+.include include/ctl.sp
 .include include/drive_static.sp
 .include include/trim_mid.sp
 Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge

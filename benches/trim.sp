@@ -9,8 +9,8 @@ Vip fx_ip 0 1.0
 Vim fx_im 0 1.0
 Rip fx_ip inp 100
 Rim fx_im inm 100
-Vcp ctlp 0 1.25
-Vcn ctln 0 0.55
+.param xc=0.7
+.include include/ctl.sp
 .include include/drive_static.sp
 * trim code, bit k = floor(code/2^k) mod 2, driven through 50 ohm
 Vt0 fx_t0 0 {vdd*(floor(code/1)-2*floor(code/2))}

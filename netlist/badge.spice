@@ -21,7 +21,7 @@ Xbias vdd vss iref en bias_ok ibc ibo v12 v10 badge_bias
 * input switches: series gates open and S1's gates tied to v10 during cal
 Xinsw vdd vss inp inm gp gm v10 cal badge_insw
 * S1 + S2 + CTL: the exponential gain
-Xcore vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr badge_core
+Xcore vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm badge_core
 * offset trim, common-mode free, at OUT's input
 Xtrim vdd vss itr t0 t1 t2 t3 t4 t5 o2p o2m badge_trim
 * fixed-gain output stage; its CMFB output cmo drives the load gates pg

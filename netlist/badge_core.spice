@@ -1,10 +1,13 @@
 * badge_core: the drawn core of BADGE, S1 + S2 + CTL with their level
 * shifts, replica masters and steering mirrors.
 * o2p - o2m = A1(x) A2(x) (gp - gm), each A about sqrt((1+x)/(1-x+f)).
+* o1p, o1m (S1's outputs) and gnp, gnm (CTL's NMOS mirror gates) are ports so
+* that the benches probe them at the cell's edge, where the extracted netlist
+* keeps them (review F5); badge leaves them otherwise unconnected.
 .include badge_gcn.spice
 .include badge_gcp.spice
 .include badge_ctl.spice
-.subckt badge_core vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr
+.subckt badge_core vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm
 Xctl vdd vss ctlp ctln v12 ibc itr gnp gnm gpt gpm gpf badge_ctl
 Xs1 vdd vss gp gm o1p o1m gnp gnm ibc badge_gcn
 Xs2 vdd vss o1p o1m o2p o2m gpt gpm gpf badge_gcp

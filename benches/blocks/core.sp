@@ -17,7 +17,7 @@ Vcn ctln 0 {0.9-xc/2}
 * OUT's input stand-in: 150 fF a side
 Cop o2p 0 150f
 Com o2m 0 150f
-Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr badge_core
+Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm badge_core
 .control
 set noaskquit
 foreach xv -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7
