@@ -13,7 +13,7 @@ The plan allowed a 10-25 MHz calibration clock but timed the sequence at
 search cycles; at 10 MHz that is 3 us from enable, over the 2 us limit, and a
 row run at the nominal clock would never see it.
 
-What the design does: the clock port's range is 20-25 MHz (docs/interfaces.md,
+What the design does: the clock port's range is 20-25 MHz (doc/interfaces.md,
 rtl/badge_cal.sv). At 20 MHz the cal bench gives cal_done 1.58 us after enable
 (tt, 10 samples). The project rows ``offset_25mhz`` and ``cal_time_25mhz`` run
 the cal bench at 25 MHz, the top of the range, where the analog side gets the

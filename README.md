@@ -26,7 +26,7 @@ clk, en ────────────────────────
 ```
 
 `badge_core` (S1 + S2 + CTL, netlist/badge_core.spice) is the block to be drawn.
-Ports, levels and currents between the blocks: [docs/interfaces.md](docs/interfaces.md).
+Ports, levels and currents between the blocks: [doc/interfaces.md](doc/interfaces.md).
 
 ## Results
 
@@ -122,4 +122,4 @@ every configuration, prints signoff/pending and its own wall time.
 | flow/ | the calibration logic through the kit's OpenROAD flow |
 | signoff/ | badge.toml (kind models), the locked limits' copy, pending |
 | tests/ | tests of every measurement the project writes, the logic's bench and co-simulation test; tests/cases/ holds inputs written here |
-| docs/ | interfaces, the review table (R1-R14), design failures; doc/design_review.rst holds the second review's cases |
+| doc/ | interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7), design failures (doc/failures.md) |
