@@ -43,13 +43,17 @@ and clears it when cmp = 1.
 
 ## Subcircuits
 
-    .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr
+    .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm
     .subckt badge_out   vdd vss inp inm outp outm vocm ibo cmo pg
     .subckt badge_trim  vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
     .subckt badge_comp  vdd vss inp inm clk cal cmp
     .subckt badge_insw  vdd vss inp inm gp gm v10 cal
     .subckt badge_bias  vdd vss iref en bias_ok ibc ibo v12 v10
     .subckt badge       vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+
+badge_core's o1p, o1m (S1's outputs) and gnp, gnm (CTL's NMOS mirror gates)
+are ports only so that benches can probe them at the cell's edge, where the
+extracted core keeps them (review F5); badge joins them to nothing else.
 
 badge_out's CMFB error amplifier output (cmo) and its PMOS load gates (pg) are
 separate ports, joined in badge, so that the stab bench can open the loop there
