@@ -13,9 +13,16 @@ path given as the first argument) and prints:
     bw_min_mhz    smallest -3 dB bandwidth over every setting
     gd_spread_ns  largest less smallest group delay at 50 MHz over every setting
     gain_max_db, gain_min_db
+and from the one line that the deck prints at x = +0.7 (review R4):
+    acpole x=<x> s1_db=<dB> s1_hz=<Hz> s2_db=<dB> s2_hz=<Hz> out_db=<dB> out_hz=<Hz>
+(each stage's own low-frequency gain and -3 dB frequency, output node over
+input node) it prints pole_s1_mhz, pole_s2_mhz, pole_out_mhz and the stages'
+gains stage_s1_db, stage_s2_db, stage_out_db.
 It exits non-zero, printing why, when a line is missing, garbled or not finite,
 when fewer than 5 settings were read, when two settings share an x, or when the
-range is under 20 dB (the central 20 dB then does not exist).
+range is under 20 dB (the central 20 dB then does not exist), and when the
+acpole line is missing, repeated, garbled, not finite or has a pole at or
+below 0 Hz.
 """
 import math
 import re
@@ -25,6 +32,9 @@ from postlib import BadInput, run
 
 LINE = re.compile(r"^acpt\s+(.*)$")
 FIELDS = ("x", "gain_db", "bw_hz", "gd50_ns")
+POLE_LINE = re.compile(r"^acpole\s+(.*)$")
+POLE_FIELDS = ("x", "s1_db", "s1_hz", "s2_db", "s2_hz", "out_db", "out_hz")
+STAGES = ("s1", "s2", "out")
 
 
 def read_points(text):
@@ -50,6 +60,35 @@ def read_points(text):
     if len(set(xs)) != len(xs):
         raise BadInput("two acpt lines have the same x")
     return sorted(points)
+
+
+def read_poles(text):
+    """{field: value} from the deck's one acpole line."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = POLE_LINE.match(line.strip())
+        if match:
+            found.append((number, line.strip(), match[1]))
+    if len(found) != 1:
+        raise BadInput(f"{len(found)} acpole lines; exactly one is needed")
+    number, line, rest = found[0]
+    pairs = dict(part.split("=", 1) for part in rest.split() if "=" in part)
+    if sorted(pairs) != sorted(POLE_FIELDS) or len(rest.split()) != len(POLE_FIELDS):
+        raise BadInput(f"line {number}: expected {', '.join(POLE_FIELDS)}, got: {line}")
+    try:
+        values = {name: float(pairs[name]) for name in POLE_FIELDS}
+    except ValueError:
+        raise BadInput(f"line {number}: a field is not a number: {line}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise BadInput(f"line {number}: a field is not finite: {line}")
+    if any(values[f"{stage}_hz"] <= 0 for stage in STAGES):
+        raise BadInput(f"line {number}: a pole at or below 0 Hz: {line}")
+    return values
+
+
+def pole_figures(values):
+    return {f"pole_{stage}_mhz": values[f"{stage}_hz"] / 1e6 for stage in STAGES} | \
+        {f"stage_{stage}_db": values[f"{stage}_db"] for stage in STAGES}
 
 
 def fit_line(xs, ys):
@@ -89,7 +128,7 @@ def figures(points):
 
 
 def main(argv):
-    return run("law.py", "run.log", lambda text: figures(read_points(text)), argv)
+    return run("law.py", "run.log", lambda text: figures(read_points(text)) | pole_figures(read_poles(text)), argv)
 
 
 if __name__ == "__main__":

@@ -92,10 +92,50 @@ def test_missing_file_exits_non_zero(tmp_path):
     assert done.returncode != 0 and "error" in done.stderr
 
 
-def test_command_prints_figures(tmp_path):
+POLES = "acpole x=0.7 s1_db=9.5 s1_hz=6.2e8 s2_db=8.25 s2_hz=9.1e8 out_db=19.0 out_hz=3.3e8"
+
+
+def test_known_poles():
+    result = law.pole_figures(law.read_poles("noise\n" + POLES + "\n"))
+    # Hz to MHz, each stage under its own name (a swap of s1 and s2 shows)
+    assert result["pole_s1_mhz"] == pytest.approx(620.0, rel=1e-9)
+    assert result["pole_s2_mhz"] == pytest.approx(910.0, rel=1e-9)
+    assert result["pole_out_mhz"] == pytest.approx(330.0, rel=1e-9)
+    assert (result["stage_s1_db"], result["stage_s2_db"], result["stage_out_db"]) == (9.5, 8.25, 19.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    lines(linear()),
+    POLES + "\n" + POLES,
+    POLES.replace("s2_hz=", "s2=", 1),
+    POLES.replace(" out_hz=3.3e8", ""),
+    POLES + " extra=1",
+    POLES.replace("s1_hz=6.2e8", "s1_hz=6.2e8MHz"),
+    POLES.replace("s2_hz=9.1e8", "s2_hz=nan"),
+    POLES.replace("out_db=19.0", "out_db=inf"),
+    POLES.replace("s1_hz=6.2e8", "s1_hz=0"),
+    POLES.replace("out_hz=3.3e8", "out_hz=-3.3e8"),
+])
+def test_bad_pole_line_fails(text):
+    with pytest.raises(law.BadInput):
+        law.read_poles(text)
+
+
+def run_law(tmp_path, text):
     log = tmp_path / "run.log"
-    log.write_text("noise\n" + lines(linear()) + "\n")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/law.py"), str(log)], capture_output=True, text=True)
+    log.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "benches/law.py"), str(log)], capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    done = run_law(tmp_path, "noise\n" + lines(linear()) + "\n" + POLES + "\n")
     assert done.returncode == 0
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert math.isclose(float(values["range_db"]), 28.0, abs_tol=1e-3)
+    assert math.isclose(float(values["pole_s2_mhz"]), 910.0, rel_tol=1e-6)
+
+
+def test_command_without_poles_fails(tmp_path):
+    done = run_law(tmp_path, "noise\n" + lines(linear()) + "\n")
+    assert done.returncode != 0 and "acpole" in done.stderr
