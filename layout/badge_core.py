@@ -32,6 +32,10 @@ MET3TXT = (70, 5)
 
 # ---- rules used (um; sky130 periphery rules, checked by both decks) -----------
 SD = 0.36          # source/drain width between gates: licon 0.17 + 2 x 0.095 to poly (>= 0.055)
+# met2 track and met3 bus widths: supplies, and the nets that carry a stage's
+# whole current (level shifts 0.75 mA, tails up to 0.5 mA), wider
+TRACK_W = {'vdd': 0.8, 'vss': 0.8, 'ls1': 0.6, 'ls2': 0.6, 'tail1': 0.6, 'tail2': 0.6}
+BUS_W = {'vdd': 2.0, 'vss': 2.0, 'ls1': 1.2, 'ls2': 1.2, 'tail1': 1.0, 'tail2': 1.0}
 LC = 0.17          # licon and mcon size
 GRID = 0.005
 
@@ -268,7 +272,7 @@ class Drawing:
         y = y_edge
         sgn = -1 if side == 'down' else 1
         for net in nets:
-            tw = 0.8 if net in ('vdd', 'vss') else 0.3
+            tw = TRACK_W.get(net, 0.3)
             y += sgn * (0.35 + tw / 2)
             ys[net] = (y, tw)
             y += sgn * tw / 2
@@ -297,7 +301,7 @@ class Drawing:
 
     @staticmethod
     def channel_height(nets):
-        return sum(0.35 + (0.8 if n in ('vdd', 'vss') else 0.3) for n in set(nets)) + 0.35
+        return sum(0.35 + TRACK_W.get(n, 0.3) for n in set(nets)) + 0.35
 
     def stack(self, y, kind, *args, order=None):
         """Places a row of `kind` ('mos', 'res' or 'mim') with its channels
@@ -351,7 +355,7 @@ class Drawing:
         x = self.x0 - 1.0
         where = {}
         for net in reversed(nets):
-            bw = 2.0 if net in ('vdd', 'vss') else 0.4
+            bw = BUS_W.get(net, 0.4)
             x -= bw / 2
             where[net] = (x, bw)
             x -= bw / 2 + 0.4
@@ -546,7 +550,7 @@ def core(out):
     bad = {k: (placed.get(k, 0), v[3]) for k, v in DEVICES.items() if placed.get(k, 0) != v[3]}
     if bad:
         raise SystemExit('finger counts (drawn, schematic): %s' % bad)
-    d.x0 = min(min(t[2] for t in d.tracks), xc - 60)
+    d.x0 = min(t[2] for t in d.tracks) - 0.5
     d.buses(PORTS, ORDER)
     d.write(os.path.join(out, 'badge_core.gds'))
 

@@ -1,0 +1,34 @@
+# badge_core layout: DRC and LVS failures met
+
+Each failure seen while drawing badge_core (layout/badge_core.py), its cause
+and its fix. Checks: `signoff run signoff/core.toml` (the kit's KLayout deck
+sky130A_mr.drc, Magic's full rules, netgen).
+
+1. **via.4a, met1.2, met1.6, via.5a (both decks); LVS: devices unconnected.**
+   The met1 stub from a gate contact ended 0.16 um short of its met2 track
+   instead of 0.16 um past it, so each via1 stood on no met1. Fix: a stub runs
+   through its via and 0.16 um beyond, on the side away from the row.
+2. **m1.5 (KLayout), met1.5 (Magic) at res_high_po heads.** The met1 over a
+   head's mcon array enclosed it by 0.03 um all round; the rule wants 0.06 um on
+   one pair of opposite sides. Fix: the head's met1 is the mcon array's box
+   plus 0.06 um.
+3. **licon.8a (Magic) at S2's diode gates (nfet_01v8_lvt, L = 0.15).** The
+   poly pad widened to 0.27 um for the gate licon ended 0.05 um above it, where
+   the finger narrows to 0.15 um; Magic wants 0.08 um of poly beyond the licon
+   on two opposite sides. Fix: the pad reaches 0.08 um above the licon (0.22 um
+   below the diffusion, still 0.075 um or more from it).
+4. **LU.3 (Magic): P-diffusion more than 15 um from an N-tap** in the 20 um
+   PMOS row (S2's tail and sources, CTL's masters): the row had one tap strip,
+   on its drain side. Fix: rows with fingers wider than 12 um get a second tap
+   strip under the gate contacts, tied to the body track of the gate channel.
+5. **licon.9 + psdm.5a (Magic)** in the 16 um NMOS row (CTL's level-shifting
+   followers): that new p-tap strip stood 0.19 um from the gates' poly licons;
+   a P-diffusion needs 0.235 um. Fix: the strip sits 0.75 um below the
+   diffusion (0.28 um from the licons).
+6. **LVS: "the schematic holds ideal elements, which can't be drawn":
+   Xs1/Cw_outp, Xctl/Cw_gnp and 10 more.** The estimated wire loads of
+   badge_gcn, badge_gcp and badge_ctl stay in the schematic after the core is
+   drawn. Fix (in the netlists, as their comments say): remove the Cw_ lines
+   once the core is drawn; the extracted netlist carries the real wiring.
+   Checked with copies of the netlists without them: LVS matches (57 devices,
+   15 ports).
