@@ -24,7 +24,8 @@ signal (a wrong state fails the row however soon it was reached).
 Prints settle_ns (the worst over every run, enable and signal), settle_en<k>_ns
 (the worst at the k-th enable), settle_<tag>_ns for each x (tag x0, xp07,
 xm07), settle_<signal>_ns, window_use (the largest |final - centre| over the
-half-width of its window: above 1 is outside) and a line naming the slowest.
+half-width of its window: above 1 is outside), and lines naming the slowest
+signal and the one closest to its window's edge.
 Exits non-zero when the log or a table is missing, garbled or not finite, when
 a column has no startup_signal line or a signal no column, when the number of
 enables differs from the record's, or when a segment is shorter than 200 ns.
@@ -199,7 +200,7 @@ def figures(log_text, read_file):
     records = read_log(log_text)
     result, worst = {}, (-math.inf, "")
     per_enable, per_signal, wrong = {}, {}, []
-    use = 0.0
+    use, closest = 0.0, ""
     for x, record in sorted(records.items()):
         columns = read_table(read_file(record["file"]))
         declared = record["signals"]
@@ -217,7 +218,9 @@ def figures(log_text, read_file):
                 raise BadInput(f"{record['file']}: enable {index} lasts {1e9 * (end - start):.0f} ns, under 200 ns")
             for name, (floor, lo, hi) in declared.items():
                 t, final = settle(times, columns[name], start, end, floor)
-                use = max(use, abs(final - (lo + hi) / 2) / ((hi - lo) / 2))
+                share = abs(final - (lo + hi) / 2) / ((hi - lo) / 2)
+                if share >= use:
+                    use, closest = share, f"closest to its window's edge: {name} at x {x:g}, enable {index}, final {final:.6g} in [{lo:.6g}, {hi:.6g}]"
                 if not lo <= final <= hi:
                     t = end - start
                     wrong.append(f"{name} at x {x:g}, enable {index}: final {final:.6g} outside [{lo:.6g}, {hi:.6g}]")
@@ -230,7 +233,7 @@ def figures(log_text, read_file):
         result[f"settle_{tag(x)}_ns"] = record_worst
     result = {"settle_ns": worst[0]} | {f"settle_en{k}_ns": v for k, v in sorted(per_enable.items())} \
         | result | {f"settle_{name}_ns": v for name, v in per_signal.items()} | {"window_use": use}
-    lines = [worst[1]] + [f"wrong state: {text}" for text in wrong]
+    lines = [worst[1], closest] + [f"wrong state: {text}" for text in wrong]
     if wrong:
         raise WrongState(f"{len(wrong)} final values outside their windows; first: {wrong[0]}", result, lines)
     return result, lines

@@ -163,8 +163,10 @@ def test_wrong_only_after_the_second_enable_fails():
 
 @pytest.mark.parametrize("final", [0.881, 0.919])
 def test_just_inside_the_window_passes(final):
-    result, _ = measure([record(), window("cm", 0.88, 0.92)], {"startup_x0.txt": table({"cm": settling(20e-9, final=final)})})
+    result, lines = measure([record(), window("cm", 0.88, 0.92), window("v", 1.15, 1.25)],
+                            {"startup_x0.txt": table({"cm": settling(20e-9, final=final), "v": settling(20e-9, final=1.21)})})
     assert result["window_use"] == pytest.approx(0.95, abs=1e-3)
+    assert lines[1].startswith("closest to its window's edge: cm at x 0")
 
 
 GOOD = {"startup_x0.txt": table({"a": settling(20e-9)})}
