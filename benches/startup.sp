@@ -15,7 +15,8 @@
 *   v12     1.2 V +- 50 mV, v10 1.0 V +- 50 mV (design: the architecture's levels)
 *   the rest against this operating point, within twice the settling band
 *   (settle.py): the bias currents i_ibc and i_ibo (drain currents of
-*   badge_bias's output copies, floor 0.2 uA), the core's bias gate ibc and
+*   badge_bias's output copies, which stays schematic so that its device
+*   names hold; floor 0.2 uA), the core's bias gate ibc and
 *   OUT's ibo, CTL's mirror gates gnp and gnm (ports of badge_core), S1's,
 *   S2's and OUT's output common modes, OUT's CMFB output cmo, and the trim
 *   DAC's reference itr (a badge_loops net) and its sinks' gate line nref
