@@ -35,6 +35,7 @@ SD = 0.36          # source/drain width between gates: licon 0.17 + 2 x 0.095 to
 # met2 track and met3 bus widths: supplies, and the nets that carry a stage's
 # whole current (level shifts 0.75 mA, tails up to 0.5 mA), wider
 TRACK_W = {'vdd': 0.8, 'vss': 0.8, 'ls1': 0.6, 'ls2': 0.6, 'tail1': 0.6, 'tail2': 0.6}
+SIGNAL = ('o1p', 'o1m', 'o2p', 'o2m')
 BUS_W = {'vdd': 2.0, 'vss': 2.0, 'ls1': 1.2, 'ls2': 1.2, 'tail1': 1.0, 'tail2': 1.0}
 LC = 0.17          # licon and mcon size
 GRID = 0.005
@@ -266,17 +267,10 @@ class Drawing:
         for t in terms:
             if t[1] not in nets:
                 nets.append(t[1])
-        if order:
-            nets.sort(key=lambda n: order.index(n) if n in order else len(order))
-        ys = {}
-        y = y_edge
         sgn = -1 if side == 'down' else 1
-        for net in nets:
-            tw = TRACK_W.get(net, 0.3)
-            y += sgn * (0.35 + tw / 2)
-            ys[net] = (y, tw)
-            y += sgn * tw / 2
-        far = y + sgn * 0.35
+        offs, height = self.track_plan(nets, order)
+        ys = {net: (y_edge + sgn * o, TRACK_W.get(net, 0.3)) for net, o in offs.items()}
+        far = y_edge + sgn * height
         for t in terms:
             x, net, _, y_from = t[:4]
             kind = t[4] if len(t) > 4 else 'm1'
@@ -300,8 +294,24 @@ class Drawing:
         return far
 
     @staticmethod
-    def channel_height(nets):
-        return sum(0.35 + TRACK_W.get(n, 0.3) for n in set(nets)) + 0.35
+    def track_plan(nets, order=None):
+        """Track centres from the channel's edge, one track a net in `order`;
+        the high-impedance signal nets keep 1 um from their neighbours (their
+        wiring capacitance sets the stage poles). Returns (offsets, height)."""
+        nets = sorted(set(nets), key=lambda n: (order or ORDER).index(n)
+                      if n in (order or ORDER) else len(order or ORDER))
+        offs, y, prev = {}, 0.0, None
+        for net in nets:
+            tw = TRACK_W.get(net, 0.3)
+            gap = 1.0 if (net in SIGNAL or prev in SIGNAL) else 0.35
+            y += gap + tw / 2
+            offs[net] = y
+            y += tw / 2
+            prev = net
+        return offs, y + (1.0 if prev in SIGNAL else 0.35)
+
+    def channel_height(self, nets, order=None):
+        return self.track_plan(nets, order)[1]
 
     def stack(self, y, kind, *args, order=None):
         """Places a row of `kind` ('mos', 'res' or 'mim') with its channels
@@ -316,13 +326,13 @@ class Drawing:
             if wide:
                 gnets.add('vdd' if segments[0][0].startswith('pfet') else 'vss')
             edge = 1.36 if wide else 0.24      # gate channel top below yb
-            yb = y + self.channel_height(gnets) + edge
+            yb = y + self.channel_height(gnets, order) + edge
             terms, top = self.mos_row(yb, segments, devices, xc=args[2] if len(args) > 2 else None)
             self.channel([t for t in terms if t[2] == 'down'], 'down', yb - edge, order)
             return self.channel([t for t in terms if t[2] == 'up'], 'up', top, order)
         if kind == 'res':
             items, x = args[0], args[1]
-            y0 = y + self.channel_height([it[3] for it in items]) + 0.2
+            y0 = y + self.channel_height([it[3] for it in items], order) + 0.2
             terms, top = [], y0
             for w, l, top_net, bottom_net in items:
                 terms += self.resistor(x + w / 2, y0, w, l, bottom_net, top_net)
@@ -333,7 +343,7 @@ class Drawing:
         if kind == 'mim':
             items, x = args[0], args[1]
             nets = set(n for it in items for n in it[:2])
-            yc = y + self.channel_height(nets) + 0.3 + 1.2
+            yc = y + self.channel_height(nets, order) + 0.3 + 1.2
             terms = []
             top = yc
             for top_net, bottom_net, w, l in items:
@@ -344,14 +354,17 @@ class Drawing:
             return top
         raise ValueError(kind)
 
-    def buses(self, ports, order):
+    def buses(self, ports, order, centre=None):
         """One met3 line a net left of the rows, for every net on two tracks
-        or more and every port; tracks reach left to their net's line."""
+        or more and every port; tracks reach left to their net's line. Nets in
+        `centre` (net: x) get their line there instead, among their devices,
+        so that their tracks stay short."""
+        centre = centre or {}
         count = {}
         for net, *_ in self.tracks:
             count[net] = count.get(net, 0) + 1
-        nets = [n for n in order if count.get(n, 0) > 1 or n in ports]
-        nets += sorted(n for n in count if n not in nets and count[n] > 1)
+        nets = [n for n in order if (count.get(n, 0) > 1 or n in ports) and n not in centre]
+        nets += sorted(n for n in count if n not in nets and n not in centre and count[n] > 1)
         x = self.x0 - 1.0
         where = {}
         for net in reversed(nets):
@@ -359,11 +372,14 @@ class Drawing:
             x -= bw / 2
             where[net] = (x, bw)
             x -= bw / 2 + 0.4
+        for net, bx in centre.items():
+            where[net] = (bx, BUS_W.get(net, 0.4))
         for tr in self.tracks:
             net, y, xl, xr, tw = tr
             if net in where:
                 bx, bw = where[net]
-                tr[2] = bx - bw / 2
+                tr[2] = min(xl, bx - bw / 2 - 0.1)
+                tr[3] = max(xr, bx + bw / 2 + 0.1)
         for net, (bx, bw) in where.items():
             ys = [tr[1] for tr in self.tracks if tr[0] == net]
             self.rect(MET3, bx - bw / 2, min(ys) - 0.5, bx + bw / 2, max(ys) + 0.5)
@@ -488,8 +504,12 @@ def core(out):
                     placed[t] = placed.get(t, 0) + 1
         return d.stack(y, 'mos', list(segs), devs, xc, order=ORDER)
 
-    def seg(names, left, centre=''):
-        toks = fingers(mirror(left.replace(' ', ''), centre), names)
+    def seg(names, left, centre='', half=0):
+        """A segment of fingers: left, centre, left mirrored; or only the
+        left half (half = 1) or only its mirror image (half = 2)."""
+        left = left.replace(' ', '')
+        spec = {0: mirror(left, centre), 1: left, 2: left[::-1]}[half]
+        toks = fingers(spec, names)
         m = DEVICES[next(t for t in toks if t != 'DUM')]
         return (m[0], m[1], m[2], toks)
 
@@ -512,31 +532,38 @@ def core(out):
     width = sum(it[0] + 1.6 for it in items)
     y = d.stack(y, 'res', items, xc - width / 2, order=ORDER)
 
-    # NMOS 4/0.5 on vss: S1's tail T, sinks P/M, level-shift feeds C/D; CTL's
-    # masters M2p/M2m (A/B) at the centre, its PMOS-master feeds F/G
+    # Rows in the order of the signal path, so that o1p/o1m and o2p/o2m run
+    # short: S1's floors and sinks, S1's pair, S1's loads, S2's pair, S2's
+    # loads and sources.
+    # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
+    # bias); S1's level-shift floor E
+    n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', E='s1.Mfe')
+    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'E'))
+    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'EE'))
+    # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
+    # M2p/M2m (A/B) inside, the level-shift feeds C/D and CTL's PMOS-master
+    # feeds F/G between; S1's floors (2/1) at the centre
     n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', D='s1.Mfd', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
-    y = row(y, seg(n, '. TT PP TT MM CC TT PP FF MM DD TT PP GG MM TT BB TT AA'))
-    # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
-    # bias), S1's floors P/M and level-shift floor E
-    n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', P='s1.Mfp', M='s1.Mfm',
-             E='s1.Mfe')
-    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q P M', 'E'))
-    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q P M', 'PEEM'))
+    left = '. TT TT CC TT FF TT DD TT GG TT PP MM BB PP MM AA PP MM'
+    y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM', 'PM'),
+            seg(n, left, half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's followers M1p/M1m
     # cross-coupled; CTL's level-shifting followers Mfp/Mfm; S2's diodes
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
             seg(dict(P='c.M1p', M='c.M1m'), '. PM'),
             seg(dict(P='c.Mfp', M='c.Mfm'), '', 'PM'))
-    # NMOS on ls2: S2's steering sinks P/M around their master S, its diodes
-    y = row(y, seg(dict(P='s2.Mcp', M='s2.Mcm', S='s2.Mns'), '. PP MM S PP MM', 'PSM'),
-            seg(dict(P='s2.Mdp', M='s2.Mdm'), '.', 'PM'))
     y += 1.0
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
             seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM', 'PSM'))
     # PMOS lvt on tail2: S2's pair ABBA (A = M1 on o1p)
     y = row(y, seg(dict(A='s2.M1', B='s2.M2'), '. AABBBBAA'))
+    y += 1.0
+    # NMOS on ls2: S2's steering sinks P/M around their master S, its diodes
+    y = row(y, seg(dict(P='s2.Mcp', M='s2.Mcm', S='s2.Mns'), '. PP MM S PP MM', 'PSM'),
+            seg(dict(P='s2.Mdp', M='s2.Mdm'), '.', 'PM'))
+    y += 1.0
     # PMOS 20/0.5 on vdd: S2's tail T, sources P/M, feeds F (gpt) and G
     # (gpm) beside CTL's masters A (gpt) and B (gpm)
     n = dict(T='s2.Mt', P='s2.Msp', M='s2.Msm', F='s2.Mpf', G='s2.Mpg', A='c.Mpt', B='c.Mpm')
@@ -544,15 +571,85 @@ def core(out):
     # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's floors P/M
     # and level-shift floor H
     n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', P='s2.Mfp', M='s2.Mfm', H='s2.Mph')
-    y = row(y, seg(n, '. UU VV R UU VV R U V'))
     y = row(y, seg(n, '. UU PP VV MM R UU PP VV MM R U V H', 'PHM'))
-
+    y = row(y, seg(n, '. UU VV R UU VV R U V'))
     bad = {k: (placed.get(k, 0), v[3]) for k, v in DEVICES.items() if placed.get(k, 0) != v[3]}
     if bad:
         raise SystemExit('finger counts (drawn, schematic): %s' % bad)
     d.x0 = min(t[2] for t in d.tracks) - 0.5
-    d.buses(PORTS, ORDER)
+    # o1p/o1m and o2p/o2m rise on lines at the rows' centre, p left of m
+    d.buses(PORTS, ORDER, {'o1p': xc - 3.0, 'o1m': xc + 3.0, 'o2p': xc - 1.2, 'o2m': xc + 1.2})
     d.write(os.path.join(out, 'badge_core.gds'))
+
+
+# ---- the drawing's device table against the schematics ----------------------
+def schematic_devices(root='netlist'):
+    """Devices of badge_core's three blocks on the core's nets, read from the
+    netlists: name -> (model, finger w, l, fingers, nets...)."""
+    def read(path):
+        text = open(path).read().replace('\n+', ' ')
+        subs, cur = {}, None
+        for line in text.splitlines():
+            t = line.split()
+            if not t or t[0].startswith('*'):
+                continue
+            if t[0].lower() == '.subckt':
+                cur = t[1]
+                subs[cur] = {'ports': t[2:], 'lines': []}
+            elif t[0].lower() == '.ends':
+                cur = None
+            elif cur:
+                subs[cur]['lines'].append(t)
+        return subs
+    subs = {}
+    for f in ('badge_core', 'badge_gcn', 'badge_gcp', 'badge_ctl'):
+        subs.update(read(os.path.join(root, f + '.spice')))
+    prefix = {'badge_gcn': 's1', 'badge_gcp': 's2', 'badge_ctl': 'c'}
+    local = {'s1': {'ls': 'ls1', 'tail': 'tail1'}, 's2': {'ls': 'ls2', 'tail': 'tail2'}, 'c': {}}
+    out = {}
+    for t in subs['badge_core']['lines']:
+        sub = t[-1]
+        pre = prefix[sub]
+        conn = dict(zip(subs[sub]['ports'], t[1:-1]))
+        for d in subs[sub]['lines']:
+            name = d[0]
+            params = dict(kv.split('=') for kv in d if '=' in kv)
+            nets = [n for n in d[1:] if '=' not in n]
+            model = nets.pop().replace('sky130_fd_pr__', '')
+            nets = [conn.get(n, local[pre].get(n, n)) for n in nets]
+            if name[0] in 'Cc' and not model.startswith('cap'):
+                out['%s.%s' % (pre, name)] = ('ideal capacitor',)
+                continue
+            w, l = float(params.get('w', 0)), float(params.get('l', 0))
+            nf = int(params.get('nf', 1))
+            m = int(float(params.get('m', 1)))
+            out['%s.%s' % (pre, name[1:] if name[0] in 'Xx' else name)] = (
+                model, round(w / nf, 4), l, nf * m, *nets)
+    return out
+
+
+def check():
+    """Prints every difference between the drawing's tables and the netlists."""
+    sch = schematic_devices()
+    drawn = {k: (v[0], float(v[1]), float(v[2]), v[3], *v[4:7]) for k, v in DEVICES.items()}
+    for k, (w, l, top, bot) in RESISTORS.items():
+        drawn[k] = ('res_high_po', float(w), float(l), 1, top, bot)
+    for k, (top, bot, w, l) in MIMS.items():
+        drawn[k] = ('cap_mim_m3_1', float(w), float(l), 1, top, bot)
+    for k, (n0, n1, w, ls) in DIVIDERS.items():
+        drawn[k] = ('res_high_po', float(w), float(sum(ls)), len(ls), n0, n1)
+    bad = 0
+    for k in sorted(set(sch) | set(drawn)):
+        a, b = drawn.get(k), sch.get(k)
+        same = (a is not None and b is not None and a[:4] == b[:4]
+                and set(a[4:6]) == set(b[4:6]) and (len(a) < 7 or a[6] in b[4:7]))
+        if a is not None and b is not None and len(a) == 7:
+            same = same and a[5] == b[5] and {a[4], a[6]} == {b[4], b[6]}
+        if not same:
+            print('%-10s drawn %s\n%-10s schematic %s' % (k, a, '', b))
+            bad += 1
+    print('%d differences' % bad)
+    return bad
 
 
 # ---- test cell: one of each device -----------------------------------------
@@ -574,5 +671,7 @@ if __name__ == '__main__':
     os.makedirs(out, exist_ok=True)
     if len(sys.argv) > 2 and sys.argv[2] == 'test':
         test_cell(out)
+    elif len(sys.argv) > 2 and sys.argv[2] == 'check':
+        sys.exit(1 if check() else 0)
     else:
         core(out)
