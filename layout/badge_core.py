@@ -257,7 +257,7 @@ class Drawing:
             for j in range(ny):
                 self.square(VIA3, ox + i * 0.4, oy + j * 0.4, 0.2)
         # bottom plate tab (met3) at the left, top strap (met4) at the right
-        return [(x + 1.5, bottom, 'down', y - 0.3, 'm3'), (x + w - 1.5, top, 'down', y + 0.5, 'm4')]
+        return [(x + 1.5, bottom, 'down', y - 0.3, 'm3'), (x + w - 1.8, top, 'down', y + 0.5, 'm4')]
 
     # ---- channels ---------------------------------------------------------
     def channel(self, terms, side, y_edge, order=None):
@@ -279,17 +279,19 @@ class Drawing:
                 self.rect(MET1, x - 0.13, y_from, x + 0.13, yt + sgn * 0.16)
                 self.square(VIA1, x, yt, 0.15)
             elif kind == 'm3':
-                self.rect(MET3, x - 1.0, y_from + 0.1, x + 1.0, yt - 0.3)
-                for dx in (-0.6, 0.0, 0.6):
+                # 3.2 um wide: a narrower tab on the plate is a 'huge' metal's
+                # notch to the kit's deck (m3.3ab)
+                self.rect(MET3, x - 1.6, y_from + 0.1, x + 1.6, yt - 0.3)
+                for dx in (-1.2, -0.6, 0.0, 0.6, 1.2):
                     self.square(VIA2, x + dx, yt, 0.2)
             elif kind == 'm4':
-                self.rect(MET4, x - 0.5, y_from, x + 0.5, yt - 0.9)
+                self.rect(MET4, x - 1.6, y_from, x + 1.6, yt - 0.9)
                 self.rect(MET3, x - 0.5, yt - 0.9, x + 0.5, yt + 0.3)
                 self.square(VIA3, x, yt - 0.6, 0.2)
                 self.square(VIA2, x, yt, 0.2)
         for net, (yt, tw) in ys.items():
             xs = [t[0] for t in terms if t[1] == net]
-            pad = 1.1 if any(len(t) > 4 for t in terms if t[1] == net) else 0.2
+            pad = 1.7 if any(len(t) > 4 for t in terms if t[1] == net) else 0.2
             self.tracks.append([net, yt, min(xs) - pad, max(xs) + pad, tw])
         return far
 

@@ -32,3 +32,28 @@ sky130A_mr.drc, Magic's full rules, netgen).
    once the core is drawn; the extracted netlist carries the real wiring.
    Checked with copies of the netlists without them: LVS matches (57 devices,
    15 ports).
+7. **m3.3ab, m4.5ab (the kit's sky130A.lydrc, run by hand with FEOL on and
+   one thread; signoff runs sky130A_mr.drc, which passed).** The MIMs' 2 um
+   met3 tab on the 14.6 um bottom plate and the 1 um met4 strap on the top
+   plate: the deck splits metal into 'huge' (3 um or wider) and the rest, and
+   reads the joint as a huge-to-narrow spacing of 0. Fix: tab and strap 3.2 um
+   wide, so that they are part of the huge shape.
+8. **licon.7 and licon.12 in sky130A.lydrc: left as they are.** licon.7 flags
+   every 0.19 x 2.0 um slot licon of a res_high_po head (the deck tests the
+   tap enclosure rule on every licon wider than 0.17 um; Magic's own
+   res_high_po_0p69 gives the same 2 errors). licon.12 ("max. sd width without
+   licon 5.7 um") is coded as "no transistor diffusion larger than 5.7 um in
+   both directions", so it flags the five unbroken finger rows with w >= 10 um
+   (S1's and S2's pairs, S1's diodes, two segments of the 20 um PMOS row),
+   whose every source and drain has licons over its full width. Breaking the
+   pairs' diffusion for it would cost their matching; sky130A_mr.drc and
+   Magic's rules pass.
+9. **Bandwidth: the extracted core's wiring on o1p/o1m and o2p/o2m**
+   (design note, not a check). With every net's met3 line left of the rows,
+   each o1/o2 track ran the full width to it: 160 fF on o1p (46 fF of it to
+   o1m) against the schematic's 8 fF estimate; the ac bench at tt fell from
+   244 to 194 MHz (S1's pole 647 -> 395 MHz). Fix: the rows in signal-path
+   order, o1p/o1m and o2p/o2m on met3 lines at the rows' centre (p left, m
+   right), 1 um between their tracks and any other, S1's sinks and floors at
+   the centre of their row: 89-94 fF on each, 217 MHz at tt and 166 MHz at
+   ss_hot (schematic 244 and 188), limit 150.
