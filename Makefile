@@ -5,6 +5,8 @@
 #   make size     the sizing script's table of each block's devices
 #   make logic    the calibration logic for d_cosim (build/logic/badge_cal.vvp)
 #   make signoff  the whole sign-off, every configuration in signoff/
+#   make layout   badge_core's GDS (build/layout), make layout-png its picture
+#   make crossings  each block's shortest bench at the crossings, outside CI
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -38,3 +40,12 @@ signoff: logic
 
 clean:
 	rm -rf build
+
+include layout/layout.mk
+
+# Each block's shortest bench at the specification's crossings (outside CI:
+# crossings/ is not under signoff/); the table goes to doc/crossings.md.
+.PHONY: crossings
+crossings: logic layout
+	-$(SIGNOFF) run crossings/crossings.toml
+	cp build/signoff/crossings/spec/table.md build/crossings-table.md
