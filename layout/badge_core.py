@@ -29,6 +29,7 @@ NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20)
 MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 NSDM, PSDM, NPC, LVTN, RPM, POLYRES, CAPM = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13), (89, 44)
 MET3TXT = (70, 5)
+DNWELL = (64, 18)
 
 # ---- rules used (um; sky130 periphery rules, checked by both decks) -----------
 SD = 0.36          # source/drain width between gates: licon 0.17 + 2 x 0.095 to poly (>= 0.055)
@@ -80,8 +81,27 @@ class Drawing:
         self.rect(LI, xc - 0.085, lo - 0.08, xc + 0.085, hi + 0.08)
         return lo - 0.06, hi + 0.06
 
+    def tap_strip(self, x0, x1, y0, net, side):
+        """A tap strip (0.41 um) over [x0, x1] at y0 with licons along it, li,
+        and an mcon at each end, where a met1 stub takes it to `net`'s track
+        on `side`. Implants and wells are the caller's."""
+        y1 = y0 + 0.41
+        ym = (y0 + y1) / 2
+        self.rect(TAP, x0, y0, x1, y1)
+        n = int((x1 - x0 - 0.57) / 0.68) + 1
+        pitch = int((x1 - x0 - 0.57) / (n - 1) / GRID) * GRID
+        xs = [snap(x0 + 0.285 + i * pitch) for i in range(n - 1)] + [snap(x1 - 0.285)]
+        for x in xs:
+            self.square(LICON, x, ym, LC)
+        self.rect(LI, x0 + 0.12, ym - 0.085, x1 - 0.12, ym + 0.085)
+        terms = []
+        for x in (xs[0], xs[-1]):
+            self.square(MCON, x, ym, LC)
+            terms.append((x, net, side, ym - 0.145 if side == 'up' else ym + 0.145))
+        return terms
+
     # ---- MOS finger row ---------------------------------------------------
-    def mos_row(self, yb, segments, devices, xc=None):
+    def mos_row(self, yb, segments, devices, xc=None, body=None):
         """A row of fingers with its diffusion at y = yb.
 
         segments: list of (model, w, l, tokens); each token names a device of
@@ -90,7 +110,7 @@ class Drawing:
         drain; where they can't, the diffusion is broken. Returns the
         terminals [(x, net, 'down'|'up', y_from)] and the row's top."""
         pmos = segments[0][0].startswith('pfet')
-        body = 'vdd' if pmos else 'vss'
+        body = body or ('vdd' if pmos else 'vss')
         # lay out fingers: list of segments of (sd nets, gate nets, model, w, l)
         diffs = []
         for model, w, l, tokens in segments:
@@ -126,15 +146,7 @@ class Drawing:
         ty0 = yb + wmax + 0.30
         ty1 = ty0 + 0.41
         tx0, tx1 = xmin - 0.9, xmax + 0.9
-        self.rect(TAP, tx0, ty0, tx1, ty1)
-        n = int((tx1 - tx0 - 0.4) / 0.68) + 1
-        for i in range(n):
-            self.square(LICON, tx0 + 0.2 + LC / 2 + i * 0.68, (ty0 + ty1) / 2, LC)
-        self.rect(LI, tx0 + 0.12, (ty0 + ty1) / 2 - 0.085, tx0 + 0.2 + LC + (n - 1) * 0.68 + 0.08,
-                  (ty0 + ty1) / 2 + 0.085)
-        for ex in (tx0 + 0.2 + LC / 2, tx0 + 0.2 + LC / 2 + (n - 1) * 0.68):
-            self.square(MCON, ex, (ty0 + ty1) / 2, LC)
-            terms.append((ex, body, 'up', (ty0 + ty1) / 2 - 0.145))
+        terms += self.tap_strip(tx0, tx1, ty0, body, 'up')
         mid = yb + wmax + 0.15
         bot = yb - 0.2
         if wmax > 12:
@@ -142,14 +154,7 @@ class Drawing:
             # more than 15 um from a tap (LU.2, LU.3)
             by1 = yb - 0.75
             by0 = by1 - 0.41
-            self.rect(TAP, tx0, by0, tx1, by1)
-            for i in range(n):
-                self.square(LICON, tx0 + 0.2 + LC / 2 + i * 0.68, (by0 + by1) / 2, LC)
-            self.rect(LI, tx0 + 0.12, (by0 + by1) / 2 - 0.085, tx0 + 0.2 + LC + (n - 1) * 0.68 + 0.08,
-                      (by0 + by1) / 2 + 0.085)
-            for ex in (tx0 + 0.2 + LC / 2, tx0 + 0.2 + LC / 2 + (n - 1) * 0.68):
-                self.square(MCON, ex, (by0 + by1) / 2, LC)
-                terms.append((ex, body, 'down', (by0 + by1) / 2 + 0.145))
+            terms += self.tap_strip(tx0, tx1, by0, body, 'down')
             self.rect(PSDM if not pmos else NSDM, tx0 - 0.125, by0 - 0.125, tx1 + 0.125, by1 + 0.125)
             bot = by0 - 0.2
         if pmos:
@@ -159,6 +164,7 @@ class Drawing:
         else:
             self.rect(NSDM, tx0 - 0.125, yb - 0.125, tx1 + 0.125, mid)
             self.rect(PSDM, tx0 - 0.125, mid, tx1 + 0.125, ty1 + 0.125)
+        self.last_row = (tx0, tx1, yb, ty1)
         return terms, ty1 + 0.2
 
     @staticmethod
@@ -211,6 +217,35 @@ class Drawing:
             s1 = segs[-1]
             segs[-1] = (s1[0] + [s1[0][-1]], s1[1] + [s1[0][-1]], model, w, l)
         return segs
+
+    # ---- NMOS in isolated p-wells ------------------------------------------
+    def iso_row(self, yb, pockets, devices):
+        """NMOS pockets side by side, each in its own p-well over one deep
+        n-well: pockets = [(xc, segments, body net)]. The n-well is a ring
+        round the deep n-well with a wall between pockets (0.4 um outside the
+        deep n-well, 1.03 um inside it), tied to vdd by an n-tap strip above
+        the pockets. Returns the terminals and the top."""
+        terms, holes = [], []
+        for xc, segments, body in pockets:
+            t, top = self.mos_row(yb, segments, devices, xc=xc, body=body)
+            terms += t
+            tx0, tx1, _, ty1 = self.last_row
+            holes.append((tx0 - 0.5, yb - 1.05, tx1 + 0.5, ty1 + 0.5))
+        hx0 = min(h[0] for h in holes)
+        hx1 = max(h[2] for h in holes)
+        hy0, hy1 = holes[0][1], holes[0][3]
+        dn = (hx0 - 1.03, hy0 - 1.03, hx1 + 1.03, hy1 + 2.2)
+        self.rect(DNWELL, *dn)
+        ring = gdstk.rectangle((dn[0] - 0.4, dn[1] - 0.4), (dn[2] + 0.4, dn[3] + 0.4))
+        cut = [gdstk.rectangle((snap(h[0]), snap(h[1])), (snap(h[2]), snap(h[3]))) for h in holes]
+        for poly in gdstk.boolean(ring, cut, 'not', layer=NWELL[0], datatype=NWELL[1]):
+            self.cell.add(poly)
+        # n-tap strip in the ring above the pockets, tied to vdd at both ends
+        ny0 = hy1 + 0.6
+        ny1 = ny0 + 0.41
+        self.rect(NSDM, hx0 - 0.125, ny0 - 0.125, hx1 + 0.125, ny1 + 0.125)
+        terms += self.tap_strip(hx0, hx1, ny0, 'vdd', 'up')
+        return terms, dn[3] + 0.4
 
     # ---- res_high_po ------------------------------------------------------
     def resistor(self, xc, y0, w, l, bottom, top):
@@ -332,14 +367,27 @@ class Drawing:
             terms, top = self.mos_row(yb, segments, devices, xc=args[2] if len(args) > 2 else None)
             self.channel([t for t in terms if t[2] == 'down'], 'down', yb - edge, order)
             return self.channel([t for t in terms if t[2] == 'up'], 'up', top, order)
+        if kind == 'iso':
+            pockets, devices = args[0], args[1]
+            gnets = set()
+            for xc, segments, body in pockets:
+                for model, w, l, tokens in segments:
+                    for sds, gates, *_ in self._chain(model, w, l, tokens, devices):
+                        gnets |= set(gates)
+            yb = y + self.channel_height(gnets, order) + 2.6
+            terms, top = self.iso_row(yb, pockets, devices)
+            self.channel([t for t in terms if t[2] == 'down'], 'down', yb - 2.6, order)
+            return self.channel([t for t in terms if t[2] == 'up'], 'up', top, order)
         if kind == 'res':
             items, x = args[0], args[1]
+            pitch = args[2] if len(args) > 2 else None
             y0 = y + self.channel_height([it[3] for it in items], order) + 0.2
             terms, top = [], y0
             for w, l, top_net, bottom_net in items:
-                terms += self.resistor(x + w / 2, y0, w, l, bottom_net, top_net)
+                step = pitch or w + 1.6
+                terms += self.resistor(x + step / 2, y0, w, l, bottom_net, top_net)
                 top = max(top, y0 + l + 4.16 + 0.3)
-                x += w + 1.6
+                x += step
             self.channel([t for t in terms if t[2] == 'down'], 'down', y0 - 0.3, order)
             return self.channel([t for t in terms if t[2] == 'up'], 'up', top, order)
         if kind == 'mim':
@@ -411,73 +459,95 @@ DEVICES = {
     's1.Mt': (NF, 4, 0.5, 24, 'tail1', 'gnp', 'vss'),
     's1.Msp': (NF, 4, 0.5, 12, 'o1p', 'gnm', 'vss'),
     's1.Msm': (NF, 4, 0.5, 12, 'o1m', 'gnm', 'vss'),
-    's1.Mfp': (NF, 2, 1, 5, 'o1p', 'ibc', 'vss'),
-    's1.Mfm': (NF, 2, 1, 5, 'o1m', 'ibc', 'vss'),
+    's1.Mfp': (NF, 2, 1, 9, 'o1p', 'ibc', 'vss'),
+    's1.Mfm': (NF, 2, 1, 9, 'o1m', 'ibc', 'vss'),
     's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'ls1'),
     's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'ls1'),
     's1.Mcp': (PL, 10, 0.5, 9, 'o1p', 'gps', 'ls1'),
     's1.Mcm': (PL, 10, 0.5, 9, 'o1m', 'gps', 'ls1'),
-    's1.Mps': (PL, 10, 0.5, 3, 'gps', 'gps', 'ls1'),
-    's1.Mfc': (NF, 4, 0.5, 4, 'gps', 'gnp', 'vss'),
-    's1.Mfd': (NF, 4, 0.5, 4, 'ls1', 'gnm', 'vss'),
+    's1.Mps': (PL, 10, 0.5, 3, 'gpsd', 'gps', 'ls1'),
+    's1.Mfc': (NF, 4, 0.5, 4, 'gpsf', 'gnp', 'vss'),
+    's1.Mfd': (NF, 4, 0.5, 12, 'ls1', 'gnp', 'vss'),
     's1.Mfe': (NF, 2, 1, 3, 'ls1', 'ibc', 'vss'),
     # S2 (badge_gcp): inp/inm = o1p/o1m, outp/outm = o2p/o2m
     's2.M1': (PL, 10, 0.35, 8, 'o2m', 'o1p', 'tail2'),
     's2.M2': (PL, 10, 0.35, 8, 'o2p', 'o1m', 'tail2'),
     's2.Mt': (PF, 20, 0.5, 18, 'tail2', 'gpt', 'vdd'),
+    's2.Mpt': (PF, 20, 0.5, 3, 'rt', 'gpt', 'vdd'),
+    's2.Mrp': (PL, 13.33, 0.35, 1, 'gpt', 'o1p', 'rt'),
+    's2.Mrm': (PL, 13.33, 0.35, 1, 'gpt', 'o1m', 'rt'),
     's2.Msp': (PF, 20, 0.5, 9, 'o2p', 'gpm', 'vdd'),
     's2.Msm': (PF, 20, 0.5, 9, 'o2m', 'gpm', 'vdd'),
-    's2.Mfp': (PF, 4, 1, 9, 'o2p', 'gpf', 'vdd'),
-    's2.Mfm': (PF, 4, 1, 9, 'o2m', 'gpf', 'vdd'),
-    's2.Mdp': (NL, 8, 0.15, 1, 'o2p', 'o2p', 'ls2'),
-    's2.Mdm': (NL, 8, 0.15, 1, 'o2m', 'o2m', 'ls2'),
+    's2.Mfp': (PF, 20, 0.5, 2, 'o2p', 'gpt', 'vdd'),
+    's2.Mfm': (PF, 20, 0.5, 2, 'o2m', 'gpt', 'vdd'),
+    's2.Mgp': (PF, 20, 0.5, 2, 'o2p', 'gpm', 'vdd'),
+    's2.Mgm': (PF, 20, 0.5, 2, 'o2m', 'gpm', 'vdd'),
+    's2.Mdp': (NL, 5, 0.3, 2, 'o2p', 'o2p', 'ls2'),
+    's2.Mdm': (NL, 5, 0.3, 2, 'o2m', 'o2m', 'ls2'),
     's2.Mcp': (NF, 4, 0.5, 9, 'o2p', 'gns', 'ls2'),
     's2.Mcm': (NF, 4, 0.5, 9, 'o2m', 'gns', 'ls2'),
-    's2.Mns': (NF, 4, 0.5, 3, 'gns', 'gns', 'ls2'),
-    's2.Mpf': (PF, 20, 0.5, 3, 'gns', 'gpt', 'vdd'),
+    's2.Mns': (NF, 4, 0.5, 3, 'gnsd', 'gns', 'ls2'),
+    's2.Mpf': (PF, 20, 0.5, 3, 'gnsf', 'gpt', 'vdd'),
     's2.Mpg': (PF, 20, 0.5, 3, 'ls2', 'gpm', 'vdd'),
     's2.Mph': (PF, 4, 1, 3, 'ls2', 'gpf', 'vdd'),
-    # CTL (badge_ctl)
+    # CTL (badge_ctl); M1p and M1m stand in their own p-wells, bulk on source
     'c.Mnr': (NF, 2, 1, 8, 'ibc', 'ibc', 'vss'),
     'c.Mnp': (NF, 2, 1, 8, 'gpf', 'ibc', 'vss'),
-    'c.Mpr': (PF, 4, 1, 8, 'gpf', 'gpf', 'vdd'),
-    'c.Mtr': (NF, 2, 1, 12, 'itr', 'ibc', 'vss'),
+    'c.Mpr': (PF, 4, 1, 8, 'gpfd', 'gpf', 'vdd'),
+    'c.Mtr': (NF, 2, 1, 13, 'itr', 'ibc', 'vss'),
     'c.M1p': (NL, 10, 0.5, 2, 'dp', 'ap', 'sp'),
     'c.M1m': (NL, 10, 0.5, 2, 'dm', 'am', 'sm'),
     'c.Mbp': (PF, 4, 1, 20, 'dp', 'gpf', 'vdd'),
     'c.Mbm': (PF, 4, 1, 20, 'dm', 'gpf', 'vdd'),
-    'c.Mfp': (NL, 16, 0.5, 1, 'vdd', 'dp', 'gnm'),
-    'c.Mfm': (NL, 16, 0.5, 1, 'vdd', 'dm', 'gnp'),
+    'c.Mfp': (NL, 16, 0.5, 4, 'vdd', 'dp', 'gnm'),
+    'c.Mfm': (NL, 16, 0.5, 4, 'vdd', 'dm', 'gnp'),
     'c.Mfbp': (NF, 2, 1, 16, 'gnm', 'ibc', 'vss'),
     'c.Mfbm': (NF, 2, 1, 16, 'gnp', 'ibc', 'vss'),
     'c.M2p': (NF, 4, 0.5, 4, 'sp', 'gnm', 'vss'),
     'c.M2m': (NF, 4, 0.5, 4, 'sm', 'gnp', 'vss'),
     'c.Mfa': (NF, 4, 0.5, 4, 'gpt', 'gnp', 'vss'),
-    'c.Mpt': (PF, 20, 0.5, 3, 'gpt', 'gpt', 'vdd'),
     'c.Mfb': (NF, 4, 0.5, 4, 'gpm', 'gnm', 'vss'),
-    'c.Mpm': (PF, 20, 0.5, 3, 'gpm', 'gpm', 'vdd'),
+    'c.Mpm': (PF, 20, 0.5, 3, 'gpmd', 'gpm', 'vdd'),
 }
-# res_high_po pieces: name: (w, l, top net, bottom net); a long resistor is
-# drawn as the schematic's pieces in series, joined in the channels.
+# res_high_po, one piece each as the schematics write them:
+# name: (w, l, net a, net b); the row decides which end is up
 RESISTORS = {
-    's1.Rls': (2, 2.1, 'vdd', 'ls1'),
-    's2.Rls': (2, 0.75, 'ls2', 'vss'),
-    'c.Rdeg': (1, 25.5, 'sm', 'sp'),
-}
-DIVIDERS = {   # each 40 k of the 2:1 dividers, as (ends, pieces of w x l)
-    'c.Rap': ('ctlp', 'ap', 1, [30, 30, 30, 30]),
-    'c.Rbp': ('ap', 'v12', 1, [30, 30, 30, 30]),
-    'c.Ram': ('ctln', 'am', 1, [30, 30, 30, 30]),
-    'c.Rbm': ('am', 'v12', 1, [30, 30, 30, 30]),
+    's1.Rls': (5.73, 7.4, 'vdd', 'ls1'),
+    's1.Rps': (0.69, 4.93, 'gpsd', 'gps'),
+    's1.Rfc': (0.69, 2.28, 'gps', 'gpsf'),
+    's2.Rls1': (5.73, 10.6, 'ls2', 'vss'),
+    's2.Rls2': (5.73, 10.6, 'ls2', 'vss'),
+    's2.Rls3': (5.73, 10.6, 'ls2', 'vss'),
+    's2.Rls4': (5.73, 10.6, 'ls2', 'vss'),
+    's2.Rns': (0.69, 2.28, 'gns', 'gnsd'),
+    's2.Rpf': (0.69, 6.83, 'gnsf', 'gns'),
+    'c.Rpr1': (0.69, 28.03, 'gpfd', 'gpfm'),
+    'c.Rpr2': (0.69, 28.03, 'gpfm', 'gpf'),
+    'c.Rap1': (0.69, 27.15, 'ctlp', 'ap1'),
+    'c.Rap2': (0.69, 27.15, 'ap1', 'ap2'),
+    'c.Rap3': (0.69, 27.15, 'ap2', 'ap'),
+    'c.Rbp1': (0.69, 27.15, 'ap', 'bp1'),
+    'c.Rbp2': (0.69, 27.15, 'bp1', 'bp2'),
+    'c.Rbp3': (0.69, 27.15, 'bp2', 'v12'),
+    'c.Ram1': (0.69, 27.15, 'ctln', 'am1'),
+    'c.Ram2': (0.69, 27.15, 'am1', 'am2'),
+    'c.Ram3': (0.69, 27.15, 'am2', 'am'),
+    'c.Rbm1': (0.69, 27.15, 'am', 'bm1'),
+    'c.Rbm2': (0.69, 27.15, 'bm1', 'bm2'),
+    'c.Rbm3': (0.69, 27.15, 'bm2', 'v12'),
+    'c.Rdeg1': (1.41, 19.12, 'sp', 'sd'),
+    'c.Rdeg2': (1.41, 19.12, 'sd', 'sm'),
+    'c.Rpm': (0.69, 12.24, 'gpmd', 'gpm'),
 }
 MIMS = {'c.Ccp': ('dp', 'vss', 14, 14), 'c.Ccm': ('dm', 'vss', 14, 14)}
 
 PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', 'itr',
          'o1p', 'o1m', 'gnp', 'gnm']
 # bus and track order: p and m nets side by side
-ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gnp', 'gnm', 'gpt', 'gpm', 'gp', 'gm', 'tail1',
-         'o1p', 'o1m', 'ls1', 'gps', 'tail2', 'o2p', 'o2m', 'ls2', 'gns', 'ctlp', 'ctln',
-         'ap', 'am', 'v12', 'sp', 'sm', 'dp', 'dm']
+ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gpm', 'gpmd',
+         'gp', 'gm', 'tail1', 'o1p', 'o1m', 'ls1', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
+         'o2p', 'o2m', 'ls2', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
+         'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm']
 
 
 def mirror(left, centre=''):
@@ -492,18 +562,33 @@ def fingers(spec, names):
     return [('DUM' if c == '.' else names[c]) for c in spec.replace(' ', '')]
 
 
+def chain(names, first='bottom'):
+    """Resistor pieces in series, as (w, l, top net, bottom net): the first
+    net of the first piece on `first`, each joint on one side, so that it
+    lies in one channel."""
+    items, side = [], first
+    for n in names:
+        w, l, a, b = RESISTORS[n]
+        items.append((w, l, b, a) if side == 'bottom' else (w, l, a, b))
+        side = 'top' if side == 'bottom' else 'bottom'
+    return items
+
+
 def core(out):
     d = Drawing('badge_core')
     devs = {k: v[4:] for k, v in DEVICES.items()}
     placed = {}
     xc = 60.0           # rows are centred on x = xc
 
-    def row(y, *segs):
+    def count(segs):
         for model, w, l, toks in segs:
             for t in toks:
                 if t != 'DUM':
                     assert DEVICES[t][:3] == (model, w, l), t
                     placed[t] = placed.get(t, 0) + 1
+
+    def row(y, *segs):
+        count(segs)
         return d.stack(y, 'mos', list(segs), devs, xc, order=ORDER)
 
     def seg(names, left, centre='', half=0):
@@ -518,63 +603,84 @@ def core(out):
     y = 0.0
     # MIMs: CTL's loop capacitors, dp and dm side by side
     y = d.stack(y, 'mim', [MIMS['c.Ccp'], MIMS['c.Ccm']], xc - 15.5, order=ORDER)
-    # resistors: the dividers' pieces interleaved a b c d d c b a ...
-    # (common centroid), Rdeg at the centre, the level shifts at the ends
+    # Long resistors at one pitch: the dividers' twelve pieces on 17 places
+    # so that Rap, Rbp, Ram and Rbm have one centroid (place 8), p and m
+    # mirror images (Rap on 0, 11, 13; Ram on 3, 5, 16; Rbp on 1, 9, 14; Rbm
+    # on 2, 7, 15); Rdeg's pieces on 6 and 10, Rpr's on 4 and 12, Rpm on 8.
     pieces = {}
-    for name, (n0, n1, w, ls) in DIVIDERS.items():
-        nets = [n0] + ['%s_%d' % (name[2:], i + 1) for i in range(len(ls) - 1)] + [n1]
-        pieces[name] = [(w, l, nets[i + 1], nets[i]) if i % 2 == 0 else (w, l, nets[i], nets[i + 1])
-                        for i, l in enumerate(ls)]
-    seq = []
-    for k in range(len(pieces['c.Rap'])):
-        group = ['c.Rap', 'c.Rbp', 'c.Ram', 'c.Rbm']
-        seq += [pieces[n][k] for n in (group if k % 2 == 0 else group[::-1])]
-    half = len(seq) // 2
-    items = [RESISTORS['s1.Rls']] + seq[:half] + [RESISTORS['c.Rdeg']] + seq[half:] + [RESISTORS['s2.Rls']]
+    for name, first in (('Rap', 'bottom'), ('Rbp', 'top'), ('Ram', 'bottom'), ('Rbm', 'top'),
+                        ('Rdeg', 'bottom'), ('Rpr', 'bottom')):
+        pieces[name] = chain(['c.%s%d' % (name, i) for i in (1, 2, 3) if 'c.%s%d' % (name, i) in RESISTORS],
+                             first)
+    pieces['Rpm'] = chain(['c.Rpm'])
+    places = ['Rap', 'Rbp', 'Rbm', 'Ram', 'Rpr', 'Ram', 'Rdeg', 'Rbm', 'Rpm', 'Rbp', 'Rdeg', 'Rap',
+              'Rpr', 'Rap', 'Rbp', 'Rbm', 'Ram']
+    items = [pieces[n].pop(0) for n in places]
+    assert not any(pieces.values())
+    pitch = 3.1
+    y = d.stack(y, 'res', items, xc - pitch * len(items) / 2, pitch, order=ORDER)
+    # Short resistors: S1's level shift, S2's four in parallel, the masters'
+    # drain resistors
+    items = (chain(['s1.Rls'], 'top') + chain(['s1.Rps', 's1.Rfc']) + chain(['s2.Rls1'], 'top')
+             + chain(['s2.Rls2'], 'top') + chain(['s2.Rls3'], 'top') + chain(['s2.Rls4'], 'top')
+             + chain(['s2.Rns']) + chain(['s2.Rpf'], 'top'))
     width = sum(it[0] + 1.6 for it in items)
     y = d.stack(y, 'res', items, xc - width / 2, order=ORDER)
 
     # Rows in the order of the signal path, so that o1p/o1m and o2p/o2m run
-    # short: S1's floors and sinks, S1's pair, S1's loads, S2's pair, S2's
+    # short: S1's sinks and floors, S1's pair, S1's loads, S2's pair, S2's
     # loads and sources.
     # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
     # bias); S1's level-shift floor E
     n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', E='s1.Mfe')
     y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'E'))
-    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'EE'))
+    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'EQE'))
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
-    # M2p/M2m (A/B) inside, the level-shift feeds C/D and CTL's PMOS-master
+    # M2p/M2m (A/B) inside, S1's level-shift feeds C/D and CTL's PMOS-master
     # feeds F/G between; S1's floors (2/1) at the centre
     n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', D='s1.Mfd', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
-    left = '. TT TT CC TT FF TT DD TT GG TT PP MM BB PP MM AA PP MM'
-    y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM', 'PM'),
+    left = '. TT DD TT CC TT DD FF TT GG TT DD TT PP MM BB PP MM AA PP MM'
+    y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
             seg(n, left, half=2))
-    # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's followers M1p/M1m
-    # cross-coupled; CTL's level-shifting followers Mfp/Mfm; S2's diodes
+    # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
+    # followers Mfp/Mfm (P/M) PMMP PMMP
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
-            seg(dict(P='c.M1p', M='c.M1m'), '. PM'),
-            seg(dict(P='c.Mfp', M='c.Mfm'), '', 'PM'))
-    y += 1.0
+            seg(dict(P='c.Mfp', M='c.Mfm'), '. PMMP'))
+    # CTL's followers M1p/M1m, each finger in its own p-well (bulk on its
+    # source) over one deep n-well: P M M P
+    pocket = 7.4        # a pocket's p-well and a 1.6 um n-well wall
+    pk = []
+    for i, (name, body) in enumerate((('c.M1p', 'sp'), ('c.M1m', 'sm'), ('c.M1m', 'sm'), ('c.M1p', 'sp'))):
+        sg = seg({'P': name}, '.', 'P')
+        count([sg])
+        pk.append((xc + (i - 1.5) * pocket, [sg], body))
+    y = d.stack(y, 'iso', pk, devs, order=ORDER)
+    y += 4.5            # deep n-well to the next n-well (nwell.7)
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
             seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM', 'PSM'))
-    # PMOS lvt on tail2: S2's pair ABBA (A = M1 on o1p)
-    y = row(y, seg(dict(A='s2.M1', B='s2.M2'), '. AABBBBAA'))
+    # PMOS lvt on tail2: S2's pair ABBA (A = M1 on o1p); its tail master's
+    # replica pair on rt (P on o1p, M on o1m)
+    y = row(y, seg(dict(A='s2.M1', B='s2.M2'), '. AABBBBAA'),
+            seg(dict(P='s2.Mrp', M='s2.Mrm'), '.', 'PM'))
     y += 1.0
-    # NMOS on ls2: S2's steering sinks P/M around their master S, its diodes
+    # NMOS on ls2: S2's steering sinks P/M around their master S; its diodes
     y = row(y, seg(dict(P='s2.Mcp', M='s2.Mcm', S='s2.Mns'), '. PP MM S PP MM', 'PSM'),
-            seg(dict(P='s2.Mdp', M='s2.Mdm'), '.', 'PM'))
+            seg(dict(P='s2.Mdp', M='s2.Mdm'), '. PM'))
     y += 1.0
-    # PMOS 20/0.5 on vdd: S2's tail T, sources P/M, feeds F (gpt) and G
-    # (gpm) beside CTL's masters A (gpt) and B (gpm)
-    n = dict(T='s2.Mt', P='s2.Msp', M='s2.Msm', F='s2.Mpf', G='s2.Mpg', A='c.Mpt', B='c.Mpm')
-    y = row(y, seg(n, '. TT PP TT MM A TT PP F TT MM G T B', 'PFABGM'))
-    # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's floors P/M
-    # and level-shift floor H
-    n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', P='s2.Mfp', M='s2.Mfm', H='s2.Mph')
-    y = row(y, seg(n, '. UU PP VV MM R UU PP VV MM R U V H', 'PHM'))
+    # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
+    # floors F/f (gpt) and G/g (gpm), the steering master's feed K, the
+    # level-shift feed L, CTL's master B (gpm)
+    n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', F='s2.Mfp', f='s2.Mfm', G='s2.Mgp',
+             g='s2.Mgm', K='s2.Mpf', L='s2.Mpg', B='c.Mpm')
+    y = row(y, seg(n, '. TT PP TT MM F f TT PP G g TT MM T A K L B', 'PAKBLM'))
+    # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's
+    # level-shift floor H
+    n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', H='s2.Mph')
+    y = row(y, seg(n, '. UU VV R UU VV R U V', 'HHH'))
     y = row(y, seg(n, '. UU VV R UU VV R U V'))
+
     bad = {k: (placed.get(k, 0), v[3]) for k, v in DEVICES.items() if placed.get(k, 0) != v[3]}
     if bad:
         raise SystemExit('finger counts (drawn, schematic): %s' % bad)
@@ -638,8 +744,6 @@ def check():
         drawn[k] = ('res_high_po', float(w), float(l), 1, top, bot)
     for k, (top, bot, w, l) in MIMS.items():
         drawn[k] = ('cap_mim_m3_1', float(w), float(l), 1, top, bot)
-    for k, (n0, n1, w, ls) in DIVIDERS.items():
-        drawn[k] = ('res_high_po', float(w), float(sum(ls)), len(ls), n0, n1)
     bad = 0
     for k in sorted(set(sch) | set(drawn)):
         a, b = drawn.get(k), sch.get(k)
@@ -663,7 +767,10 @@ def test_cell(out):
     y = d.stack(y + 1.0, 'mos', [('pfet_01v8_lvt', 4, 0.35, ['DUM', 'MP', 'DUM'])], devs)
     y = d.stack(y, 'res', [(1.0, 10.0, 'r2', 'r1')], d.x0)
     y = d.stack(y, 'mim', [('c1', 'vss', 14.0, 14.0)], d.x0)
-    nets = ['vdd', 'vss', 'd1', 'g1', 'd2', 'g2', 'r1', 'r2', 'c1']
+    devs.update({'MI': ('d3', 'g3', 's3'), 'MJ': ('d4', 'g4', 's4')})
+    y = d.stack(y + 5.0, 'iso', [(d.x0 + 3, [('nfet_01v8_lvt', 10, 0.5, ['MI'])], 's3'),
+                                 (d.x0 + 9, [('nfet_01v8_lvt', 10, 0.5, ['MJ'])], 's4')], devs)
+    nets = ['vdd', 'vss', 'd1', 'g1', 'd2', 'g2', 'r1', 'r2', 'c1', 'd3', 'g3', 's3', 'd4', 'g4', 's4']
     d.buses(nets, nets)
     d.write(os.path.join(out, 'badge_test.gds'))
 
