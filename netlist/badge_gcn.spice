@@ -3,41 +3,48 @@
 * Gain A = gm(pair at I0(1+x)) / gm(diode at I0(1-x+f)), about
 * sqrt((1+x)/(1-x+f)) in square law and steeper in moderate inversion.
 * I0 = 150 uA, f = 0.15. Currents come from CTL's masters (badge_ctl):
-*   gnp  NMOS gate, Ib(1+x) per 4/0.5 unit          (Ib = 50 uA = I0/3)
-*   gnm  NMOS gate, Ib(1-x) per 4/0.5 unit
+*   gnp  NMOS gate, Ib(1+x) per 4 units of 4/0.5     (Ib = 50 uA = I0/3)
+*   gnm  NMOS gate, Ib(1-x) per 4 units of 4/0.5
 *   gnf  NMOS gate, 2.5 uA per 2/1 unit (fixed, from iref)
 *   (the steering sources' master stands on LS1 itself, in this cell)
-* KCL at each output: diode = steer I0(1+x) + sink I0(1-x) + floor f*I0
-* - pair I0(1+x) = I0(1-x+f); LS1 carries (4+2f)*I0 plus the master's
-* (2+f)*Ib, whatever x is, so R_LS sets Voff1 = vdd - LS1.
+* KCL at each output: diode + steer I0(1+x) = pair I0(1+x) + sink I0(1-x)
+* + floor f*I0, so diode = I0(1-x+f); LS1 carries (4+2f)*I0 plus 4*Ib(1+x)
+* and 7.5 uA, so R_LS sets Voff1 = vdd - LS1, rising with x.
 * Polarity: the device gated by inp drains into outm, so
 * outp - outm = +A (inp - inm).
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
 .subckt badge_gcn vdd vss inp inm outp outm gnp gnm gnf
-* Level shift: R_LS from vdd to ls carries 4.3*I0 + 2.15*Ib = 752 uA; 530 ohm
-* (res_high_po 2 um wide: body 1.4 sq + heads) gives Voff1 = 0.4 V, which
-* covers S2's tail Vdsat + 50 mV + the Vsg gap of S2's pair over S1's diode at
-* x = +0.7 (review R5).
-XRls vdd ls vss sky130_fd_pr__res_high_po w=2 l=2.1 mult=1
+* Level shift: R_LS from vdd to ls carries 4.3*I0 + 7.5 uA + Ib(1+x) of the
+* steering master and 3*Ib(1+x) of XMfd, 650 uA + 4*Ib(1+x) (0.85 mA at x = 0,
+* tt). The 4*Ib(1+x) makes Voff1 track x (the architecture's provision): 433
+* ohm (res_high_po 5.73 x 7.4 um, heads 14 %) gives Voff1 = 0.38 V at
+* x = -0.7 and 0.52 V at +0.7 (tt; 0.35-0.49 V at ss_cold, op bench), so
+* CM1 = vdd - Voff1 - Vsg(diode)
+* rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair, and
+* falls at +0.7, where S2's tail needs its Vsd (review R5). A fixed Voff1 of
+* 0.30 V (400 ohm, with a complement Ib(1-x) for XMfd) left S2's tail 27 mV
+* over Vdsat at x = +0.7, ss_hot. Voff1 follows iref * R of the same
+* poly, so it holds over the corners. The tracking costs 0.2 mW.
+XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=7.4 mult=1
 * Input pair: lvt so the tail keeps >= 0.2 V at 0.95 V input CM, ss_cold;
 * W*L = 20 um2 a device for sigma(Vos) about 1 mV; gm/ID 12..19 over x.
 XM1 outm inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 XM2 outp inm tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
-* Tail 2*I0(1+x) = 6 * Ib(1+x): 24 units of CTL's gnp master (6x of its 4 units).
+* Tail 2*I0(1+x) = 6 * Ib(1+x): 24 units of CTL's gnp master (6x of its 4
+* units). Its Vds (0.22 V at x = +0.7, 0.3 V at -0.7) is near the master's
+* (0.21-0.5 V), closest at x = +0.7, where the diode current is a small
+* difference of large copies (review R2).
 XMt tail gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
 * Sinks I0(1-x) = 3 * Ib(1-x) at each output: 12 units of gnm; separate
 * instances a side so that their mismatch is drawn apart.
 XMsp outp gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 XMsm outm gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
-* Floor f*I0 = 22.5 uA at each output by design, so a diode never starves at
-* x = +0.7 or an overshoot to +0.8 (review R2). The sinks run at Vds = CM1
-* (0.9 V) against their master's 0.3-0.55 V and give about 10 uA more than
-* 3*Ib(1-x); the floor is cut to 5 units (12.5 uA) so that the sum is the
-* designed I0(1-x+f) (op bench: within 5 % at x = 0 and +0.7, tt).
-XMfp outp gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
-XMfm outm gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
+* Floor f*I0 = 22.5 uA at each output (9 units of gnf), so a diode never
+* starves at x = +0.7 or an overshoot to +0.8 (review R2).
+XMfp outp gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
+XMfm outm gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
 * Diode loads: lvt PMOS from ls; 67-277 uA over x. W = 96 keeps Vsg at
 * 277 uA (x = -0.7) near 0.55 V at tt, so that CM1 leaves S2's pair its Vsd
 * (review R5), with gm/ID 10-17 over x; its Cgs is a third of the node.
@@ -48,11 +55,22 @@ XMdm outm outm ls vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13
 * a separate replica node missed by 20 mV moved the copies 20%).
 XMcp outp gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9
 XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9
-* Master: 3 units fed Ib(1+x) by 4 units of gnp; its complement Ib(1-x) + f*Ib
-* (4 units of gnm, 3 of gnf) also hangs on ls, so ls's current stays constant.
-XMps gps gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
-XMfc gps gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-XMfd ls gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+* Master: 3 units fed Ib(1+x) by 4 units of gnp (XMfc). Its drain sits
+* Ib(1+x)*Rps above its gate, so its Vsd is its Vsg less that drop: the
+* copies' Vsd is the diode's Vsg (ls - CM1), 0.2 V under the master's Vsg at
+* x = +0.7 and equal at x = -0.7, as the drop is (2.85 k: 0.22 V at 77 uA,
+* 0.03 V at 12 uA). Without it the copies gave 10 % less than 3x at x = +0.7,
+* ss_cold. XMfd (12 units of gnp, 3*Ib(1+x)) and XMfe (3 units of gnf) also
+* hang on ls, so that Voff1 tracks x (see R_LS above).
+XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=4.93 mult=1
+* XMfc's drain sits Ib(1+x)*Rfc under gps, so at x = +0.7 it runs at the
+* tail's Vds (0.22 V, not 0.35 V, which gave 4 % more than the tail's share):
+* the tail and its opposing steering current then err alike and cancel in
+* the diode (1.6 k: 0.12 V at 77 uA).
+XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
+XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 * Estimated wire loads (go once the cell is drawn and extracted).
 Cw_outp outp vss 8f

@@ -67,12 +67,14 @@ XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.
 
 * --- cascode bias that follows the tail nodes ---
 * cascode-bias source: 20 uA from ibo through its own PMOS mirror (MNB into
-* the diode MPB, copied by MRP). It must not hang on pg: at power-up the
+* the diode MPB, copied by MRP; 12/0.5 each, Vdsat about 0.2 V, so that MRP
+* keeps its Vsd at ss_hot when the tails ride high at x = -0.7: at 3/0.5 its
+* Vdsat was 0.38 V and its margin -77 mV). It must not hang on pg: at power-up the
 * output CM starts high, the CM loop drives pg to vdd, and a source on pg
 * would then leave the cascodes and the pair off for good (startup bench).
 XMNB pb ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
+XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 * cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
 XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 * 22.8 kohm to each tail (10 uA each, the same into both sides): 10 uA x 22.8 k,
