@@ -374,8 +374,16 @@ class Drawing:
                 for model, w, l, tokens in segments:
                     for sds, gates, *_ in self._chain(model, w, l, tokens, devices):
                         gnets |= set(gates)
+            mims = args[2] if len(args) > 2 else []
+            gnets |= set(n for m in mims for n in m[:2])
             yb = y + self.channel_height(gnets, order) + 2.6
             terms, top = self.iso_row(yb, pockets, devices)
+            # MIMs beside the pockets, on the same gate channel
+            x = args[3] if len(args) > 3 else 0.0
+            for top_net, bottom_net, w, l in mims:
+                terms += self.mim(x, yb - 1.95, w, l, top_net, bottom_net)
+                top = max(top, yb - 1.95 + l + 0.3)
+                x += w + 3.0
             self.channel([t for t in terms if t[2] == 'down'], 'down', yb - 2.6, order)
             return self.channel([t for t in terms if t[2] == 'up'], 'up', top, order)
         if kind == 'res':
@@ -383,8 +391,8 @@ class Drawing:
             pitch = args[2] if len(args) > 2 else None
             y0 = y + self.channel_height([it[3] for it in items], order) + 0.2
             terms, top = [], y0
-            for w, l, top_net, bottom_net in items:
-                step = pitch or w + 1.6
+            for w, l, top_net, bottom_net, *slot in items:
+                step = slot[0] if slot else (pitch or w + 1.6)
                 terms += self.resistor(x + step / 2, y0, w, l, bottom_net, top_net)
                 top = max(top, y0 + l + 4.16 + 0.3)
                 x += step
@@ -601,8 +609,6 @@ def core(out):
         return (m[0], m[1], m[2], toks)
 
     y = 0.0
-    # MIMs: CTL's loop capacitors, dp and dm side by side
-    y = d.stack(y, 'mim', [MIMS['c.Ccp'], MIMS['c.Ccm']], xc - 15.5, order=ORDER)
     # Long resistors at one pitch: the dividers' twelve pieces on 17 places
     # so that Rap, Rbp, Ram and Rbm have one centroid (place 8), p and m
     # mirror images (Rap on 0, 11, 13; Ram on 3, 5, 16; Rbp on 1, 9, 14; Rbm
@@ -615,16 +621,15 @@ def core(out):
     pieces['Rpm'] = chain(['c.Rpm'])
     places = ['Rap', 'Rbp', 'Rbm', 'Ram', 'Rpr', 'Ram', 'Rdeg', 'Rbm', 'Rpm', 'Rbp', 'Rdeg', 'Rap',
               'Rpr', 'Rap', 'Rbp', 'Rbm', 'Ram']
-    items = [pieces[n].pop(0) for n in places]
+    items = [pieces[n].pop(0) + (3.1,) for n in places]
     assert not any(pieces.values())
-    pitch = 3.1
-    y = d.stack(y, 'res', items, xc - pitch * len(items) / 2, pitch, order=ORDER)
-    # Short resistors: S1's level shift, S2's four in parallel, the masters'
-    # drain resistors
-    items = (chain(['s1.Rls'], 'top') + chain(['s1.Rps', 's1.Rfc']) + chain(['s2.Rls1'], 'top')
-             + chain(['s2.Rls2'], 'top') + chain(['s2.Rls3'], 'top') + chain(['s2.Rls4'], 'top')
-             + chain(['s2.Rns']) + chain(['s2.Rpf'], 'top'))
-    width = sum(it[0] + 1.6 for it in items)
+    # the short ones on either side: S1's level shift and its masters' drain
+    # resistors left, S2's four in parallel and its masters' right
+    left = chain(['s1.Rls'], 'top') + chain(['s1.Rps', 's1.Rfc'])
+    right = (chain(['s2.Rns']) + chain(['s2.Rpf'], 'top') + chain(['s2.Rls1'], 'top')
+             + chain(['s2.Rls2'], 'top') + chain(['s2.Rls3'], 'top') + chain(['s2.Rls4'], 'top'))
+    items = left + items + right
+    width = sum(it[4] if len(it) > 4 else it[0] + 1.6 for it in items)
     y = d.stack(y, 'res', items, xc - width / 2, order=ORDER)
 
     # Rows in the order of the signal path, so that o1p/o1m and o2p/o2m run
@@ -648,14 +653,15 @@ def core(out):
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
             seg(dict(P='c.Mfp', M='c.Mfm'), '. PMMP'))
     # CTL's followers M1p/M1m, each finger in its own p-well (bulk on its
-    # source) over one deep n-well: P M M P
+    # source) over one deep n-well: P M M P; beside them the loop capacitors
+    # on their drains dp and dm
     pocket = 7.4        # a pocket's p-well and a 1.6 um n-well wall
     pk = []
     for i, (name, body) in enumerate((('c.M1p', 'sp'), ('c.M1m', 'sm'), ('c.M1m', 'sm'), ('c.M1p', 'sp'))):
         sg = seg({'P': name}, '.', 'P')
         count([sg])
         pk.append((xc + (i - 1.5) * pocket, [sg], body))
-    y = d.stack(y, 'iso', pk, devs, order=ORDER)
+    y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
     y += 4.5            # deep n-well to the next n-well (nwell.7)
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),

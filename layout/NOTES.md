@@ -57,3 +57,17 @@ sky130A_mr.drc, Magic's full rules, netgen).
    right), 1 um between their tracks and any other, S1's sinks and floors at
    the centre of their row: 89-94 fF on each, 217 MHz at tt and 166 MHz at
    ss_hot (schematic 244 and 188), limit 150.
+10. **licon.3 (KLayout), licon.1 (Magic): tap licons 0.165 um wide.** Tap
+    strips spread their licons evenly between both ends; a pitch off the
+    5 nm grid put centres on 2.5 nm, and each edge snapped its own way. Fix:
+    the pitch rounded down to the grid, the centres snapped before the
+    squares are drawn, the last licon at the strip's end. The same spreading
+    fixed an earlier near miss: the last contact of a tap strip could fall
+    0.125 um from the row's last source/drain column (met1.2 in the test cell
+    of the isolated p-wells).
+11. **LVS: sp and sm one net ("well@...") and a res_high_po missing**, once
+    CTL's followers stood in isolated p-wells with bulk on source (P M M P).
+    The pockets' p-wells (a finger, two dummies, a tap strip and 0.5 um of
+    margin: 5.74 um) were 5.4 um apart, so the n-well walls between them
+    vanished and the four pockets were one p-well, shorting sp to sm and
+    Rdeg's two pieces. Fix: pockets 7.4 um apart, a 1.6 um n-well wall.
