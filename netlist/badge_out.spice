@@ -25,8 +25,8 @@
 * Bias: ibo (20 uA sourced in) into MB0; each tail is 64.5 x MB0 in width (about
 * 1.05 mA at the tails' low Vds), the error amplifier's tail a half. The cascode
 * gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
-* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 22.8 kohm
-* resistors, one to each tail, so the pair keeps Vds = 10 uA x 22.8 kohm, about
+* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 23.4 kohm
+* resistors, one to each tail, so the pair keeps Vds = 10 uA x 23.4 kohm, about
 * 0.23 V, whatever the input common mode; ibo follows 1/R of the same poly, so
 * I R holds over corners.
 * Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
@@ -53,13 +53,18 @@ XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd
 * S2's node; separate instances so that mismatch is drawn for each
 XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
 XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
-* degeneration RS between the sources, 63 ohm: five res_high_po of 316 ohm
-* (w 2: 160 ohm head + 325 (l + 0.247)/w body) in parallel; no DC current flows in it
-XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
-XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
-XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
-XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
-XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=2 l=0.71
+* degeneration RS between the sources, 63 ohm: eight res_high_po of 505 ohm in
+* parallel, each at the fitted width 5.73 um and 7.63 um long (heads 12 %; the
+* former five 2 x 0.71 um pieces were half head, which has its own corner and
+* no tc); no DC current flows in it
+XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS6 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS7 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS8 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
 * --- cascodes: keep the pair's Cgd off Miller multiplication (review R3, R4) ---
 * nfet_01v8_lvt L = 0.15, W 50: Vdsat about 0.13 V, drain about 25 fF on each output
 XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
@@ -77,11 +82,12 @@ XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 p
 XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 * cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
 XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* 22.8 kohm to each tail (10 uA each, the same into both sides): 10 uA x 22.8 k,
+* 23.4 kohm to each tail (fitted width 0.69 x 48.47 um, heads 2 %; 10 uA each,
+* the same into both sides): 10 uA x 23.4 k,
 * about 0.23 V = Vds of the pair (Vdsat about 0.11-0.17 V); the rest of the stack
 * below the lowest output (0.7 V) goes to the cascode
-XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.5 l=34
-XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.5 l=34
+XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=48.47
+XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=48.47
 
 * --- PMOS loads: pfet_01v8_lvt L = 0.5, 1.05 mA at gm/ID about 6 ---
 * lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;
@@ -90,10 +96,11 @@ XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.5 l=34
 XMP1 outm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
 XMP2 outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
 
-* --- load resistors RL = 1.23 kohm each to the centre tap (res_high_po, w = 2) ---
-* 345.8/(w+0.156) head + 325 (l+0.247)/w body = 160 + 1070 ohm
-XRL1 outp tap vss sky130_fd_pr__res_high_po w=2 l=6.34
-XRL2 outm tap vss sky130_fd_pr__res_high_po w=2 l=6.34
+* --- load resistors RL = 1.23 kohm each to the centre tap (res_high_po at the
+* fitted width 2.85 um): 345.8/(w+0.156) head + 325 (l+0.247)/w body = 115 + 1115
+* ohm (heads 9 %), so RL/RS is a ratio of bodies
+XRL1 outp tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
+XRL2 outm tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
 
 * --- CM error amplifier: 5 transistors, tap on the non-inverting side ---
 * tap up -> MEA1 more current -> MEP1/MEP2 mirror more -> cmo up -> loads less -> outputs down

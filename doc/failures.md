@@ -122,3 +122,63 @@ bench run through `signoff sim` unless said otherwise.
     the tails and steering sources), not of N units. Fix: mult = N beside
     m = N on every such instance; raw offsets 12-164 mV over 10 samples at tt,
     worst offset after calibration 13.1 mV.
+
+## Corners (second step)
+
+Core repairs against the first cut's review (F1-F3, F5, F6). Figures from
+`signoff sim signoff/badge.toml BENCH --corner C` on the schematic.
+
+27. **S2's tail 10 % short at ss_cold** (op bench: tail 418 uA for 466 uA,
+    S2's diode 45 uA for 62 uA, x = +0.7). Cause: the tail's master was a
+    diode on vdd at 1.2 V of Vsd against the tail's 0.28 V. Fix: the master
+    XMpt stands on a replica of the tail node (a sixth-size pair gated by
+    o1p/o1m feeds its gate); tail 473 uA = 6 x 78.8 uA, matched.
+28. **A replica pair as a current share failed.** First try: the steering
+    sinks' master took a seventh of S2's (and S1's) tail through a replica
+    pair. The replica ran at 0.33 V of Vsd against the pair's 0.42 V (lvt,
+    L = 0.35) and took 13.0 % instead of 14.3 %: S2's diode +28 % at ss_cold.
+    Fix: replicas only as a level for masters; copies that oppose the tail
+    get a drain resistor that puts them at the tail's Vds (XRpf, XRfc).
+29. **S1's steering copies 10 % low at x = +0.7** (208 uA for 231 uA, ss_cold).
+    Cause: master XMps at 0.87 V of Vsd, copies at the diode's Vsg, 0.65 V.
+    Fix: the master's drain Ib(1+x) * 2.85 k above its gate; 223 = 3 x 74.4 uA.
+    The same drop on S2's sink master (1.6 k) and S2's source master (6.3 k).
+30. **Ib 8 % low at ss_cold** (XMbm at 0.15 V of Vsd, review F2). Cause: the
+    level-shifting follower (16/0.5) had 0.75 V of Vgs with body effect. Fix:
+    64/0.5 (0.69 V) and the gpf master's drain 0.55 V above its gate (27.5 k);
+    XMbm 75 mV over Vdsat at x = +0.7, Ib 2.8 % low.
+31. **x spread 0.65-0.73 at Vd = 0.7 V.** Cause: M1's body effect (sp and sm
+    0.3 V apart) took 48 mV from Rdeg, more when hot; and Rdeg was 8.66 k by
+    the kit's model, not 10.2 k (failure 2's 0.84 um effective width does not
+    hold: the model's weff is w - 0.001 um at tt). Fix: each M1 in an isolated
+    p-well with its bulk on its source, Rdeg 9.36 k: x 0.69-0.75.
+32. **S2's diode m = 0.5 at -40 C** (THD 1.20 % ss_cold, 1.39 % ff_cold).
+    Fix: 10/0.3 in strong inversion with a floor of 4/9 I0 (2 units of gpt and
+    2 of gpm a side): m 0.25-0.31, THD 0.12-0.30 % at mid-code. Attempts on
+    the way: 6/0.3 (m 0.23-0.28) lifted CM2 0.2 V at x = -0.7 and left S2's
+    pair in triode (sat margin -212 mV at ss_hot); 8/0.3 with Voff2 0.11 V,
+    OUT's tails 46 mV at ss_cold; 9/0.3, S2's pair 44 mV at ss_hot.
+33. **S2's pair and S2's tail cannot share a fixed Voff1.** Fixed Voff1 of
+    0.30 V: S2's tail 27 mV over Vdsat at x = +0.7 (ss_hot); 0.37 V: S2's pair
+    about 15 mV at x = -0.7. Fix: 4*Ib(1+x) through S1's level-shift resistor
+    (433 ohm), Voff1 0.38-0.52 V over x at tt; costs 0.2 mW.
+34. **CTL's gnp loop at 42 degrees at ff_cold** (stab bench) once XMfd's 12
+    units joined gnp (48 units against gnm's 32). Fix: MIM 17 x 17 on dp/dm
+    and the gnp follower at 60 uA: 54 degrees.
+35. **Trim reference at 14 units: DNL 0.22 LSB at ss_hot** (span 357 mV). With
+    S2's stronger diode the span fell to 307 mV at 12 units; 13 units give
+    332-355 mV and 0.17 LSB.
+36. **THD at the trim's end codes, open.** With codes 0 and 63 cancelled by an
+    input DC offset (about 10 mV, the full span), the output THD is 0.83 %
+    (tt), 1.00 % (ss_cold), 0.55 % (ss_hot), 1.18 % (ff_cold), mostly HD2 from
+    the offset's imbalance; thd_pct (mid-code) is 0.12-0.29 %. The thd bench
+    prints both (thd_end_pct); no row judges the end codes.
+37. **CTL at Vd = +-1.0 V:** the off half's M1 sat at 11 mV under Vdsat (ss_cold).
+    Cause: at full scale that half carries Ib(1-|x|) = 0 and its loop rails,
+    by definition. The op bench judges the other half (M2 at 2 Ib, its Ib
+    source at its lowest Vsd): 56 mV at ss_cold.
+38. **Power 8.41 mW at tt** against the 8 mW design ceiling (limit 9 mW).
+    Cause: S2's floor (+0.16 mW) and Voff1's tracking (+0.2 mW). Open.
+39. The thd bench's first amplitude was 0.8 V over the gain where the tone's
+    amplitude is a peak (0.4 V); the correction step then started from twice
+    the swing and landed at 0.92 Vppd. Fix: 0.4 V over the gain; 0.7998 Vppd.
