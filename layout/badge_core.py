@@ -510,7 +510,7 @@ DEVICES = {
     'c.Mfp': (NL, 16, 0.5, 4, 'vdd', 'dp', 'gnm'),
     'c.Mfm': (NL, 16, 0.5, 4, 'vdd', 'dm', 'gnp'),
     'c.Mfbp': (NF, 2, 1, 16, 'gnm', 'ibc', 'vss'),
-    'c.Mfbm': (NF, 2, 1, 16, 'gnp', 'ibc', 'vss'),
+    'c.Mfbm': (NF, 2, 1, 24, 'gnp', 'ibc', 'vss'),
     'c.M2p': (NF, 4, 0.5, 4, 'sp', 'gnm', 'vss'),
     'c.M2m': (NF, 4, 0.5, 4, 'sm', 'gnp', 'vss'),
     'c.Mfa': (NF, 4, 0.5, 4, 'gpt', 'gnp', 'vss'),
@@ -547,7 +547,7 @@ RESISTORS = {
     'c.Rdeg2': (1.41, 19.12, 'sd', 'sm'),
     'c.Rpm': (0.69, 12.24, 'gpmd', 'gpm'),
 }
-MIMS = {'c.Ccp': ('dp', 'vss', 14, 14), 'c.Ccm': ('dm', 'vss', 14, 14)}
+MIMS = {'c.Ccp': ('dp', 'vss', 17, 17), 'c.Ccm': ('dm', 'vss', 17, 17)}
 
 PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', 'itr',
          'o1p', 'o1m', 'gnp', 'gnm']
@@ -638,8 +638,8 @@ def core(out):
     # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
     # bias); S1's level-shift floor E
     n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', E='s1.Mfe')
-    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'E'))
-    y = row(y, seg(n, '. UU VV RR QQ UU NN VV Q', 'EQE'))
+    y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'E'))
+    y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'EQE'))
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
     # M2p/M2m (A/B) inside, S1's level-shift feeds C/D and CTL's PMOS-master
     # feeds F/G between; S1's floors (2/1) at the centre
