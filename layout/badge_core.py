@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """badge_core: S1 (badge_gcn), S2 (badge_gcp) and CTL (badge_ctl), drawn.
 
-    python3 layout/badge_core.py OUTDIR [test]
-
-writes OUTDIR/badge_core.gds (or OUTDIR/badge_test.gds, one nfet, one pfet,
-one resistor and one MIM, for checking the device functions alone).
+    python3 layout/badge_core.py OUTDIR          OUTDIR/badge_core.gds
+    python3 layout/badge_core.py OUTDIR test     OUTDIR/badge_test.gds: one nfet,
+        one pfet, one resistor, one MIM and two isolated p-wells, for checking
+        the device functions alone
+    python3 layout/badge_core.py OUTDIR check    the device table below against
+        netlist/badge_{core,gcn,gcp,ctl}.spice (LVS is the check that counts)
 
 Plan. Devices of one kind and size sit in one row of fingers on a shared
 diffusion; every finger is a unit of its schematic device (an m = 24 array of
@@ -12,8 +14,9 @@ diffusion; every finger is a unit of its schematic device (an m = 24 array of
 Under each row a channel of met2 tracks takes the gates (a met1 stub from each
 gate contact), above it a second channel takes sources, drains and the body
 tap strip; one track a net. Nets that leave a channel go up or down on a met3
-bus, one vertical line a net, left of the rows; ports are labelled on their
-bus. Matching is in the finger order of each row (see the rows below): pairs
+bus, one vertical line a net, left of the rows; S1's and S2's outputs rise on
+lines at the rows' centre instead, to keep their wiring short. Ports are
+labelled on their bus. Matching is in the finger order of each row (see the rows below): pairs
 and diodes ABBA with dummies at the ends, each mirror's copies interleaved
 with their master, p and m sides mirror images of each other about the row's
 centre. A dummy has gate, source and drain on one net, and LVS drops it.
@@ -61,6 +64,9 @@ class Drawing:
                                       layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, xc, yc, size):
+        """A contact or via: its centre on the grid first, so that both edges
+        of a 0.17 um cut land on it."""
+        xc, yc = snap(xc), snap(yc)
         self.rect(layer, xc - size / 2, yc - size / 2, xc + size / 2, yc + size / 2)
 
     # ---- contacts ---------------------------------------------------------
@@ -553,8 +559,8 @@ PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', '
          'o1p', 'o1m', 'gnp', 'gnm']
 # bus and track order: p and m nets side by side
 ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gpm', 'gpmd',
-         'gp', 'gm', 'tail1', 'o1p', 'o1m', 'ls1', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
-         'o2p', 'o2m', 'ls2', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
+         'gp', 'gm', 'tail1', 'o1p', 'ls1', 'o1m', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
+         'o2p', 'ls2', 'o2m', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
          'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm']
 
 

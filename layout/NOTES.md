@@ -43,10 +43,11 @@ sky130A_mr.drc, Magic's full rules, netgen).
    tap enclosure rule on every licon wider than 0.17 um; Magic's own
    res_high_po_0p69 gives the same 2 errors). licon.12 ("max. sd width without
    licon 5.7 um") is coded as "no transistor diffusion larger than 5.7 um in
-   both directions", so it flags the five unbroken finger rows with w >= 10 um
-   (S1's and S2's pairs, S1's diodes, two segments of the 20 um PMOS row),
-   whose every source and drain has licons over its full width. Breaking the
-   pairs' diffusion for it would cost their matching; sky130A_mr.drc and
+   both directions", so it flags every unbroken finger row with w >= 10 um
+   longer than 5.7 um (S1's and S2's pairs, S1's diodes, CTL's level-shifting
+   followers, the outer segments of the 20 um PMOS row), whose every source
+   and drain has licons over its full width. Breaking the pairs' diffusion
+   for it would cost their matching; sky130A_mr.drc and
    Magic's rules pass.
 9. **Bandwidth: the extracted core's wiring on o1p/o1m and o2p/o2m**
    (design note, not a check). With every net's met3 line left of the rows,
