@@ -56,8 +56,11 @@ sky130A_mr.drc, Magic's full rules, netgen).
    244 to 194 MHz (S1's pole 647 -> 395 MHz). Fix: the rows in signal-path
    order, o1p/o1m and o2p/o2m on met3 lines at the rows' centre (p left, m
    right), 1 um between their tracks and any other, S1's sinks and floors at
-   the centre of their row: 89-94 fF on each, 217 MHz at tt and 166 MHz at
-   ss_hot (schematic 244 and 188), limit 150.
+   the centre of their row: about 100 fF on each. With the core of db45468
+   the ac bench gives 211 MHz at tt and 167 MHz at ss_hot on the extracted
+   core (schematic 240 and 190; limit 150); S1's pole 433 MHz at tt against
+   564 on the schematic, most of the rest being finger-level coupling to ls1
+   and vss inside S1's load row.
 10. **licon.3 (KLayout), licon.1 (Magic): tap licons 0.165 um wide.** Tap
     strips spread their licons evenly between both ends; a pitch off the
     5 nm grid put centres on 2.5 nm, and each edge snapped its own way. Fix:
