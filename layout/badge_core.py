@@ -639,13 +639,24 @@ def core(out):
     y = d.stack(y, 'res', items, xc - width / 2, order=ORDER)
 
     # Rows in the order of the signal path, so that o1p/o1m and o2p/o2m run
-    # short: S1's sinks and floors, S1's pair, S1's loads, S2's pair, S2's
-    # loads and sources.
+    # short: CTL's bias and followers first, then S1's sinks and floors, S1's
+    # pair, S1's loads, S2's pair, S2's loads and sources; no n-well within
+    # 4.5 um of the deep n-well (nwell.7).
     # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
     # bias); S1's level-shift floor E
     n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', E='s1.Mfe')
     y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'E'))
     y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'EQE'))
+    # CTL's followers M1p/M1m, each finger in its own p-well (bulk on its
+    # source) over one deep n-well: P M M P; beside them the loop capacitors
+    # on their drains dp and dm
+    pocket = 7.4        # a pocket's p-well and a 1.6 um n-well wall
+    pk = []
+    for i, (name, body) in enumerate((('c.M1p', 'sp'), ('c.M1m', 'sm'), ('c.M1m', 'sm'), ('c.M1p', 'sp'))):
+        sg = seg({'P': name}, '.', 'P')
+        count([sg])
+        pk.append((xc + (i - 1.5) * pocket, [sg], body))
+    y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
     # M2p/M2m (A/B) inside, S1's level-shift feeds C/D and CTL's PMOS-master
     # feeds F/G between; S1's floors (2/1) at the centre
@@ -658,17 +669,6 @@ def core(out):
     # followers Mfp/Mfm (P/M) PMMP PMMP
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
             seg(dict(P='c.Mfp', M='c.Mfm'), '. PMMP'))
-    # CTL's followers M1p/M1m, each finger in its own p-well (bulk on its
-    # source) over one deep n-well: P M M P; beside them the loop capacitors
-    # on their drains dp and dm
-    pocket = 7.4        # a pocket's p-well and a 1.6 um n-well wall
-    pk = []
-    for i, (name, body) in enumerate((('c.M1p', 'sp'), ('c.M1m', 'sm'), ('c.M1m', 'sm'), ('c.M1p', 'sp'))):
-        sg = seg({'P': name}, '.', 'P')
-        count([sg])
-        pk.append((xc + (i - 1.5) * pocket, [sg], body))
-    y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
-    y += 4.5            # deep n-well to the next n-well (nwell.7)
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
             seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM', 'PSM'))
