@@ -25,6 +25,8 @@ I0 = 150 uA scaled by iref/20 uA (the core's currents follow iref). Prints
                      currents at x = -0.7, 0 and +0.7, code 32
   diode_min_ua       smallest diode current at x = +0.7 and +0.8 over codes 32,
                      0 and 63 (review R2 wants at least 0.2 I0 = 30 uA, F3)
+  s2_tail_vsd_v, s2_master_vsd_v  Vsd of S2's tail and of its master on the
+                     tail's replica at x = +0.7, code 32 (review F1: they match)
   s1_<x>_ua, s2_<x>_ua  the p-side diode currents at code 32, each x read
 The worst device's full name is printed on a line of its own (not a figure).
 Exits non-zero on a missing setting, a missing or garbled line or table, a
@@ -154,6 +156,10 @@ def figures(text):
         "diode_min_ua": min(values[key] for (x, code), values in diodes.items() if x in (0.7, 0.8)
                             for key in DIODE_KEYS[1:]),
     }
+    vsd = {name.split(".")[2]: v for name, i, v, _ in devices[(0.7, 32)] if name.startswith("xcore.xs2.")}
+    if "xmt" not in vsd or "xmpt" not in vsd:
+        raise BadInput("no S2 tail (xcore.xs2.xmt) or master (xcore.xs2.xmpt) at x = 0.7, code 32")
+    result["s2_tail_vsd_v"], result["s2_master_vsd_v"] = vsd["xmt"], vsd["xmpt"]
     for (x, code), values in sorted(diodes.items()):
         if code == 32:
             tag = f"{'m' if x < 0 else 'p'}{abs(x):.1f}".replace(".", "")

@@ -40,7 +40,8 @@ XM2 outp inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11
 * pair, a sixth of a pair device each (80/6 um) at the pair's current density,
 * gated by inp and inm like the pair, whose joined drains are the master's
 * gate, sunk by Ib(1+x) from CTL (XMfa). Master and tail then see one Vsd
-* within about 10 mV at every x and corner (review R2, F1): a diode master
+* within 9-26 mV at x = +0.7 over the corners (op bench: 0.37-0.41 V; review
+* R2, F1): a diode master
 * on vdd ran at 1.2 V and the tail gave 10 % less than 6x at ss_cold, which
 * came out of the diodes. The replica's signal currents cancel in its
 * joined drains; it adds a sixth of the pair's gate capacitance at S1's

@@ -7,27 +7,29 @@
 * joins cmo and pg).
 * Polarity: outp - outm = +A (inp - inm); the pair device gated by inp drains on outm.
 *
-* Gain A = Gm (RL || ro_load), Gm = gm / (1 + gm RS/2): gm about 18 mS at 1.05 mA a
-* side (gm/ID about 17), RS 63 ohm, so Gm about 12 mS; RL 1.23 kohm || ro_load about
-* 6 kohm, so A about 8.9 (19 dB at tt, 18.3-19.7 dB over the corners).
-* The degeneration (gm RS/2 about 0.6) makes A lean on the poly ratio RL/RS and
-* cuts the spread of gm over corners by about 1/1.6; it also lowers HD3 by about
-* the same factor, and the wide pair's low Vgs gives the tails their headroom.
-* HD3 is set by vod / (2 I RL): about 0.25-0.3% at 0.8 Vppd with I = 1.05 mA.
+* Gain A = Gm (RL || ro_load), Gm = gm / (1 + gm RS/2): gm about 17 mS at 0.98 mA a
+* side (gm/ID about 17), RS 40 ohm, so Gm about 12.5 mS; RL 1.23 kohm || ro_load
+* about 6 kohm, so A about 10 (19.9 dB at tt, 19.1-20.8 dB over the corners, ac
+* bench). The degeneration (gm RS/2 about 0.35) makes A lean on the poly ratio
+* RL/RS and cuts the spread of gm over corners; it also lowers HD3, and the wide
+* pair's low Vgs gives the tails their headroom. HD3 is set by vod / (2 I RL).
+* The gain of 10 leaves S2's diodes +-21 mV a side at 0.8 Vppd (m of S2's diode
+* 0.23-0.27, review R3); with RS 63 ohm at this current it was 0.32 at ss_cold.
 * Output pole 1/(2 pi (RL || ro_load) Cout): Cout = 0.4 pF pin + about 0.1 pF of
 * own drains and wiring; RL is +21% at ss_hot (poly high and hot), where the
-* block bench still shows about 260 MHz.
+* ac bench shows OUT's own pole at about 300 MHz.
 * CM loop: error amplifier (gm about 80 uS into cmo = pg, about 1 pF of load gates
 * plus CC) then the loads (2 x gm about 10 mS into the outputs' CM node). CC from
 * cmo to the tap adds a zero at gm_ea / CC that keeps the phase near -105 degrees
 * at the crossing (about 200 MHz; 70-77 degrees of margin over the corners). The
 * tap is a differential virtual ground, so CC loads only the common mode.
-* Bias: ibo (20 uA sourced in) into MB0; each tail is 64.5 x MB0 in width (about
-* 1.05 mA at the tails' low Vds), the error amplifier's tail a half. The cascode
+* Bias: ibo (20 uA sourced in) into MB0; each tail is 57 x MB0 in width (about
+* 0.98 mA at tt at the tails' low Vds; 1.05 mA with 64.5 x, 0.45 mW more than the
+* 8 mW design ceiling allowed), the error amplifier's tail a half. The cascode
 * gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
-* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 23.4 kohm
-* resistors, one to each tail, so the pair keeps Vds = 10 uA x 23.4 kohm, about
-* 0.23 V, whatever the input common mode; ibo follows 1/R of the same poly, so
+* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 21.4 kohm
+* resistors, one to each tail, so the pair keeps Vds = 10 uA x 21.4 kohm, about
+* 0.21 V, whatever the input common mode; ibo follows 1/R of the same poly, so
 * I R holds over corners.
 * Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
 * need an input CM of about 0.9 V or more for 50 mV over Vdsat (0.85 V gives 25 mV).
@@ -40,31 +42,35 @@
 * --- bias: ibo diode and tail mirrors (nfet_01v8 L = 0.3, gm/ID about 18) ---
 * diode at 20 uA, W 8 um; the tails keep its density (2.5 uA/um, Vdsat about 0.08 V)
 XMB0 ibo ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-* two tails, one a side, 64.5 x MB0 in width: 1.05 mA each at Vds of about 0.15 V
+* two tails, one a side, 57 x MB0 in width: 0.98 mA each at Vds of about 0.18 V
 * (the short device loses about 20% against MB0 at 0.7 V); the tail nodes sit at
 * input CM - Vgs(pair), about 0.15-0.2 V at 0.85 V in
-XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=516 l=0.3 nf=43 ad=76.56 as=76.56 pd=541.0 ps=541.0 m=1
-XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=516 l=0.3 nf=43 ad=76.56 as=76.56 pd=541.0 ps=541.0 m=1
+XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.3 nf=38 ad=67.66 as=67.66 pd=478.1 ps=478.1 m=1
+XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.3 nf=38 ad=67.66 as=67.66 pd=478.1 ps=478.1 m=1
 * error amplifier tail, 0.5 x MB0 = 10 uA (about 8 uA at its Vds)
 XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 
-* --- input pair: nfet_01v8_lvt L = 0.15, 1.05 mA a side at gm/ID about 17 ---
+* --- input pair: nfet_01v8_lvt L = 0.15, 0.98 mA a side at gm/ID about 17 ---
 * wide and short: Vgs about 0.66 V at tt (tail headroom), about 90 fF of gate on
 * S2's node; separate instances so that mismatch is drawn for each
 XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
 XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
-* degeneration RS between the sources, 63 ohm: eight res_high_po of 505 ohm in
-* parallel, each at the fitted width 5.73 um and 7.63 um long (heads 12 %; the
+* degeneration RS between the sources, 40 ohm: twelve res_high_po of 481 ohm in
+* parallel, each at the fitted width 5.73 um and 7.2 um long (heads 12 %; the
 * former five 2 x 0.71 um pieces were half head, which has its own corner and
 * no tc); no DC current flows in it
-XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS6 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS7 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
-XRS8 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.63
+XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS6 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS7 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS8 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS9 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS10 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS11 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS12 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 * --- cascodes: keep the pair's Cgd off Miller multiplication (review R3, R4) ---
 * nfet_01v8_lvt L = 0.15, W 50: Vdsat about 0.13 V, drain about 25 fF on each output
 XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
@@ -82,14 +88,15 @@ XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 p
 XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 * cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
 XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* 23.4 kohm to each tail (fitted width 0.69 x 48.47 um, heads 2 %; 10 uA each,
-* the same into both sides): 10 uA x 23.4 k,
+* 21.4 kohm to each tail (fitted width 0.69 x 44.25 um, heads 2 %; 10 uA each,
+* the same into both sides): 10 uA x 21.4 k (23.4 k left the cascodes 43 mV over
+* Vdsat at ss_hot, x = -0.7, trim code 0; the pair keeps 66 mV there),
 * about 0.23 V = Vds of the pair (Vdsat about 0.11-0.17 V); the rest of the stack
 * below the lowest output (0.7 V) goes to the cascode
-XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=48.47
-XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=48.47
+XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=44.25
+XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=44.25
 
-* --- PMOS loads: pfet_01v8_lvt L = 0.5, 1.05 mA at gm/ID about 6 ---
+* --- PMOS loads: pfet_01v8_lvt L = 0.5, 0.98 mA at gm/ID about 6 ---
 * lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;
 * Vdsat about 0.35 V, so Vsd >= 0.6 V (ss_cold 1.7 V, output at 1.1 V) keeps them
 * clear of the saturation edge, whose bend added HD3 at L = 1; ro about 6 kohm
@@ -108,7 +115,7 @@ XRL2 outm tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
 * about 0.2 V at ss_cold
 XMEA1 ed tap etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMEA2 cmo vocm etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-* mirror near the loads' density (about 4 uA in W/L = 0.75/0.5 against 1.05 mA in
+* mirror near the loads' density (about 4 uA in W/L = 0.75/0.5 against 0.98 mA in
 * 150/0.5): at balance cmo = vdd - Vsg(load), so the loop starts near its operating point
 XMEP1 ed ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 XMEP2 cmo ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1

@@ -11,10 +11,13 @@ import opcheck  # noqa: E402
 
 F = {"s1": 0.15, "s2": 4.0 / 9.0}
 N = ".msky130_fd_pr__nfet_01v8"
-# (name, id, vds, vdsat): margins 400, 250 mV; a bias device and an off device left out
+P = ".msky130_fd_pr__pfet_01v8"
+# (name, id, vds, vdsat): margins 400, 250 mV (S2's tail and master 380, 400); a bias
+# device and an off device left out
 BASE = [("xcore.xs1.xm1" + N, 1e-4, 0.5, 0.1), ("xout.xm1" + N, 1e-3, 0.4, 0.15),
         ("xcore.xctl.xm2p" + N, 5e-5, 0.5, 0.1), ("xcore.xctl.xm2m" + N, 5e-5, 0.5, 0.1),
         ("xcore.xctl.xm1p" + N, 5e-5, 0.5, 0.1), ("xcore.xctl.xm1m" + N, 5e-5, 0.5, 0.1),
+        ("xcore.xs2.xmt" + P, 4e-4, 0.5, 0.12), ("xcore.xs2.xmpt" + P, 7e-5, 0.52, 0.12),
         ("xcore.off" + N, 1e-9, 0.0, 0.2)]
 OTHER = [("xbias.xm9" + N, 1e-5, 0.01, 0.2)]
 
@@ -58,6 +61,7 @@ def test_known_margin_and_exact_diodes():
     assert device.startswith("xdut.xip.xout.xm1.")
     assert result["diode_err_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["diode_min_ua"] == pytest.approx(design("s1", 0.8))  # S1's floor is the smaller
+    assert (result["s2_tail_vsd_v"], result["s2_master_vsd_v"]) == (0.5, 0.52)
 
 
 @pytest.mark.parametrize("x", [-0.7, 0.7])
@@ -116,6 +120,7 @@ def test_design_current_follows_iref():
     log().replace(" vdsat=", " vdsxx=", 1),
     log().replace("opshow x=0.7", "opshow"),
     log(drop="xout.xm1" + N),  # a device missing from the deck's lists
+    log(drop="xcore.xs2.xmpt" + P),
 ])
 def test_bad_input_fails(text):
     with pytest.raises(opcheck.BadInput):

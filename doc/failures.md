@@ -154,7 +154,8 @@ Core repairs against the first cut's review (F1-F3, F5, F6). Figures from
     p-well with its bulk on its source, Rdeg 9.36 k: x 0.69-0.75.
 32. **S2's diode m = 0.5 at -40 C** (THD 1.20 % ss_cold, 1.39 % ff_cold).
     Fix: 10/0.3 in strong inversion with a floor of 4/9 I0 (2 units of gpt and
-    2 of gpm a side): m 0.25-0.31, THD 0.12-0.30 % at mid-code. Attempts on
+    2 of gpm a side): m 0.25-0.31, THD 0.12-0.30 % at mid-code (m 0.23-0.27
+    and THD 0.07-0.23 % after failure 38's OUT gain). Attempts on
     the way: 6/0.3 (m 0.23-0.28) lifted CM2 0.2 V at x = -0.7 and left S2's
     pair in triode (sat margin -212 mV at ss_hot); 8/0.3 with Voff2 0.11 V,
     OUT's tails 46 mV at ss_cold; 9/0.3, S2's pair 44 mV at ss_hot.
@@ -169,16 +170,21 @@ Core repairs against the first cut's review (F1-F3, F5, F6). Figures from
     S2's stronger diode the span fell to 307 mV at 12 units; 13 units give
     332-355 mV and 0.17 LSB.
 36. **THD at the trim's end codes, open.** With codes 0 and 63 cancelled by an
-    input DC offset (about 10 mV, the full span), the output THD is 0.83 %
-    (tt), 1.00 % (ss_cold), 0.55 % (ss_hot), 1.18 % (ff_cold), mostly HD2 from
-    the offset's imbalance; thd_pct (mid-code) is 0.12-0.29 %. The thd bench
+    input DC offset (about 10 mV, the full span), the output THD is 0.74 %
+    (tt), 0.86 % (ss_cold), 0.52 % (ss_hot), 1.03 % (ff_cold), mostly HD2 from
+    the offset's imbalance; thd_pct (mid-code) is 0.07-0.23 %. The thd bench
     prints both (thd_end_pct); no row judges the end codes.
 37. **CTL at Vd = +-1.0 V:** the off half's M1 sat at 11 mV under Vdsat (ss_cold).
     Cause: at full scale that half carries Ib(1-|x|) = 0 and its loop rails,
     by definition. The op bench judges the other half (M2 at 2 Ib, its Ib
     source at its lowest Vsd): 56 mV at ss_cold.
 38. **Power 8.41 mW at tt** against the 8 mW design ceiling (limit 9 mW).
-    Cause: S2's floor (+0.16 mW) and Voff1's tracking (+0.2 mW). Open.
+    Cause: S2's floor (+0.16 mW) and Voff1's tracking (+0.2 mW). Fix: OUT's
+    tails 0.98 mA, not 1.05 mA (7.94 mW); that lowered OUT's gain and left
+    m of S2's diode 0.32 at ss_cold, so OUT's RS went from 63 to 40 ohm
+    (gain 19.9 dB at tt; m 0.23-0.27; THD 0.07-0.23 % at mid-code). OUT's
+    cascodes then sat 43 mV over Vdsat at ss_hot, x = -0.7, code 0: the
+    pair's Vds from 0.23 to 0.21 V (RSH 21.4 k) gives 60 mV.
 39. The thd bench's first amplitude was 0.8 V over the gain where the tone's
     amplitude is a peak (0.4 V); the correction step then started from twice
     the swing and landed at 0.92 Vppd. Fix: 0.4 V over the gain; 0.7998 Vppd.
