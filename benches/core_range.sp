@@ -22,16 +22,16 @@ Vcp fx_cp 0 {0.9+xc/2}
 Vcn fx_cn 0 {0.9-xc/2}
 Rcp fx_cp ctlp 1k
 Rcn fx_cn ctln 1k
-* ---- OUT's input as the load: its lvt pair (120/0.15, nf = 12) on 1.05 mA
-* tails with the 63 ohm degeneration, drains held by its cascodes (1.3 V here),
+* ---- OUT's input as the load: its lvt pair (120/0.15, nf = 12) on 0.98 mA
+* tails with the 40 ohm degeneration, drains held by its cascodes (1.3 V here),
 * and 60 fF a side of wiring to OUT: about 150 fF a side in all
 XL1 fx_dm o2p fx_tp 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 XL2 fx_dp o2m fx_tm 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 Vcas fx_dm 0 1.3
 Vcas2 fx_dp 0 1.3
-Itp fx_tp 0 1.05m
-Itm fx_tm 0 1.05m
-Rs fx_tp fx_tm 63
+Itp fx_tp 0 0.98m
+Itm fx_tm 0 0.98m
+Rs fx_tp fx_tm 40
 Cwp o2p 0 60f
 Cwm o2m 0 60f
 Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm badge_core
