@@ -666,9 +666,11 @@ def core(out):
     y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
             seg(n, left, half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
-    # followers Mfp/Mfm (P/M) PMMP PMMP
+    # followers Mfp/Mfm (P/M) PMMP MPPM
+    # (two islands, PMMP and MPPM, so that gnm and gnp get a dummy pair each)
+    n = dict(P='c.Mfp', M='c.Mfm')
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
-            seg(dict(P='c.Mfp', M='c.Mfm'), '. PMMP'))
+            seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1))
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
             seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM', 'PSM'))
@@ -678,8 +680,11 @@ def core(out):
             seg(dict(P='s2.Mrp', M='s2.Mrm'), '.', 'PM'))
     y += 1.0
     # NMOS on ls2: S2's steering sinks P/M around their master S; its diodes
+    # (the diodes in two islands, PM and MP, each with its dummies, so that
+    # o2p and o2m get one dummy a side each)
+    n = dict(P='s2.Mdp', M='s2.Mdm')
     y = row(y, seg(dict(P='s2.Mcp', M='s2.Mcm', S='s2.Mns'), '. PP MM S PP MM', 'PSM'),
-            seg(dict(P='s2.Mdp', M='s2.Mdm'), '. PM'))
+            seg(n, '. PM .', half=1), seg(n, '. MP .', half=1))
     y += 1.0
     # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
     # floors F/f (gpt) and G/g (gpm), the steering master's feed K, the
