@@ -112,9 +112,6 @@ XMfa gpt gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 XMfb gpm gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 XMpm gpmd gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XRpm gpmd gpm vss sky130_fd_pr__res_high_po w=0.69 l=12.24 mult=1
-* Estimated wire loads (go once the cell is drawn and extracted).
-Cw_gnp gnp vss 10f
-Cw_gnm gnm vss 10f
-Cw_gpt gpt vss 10f
-Cw_gpm gpm vss 10f
+* No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
+* extracted netlist carries the real wiring wherever the core is simulated.
 .ends badge_ctl

@@ -72,9 +72,6 @@ XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
 XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
-* Estimated wire loads (go once the cell is drawn and extracted).
-Cw_outp outp vss 8f
-Cw_outm outm vss 8f
-Cw_tail tail vss 5f
-Cw_ls ls vss 10f
+* No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
+* extracted netlist carries the real wiring wherever the core is simulated.
 .ends badge_gcn

@@ -94,9 +94,6 @@ XMpf gnsf gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=4
 XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=6.83 mult=1
 XMpg ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XMph ls gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
-* Estimated wire loads (go once the cell is drawn and extracted).
-Cw_outp outp vss 8f
-Cw_outm outm vss 8f
-Cw_tail tail vss 5f
-Cw_ls ls vss 10f
+* No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
+* extracted netlist carries the real wiring wherever the core is simulated.
 .ends badge_gcp

@@ -24,7 +24,7 @@ foreach xv -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7
   alterparam xc = $xv
   reset
   op
-  let o1 = (v(xdut.o1p)+v(xdut.o1m))/2
+  let o1 = (v(o1p)+v(o1m))/2
   let o2 = (v(o2p)+v(o2m))/2
   let ls1 = v(xdut.xs1.ls)
   let ls2 = v(xdut.xs2.ls)
@@ -41,7 +41,7 @@ foreach xv -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7
   echo "op x=$xv cm1=$&o1 cm2=$&o2 ls1=$&ls1 ls2=$&ls2 tail1=$&t1 tail2=$&t2 sp=$&sp dp=$&dp idd_ma=$&idd"
   ac dec 20 1e5 3e9
   let g = db(v(o2p)-v(o2m))
-  let g1 = db(v(xdut.o1p)-v(xdut.o1m))
+  let g1 = db(v(o1p)-v(o1m))
   meas ac g0 find g at=1e6
   meas ac g10 find g1 at=1e6
   let gt = g0 - 3
