@@ -28,10 +28,9 @@ sky130A_mr.drc, Magic's full rules, netgen).
 6. **LVS: "the schematic holds ideal elements, which can't be drawn":
    Xs1/Cw_outp, Xctl/Cw_gnp and 10 more.** The estimated wire loads of
    badge_gcn, badge_gcp and badge_ctl stay in the schematic after the core is
-   drawn. Fix (in the netlists, as their comments say): remove the Cw_ lines
-   once the core is drawn; the extracted netlist carries the real wiring.
-   Checked with copies of the netlists without them: LVS matches (57 devices,
-   15 ports).
+   drawn. Fix (in the netlists, as their comments said): the Cw_ lines went
+   once the core was drawn (05703c8); the extracted netlist carries the real
+   wiring.
 7. **m3.3ab, m4.5ab (the kit's sky130A.lydrc, run by hand with FEOL on and
    one thread; signoff runs sky130A_mr.drc, which passed).** The MIMs' 2 um
    met3 tab on the 14.6 um bottom plate and the 1 um met4 strap on the top
