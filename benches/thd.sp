@@ -10,9 +10,9 @@
 * point and the gain at 100 kHz). benches/fourier.py reads the fourier blocks
 * after each 'thdcode' line and prints thd_pct and thd_s2_pct at mid-code,
 * thd_end_pct and thd_s2_end_pct (the worst of codes 0 and 63), vout_ppd (the
-* worst distance from 0.8 V over the codes), m_s2 (gm/ID of S2's diode, read
-* by its internal name, times its swing a side, vo2_ppd/4, at mid-code;
-* review R3) and each code's figures.
+* worst distance from 0.8 V over the codes), vo2_ppd (S2's output swing, from
+* which the op bench's gm/ID of S2's diode gives m; review R3) and each code's
+* figures. No internal probe: badge_core is simulated as its extraction.
 .include ../netlist/badge.spice
 .include include/fixture.sp
 .param ain=0.01
@@ -52,9 +52,6 @@ foreach c 32 0 63
   op
   let off = v(outp) - v(outm)
   set offv = "$&off"
-  * gm/ID of S2's diode (internal name: schematic only), for m = gm/ID * swing
-  let gmid = @m.xdut.xip.xcore.xs2.xmdp.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xdut.xip.xcore.xs2.xmdp.msky130_fd_pr__nfet_01v8_lvt[id]
-  set gmidv = "$&gmid"
   ac lin 1 1e5 1e5
   let glf = real((v(outp) - v(outm)) / (v(fx_ip) - v(fx_im)))
   let vosn = -$offv / glf
@@ -82,7 +79,7 @@ foreach c 32 0 63
   let pp = vecmax(vd) - vecmin(vd)
   let pp2 = vecmax(v2) - vecmin(v2)
   let vdc = mean(vd)
-  echo "thdcode c=$c vout_ppd=$&pp vo2_ppd=$&pp2 gmid_s2=$gmidv vout_dc=$&vdc vos=$vosv ain=$amp2v first_ppd_ain=$ampv"
+  echo "thdcode c=$c vout_ppd=$&pp vo2_ppd=$&pp2 vout_dc=$&vdc vos=$vosv ain=$amp2v first_ppd_ain=$ampv"
   fourier 20e6 vd v2
 end
 .endc
