@@ -1,36 +1,243 @@
-BADGE: cases from the second review of the plan
-================================================
+BADGE design review table
+=========================
 
-Cases found by reading the plan and the specification, each checked here by
-the shortest run that shows it. Each case below held for the plan as written;
-the entry says what the design now does and which row keeps it.
+One table for every review of BADGE: the review of the plan (R1-R14), the
+second review of the plan (cases 1 and 2) and the review of the first cut
+(F1-F7), plus any find made since. Each row gives the finding's failing case,
+its severity, the fix (or the reason for none), the run or test that shows
+it, its figure and its status. The findings' full texts are in the project's
+design review (sections "Design review of the plan" and "Review of the first
+cut"); the plan's table of R1-R14 as it stood after the first cut is kept in
+doc/review_table_plan.md.
 
-Case 1: calibration too slow at the bottom of the clock range
---------------------------------------------------------------
+Severity: **high**, a binding row or the IP's function fails; **medium**, a
+project row or a margin fails, or a check could pass a broken design;
+**low**, a bench or document defect with no figure moved today.
 
-The plan allowed a 10-25 MHz calibration clock but timed the sequence at
-20 MHz only. The logic needs 2 synchroniser cycles, 16 wait cycles and 12
-search cycles; at 10 MHz that is 3 us from enable, over the 2 us limit, and a
-row run at the nominal clock would never see it.
+Figures name their run: "CI" is the ``signoff run`` of the CI run that the
+README's table names; "sim" is ``signoff sim signoff/badge.toml BENCH
+--corner C`` run while designing, named in the row. "Schematic" means the
+blocks as netlists with estimated wire loads; "extracted" means badge_core
+drawn, extracted (capacitance only) and put back.
 
-What the design does: the clock port's range is 20-25 MHz (doc/interfaces.md,
-rtl/badge_cal.sv). At 20 MHz the cal bench gives cal_done 1.58 us after enable
-(tt, 10 samples). The project rows ``offset_25mhz`` and ``cal_time_25mhz`` run
-the cal bench at 25 MHz, the top of the range, where the analog side gets the
-least time to settle before each decision; the locked rows run it at 20 MHz,
-the bottom, where the sequence is longest.
+Review of the plan (R1-R14)
+---------------------------
 
-Case 2: a calibration bench that passes with a broken input short
------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
 
-The plan's cal bench put no input difference on the source during
-calibration, so a short that never acted would go unseen: the search would
-trim out whatever DC the mixer gives at power-up, and leave it as offset once
-the inputs are at zero.
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - R1
+     - Level-shift copies with no master on their node: S1's steering sources
+       nearly off, gain following sqrt(1+x) only (about 15 dB).
+     - high
+     - Every master of a copy on LS1 or LS2 stands on that node itself, with
+       its complement current on the same node (a separate replica node
+       missed by 22 mV: failure 1).
+     - op bench (schematic configuration), row diode_current_error
+     - Diode currents within 11.6 % of I0(1-x+f) at tt, 13.4 % worst (ss_hot), CI, extracted; met at every corner (limit 15 %). With mismatch, single samples reach 28.4 % (tt) and 33.9 % (ss_cold), op bench by hand: pending (diode_error_mismatch).
+   * - R2
+     - The diode current at x = +0.7 is a small difference of large copies;
+       an overshoot to x = 0.8 starves it.
+     - high
+     - A floor current f*I0 on every diode; each tail and its opposing
+       steering copy from one master; tails at matched Vds (F1).
+     - op bench, rows diode_floor and mismatch_op (10 samples, tt and ss_cold)
+     - Smallest diode current 49.2 uA at tt, 45.8 uA worst (ss_cold), codes 32, 0 and 63, CI, extracted; with 10 mismatch samples 31.9 uA worst (ss_cold sample 3), against 30 uA: met.
+   * - R3
+     - THD at maximum gain from S2's starved diodes (2.5-8 % estimated).
+     - high
+     - OUT's gain 8-10 with Miller kept off S2's node; m of S2's diode <= 0.3
+       (F1).
+     - thd bench, rows thd and thd_end_codes, THD at S2's output printed; op bench, m_s2
+     - THD 0.089 % at tt, 0.24 % worst (ss_hot), CI, extracted: met at every corner; m of S2's diode 0.24-0.27; at the trim's end codes 1.03 % at ff_cold: pending (thd_end_codes).
+   * - R4
+     - Stage poles about half of the budget (145-165 MHz at tt estimated).
+     - high
+     - I0 = 150 uA, lvt pairs and diodes from the gm/ID tables, Miller kept
+       off S2; each node's pole printed.
+     - ac bench, row bandwidth; pole_s1_mhz, pole_s2_mhz, pole_out_mhz
+     - Smallest bandwidth 208 MHz at tt, 165 MHz at ss_hot, CI, extracted: met at every corner; node poles at ss_hot S1 347, S2 404, OUT 292 MHz, under the plan's 450 MHz for S1 and S2 (reported rows, failure 53).
+   * - R5
+     - One fixed Voff can't serve both ends of x: tails out of saturation at
+       ss_cold.
+     - high
+     - lvt for S1's diodes, S2's pair and diodes; Voff1 and Voff2 set from
+       the op bench at the corners.
+     - op bench, row sat_margin (input CM 0.95 V, x = -0.7 and +0.7, trim at
+       codes 0, 32, 63)
+     - Smallest margin 82.9 mV at tt, 55.7 mV worst (ss_cold, CTL's M2 at x = -1.0), CI, extracted: met at every corner; with mismatch 38-41 mV in single samples, op bench by hand: pending (sat_margin_mismatch).
+   * - R6
+     - The control converter can't take the control port's range.
+     - high
+     - 2:1 res_high_po dividers onto v12 = 1.2 V; Ib*Rdeg = 0.5 V.
+     - op bench: CTL's devices at x = +-1.0 in sat_margin
+     - CTL's working half at x = +-1.0 keeps 55.7 mV or more (ss_cold), CI: met; the off half is left out by definition (failure 37).
+   * - R7
+     - The converter compresses x by 11-22 %.
+     - high
+     - Flipped voltage followers with a level-shifting follower around each
+       degenerated device.
+     - ac bench, row gain_range; stab bench for the loops
+     - Gain range 33.7 dB at tt, 32.8 dB worst (ss_hot), CI, extracted; CTL's loops: margin 71.8 degrees at tt, 65.8 worst (ss_cold); x = 0.69-0.75 at Vd = 0.7 V (schematic runs of the second step): met.
+   * - R8
+     - Maximum gain 30-36 dB, pre-trim offset beyond the span.
+     - high
+     - Gain planned from the tables; input pair >= 15 um2; mult = N on every
+       mirror (failure 26); RC prefilter before the comparator.
+     - cal bench (offset_before_trim), trim bench (trim_span)
+     - Raw offsets 4-229 mV over 10 samples at tt, inside the span (370 mV worst, ff_cold), CI: met.
+   * - R9
+     - The trim DAC's common-mode current lands on S2's starved diodes.
+     - high
+     - Common-mode-free units (matched source and sink pairs), scaled from I0.
+     - trim bench (trim_span, trim_dnl); op bench at codes 0 and 63 (F3)
+     - Span 388 mV at tt, 370 mV worst (ff_cold); DNL 0.04 LSB at tt, 0.16 worst (ss_hot), CI: met; diode floor at codes 0 and 63 in R2's figure.
+   * - R10
+     - Calibration can't see a zero input: the switches are off at ss_cold.
+     - high
+     - Series lvt gates open the inputs and shunt switches tie S1's gates to
+       v10 during calibration.
+     - cal bench with 5 mV and a 2 mV tone on the source during calibration
+     - Offset after calibration 13.1 mV worst of 40 samples (+5 mV) and 13.1 mV (-5 mV), CI, extracted: met.
+   * - R11
+     - The trim set at maximum gain leaves offset at other gains.
+     - medium
+     - Reported, as the review asks: offset at x = 0 and -0.7 after
+       calibration.
+     - cal bench, rows offset_x0 and offset_xm07 (reported)
+     - Reported: up to 85 mV at x = 0 and 121 mV at x = -0.7 over 10 samples at tt, CI (53 and 54 mV before the second step: S2's stronger diode changes the gain ratio between the trim's entry and the input).
+   * - R12
+     - Calibration on a dead or fast chain raises cal_done.
+     - high
+     - The logic waits for bias_ok and 16 cycles, never raises cal_done
+       without it; clock 20-25 MHz.
+     - logic bench; cal bench at 25 MHz (offset_25mhz, cal_time_25mhz)
+     - Logic bench failures 0; done at 1.58 us (20 MHz), 1.28 us (25 MHz); offset at 25 MHz 15.2 mV worst, CI: met.
+   * - R13
+     - The poly's temperature coefficient left out of the budgets.
+     - medium
+     - Every bench's iref is a bandgap over the kit's res_high_po; RL from the
+       kit.
+     - ac bench at ss_hot
+     - Bandwidth 165 MHz at ss_hot, CI, extracted: met.
+   * - R14
+     - CI time: 40 calibration transients of the whole IP.
+     - medium
+     - Binary trim groups as one device with m = mult = 2^k; fine steps only
+       where needed.
+     - CI wall time printed by .ci/run
+     - CI wall time 1320 s on 8 cores with the extracted core (442 s before: the cal bench's 100 runs are slower on the extracted netlist): within the 30 minutes.
 
-What the design does: the cal bench drives 5 mV of differential DC and a 2 mV,
-3 MHz tone through 100 ohm a side until calibration is over (2.05 us), then
-removes them and measures the offset. With the short broken, 5 mV at about
-35 dB would leave about 175 mV. The locked offset rows run it with +5 mV; the
-project row ``offset_negative_dc`` runs the same bench with -5 mV at every
-corner.
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - case 1
+     - Calibration too slow at the bottom of the clock range: at 10 MHz the
+       sequence takes 3 us from enable against 2 us, and a row at the nominal
+       clock never sees it.
+     - high
+     - The clock port's range is 20-25 MHz (doc/interfaces.md,
+       rtl/badge_cal.sv). The locked rows run at 20 MHz, where the sequence is
+       longest; project rows run the cal bench at 25 MHz, where the analog
+       side has least time to settle before each decision.
+     - cal bench; rows cal_time, offset_25mhz, cal_time_25mhz
+     - cal_time 1.58 us at 20 MHz (40 samples), cal_time_25mhz 1.28 us, offset_25mhz 15.2 mV worst, CI: met.
+   * - case 2
+     - A calibration bench that passes with a broken input short: with no
+       input difference on the source, a short that never acts goes unseen.
+     - high
+     - The cal bench drives 5 mV of differential DC and a 2 mV, 3 MHz tone
+       through 100 ohm a side until calibration is over (2.05 us), then
+       removes them and measures the offset; with the short broken, 5 mV at
+       about 35 dB would leave about 175 mV. The locked rows run +5 mV; the
+       project row offset_negative_dc runs -5 mV.
+     - cal bench; rows offset, offset_negative_dc; offset_in_mv printed
+     - offset 13.1 mV worst of 40 samples, offset_negative_dc 13.1 mV worst of 40, CI: met.
+
+Review of the first cut (F1-F7)
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - F1
+     - THD at the cold corners comes from S2: at ss_cold S2's PMOS tail at
+       Vsd 0.28 V gives 418 uA for 466 uA, S2's diodes run at gm/ID 22.7
+       (m about 0.5): 1.20 % at ss_cold, 1.39 % at ff_cold.
+     - high
+     - S2's tail master stands on a replica of the tail node (a sixth-size pair gated by o1p/o1m), so tail and master run at matched Vsd; copies that oppose a tail get a drain resistor to the tail's Vds; S2's diode 10/0.3 in strong inversion with a 4/9 I0 floor, m 0.23-0.27 (failures 27-29, 32).
+     - thd bench, row thd, THD at S2's output printed beside the output's;
+       op bench prints S2's tail Vsd and diode currents
+     - THD 0.07-0.24 % over the corners at mid-code (was 1.20 % at ss_cold, 1.39 % ff_cold), THD at S2's output 0.31-0.46 %; S2's tail and master Vsd 0.39/0.40 V at tt (op bench): fixed. End codes: see F3.
+   * - F2
+     - The saturation margin's worst device is CTL's Ib source (Vsd 0.146 V
+       at ss_cold, x = +0.7); the op bench cut every CTL device to one name.
+     - medium
+     - CTL's level-shifting follower 64/0.5 (less Vgs), the Ib master's drain set 0.55 V above its gate, each M1 in an isolated p-well with bulk on source; the op bench names every device in full and judges CTL's working half at x = +-1.0 (failures 30, 31, 37).
+     - op bench, row sat_margin (names its device; x = +-1.0 judged)
+     - CTL's Ib source 75 mV over Vdsat at x = +0.7, ss_cold (schematic run); smallest margin of all devices 55.7 mV, CI: fixed.
+   * - F3
+     - The trim DAC at its end codes starves S2's diode (about 26.8 uA out of
+       one side at ss_cold); thd, op and ac ran at mid-code only.
+     - medium
+     - S2's floor 4/9 I0 keeps each diode above 0.2 I0 at full-scale trim; the op bench runs codes 0 and 63 at x = -0.7, +0.7, +0.8; the thd bench runs codes 0 and 63 (row thd_end_codes).
+     - op bench at codes 0 and 63 (diode_floor, sat_margin); thd at codes 0
+       and 63
+     - Diode current at codes 0 and 63 at least 45.8 uA nominal and 31.9 uA with mismatch, CI: fixed; THD at the end codes 0.54-1.03 %, over 1 % at ff_cold: open (pending thd_end_codes).
+   * - F4
+     - The startup row can't see a wrong state: each node compared with its
+       own recent mean, so the output CM stuck at 1.2-1.5 V would pass.
+     - medium
+     - Each final value judged against a window (output CM at vocm +-20 mV, v12 1.2 V +-50 mV, v10 1.0 V +-50 mV, bias currents and CTL's gates against the same run's operating point); a second enable; starts at x = 0, +0.7 and -0.7; a final value outside its window counts as no settle. The trim DAC's reference then showed slow (failure 51) and was mended.
+     - startup bench at every corner; tests/test_settle.py with a stuck state
+       that must fail
+     - Startup 381 ns at tt, 478 ns worst (ss_hot), CI: met with windows; tests/test_settle.py fails a stuck output CM at 1.3 V and a state wrong only after the second enable: fixed.
+   * - F5
+     - Extraction will break probes beyond the op bench (gnp, gnm, o1p, o1m
+       read inside badge_core); resistor widths off the kit's fitted ones;
+       OUT's RS set by its contact heads.
+     - medium
+     - o1p, o1m, gnp and gnm are ports of badge_core, labelled in its layout;
+       the benches probe them at the cell's edge. Every res_high_po of the core and OUT at the kit's fitted widths with bodies that set their values; CTL's long resistors as straight pieces of at most 30 um (OUT's RS twelve 5.73 x 7.2 pieces); the op bench maps the extracted core's fingers to their schematic instances by nodes and size (benches/op.py).
+     - whole-circuit benches on the extracted core at every corner
+     - core_gain_range 34.5-39.5 dB on the extracted core (core.toml, CI); every whole-circuit bench runs on the extracted core at every corner (CI); the op bench maps 395 fingers onto 70 instances: fixed.
+   * - F6
+     - The thd bench judged THD at the small-signal amplitude: 0.84 Vppd at
+       ss_cold; a compressing corner would read low.
+     - medium
+     - The input is set from the transient's measured output (one correction
+       step), so the output is 0.8 Vppd within 2 %; vout_ppd printed.
+     - thd bench at every corner
+     - vout_ppd 0.7999-0.8000 at every corner (schematic runs of the second step; CI's thd bench prints it): fixed.
+   * - F7
+     - Control pins driven with no source impedance, against the bench rule.
+     - low
+     - ctlp and ctln are fed through 1 kohm a pin (the AGC's output
+       impedance) in every bench, with the control's edges of the cal and
+       stab benches behind it (benches/include/ctl.sp).
+     - ac, thd, op, trim, power, startup, cal, stab benches
+     - every bench's control pins through 1 kohm: fixed (CI's figures above include it).
