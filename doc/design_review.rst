@@ -112,7 +112,7 @@ Review of the plan (R1-R14)
      - Reported, as the review asks: offset at x = 0 and -0.7 after
        calibration.
      - cal bench, rows offset_x0 and offset_xm07 (reported)
-     - Reported: up to 85 mV at x = 0 and 121 mV at x = -0.7 over 10 samples at tt, CI (53 and 54 mV before the second step: S2's stronger diode changes the gain ratio between the trim's entry and the input).
+     - Reported: up to 85 mV at x = 0 and 121 mV at x = -0.7 over 10 samples at tt, CI (53 and 54 mV in the first cut's CI run; not analysed further).
    * - R12
      - Calibration on a dead or fast chain raises cal_done.
      - high
