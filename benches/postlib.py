@@ -20,8 +20,13 @@ def run(script, default_file, compute, argv):
         print(f"{script}: error: {error}", file=sys.stderr)
         return 1
     figures, lines = result if isinstance(result, tuple) else (result, [])
+    emit(figures, lines)
+    return 0
+
+
+def emit(figures, lines=()):
+    """Prints the lines, then each figure as 'name = number'."""
     for line in lines:
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0

@@ -35,7 +35,7 @@ import os
 import re
 import sys
 
-from postlib import BadInput
+from postlib import BadInput, emit
 
 FINAL_WINDOW = 100e-9
 SHARE = 0.01
@@ -254,16 +254,10 @@ def main(argv):
         print(f"settle.py: error: {error}", file=sys.stderr)
         return 1
     except WrongState as error:
-        for line in error.lines:
-            print(line)
-        for name, value in error.figures.items():
-            print(f"{name} = {value:.6g}")
+        emit(error.figures, error.lines)
         print(f"settle.py: error: wrong state: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    emit(result, lines)
     return 0
 
 

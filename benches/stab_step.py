@@ -20,7 +20,7 @@ import os
 import re
 import sys
 
-from postlib import BadInput
+from postlib import BadInput, emit
 
 T_STEP = 100e-9
 
@@ -99,10 +99,7 @@ def main(argv):
     except (OSError, BadInput) as error:
         print(f"stab_step.py: error: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    emit(result, lines)
     return 0
 
 
