@@ -7,8 +7,8 @@ second review of the plan (cases 1 and 2) and the review of the first cut
 its severity, the fix (or the reason for none), the run or test that shows
 it, its figure and its status. The findings' full texts are in the project's
 design review (sections "Design review of the plan" and "Review of the first
-cut"); the plan's table of R1-R14 as it stood after the first cut is kept in
-doc/review_table_plan.md.
+cut"). This is the project's one review table: the first cut's own table of
+R1-R14 is folded into it (git history holds the figures it had then).
 
 Severity: **high**, a binding row or the IP's function fails; **medium**, a
 project row or a margin fails, or a check could pass a broken design;
