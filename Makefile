@@ -46,6 +46,7 @@ include layout/layout.mk
 # Each block's shortest bench at the specification's crossings (outside CI:
 # crossings/ is not under signoff/); the table goes to doc/crossings.md.
 .PHONY: crossings
+# The table is kept for a failed run too, and make still fails with it.
 crossings: logic layout
-	-$(SIGNOFF) run crossings/crossings.toml
-	cp build/signoff/crossings/spec/table.md build/crossings-table.md
+	@status=0; $(SIGNOFF) run crossings/crossings.toml || status=$$?; \
+	cp build/signoff/crossings/spec/table.md build/crossings-table.md && exit $$status
