@@ -133,7 +133,7 @@ Review of the plan (R1-R14)
      - Binary trim groups as one device with m = mult = 2^k; fine steps only
        where needed.
      - CI wall time printed by .ci/run
-     - CI wall time 1356 s on 8 cores with the extracted core (442 s for the first cut on the schematic; which bench took the added time was not measured): within the 30 minutes.
+     - CI wall time 1437 s on 8 cores with the extracted core (442 s for the first cut on the schematic; which bench took the added time was not measured): within the 30 minutes.
 
 Second review of the plan
 -------------------------
