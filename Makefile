@@ -17,6 +17,7 @@ CONFIGS := $(filter-out signoff/badge.limits.toml,$(CONFIGS))
 all: ac
 
 include rtl/logic.mk
+include model/model.mk
 
 ac: logic
 	$(SIGNOFF) sim signoff/badge.toml ac --corner tt
@@ -30,12 +31,12 @@ build/gmid/tt.csv: sizing/gmid.py
 size: gmid
 	$(PYTHON) sizing/size.py
 
-test: logic pytest logic-bench
+test: logic model pytest logic-bench
 
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic model
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

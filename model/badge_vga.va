@@ -1,0 +1,115 @@
+// badge_vga: behavioural model of BADGE as its pins see it, for OpenVAF and
+// ngspice (OSDI). Continuous-time only: OpenVAF compiles cross, timer,
+// transition, idtmod and absdelay but gets them wrong, so none is used here;
+// the clocked comparator is modelled as its RC prefilter and a smooth
+// decision that the logic samples at its own clock edge.
+//
+// Signal path (differential voltages, V):
+//   x     = (ctlp - ctln) / vfs                     gain control, held to +-xlim
+//   vin   = (1 - cal) (inp - inm) + vos             INSW: the input short during cal
+//   A1(x) = k1 (1 + x)^np1 / (1 - x + f1)^nd1       S1: pair's gm over diode's gm
+//   A2(x) = k2 (1 + x)^np2 / (1 - x + f2)^nd2       S2: the same law, flipped
+//   p1(x) = p1h ((1 - x + f1) / (1.7 + f1))^nd1     S1's pole follows its diode's gm
+//   p2(x) = p2h ((1 - x + f2) / (1.7 + f2))^nd2     S2's pole likewise
+//   v1    = A1 vin, through p1
+//   vtrim = (code - cmid) lsbh ((1.7 + f2) / (1 - x + f2))^nd2
+//                                                   TRIM's current into S2's diodes
+//   v2    = A2 v1 + vtrim, through p2
+//   v3    = aout v2, through pout                   OUT's fixed gain and pole
+//   vod   = vsat tanh(v3 / vsat)                    OUT's output swing
+//   outp, outm = vocm + vcmo +- vod / 2, through rout a side
+//   vc    = vod through pcmp                        COMP's RC prefilter
+//   cmp   = vdd (1 + tanh((vc - voscmp) / vres)) / 2
+//   vdd draws idd
+// The (1 - x + f)^nd law is what moderate inversion does to gm = dI/dVgs
+// between square law (exponent 1/2) and weak inversion (exponent 1); np and nd
+// are fitted separately because the pair and the diode sit at different
+// inversion levels. The poles and vtrim are referred to x = -0.7, where
+// 1 - x + f is 1.7 + f: p1h and p2h are the poles and lsbh the trim step at
+// the lowest gain, and each scales with its diode's gm as x moves.
+//
+// Each parameter names the block bench of benches/model.py that sets it; the
+// defaults are the typical corner's fit (written in by hand from the run that
+// doc/records.md names) so that the logic bench, which has no corner, runs the
+// typical part.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
+                 t5, t4, t3, t2, t1, t0, cmp, vdd, vss);
+    inout inp, inm, outp, outm, vocm, ctlp, ctln, cal;
+    inout t5, t4, t3, t2, t1, t0, cmp, vdd, vss;
+    electrical inp, inm, outp, outm, vocm, ctlp, ctln, cal;
+    electrical t5, t4, t3, t2, t1, t0, cmp, vdd, vss;
+    electrical n1, n2, n3, nc;   // the stages' outputs, unit conductance to ground
+
+    // control
+    parameter real vfs = 1.0 from (0:inf);        // V, full-scale control (architecture)
+    parameter real xlim = 0.95 from (0:1);        // 1, |x| held below this
+    // S1: core bench, o1 over gp at 1 MHz against x
+    parameter real k1 = 2.39 from (0:inf);        // V/V
+    parameter real np1 = 0.55 from (0:2);         // 1, pair's exponent
+    parameter real nd1 = 0.65 from (0:2);         // 1, diode's exponent
+    parameter real f1 = 0.15 from (0:inf);        // 1, floor current over I0
+    parameter real p1h = 2.0e9 from (0:inf);      // Hz, S1's pole at x = -0.7
+    // S2: core bench, o2 over o1
+    parameter real k2 = 2.39 from (0:inf);        // V/V
+    parameter real np2 = 0.55 from (0:2);         // 1
+    parameter real nd2 = 0.65 from (0:2);         // 1
+    parameter real f2 = 0.15 from (0:inf);        // 1
+    parameter real p2h = 2.0e9 from (0:inf);      // Hz, S2's pole at x = -0.7
+    // TRIM: core bench, o2 step between codes at x = -0.7 and +0.7
+    parameter real cmid = 31.5;                   // code of zero trim current
+    parameter real lsbh = 2.0e-3 from (0:inf);    // V, o2 step a code at x = -0.7
+    // OUT: out bench
+    parameter real aout = 8.5 from (0:inf);       // V/V
+    parameter real pout = 300e6 from (0:inf);     // Hz
+    parameter real vsat = 1.2 from (0:inf);       // V, differential swing limit
+    parameter real vcmo = 0.0;                    // V, output CM less vocm
+    parameter real rout = 100.0 from (0:inf);     // ohm a side
+    // COMP: comp bench
+    parameter real pcmp = 15e6 from (0:inf);      // Hz, prefilter pole
+    parameter real voscmp = 0.0;                  // V, comparator offset at the output
+    parameter real vres = 0.5e-3 from (0:inf);    // V, decision width
+    // the part
+    parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
+    parameter real idd = 4.4e-3 from [0:inf);     // A, supply current (power bench)
+    parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
+
+    real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;
+
+    analog begin
+        x = V(ctlp, ctln) / vfs;
+        x = min(max(x, -xlim), xlim);
+        scal = 0.5 * (1 + tanh((V(cal, vss) - vth) / 0.02));
+        vin = (1 - scal) * V(inp, inm) + vos;
+
+        a1 = k1 * pow(1 + x, np1) / pow(1 - x + f1, nd1);
+        a2 = k2 * pow(1 + x, np2) / pow(1 - x + f2, nd2);
+        g1 = pow((1 - x + f1) / (1.7 + f1), nd1);          // S1's diode gm over its value at x = -0.7
+        g2 = pow((1 - x + f2) / (1.7 + f2), nd2);
+        w1 = 2 * `M_PI * p1h * g1;
+        w2 = 2 * `M_PI * p2h * g2;
+
+        code = 32 * (0.5 + 0.5 * tanh((V(t5, vss) - vth) / 0.02))
+             + 16 * (0.5 + 0.5 * tanh((V(t4, vss) - vth) / 0.02))
+             +  8 * (0.5 + 0.5 * tanh((V(t3, vss) - vth) / 0.02))
+             +  4 * (0.5 + 0.5 * tanh((V(t2, vss) - vth) / 0.02))
+             +  2 * (0.5 + 0.5 * tanh((V(t1, vss) - vth) / 0.02))
+             +  1 * (0.5 + 0.5 * tanh((V(t0, vss) - vth) / 0.02));
+        vtrim = (code - cmid) * lsbh / g2;
+
+        // each stage: unit conductance and a capacitance 1/w to ground
+        I(n1) <+ V(n1) - a1 * vin + ddt(V(n1)) / w1;
+        I(n2) <+ V(n2) - (a2 * V(n1) + vtrim) + ddt(V(n2)) / w2;
+        I(n3) <+ V(n3) - aout * V(n2) + ddt(V(n3)) / (2 * `M_PI * pout);
+        vod = vsat * tanh(V(n3) / vsat);
+        I(nc) <+ V(nc) - vod + ddt(V(nc)) / (2 * `M_PI * pcmp);
+
+        I(outp, vss) <+ (V(outp, vss) - (V(vocm, vss) + vcmo + vod / 2)) / rout;
+        I(outm, vss) <+ (V(outm, vss) - (V(vocm, vss) + vcmo - vod / 2)) / rout;
+        I(cmp, vss) <+ (V(cmp, vss) - V(vdd, vss) * 0.5 * (1 + tanh((V(nc) - voscmp) / vres))) / 100;
+        I(vdd, vss) <+ idd;
+    end
+endmodule
