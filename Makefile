@@ -4,6 +4,7 @@
 #   make gmid     gm/ID tables of the four devices at the four corners (build/gmid)
 #   make size     the sizing script's table of each block's devices
 #   make logic    the calibration logic for d_cosim (build/logic/badge_cal.vvp)
+#   make model    the Verilog-A model, compiled (build/model/badge_vga.osdi)
 #   make signoff  the whole sign-off, every configuration in signoff/
 #   make layout   badge_core's GDS (build/layout), make layout-png its picture
 #   make crossings  each block's shortest bench at the crossings, outside CI

@@ -12,7 +12,7 @@
 //   p1(x) = p1h ((1 - x + f1) / (1.7 + f1))^nd1     S1's pole follows its diode's gm
 //   p2(x) = p2h ((1 - x + f2) / (1.7 + f2))^nd2     S2's pole likewise
 //   v1    = A1 vin, through p1
-//   vtrim = (code - cmid) lsbh ((1.7 + f2) / (1 - x + f2))^nd2
+//   vtrim = (code - cmid) lsbc ((0.3 + f2) / (1 - x + f2))^ntr
 //                                                   TRIM's current into S2's diodes
 //   v2    = A2 v1 + vtrim, through p2
 //   v3    = aout v2, through pout                   OUT's fixed gain and pole
@@ -24,14 +24,17 @@
 // The (1 - x + f)^nd law is what moderate inversion does to gm = dI/dVgs
 // between square law (exponent 1/2) and weak inversion (exponent 1); np and nd
 // are fitted separately because the pair and the diode sit at different
-// inversion levels. The poles and vtrim are referred to x = -0.7, where
-// 1 - x + f is 1.7 + f: p1h and p2h are the poles and lsbh the trim step at
-// the lowest gain, and each scales with its diode's gm as x moves.
+// inversion levels. The poles are referred to x = -0.7, where 1 - x + f is
+// 1.7 + f (p1h and p2h, at the lowest gain), and the trim step to x = +0.7,
+// where the calibration runs and 1 - x + f is 0.3 + f (lsbc); each scales
+// with its diode's gm as x moves, the trim step by its own exponent ntr (the
+// trim current sees S2's diode and OUT's input together).
 //
-// Each parameter names the block bench of benches/model.py that sets it; the
-// defaults are the typical corner's fit (written in by hand from the run that
-// doc/records.md names) so that the logic bench, which has no corner, runs the
-// typical part.
+// Each group of parameters names the block deck of benches/model.py that sets it; the
+// defaults are the typical corner's card (tt, extracted core), copied from
+// the model bench's run while the model was built (signoff sim ... model
+// --corner tt), so that the logic bench, which has no corner, runs the
+// typical part; the datasheet prints each corner's card from the sign-off run.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -47,34 +50,35 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     // control
     parameter real vfs = 1.0 from (0:inf);        // V, full-scale control (architecture)
     parameter real xlim = 0.95 from (0:1);        // 1, |x| held below this
-    // S1: core bench, o1 over gp at 1 MHz against x
-    parameter real k1 = 2.39 from (0:inf);        // V/V
-    parameter real np1 = 0.55 from (0:2);         // 1, pair's exponent
-    parameter real nd1 = 0.65 from (0:2);         // 1, diode's exponent
-    parameter real f1 = 0.15 from (0:inf);        // 1, floor current over I0
-    parameter real p1h = 2.0e9 from (0:inf);      // Hz, S1's pole at x = -0.7
-    // S2: core bench, o2 over o1
-    parameter real k2 = 2.39 from (0:inf);        // V/V
-    parameter real np2 = 0.55 from (0:2);         // 1
-    parameter real nd2 = 0.65 from (0:2);         // 1
-    parameter real f2 = 0.15 from (0:inf);        // 1
-    parameter real p2h = 2.0e9 from (0:inf);      // Hz, S2's pole at x = -0.7
-    // TRIM: core bench, o2 step between codes at x = -0.7 and +0.7
-    parameter real cmid = 31.5;                   // code of zero trim current
-    parameter real lsbh = 2.0e-3 from (0:inf);    // V, o2 step a code at x = -0.7
-    // OUT: out bench
-    parameter real aout = 8.5 from (0:inf);       // V/V
-    parameter real pout = 300e6 from (0:inf);     // Hz
-    parameter real vsat = 1.2 from (0:inf);       // V, differential swing limit
-    parameter real vcmo = 0.0;                    // V, output CM less vocm
+    // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted
+    parameter real k1 = 1.022 from (0:inf);       // V/V
+    parameter real np1 = 0.8242 from (0:2);       // 1, pair's exponent
+    parameter real nd1 = 0.4732 from (0:2);       // 1, diode's exponent
+    parameter real f1 = 0.0375 from [0:inf);      // 1, floor current over I0
+    parameter real p1h = 1.381e+09 from (0:inf);  // Hz, S1's pole at x = -0.7
+    // S2: benches/model/core.sp, o2 over o1, fitted
+    parameter real k2 = 0.7769 from (0:inf);      // V/V
+    parameter real np2 = 0.8073 from (0:2);       // 1
+    parameter real nd2 = 0.1614 from (0:2);       // 1
+    parameter real f2 = 0.0025 from [0:inf);      // 1
+    parameter real p2h = 8.179e+08 from (0:inf);  // Hz, S2's pole at x = -0.7
+    // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
+    parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
+    parameter real lsbc = 0.001284 from (0:inf);  // V, o2 step a code at x = +0.7
+    parameter real ntr = 0.2289 from [0:2);       // 1, its exponent, from the step at x = -0.7
+    // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
+    parameter real aout = 9.763 from (0:inf);     // V/V
+    parameter real pout = 3.609e+08 from (0:inf); // Hz
+    parameter real vsat = 1.325 from (0:inf);     // V, differential swing limit
+    parameter real vcmo = -0.001446;              // V, output CM less vocm
     parameter real rout = 100.0 from (0:inf);     // ohm a side
-    // COMP: comp bench
-    parameter real pcmp = 15e6 from (0:inf);      // Hz, prefilter pole
+    // COMP: benches/model/out.sp (prefilter); the comp bench's samples (offset)
+    parameter real pcmp = 2.2e+07 from (0:inf);   // Hz, prefilter pole
     parameter real voscmp = 0.0;                  // V, comparator offset at the output
     parameter real vres = 0.5e-3 from (0:inf);    // V, decision width
     // the part
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
-    parameter real idd = 4.4e-3 from [0:inf);     // A, supply current (power bench)
+    parameter real idd = 0.00457 from [0:inf);    // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;
@@ -98,7 +102,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
              +  4 * (0.5 + 0.5 * tanh((V(t2, vss) - vth) / 0.02))
              +  2 * (0.5 + 0.5 * tanh((V(t1, vss) - vth) / 0.02))
              +  1 * (0.5 + 0.5 * tanh((V(t0, vss) - vth) / 0.02));
-        vtrim = (code - cmid) * lsbh / g2;
+        vtrim = (code - cmid) * lsbc * pow((0.3 + f2) / (1 - x + f2), ntr);
 
         // each stage: unit conductance and a capacitance 1/w to ground
         I(n1) <+ V(n1) - a1 * vin + ddt(V(n1)) / w1;

@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""model bench, a command bench: the Verilog-A model's parameters from block
+simulations at the corner that signoff sets, the model against the whole
+circuit at the same corner.
+
+In $SIGNOFF_DIR it
+  1. runs the block decks of benches/model/ with $SIGNOFF_HEADER and
+     $SIGNOFF_NETLIST (the cells that signoff supplies: the extracted core,
+     OUT, the trim DAC, the comparator, the bias block and the input switches):
+       core.sp  bias + core + trim: S1's and S2's gain and pole against x, the
+                trim step at S2's output at x = -0.7 and +0.7, S2's output CM;
+       out.sp   OUT loaded by 0.4 pF and the comparator, driven at S2's output
+                CM: gain, pole, output CM, DC transfer; the comparator's
+                prefilter pole;
+  2. fits the parameters of model/badge_vga.va (fit_stage: the gain law
+     A = k (1 + x)^np / (1 - x + f)^nd by least squares in ln A, f on a grid;
+     fit_vsat: OUT's swing) and writes the card badge_vga.mod;
+  3. runs the model in the ac bench's fixture (vga.sp, with the compiled
+     model that signoff loads) and the whole circuit (whole.sp), both against
+     x from -0.7 to +0.7 in 0.05 steps.
+It prints the model's figures, model_range_db, model_law_err_db (benches/law.py's
+fit over the central 20 dB), model_bw_min_mhz and model_gain_max_db, the
+transistors' tr_range_db and tr_gain_max_db, and err_db, the largest distance
+of the model's gain from the transistors' over x. Diagnostics: s1_fit_err_db
+and s2_fit_err_db (the law's fit to its own block), blocks_err_db (the blocks'
+gains in cascade against the whole circuit).
+Exits non-zero when ngspice fails, a line is missing or garbled, or a fit fails.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import law  # noqa: E402
+from postlib import BadInput  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+TOP = (ROOT / "netlist" / "badge.spice").resolve()
+NETLIST = (ROOT / "netlist").resolve()
+F_GRID = np.arange(0.0, 1.0001, 0.0025)
+VSAT_GRID = np.arange(0.2, 4.0001, 0.005)
+X_LOW = -0.7                       # the model's poles are referred here
+# the card's order, each with its unit, as model/badge_vga.va names them
+CARD = ("k1", "np1", "nd1", "f1", "p1h", "k2", "np2", "nd2", "f2", "p2h", "cmid", "lsbc", "ntr",
+        "aout", "pout", "vsat", "vcmo", "pcmp", "voscmp", "vos", "idd")
+
+
+def inline(path):
+    """A deck with its includes resolved: files under netlist/ are the cells
+    that signoff supplies and go, except netlist/badge.spice, whose own
+    subcircuits (badge, badge_loops) stay; bench includes are inlined, but
+    for the model card (*.mod), which the run's folder holds."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if found:
+            target = (Path(path).parent / found[1].strip("'\"")).resolve()
+            if target.suffix == ".mod":        # the card, written in the run's folder
+                lines.append(line)
+            elif target == TOP:
+                lines.append(inline(target))
+            elif target.parent != NETLIST:
+                lines.append(inline(target))
+        elif not re.match(r"\s*\.end\s*$", line, re.I):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck(name, header, cells, params=None):
+    """The text of benches/model/<name> with the corner's header and cells."""
+    body = inline(DECKS / name)
+    for key, value in (params or {}).items():
+        body, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value:.6g}", body, flags=re.M)
+        if count != 1:
+            raise BadInput(f"{name} has no single '.param {key}=' line")
+    return "\n".join([f"* {name}, for benches/model.py", f".include {header}", f".include {cells}",
+                      body, ".end", ""])
+
+
+def ngspice(path):
+    """Runs one deck; returns its output, raising BadInput when it failed."""
+    log, err = path.with_suffix(".log"), path.with_suffix(".err")
+    with open(log, "w") as out, open(err, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=errors, cwd=path.parent)
+    text = log.read_text()
+    bad = [line.strip() for line in (text + err.read_text()).splitlines()
+           if re.match(r"\s*error\b", line, re.I) or "simulation(s) aborted" in line]
+    if done.returncode or bad:
+        raise BadInput(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:3]}")
+    return text
+
+
+def lines(text, tag, fields):
+    """[{field: value}] from the lines 'tag field=value ...', in order; each
+    must have exactly the fields, finite numbers."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        parts = line.split()
+        if not parts or parts[0] != tag:
+            continue
+        pairs = dict(part.split("=", 1) for part in parts[1:] if "=" in part)
+        if sorted(pairs) != sorted(fields) or len(parts) != len(fields) + 1:
+            raise BadInput(f"line {number}: expected {tag} {' '.join(fields)}, got: {line.strip()}")
+        try:
+            values = {key: float(pairs[key]) for key in fields}
+        except ValueError:
+            raise BadInput(f"line {number}: a field is not a number: {line.strip()}") from None
+        if not all(math.isfinite(v) for v in values.values()):
+            raise BadInput(f"line {number}: a field is not finite: {line.strip()}")
+        found.append(values)
+    if not found:
+        raise BadInput(f"no '{tag}' line")
+    return found
+
+
+def fit_stage(xs, gains_db):
+    """(k, np, nd, f, rms_db, max_db): A = k (1 + x)^np / (1 - x + f)^nd fitted
+    to the gains by least squares in ln A; f on F_GRID. Fails when fewer than
+    5 points, or when no f gives exponents in (0, 2)."""
+    xs, gains = np.asarray(xs, float), np.asarray(gains_db, float)
+    if len(xs) < 5 or len(set(xs)) != len(xs):
+        raise BadInput("a stage's fit needs at least 5 distinct settings")
+    ln_a = gains * math.log(10) / 20
+    best = None
+    for f in F_GRID:
+        if np.any(1 - xs + f <= 0):
+            continue
+        basis = np.column_stack([np.ones_like(xs), np.log(1 + xs), -np.log(1 - xs + f)])
+        coef, *_ = np.linalg.lstsq(basis, ln_a, rcond=None)
+        if not (0 < coef[1] < 2 and 0 < coef[2] < 2):
+            continue
+        err_db = (basis @ coef - ln_a) * 20 / math.log(10)
+        rms = float(np.sqrt(np.mean(err_db ** 2)))
+        if best is None or rms < best[4]:
+            best = (float(math.exp(coef[0])), float(coef[1]), float(coef[2]), float(f), rms,
+                    float(np.max(np.abs(err_db))))
+    if best is None:
+        raise BadInput("no floor f gives the gain law exponents between 0 and 2")
+    return best
+
+
+def fit_vsat(vin, vout, gain):
+    """OUT's swing limit: vout = vsat tanh(gain vin / vsat), least squares over
+    the DC sweep, vsat on VSAT_GRID; (vsat, rms error in V)."""
+    vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    if len(vin) < 5:
+        raise BadInput("the DC sweep needs at least 5 points")
+    errors = [float(np.sqrt(np.mean((v * np.tanh(gain * vin / v) - vout) ** 2))) for v in VSAT_GRID]
+    pick = int(np.argmin(errors))
+    if pick in (0, len(VSAT_GRID) - 1):
+        raise BadInput(f"OUT's swing fit ends at its grid's edge ({VSAT_GRID[pick]:g} V)")
+    return float(VSAT_GRID[pick]), errors[pick]
+
+
+def card(corner, values):
+    """The model card, one parameter a line."""
+    missing = [key for key in CARD if key not in values]
+    if missing:
+        raise BadInput(f"no value for {', '.join(missing)}")
+    return "\n".join([f"* BADGE model card at {corner}, written by benches/model.py from the block decks",
+                      f".model badge_vga_{corner} badge_vga"]
+                     + [f"+ {key}={values[key]:.6g}" for key in CARD]) + "\n"
+
+
+def worst_distance(model, whole):
+    """Largest |model - whole| in dB over the x that both have; both are
+    {x: gain_db} and must hold the same settings."""
+    if sorted(model) != sorted(whole):
+        raise BadInput("the model's and the transistors' settings differ")
+    if not model:
+        raise BadInput("no setting to compare")
+    return max(abs(model[x] - whole[x]) for x in model)
+
+
+def fit(core_text, out_text):
+    """The card's values from the block decks' outputs, and the diagnostics."""
+    stages = lines(core_text, "mcore", ("x", "s1_db", "s2_db", "s1_hz", "s2_hz"))
+    trims = {round(t["x"], 3): t for t in lines(core_text, "mtrim", ("x", "step_v", "cm_v", "idd_a"))}
+    out = lines(out_text, "mout", ("gain_db", "pole_hz", "cm_v", "idd_a"))
+    cmp_pole = lines(out_text, "mcmp", ("pole_hz",))
+    dc = lines(out_text, "mdc", ("vin", "vout"))
+    if len(out) != 1 or len(cmp_pole) != 1:
+        raise BadInput("expected one mout and one mcmp line")
+    if sorted(trims) != [-0.7, 0.7]:
+        raise BadInput("expected mtrim lines at x = -0.7 and +0.7")
+    xs = [s["x"] for s in stages]
+    low = [s for s in stages if abs(s["x"] - X_LOW) < 1e-9]
+    if len(low) != 1:
+        raise BadInput(f"no single mcore line at x = {X_LOW}")
+    k1, np1, nd1, f1, rms1, max1 = fit_stage(xs, [s["s1_db"] for s in stages])
+    k2, np2, nd2, f2, rms2, max2 = fit_stage(xs, [s["s2_db"] for s in stages])
+    aout = 10 ** (out[0]["gain_db"] / 20)
+    vsat, _ = fit_vsat([d["vin"] for d in dc], [d["vout"] for d in dc], aout)
+    if min(t["step_v"] for t in trims.values()) <= 0:
+        raise BadInput("the trim step at S2's output is not positive: a higher code must raise outp - outm")
+    values = {
+        "k1": k1, "np1": np1, "nd1": nd1, "f1": f1, "p1h": low[0]["s1_hz"],
+        "k2": k2, "np2": np2, "nd2": nd2, "f2": f2, "p2h": low[0]["s2_hz"],
+        "cmid": 31.5, "lsbc": trims[0.7]["step_v"],
+        "ntr": math.log(trims[-0.7]["step_v"] / trims[0.7]["step_v"]) / math.log((0.3 + f2) / (1.7 + f2)),
+        "aout": aout, "pout": out[0]["pole_hz"], "vsat": vsat, "vcmo": out[0]["cm_v"],
+        "pcmp": cmp_pole[0]["pole_hz"], "voscmp": 0.0, "vos": 0.0,
+        "idd": trims[0.7]["idd_a"] + out[0]["idd_a"],
+    }
+    blocks = {round(s["x"], 3): s["s1_db"] + s["s2_db"] + out[0]["gain_db"] for s in stages}
+    if not 0 <= values["ntr"] < 2:
+        raise BadInput(f"the trim step's exponent {values['ntr']:.3g} is outside [0, 2)")
+    diag = {"s1_fit_err_db": max1, "s2_fit_err_db": max2}
+    return values, blocks, diag
+
+
+def gains(text, tag):
+    """{x: gain_db} from the acpt or mwhole lines."""
+    if tag == "acpt":
+        return {round(p[0], 3): p[1] for p in law.read_points(text)}
+    return {round(p["x"], 3): p["gain_db"] for p in lines(text, tag, ("x", "gain_db"))}
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        (work / "core.sp").write_text(deck("core.sp", header, cells))
+        core_text = ngspice(work / "core.sp")
+        cm = {round(t["x"], 3): t["cm_v"] for t in lines(core_text, "mtrim", ("x", "step_v", "cm_v", "idd_a"))}
+        if 0.7 not in cm:
+            raise BadInput("no mtrim line at x = +0.7")
+        (work / "out.sp").write_text(deck("out.sp", header, cells, {"vin_cm": cm[0.7]}))
+        values, blocks, diag = fit(core_text, ngspice(work / "out.sp"))
+        (work / "badge_vga.mod").write_text(card(corner, values))
+        vga = inline(DECKS / "vga.sp").replace("badge_vga_card", f"badge_vga_{corner}")
+        (work / "vga.sp").write_text("\n".join([f"* vga.sp, for benches/model.py", f".include {header}",
+                                                vga, ".end", ""]))
+        model = law.figures(law.read_points(ngspice(work / "vga.sp")))
+        model_gain = gains((work / "vga.log").read_text(), "acpt")
+        (work / "whole.sp").write_text(deck("whole.sp", header, cells))
+        whole = gains(ngspice(work / "whole.sp"), "mwhole")
+        figures = {
+            "err_db": worst_distance(model_gain, whole),
+            "model_range_db": model["range_db"],
+            "model_law_err_db": model["law_err_db"],
+            "model_bw_min_mhz": model["bw_min_mhz"],
+            "model_gain_max_db": model["gain_max_db"],
+            "tr_range_db": whole[0.7] - whole[-0.7],
+            "tr_gain_max_db": max(whole.values()),
+            "blocks_err_db": worst_distance(blocks, whole),
+        } | diag
+    except (OSError, BadInput, ValueError, KeyError) as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        return 1
+    print("card: " + " ".join(f"{key}={values[key]:.4g}" for key in CARD))
+    for x in sorted(whole):
+        print(f"gain x={x:+.2f} transistors={whole[x]:.3f} model={model_gain[x]:.3f} blocks={blocks[x]:.3f}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.py: error: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+"""Tests of the model bench's own measurements (benches/model.py): the gain
+law's fit, OUT's swing fit, the worst distance, the line reader, the card."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+from postlib import BadInput  # noqa: E402
+
+XS = [round(-0.7 + 0.05 * i, 2) for i in range(29)]
+
+
+def law_db(k, np_, nd, f):
+    return [20 * math.log10(k * (1 + x) ** np_ / (1 - x + f) ** nd) for x in XS]
+
+
+def test_fit_stage_recovers_a_known_law():
+    k, np_, nd, f, rms, worst = model.fit_stage(XS, law_db(1.3, 0.6, 0.7, 0.2))
+    assert k == pytest.approx(1.3, rel=0.01)
+    assert np_ == pytest.approx(0.6, abs=0.01)
+    assert nd == pytest.approx(0.7, abs=0.01)
+    assert f == pytest.approx(0.2, abs=0.005)
+    assert worst < 0.01
+
+
+def test_fit_stage_tells_a_gain_twice_as_large():
+    k, *_ = model.fit_stage(XS, [g + 20 * math.log10(2) for g in law_db(1.3, 0.6, 0.7, 0.2)])
+    assert k == pytest.approx(2.6, rel=0.01)
+
+
+def test_fit_stage_tells_the_control_swapped():
+    # gain falling with x: no positive exponents fit it
+    with pytest.raises(BadInput):
+        model.fit_stage(XS, law_db(1.3, 0.6, 0.7, 0.2)[::-1])
+
+
+def test_fit_stage_needs_points():
+    with pytest.raises(BadInput):
+        model.fit_stage(XS[:3], law_db(1.3, 0.6, 0.7, 0.2)[:3])
+
+
+def test_fit_vsat_recovers_a_known_swing():
+    vin = np.linspace(-0.4, 0.4, 21)
+    vsat, err = model.fit_vsat(vin, 1.3 * np.tanh(9.0 * vin / 1.3), 9.0)
+    assert vsat == pytest.approx(1.3, abs=0.01)
+    assert err < 1e-3
+
+
+def test_fit_vsat_fails_off_its_grid():
+    vin = np.linspace(-0.4, 0.4, 21)
+    with pytest.raises(BadInput):
+        model.fit_vsat(vin, 9.0 * vin, 9.0)      # no limiting at all
+
+
+def test_worst_distance_in_both_orders():
+    a = {-0.7: 1.0, 0.0: 10.0, 0.7: 20.0}
+    b = {-0.7: 1.1, 0.0: 10.6, 0.7: 19.8}
+    assert model.worst_distance(a, b) == pytest.approx(0.6)
+    assert model.worst_distance(b, a) == pytest.approx(0.6)
+    c = {-0.7: 1.0, 0.0: 10.0, 0.7: 20.9}
+    assert model.worst_distance(a, c) == pytest.approx(0.9)
+
+
+def test_worst_distance_needs_the_same_settings():
+    with pytest.raises(BadInput):
+        model.worst_distance({0.0: 1.0, 0.7: 2.0}, {0.0: 1.0})
+
+
+def test_lines_reads_fields():
+    text = "noise\nmcore x=0.7 a=1 b=2e-3\nmcore x=-0.7 a=3 b=4\n"
+    found = model.lines(text, "mcore", ("x", "a", "b"))
+    assert found == [{"x": 0.7, "a": 1.0, "b": 0.002}, {"x": -0.7, "a": 3.0, "b": 4.0}]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                   # missing
+    "mcore x=0.7 a=1\n",                  # a field missing
+    "mcore x=0.7 a=1 b=two\n",            # garbled
+    "mcore x=0.7 a=1 b=nan\n",            # not finite
+    "mcore x=0.7 a=1 b=2 c=3\n",          # a field too many
+])
+def test_lines_fails_on_bad_input(text):
+    with pytest.raises(BadInput):
+        model.lines(text, "mcore", ("x", "a", "b"))
+
+
+def test_card_has_every_parameter_and_fails_without_one():
+    values = {key: 1.0 for key in model.CARD}
+    text = model.card("tt", values)
+    assert text.splitlines()[1] == ".model badge_vga_tt badge_vga"
+    assert len([line for line in text.splitlines() if line.startswith("+ ")]) == len(model.CARD)
+    del values["aout"]
+    with pytest.raises(BadInput):
+        model.card("tt", values)
+
+
+def test_card_names_every_parameter_of_the_verilog_a():
+    va = (Path(__file__).resolve().parents[1] / "model" / "badge_vga.va").read_text()
+    for key in model.CARD:
+        assert f"parameter real {key} " in va, key
+
+
+def block_text(k1=1.3, k2=1.1, step=(2e-3, 4e-3), out_db=19.0):
+    s1, s2 = law_db(k1, 0.6, 0.7, 0.2), law_db(k2, 0.6, 0.5, 0.1)
+    core = "".join(f"mcore x={x} s1_db={a} s2_db={b} s1_hz=1e9 s2_hz=8e8\n" for x, a, b in zip(XS, s1, s2))
+    core += f"mtrim x=-0.7 step_v={step[0]} cm_v=0.85 idd_a=2e-3\nmtrim x=0.7 step_v={step[1]} cm_v=0.86 idd_a=2e-3\n"
+    vin = np.linspace(-0.3, 0.3, 13)
+    gain = 10 ** (out_db / 20)
+    out = f"mout gain_db={out_db} pole_hz=3e8 cm_v=0.001 idd_a=2.5e-3\nmcmp pole_hz=2e7\n"
+    out += "".join(f"mdc vin={v} vout={1.2 * math.tanh(gain * v / 1.2)}\n" for v in vin)
+    return core, out
+
+
+def test_fit_takes_each_figure_from_its_block():
+    values, blocks, diag = model.fit(*block_text())
+    assert values["k1"] == pytest.approx(1.3, rel=0.01)
+    assert values["aout"] == pytest.approx(10 ** (19 / 20), rel=1e-6)
+    assert values["lsbc"] == pytest.approx(4e-3)       # the step at x = +0.7, not -0.7
+    f2 = values["f2"]
+    assert values["ntr"] == pytest.approx(math.log(0.5) / math.log((0.3 + f2) / (1.7 + f2)))
+    assert values["p1h"] == pytest.approx(1e9)
+    assert values["idd"] == pytest.approx(4.5e-3)
+    assert values["vsat"] == pytest.approx(1.2, abs=0.01)
+    assert blocks[0.7] == pytest.approx(law_db(1.3, 0.6, 0.7, 0.2)[-1] + law_db(1.1, 0.6, 0.5, 0.1)[-1] + 19.0)
+
+
+def test_fit_fails_on_a_negative_trim_step():
+    with pytest.raises(BadInput):
+        model.fit(*block_text(step=(2e-3, -4e-3)))
+
+
+def test_fit_fails_without_the_out_block():
+    core, _ = block_text()
+    with pytest.raises(BadInput):
+        model.fit(core, "")
