@@ -1,5 +1,7 @@
 * core_range: the drawn core alone (badge_core), gain from gp/gm to o2p/o2m at
-* x = -0.7 and +0.7, loaded by OUT's input; prints core_range_db.
+* x = -0.7 and +0.7, loaded by OUT's input; prints core_range_db, and
+* core_bw_mhz, the -3 dB frequency of that gain at x = +0.7 (S1's and S2's
+* poles together, where the whole IP's bandwidth is least).
 .param xc=0
 Vdd vdd 0 {vdd}
 * ---- bias fixtures outside the IP
@@ -45,12 +47,16 @@ meas ac glo_s find gd at=1e6
 set glo = "$&glo_s"
 alterparam xc = 0.7
 reset
-ac dec 5 1e5 1e7
+ac dec 20 1e5 5e9
 let gd = db(v(o2p)-v(o2m))
 meas ac ghi_s find gd at=1e6
+let gt = ghi_s - 3
+meas ac bw_s when gd=gt fall=1
+let bw_mhz = bw_s/1e6
 let range = ghi_s - $glo
 echo "core_gain_min_db = $glo"
 echo "core_gain_max_db = $&ghi_s"
 echo "core_range_db = $&range"
+echo "core_bw_mhz = $&bw_mhz"
 .endc
 .end

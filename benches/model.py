@@ -7,14 +7,16 @@ In $SIGNOFF_DIR it
   1. runs the block decks of benches/model/ with $SIGNOFF_HEADER and
      $SIGNOFF_NETLIST (the cells that signoff supplies: the extracted core,
      OUT, the trim DAC, the comparator, the bias block and the input switches):
-       core.sp  bias + core + trim: S1's and S2's gain and pole against x, the
-                trim step at S2's output at x = -0.7 and +0.7, S2's output CM;
+       core.sp  bias + core + trim: S1's and S2's gain against x, their poles
+                at x = +0.7, the trim step at S2's output at x = -0.7 and
+                +0.7, S2's output CM;
        out.sp   OUT loaded by 0.4 pF and the comparator, driven at S2's output
                 CM: gain, pole, output CM, DC transfer; the comparator's
                 prefilter pole;
   2. fits the parameters of model/badge_vga.va (fit_stage: the gain law
      A = k (1 + x)^np / (1 - x + f)^nd by least squares in ln A, f on a grid;
-     fit_vsat: OUT's swing) and writes the card badge_vga.mod;
+     fit_vsat: OUT's compression at its working swing) and writes the card
+     badge_vga.mod;
   3. runs the model in the ac bench's fixture (vga.sp, with the compiled
      model that signoff loads) and the whole circuit (whole.sp), both against
      x from -0.7 to +0.7 in 0.05 steps.
@@ -44,10 +46,11 @@ DECKS = ROOT / "benches" / "model"
 TOP = (ROOT / "netlist" / "badge.spice").resolve()
 NETLIST = (ROOT / "netlist").resolve()
 F_GRID = np.arange(0.0, 1.0001, 0.0025)
-VSAT_GRID = np.arange(0.2, 4.0001, 0.005)
-X_LOW = -0.7                       # the model's poles are referred here
+VSAT_GRID = np.arange(0.5, 20.0001, 0.01)
+VOUT_FIT = 0.5                      # V, the swing fitted: 0.8 Vppd is 0.4 V a peak
+X_REF = 0.7                        # the model's poles and trim step are referred here
 # the card's order, each with its unit, as model/badge_vga.va names them
-CARD = ("k1", "np1", "nd1", "f1", "p1h", "k2", "np2", "nd2", "f2", "p2h", "cmid", "lsbc", "ntr",
+CARD = ("k1", "np1", "nd1", "f1", "p1c", "k2", "np2", "nd2", "f2", "p2c", "cmid", "lsbc", "ntr",
         "aout", "pout", "vsat", "vcmo", "pcmp", "voscmp", "vos", "idd")
 
 
@@ -145,17 +148,34 @@ def fit_stage(xs, gains_db):
     return best
 
 
-def fit_vsat(vin, vout, gain):
-    """OUT's swing limit: vout = vsat tanh(gain vin / vsat), least squares over
-    the DC sweep, vsat on VSAT_GRID; (vsat, rms error in V)."""
+def fit_vsat(vin, vout, limit=VOUT_FIT):
+    """OUT's compression at its working swing: vout = vsat tanh(g vin / vsat)
+    fitted to the DC sweep's points with |vout| <= limit (the output's value
+    at vin = 0 taken off), g by least squares in atanh for each vsat on
+    VSAT_GRID, vsat by the least squares error in vout. Returns (vsat, g, rms
+    error in V). Fails with fewer than 5 points, a sweep without vin = 0, or a
+    best vsat at its grid's edge (no compression found)."""
     vin, vout = np.asarray(vin, float), np.asarray(vout, float)
+    zero = np.abs(vin) < 1e-9
+    if not zero.any():
+        raise BadInput("the DC sweep has no point at vin = 0")
+    vout = vout - vout[zero][0]
+    keep = np.abs(vout) <= limit
+    vin, vout = vin[keep], vout[keep]
     if len(vin) < 5:
-        raise BadInput("the DC sweep needs at least 5 points")
-    errors = [float(np.sqrt(np.mean((v * np.tanh(gain * vin / v) - vout) ** 2))) for v in VSAT_GRID]
-    pick = int(np.argmin(errors))
-    if pick in (0, len(VSAT_GRID) - 1):
-        raise BadInput(f"OUT's swing fit ends at its grid's edge ({VSAT_GRID[pick]:g} V)")
-    return float(VSAT_GRID[pick]), errors[pick]
+        raise BadInput(f"only {len(vin)} points of the DC sweep lie within {limit:g} V")
+    best = None
+    for vsat in VSAT_GRID:
+        if np.max(np.abs(vout)) >= vsat:
+            continue
+        y = vsat * np.arctanh(vout / vsat)
+        g = float(np.dot(vin, y) / np.dot(vin, vin))
+        err = float(np.sqrt(np.mean((vsat * np.tanh(g * vin / vsat) - vout) ** 2)))
+        if best is None or err < best[2]:
+            best = (float(vsat), g, err)
+    if best is None or best[0] in (VSAT_GRID[0], VSAT_GRID[-1]):
+        raise BadInput("OUT's compression fit ends at its grid's edge")
+    return best
 
 
 def card(corner, values):
@@ -180,7 +200,8 @@ def worst_distance(model, whole):
 
 def fit(core_text, out_text):
     """The card's values from the block decks' outputs, and the diagnostics."""
-    stages = lines(core_text, "mcore", ("x", "s1_db", "s2_db", "s1_hz", "s2_hz"))
+    stages = lines(core_text, "mcore", ("x", "s1_db", "s2_db"))
+    poles = lines(core_text, "mpole", ("x", "s1_hz", "s2_hz"))
     trims = {round(t["x"], 3): t for t in lines(core_text, "mtrim", ("x", "step_v", "cm_v", "idd_a"))}
     out = lines(out_text, "mout", ("gain_db", "pole_hz", "cm_v", "idd_a"))
     cmp_pole = lines(out_text, "mcmp", ("pole_hz",))
@@ -190,18 +211,19 @@ def fit(core_text, out_text):
     if sorted(trims) != [-0.7, 0.7]:
         raise BadInput("expected mtrim lines at x = -0.7 and +0.7")
     xs = [s["x"] for s in stages]
-    low = [s for s in stages if abs(s["x"] - X_LOW) < 1e-9]
-    if len(low) != 1:
-        raise BadInput(f"no single mcore line at x = {X_LOW}")
+    if len(poles) != 1 or abs(poles[0]["x"] - X_REF) > 1e-9:
+        raise BadInput(f"expected one mpole line, at x = {X_REF}")
+    if min(poles[0]["s1_hz"], poles[0]["s2_hz"]) <= 0:
+        raise BadInput("a stage's pole is at or below 0 Hz")
     k1, np1, nd1, f1, rms1, max1 = fit_stage(xs, [s["s1_db"] for s in stages])
     k2, np2, nd2, f2, rms2, max2 = fit_stage(xs, [s["s2_db"] for s in stages])
     aout = 10 ** (out[0]["gain_db"] / 20)
-    vsat, _ = fit_vsat([d["vin"] for d in dc], [d["vout"] for d in dc], aout)
+    vsat, _, _ = fit_vsat([d["vin"] for d in dc], [d["vout"] for d in dc])
     if min(t["step_v"] for t in trims.values()) <= 0:
         raise BadInput("the trim step at S2's output is not positive: a higher code must raise outp - outm")
     values = {
-        "k1": k1, "np1": np1, "nd1": nd1, "f1": f1, "p1h": low[0]["s1_hz"],
-        "k2": k2, "np2": np2, "nd2": nd2, "f2": f2, "p2h": low[0]["s2_hz"],
+        "k1": k1, "np1": np1, "nd1": nd1, "f1": f1, "p1c": poles[0]["s1_hz"],
+        "k2": k2, "np2": np2, "nd2": nd2, "f2": f2, "p2c": poles[0]["s2_hz"],
         "cmid": 31.5, "lsbc": trims[0.7]["step_v"],
         "ntr": math.log(trims[-0.7]["step_v"] / trims[0.7]["step_v"]) / math.log((0.3 + f2) / (1.7 + f2)),
         "aout": aout, "pout": out[0]["pole_hz"], "vsat": vsat, "vcmo": out[0]["cm_v"],

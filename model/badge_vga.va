@@ -9,8 +9,8 @@
 //   vin   = (1 - cal) (inp - inm) + vos             INSW: the input short during cal
 //   A1(x) = k1 (1 + x)^np1 / (1 - x + f1)^nd1       S1: pair's gm over diode's gm
 //   A2(x) = k2 (1 + x)^np2 / (1 - x + f2)^nd2       S2: the same law, flipped
-//   p1(x) = p1h ((1 - x + f1) / (1.7 + f1))^nd1     S1's pole follows its diode's gm
-//   p2(x) = p2h ((1 - x + f2) / (1.7 + f2))^nd2     S2's pole likewise
+//   p1(x) = p1c ((1 - x + f1) / (0.3 + f1))^nd1     S1's pole follows its diode's gm
+//   p2(x) = p2c ((1 - x + f2) / (0.3 + f2))^nd2     S2's pole likewise
 //   v1    = A1 vin, through p1
 //   vtrim = (code - cmid) lsbc ((0.3 + f2) / (1 - x + f2))^ntr
 //                                                   TRIM's current into S2's diodes
@@ -24,11 +24,11 @@
 // The (1 - x + f)^nd law is what moderate inversion does to gm = dI/dVgs
 // between square law (exponent 1/2) and weak inversion (exponent 1); np and nd
 // are fitted separately because the pair and the diode sit at different
-// inversion levels. The poles are referred to x = -0.7, where 1 - x + f is
-// 1.7 + f (p1h and p2h, at the lowest gain), and the trim step to x = +0.7,
-// where the calibration runs and 1 - x + f is 0.3 + f (lsbc); each scales
-// with its diode's gm as x moves, the trim step by its own exponent ntr (the
-// trim current sees S2's diode and OUT's input together).
+// inversion levels. The poles (p1c, p2c) and the trim step (lsbc) are
+// referred to x = +0.7, where the calibration runs, the bandwidth is least
+// and 1 - x + f is 0.3 + f; each scales with its diode's gm as x moves, the
+// trim step by its own exponent ntr (the trim current sees S2's diode and
+// OUT's input together).
 //
 // Each group of parameters names the block deck of benches/model.py that sets it; the
 // defaults are the typical corner's card (tt, extracted core), copied from
@@ -55,13 +55,13 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real np1 = 0.8242 from (0:2);       // 1, pair's exponent
     parameter real nd1 = 0.4732 from (0:2);       // 1, diode's exponent
     parameter real f1 = 0.0375 from [0:inf);      // 1, floor current over I0
-    parameter real p1h = 1.381e+09 from (0:inf);  // Hz, S1's pole at x = -0.7
+    parameter real p1c = 3.5e+08 from (0:inf);    // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
     parameter real k2 = 0.7769 from (0:inf);      // V/V
     parameter real np2 = 0.8073 from (0:2);       // 1
     parameter real nd2 = 0.1614 from (0:2);       // 1
     parameter real f2 = 0.0025 from [0:inf);      // 1
-    parameter real p2h = 8.179e+08 from (0:inf);  // Hz, S2's pole at x = -0.7
+    parameter real p2c = 4.5e+08 from (0:inf);    // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
     parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
     parameter real lsbc = 0.001284 from (0:inf);  // V, o2 step a code at x = +0.7
@@ -91,10 +91,10 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
 
         a1 = k1 * pow(1 + x, np1) / pow(1 - x + f1, nd1);
         a2 = k2 * pow(1 + x, np2) / pow(1 - x + f2, nd2);
-        g1 = pow((1 - x + f1) / (1.7 + f1), nd1);          // S1's diode gm over its value at x = -0.7
-        g2 = pow((1 - x + f2) / (1.7 + f2), nd2);
-        w1 = 2 * `M_PI * p1h * g1;
-        w2 = 2 * `M_PI * p2h * g2;
+        g1 = pow((1 - x + f1) / (0.3 + f1), nd1);          // S1's diode gm over its value at x = +0.7
+        g2 = pow((1 - x + f2) / (0.3 + f2), nd2);
+        w1 = 2 * `M_PI * p1c * g1;
+        w2 = 2 * `M_PI * p2c * g2;
 
         code = 32 * (0.5 + 0.5 * tanh((V(t5, vss) - vth) / 0.02))
              + 16 * (0.5 + 0.5 * tanh((V(t4, vss) - vth) / 0.02))

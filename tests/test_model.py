@@ -43,17 +43,28 @@ def test_fit_stage_needs_points():
         model.fit_stage(XS[:3], law_db(1.3, 0.6, 0.7, 0.2)[:3])
 
 
-def test_fit_vsat_recovers_a_known_swing():
-    vin = np.linspace(-0.4, 0.4, 21)
-    vsat, err = model.fit_vsat(vin, 1.3 * np.tanh(9.0 * vin / 1.3), 9.0)
-    assert vsat == pytest.approx(1.3, abs=0.01)
-    assert err < 1e-3
+def test_fit_vsat_recovers_a_known_compression():
+    vin = np.linspace(-0.11, 0.11, 23)
+    vsat, gain, err = model.fit_vsat(vin, 3.8 * np.tanh(9.0 * vin / 3.8) + 0.01)   # 10 mV of offset
+    assert vsat == pytest.approx(3.8, rel=0.02)
+    assert gain == pytest.approx(9.0, rel=0.002)
+    assert err < 1e-4
 
 
-def test_fit_vsat_fails_off_its_grid():
-    vin = np.linspace(-0.4, 0.4, 21)
+def test_fit_vsat_keeps_to_the_working_swing():
+    # hard clipping at 1.2 V beyond the fitted 1 V does not reach the fit
+    vin = np.linspace(-0.3, 0.3, 61)
+    vout = np.clip(3.8 * np.tanh(9.0 * vin / 3.8), -1.2, 1.2)
+    vsat, _, _ = model.fit_vsat(vin, vout)
+    assert vsat == pytest.approx(3.8, rel=0.02)
+
+
+def test_fit_vsat_fails_off_its_grid_or_without_zero():
+    vin = np.linspace(-0.11, 0.11, 23)
     with pytest.raises(BadInput):
-        model.fit_vsat(vin, 9.0 * vin, 9.0)      # no limiting at all
+        model.fit_vsat(vin, 9.0 * vin)      # no compression at all
+    with pytest.raises(BadInput):
+        model.fit_vsat(vin[vin > 0.001], 9.0 * vin[vin > 0.001])
 
 
 def test_worst_distance_in_both_orders():
@@ -106,12 +117,13 @@ def test_card_names_every_parameter_of_the_verilog_a():
 
 def block_text(k1=1.3, k2=1.1, step=(2e-3, 4e-3), out_db=19.0):
     s1, s2 = law_db(k1, 0.6, 0.7, 0.2), law_db(k2, 0.6, 0.5, 0.1)
-    core = "".join(f"mcore x={x} s1_db={a} s2_db={b} s1_hz=1e9 s2_hz=8e8\n" for x, a, b in zip(XS, s1, s2))
+    core = "".join(f"mcore x={x} s1_db={a} s2_db={b}\n" for x, a, b in zip(XS, s1, s2))
+    core += "mpole x=0.7 s1_hz=1e9 s2_hz=8e8\n"
     core += f"mtrim x=-0.7 step_v={step[0]} cm_v=0.85 idd_a=2e-3\nmtrim x=0.7 step_v={step[1]} cm_v=0.86 idd_a=2e-3\n"
-    vin = np.linspace(-0.3, 0.3, 13)
+    vin = [round(-0.11 + 0.01 * i, 2) for i in range(23)]
     gain = 10 ** (out_db / 20)
     out = f"mout gain_db={out_db} pole_hz=3e8 cm_v=0.001 idd_a=2.5e-3\nmcmp pole_hz=2e7\n"
-    out += "".join(f"mdc vin={v} vout={1.2 * math.tanh(gain * v / 1.2)}\n" for v in vin)
+    out += "".join(f"mdc vin={v} vout={3.5 * math.tanh(gain * v / 3.5)}\n" for v in vin)
     return core, out
 
 
@@ -122,9 +134,10 @@ def test_fit_takes_each_figure_from_its_block():
     assert values["lsbc"] == pytest.approx(4e-3)       # the step at x = +0.7, not -0.7
     f2 = values["f2"]
     assert values["ntr"] == pytest.approx(math.log(0.5) / math.log((0.3 + f2) / (1.7 + f2)))
-    assert values["p1h"] == pytest.approx(1e9)
+    assert values["p1c"] == pytest.approx(1e9)
+    assert values["p2c"] == pytest.approx(8e8)
     assert values["idd"] == pytest.approx(4.5e-3)
-    assert values["vsat"] == pytest.approx(1.2, abs=0.01)
+    assert values["vsat"] == pytest.approx(3.5, rel=0.02)
     assert blocks[0.7] == pytest.approx(law_db(1.3, 0.6, 0.7, 0.2)[-1] + law_db(1.1, 0.6, 0.5, 0.1)[-1] + 19.0)
 
 

@@ -1,11 +1,11 @@
 * model bench, core block: badge_bias + badge_core + badge_trim, no OUT
-* S1's gain (o1 over gp) and S2's (o2 over o1) at 1 MHz and each stage's -3 dB
-* frequency against x, -0.7 to +0.7 in 0.05 steps; then the trim DAC's step at
-* S2's output, code 0 to 63, at x = -0.7 and +0.7. The bias block feeds the
+* S1's gain (o1 over gp) and S2's (o2 over o1) at 1 MHz against x, -0.7 to
+* +0.7 in 0.05 steps; each stage's -3 dB frequency at x = +0.7; then the trim
+* DAC's step at S2's output, code 0 to 63, at x = -0.7 and +0.7. The bias block feeds the
 * core as in the IP; OUT's input pair is a 150 fF stand-in a side (its lvt
 * pair, 120/0.15, in saturation) and OUT's bias input (ibo) a copy of its
 * reference diode. Input CM 1.0 V through 100 ohm a side, as the ac bench.
-* Prints 'mcore' and 'mtrim' lines for benches/model.py.
+* Prints 'mcore', 'mpole' and 'mtrim' lines for benches/model.py.
 .include ../../netlist/badge_bias.spice
 .include ../../netlist/badge_core.spice
 .include ../../netlist/badge_trim.spice
@@ -46,17 +46,24 @@ set noaskquit
 foreach xv -0.7 -0.65 -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7
   alterparam xc = $xv
   reset
-  ac dec 20 1e6 20e9
-  let h1 = db((v(o1p) - v(o1m))/(v(gp) - v(gm)))
-  let h2 = db((v(o2p) - v(o2m))/(v(o1p) - v(o1m)))
-  meas ac g1 find h1 at=1e6
-  meas ac g2 find h2 at=1e6
-  let t1 = g1 - 3
-  let t2 = g2 - 3
-  meas ac p1 when h1=t1 fall=1
-  meas ac p2 when h2=t2 fall=1
-  echo "mcore x=$xv s1_db=$&g1 s2_db=$&g2 s1_hz=$&p1 s2_hz=$&p2"
+  ac lin 1 1e6 1e6
+  let g1 = db((v(o1p) - v(o1m))/(v(gp) - v(gm)))
+  let g2 = db((v(o2p) - v(o2m))/(v(o1p) - v(o1m)))
+  echo "mcore x=$xv s1_db=$&g1 s2_db=$&g2"
 end
+* each stage's pole where the calibration runs and the bandwidth is least
+alterparam xc = 0.7
+reset
+ac dec 20 1e6 20e9
+let h1 = db((v(o1p) - v(o1m))/(v(gp) - v(gm)))
+let h2 = db((v(o2p) - v(o2m))/(v(o1p) - v(o1m)))
+meas ac p1g find h1 at=1e6
+meas ac p2g find h2 at=1e6
+let t1 = p1g - 3
+let t2 = p2g - 3
+meas ac p1 when h1=t1 fall=1
+meas ac p2 when h2=t2 fall=1
+echo "mpole x=0.7 s1_hz=$&p1 s2_hz=$&p2"
 foreach xv -0.7 0.7
   alterparam xc = $xv
   alterparam code = 0

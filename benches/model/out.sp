@@ -7,7 +7,9 @@
 * through 1 kohm.
 * Prints 'mout' (gain at 1 MHz, -3 dB frequency, output CM less vocm, supply
 * current), 'mcmp' (the comparator's prefilter, fp - fm over outp - outm) and
-* 'mdc' lines (differential input and output of a DC sweep) for benches/model.py.
+* 'mdc' lines (differential input and output of a DC sweep, the output to
+* about +-1.1 V, from which OUT's compression at its working swing is fitted)
+* for benches/model.py.
 .include ../../netlist/badge_out.spice
 .include ../../netlist/badge_comp.spice
 .param vin_cm=0.85
@@ -54,7 +56,7 @@ let gct = gc - 3
 meas ac pc when hc=gct fall=1
 echo "mout gain_db=$&g pole_hz=$&p cm_v=$cmos idd_a=$idds"
 echo "mcmp pole_hz=$&pc"
-foreach dv -0.4 -0.3 -0.25 -0.2 -0.16 -0.12 -0.08 -0.04 -0.02 0 0.02 0.04 0.08 0.12 0.16 0.2 0.25 0.3 0.4
+foreach dv -0.11 -0.1 -0.09 -0.08 -0.07 -0.06 -0.05 -0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.11
   alterparam vdif = $dv
   reset
   op
