@@ -16,7 +16,7 @@
 //                                                   TRIM's current into S2's diodes
 //   v2    = A2 v1 + vtrim, through p2
 //   v3    = aout v2, through pout                   OUT's fixed gain and pole
-//   vod   = vsat tanh(v3 / vsat)                    OUT's output swing
+//   vod   = vsat tanh(v3 / vsat)                    OUT's compression at its working swing
 //   outp, outm = vocm + vcmo +- vod / 2, through rout a side
 //   vc    = vod through pcmp                        COMP's RC prefilter
 //   cmp   = vdd (1 + tanh((vc - voscmp) / vres)) / 2
@@ -55,13 +55,13 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real np1 = 0.8242 from (0:2);       // 1, pair's exponent
     parameter real nd1 = 0.4732 from (0:2);       // 1, diode's exponent
     parameter real f1 = 0.0375 from [0:inf);      // 1, floor current over I0
-    parameter real p1c = 3.5e+08 from (0:inf);    // Hz, S1's pole at x = +0.7
+    parameter real p1c = 4.388e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
     parameter real k2 = 0.7769 from (0:inf);      // V/V
     parameter real np2 = 0.8073 from (0:2);       // 1
     parameter real nd2 = 0.1614 from (0:2);       // 1
     parameter real f2 = 0.0025 from [0:inf);      // 1
-    parameter real p2c = 4.5e+08 from (0:inf);    // Hz, S2's pole at x = +0.7
+    parameter real p2c = 5.468e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
     parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
     parameter real lsbc = 0.001284 from (0:inf);  // V, o2 step a code at x = +0.7
@@ -69,7 +69,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
     parameter real aout = 9.763 from (0:inf);     // V/V
     parameter real pout = 3.609e+08 from (0:inf); // Hz
-    parameter real vsat = 1.325 from (0:inf);     // V, differential swing limit
+    parameter real vsat = 1.91 from (0:inf);      // V, OUT's tanh compression, fitted to +-0.5 V out
     parameter real vcmo = -0.001446;              // V, output CM less vocm
     parameter real rout = 100.0 from (0:inf);     // ohm a side
     // COMP: benches/model/out.sp (prefilter); the comp bench's samples (offset)
