@@ -99,8 +99,9 @@ def fit_line(xs, ys):
     return slope, my - slope * mx
 
 
-def law_error(xs, gains, span_db=20.0):
-    """Largest |gain - line| over the settings within span_db/2 of the range's middle."""
+def central_fit(xs, gains, span_db=20.0):
+    """The settings within span_db/2 of the range's middle, as [(x, gain)], and the
+    least-squares line (slope, offset) through them (the datasheet draws it)."""
     top, bottom = max(gains), min(gains)
     if top - bottom < span_db:
         raise BadInput(f"the range is {top - bottom:.2f} dB, under the {span_db:g} dB over which the law is judged")
@@ -109,7 +110,12 @@ def law_error(xs, gains, span_db=20.0):
     if len(chosen) < 3:
         raise BadInput(f"only {len(chosen)} settings lie in the central {span_db:g} dB")
     cx, cg = zip(*chosen)
-    slope, offset = fit_line(cx, cg)
+    return chosen, fit_line(cx, cg)
+
+
+def law_error(xs, gains, span_db=20.0):
+    """Largest |gain - line| over the settings within span_db/2 of the range's middle."""
+    chosen, (slope, offset) = central_fit(xs, gains, span_db)
     return max(abs(g - (slope * x + offset)) for x, g in chosen), slope
 
 
