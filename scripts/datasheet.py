@@ -102,8 +102,8 @@ NOT_COVERED = [
     "The curves (AC responses, THD against amplitude, noise, the calibration search) are at tt only, without mismatch.",
     "Supply power is judged at tt only. Power-supply and common-mode rejection, input impedance, overload "
     "recovery and the settling of a gain step are not measured.",
-    "The model is compared with the transistors on gain against x alone (model_agreement); its poles, limiting "
-    "and offset terms are fitted but not judged.",
+    "The model is judged against the transistors on gain against x alone (model_agreement); no row judges its "
+    "poles, limiting or offset terms.",
     "Crossings outside the four corners (ff at 125 C and 1.7 V, poly opposite to the transistors) are run outside "
     "CI by make crossings and are not in this document.",
     "No ESD protection, pads or package are part of the IP; area is the drawn core's bounding box alone.",
