@@ -8,6 +8,9 @@
 #   make signoff  the whole sign-off, every configuration in signoff/
 #   make layout   badge_core's GDS (build/layout), make layout-png its picture
 #   make crossings  each block's shortest bench at the crossings, outside CI
+#   make datasheet-curves  the datasheet's curve benches at tt
+#   make datasheet RUN=... RUN_NAME="..."  doc/datasheet.md and its plots
+#   make records RUN=...  records too long for CI, on the model (doc/records.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -44,6 +47,8 @@ clean:
 	rm -rf build
 
 include layout/layout.mk
+include datasheet.mk
+include records.mk
 
 # Each block's shortest bench at the specification's crossings (outside CI:
 # crossings/ is not under signoff/); the table goes to doc/crossings.md.

@@ -46,6 +46,12 @@ DECKS = ROOT / "benches" / "model"
 TOP = (ROOT / "netlist" / "badge.spice").resolve()
 NETLIST = (ROOT / "netlist").resolve()
 F_GRID = np.arange(0.0, 1.0001, 0.0025)
+# The exponents that the fit may take, as model/badge_vga.va declares them:
+# the gain must rise with the pair's current (np > 0); the diode's exponent may
+# go below 0, where a broken stage's gain falls as its diode starves, so that
+# the model still describes (and its rows judge) such a circuit.
+NP_RANGE = (0.0, 3.0)
+ND_RANGE = (-2.0, 3.0)
 VSAT_GRID = np.arange(0.5, 20.0001, 0.01)
 VOUT_FIT = 0.5                      # V, the swing fitted: 0.8 Vppd is 0.4 V a peak
 X_REF = 0.7                        # the model's poles and trim step are referred here
@@ -125,7 +131,7 @@ def lines(text, tag, fields):
 def fit_stage(xs, gains_db):
     """(k, np, nd, f, rms_db, max_db): A = k (1 + x)^np / (1 - x + f)^nd fitted
     to the gains by least squares in ln A; f on F_GRID. Fails when fewer than
-    5 points, or when no f gives exponents in (0, 2)."""
+    5 points, or when no f gives exponents within NP_RANGE and ND_RANGE."""
     xs, gains = np.asarray(xs, float), np.asarray(gains_db, float)
     if len(xs) < 5 or len(set(xs)) != len(xs):
         raise BadInput("a stage's fit needs at least 5 distinct settings")
@@ -136,7 +142,7 @@ def fit_stage(xs, gains_db):
             continue
         basis = np.column_stack([np.ones_like(xs), np.log(1 + xs), -np.log(1 - xs + f)])
         coef, *_ = np.linalg.lstsq(basis, ln_a, rcond=None)
-        if not (0 < coef[1] < 2 and 0 < coef[2] < 2):
+        if not (NP_RANGE[0] < coef[1] < NP_RANGE[1] and ND_RANGE[0] < coef[2] < ND_RANGE[1]):
             continue
         err_db = (basis @ coef - ln_a) * 20 / math.log(10)
         rms = float(np.sqrt(np.mean(err_db ** 2)))
@@ -144,7 +150,7 @@ def fit_stage(xs, gains_db):
             best = (float(math.exp(coef[0])), float(coef[1]), float(coef[2]), float(f), rms,
                     float(np.max(np.abs(err_db))))
     if best is None:
-        raise BadInput("no floor f gives the gain law exponents between 0 and 2")
+        raise BadInput(f"no floor f gives the gain law exponents within np {NP_RANGE}, nd {ND_RANGE}")
     return best
 
 

@@ -52,14 +52,14 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real xlim = 0.95 from (0:1);        // 1, |x| held below this
     // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted
     parameter real k1 = 1.022 from (0:inf);       // V/V
-    parameter real np1 = 0.8242 from (0:2);       // 1, pair's exponent
-    parameter real nd1 = 0.4732 from (0:2);       // 1, diode's exponent
+    parameter real np1 = 0.8242 from (0:3);       // 1, pair's exponent
+    parameter real nd1 = 0.4732 from (-2:3);      // 1, diode's exponent
     parameter real f1 = 0.0375 from [0:inf);      // 1, floor current over I0
     parameter real p1c = 4.388e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
     parameter real k2 = 0.7769 from (0:inf);      // V/V
-    parameter real np2 = 0.8073 from (0:2);       // 1
-    parameter real nd2 = 0.1614 from (0:2);       // 1
+    parameter real np2 = 0.8073 from (0:3);       // 1
+    parameter real nd2 = 0.1614 from (-2:3);      // 1
     parameter real f2 = 0.0025 from [0:inf);      // 1
     parameter real p2c = 5.468e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63

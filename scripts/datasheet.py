@@ -319,7 +319,10 @@ def read_model(badge, corners, known):
         stray = sorted(set(params) - set(known))
         if stray:
             raise Missing(f"{card}: {', '.join(stray)} is not a parameter of model/badge_vga.va")
-        log = folder / "run.log"
+        # a command bench's output is command.log (a deck's is run.log)
+        log = folder / "command.log"
+        if not log.is_file() and (folder / "run.log").is_file():
+            log = folder / "run.log"
         figures = need(read_figures(read_text(log, "the model bench's log"), log), MODEL_FIGURES, log)
         model[corner] = (params, figures)
     return model

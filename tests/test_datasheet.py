@@ -1,6 +1,7 @@
 """Tests of the datasheet's generator (scripts/datasheet.py): its readers on the
 hand-written run in tests/cases/datasheet (known answers), worst and best picks
 in both orders, and missing or garbled inputs, which must fail."""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -144,7 +145,8 @@ def test_model_source_quotes_the_header():
     names = [name for name, _, _ in params]
     text = (ROOT / "model" / "badge_vga.va").read_text()
     assert len(names) == text.count("parameter real")
-    assert dict((name, default) for name, default, _ in params)["k1"] == pytest.approx(2.39)
+    k1 = float(re.search(r"parameter real k1 = (\S+) ", text)[1])
+    assert dict((name, default) for name, default, _ in params)["k1"] == pytest.approx(k1)
 
 
 def test_model_run_known_and_missing_corner():
@@ -229,7 +231,8 @@ def test_whole_document_from_the_case(tmp_path):
     assert "| tt | 30 / 60 / 100 | 1 / 2 / 3 | 11 / 12 / 13 | 31 / 32 / 33 | 3 |" in text
     assert "| ss_hot | 90 / 150 / 200 | 5 / 7 / 9 | 21 / 22 / 23 | 41 / 42 / 43 | 3 |" in text
     assert "| gain_range: Gain range, x from -0.7 to +0.7 | 25.2 | 28 | 28 | >= 24 | dB |" in text
-    assert "| k1 | 2.5 | 2.25 | 2.39 |" in text
+    k1 = float(re.search(r"parameter real k1 = (\S+) ", (ROOT / "model" / "badge_vga.va").read_text())[1])
+    assert f"| k1 | 2.5 | 2.25 | {datasheet.fmt(k1)} |" in text
     assert "| +0.7 | 32 | 7.5 | 90 | 290 | 3100 |" in text
     assert "NOT GENERATED" not in text
     for name in ("gain_vs_x", "group_delay", "ac_responses", "thd_amplitude", "cal_search"):

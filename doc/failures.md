@@ -290,3 +290,42 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     save after each reset (startup bench).
 55. **File names in a loop.** In `wrdata startup_x$xv.txt` ngspice read the
     variable's name as `xv.txt`. Fix: `{$xv}`.
+
+## Model, faults and records (third step)
+
+56. **The model's card refused at ff_cold.** The fit of S1's and S2's law put
+    the floor f at 0, the edge of its grid, and the Verilog-A parameter was
+    declared `from (0:inf)`: OpenVAF's setup rejected the card and ngspice
+    aborted the model's AC run (model bench, ff_cold, first run). Fix: f is
+    declared `from [0:inf)`; f = 0 means the fitted law needs no floor term at
+    that corner, not a diode without current.
+57. **The model's bandwidth 20 % high.** With each stage's pole read at
+    x = -0.7 and scaled to x = +0.7 by the fitted diode exponent, the model
+    gave 250 MHz at tt against the transistors' 208 MHz. Cause: the fitted
+    exponents (nd2 about 0.16) describe the gain, not the diode's gm alone.
+    Fix: the poles are read where the bandwidth is least and the calibration
+    runs, x = +0.7: 219 MHz at tt, 173 MHz at ss_hot (transistors 165 MHz).
+58. **The model's trim step 11-28 % off at x = -0.7** when scaled by the gain's
+    diode exponent from x = +0.7. Fix: its own exponent ntr from the block's
+    steps at both ends (exact at x = -0.7 and +0.7).
+59. **The model's THD 0.74 % against the transistors' 0.09 %** (records,
+    long spectrum at tt). Cause: OUT's tanh was fitted to a DC sweep of
+    +-0.4 V in, where OUT clips hard (vsat 1.3 V), so the tanh compressed the
+    0.8 Vppd tone far more than OUT does. Fix: the fit keeps to the working
+    swing (output within +-0.5 V; vsat 1.9 V at tt). The model's THD stays
+    above the transistors' (see doc/records.md): OUT's DC transfer compresses
+    more than its 20 MHz tone shows, so the model is pessimistic there.
+60. **A planted fault that crashed the model bench.** The first bias slip
+    tried (ibc's copy at 3/4) starved S1 at x = -0.7, its response had no
+    -3 dB point below 20 GHz and the bench's measure failed: a crash, which
+    is no catch. Fix: the poles are read at x = +0.7 only (note 57); the
+    planted slip is ibc's copy at 4/3, which the bench measures (range
+    21.7 dB on the model at tt) and model_range catches.
+61. **A resistor drawn at the wrong length is caught by LVS here.** The
+    planned layout slip (Rdeg drawn at the dividers' 27.15 um) failed LVS:
+    signoff's LVS merges series pieces and compares their summed length and
+    width (the tool notes say that LVS compares no resistor body; this
+    version does). The planted layout slip is therefore one that LVS cannot
+    see: S1's level-shift resistor folded into four pieces of the same total
+    length, whose extra heads add about 44 % (core_gain_range 22.5 dB at
+    ss_cold on the extracted core).
