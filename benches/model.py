@@ -21,7 +21,8 @@ In $SIGNOFF_DIR it
      model that signoff loads) and the whole circuit (whole.sp), both against
      x from -0.7 to +0.7 in 0.05 steps.
 It prints the model's figures, model_range_db, model_law_err_db (benches/law.py's
-fit over the central 20 dB), model_bw_min_mhz and model_gain_max_db, the
+fit over the central 20 dB; not printed, with a note, where the model's range
+is under 20 dB), model_bw_min_mhz and model_gain_max_db, the
 transistors' tr_range_db and tr_gain_max_db, and err_db, the largest distance
 of the model's gain from the transistors' over x. Diagnostics: s1_fit_err_db
 and s2_fit_err_db (the law's fit to its own block), blocks_err_db (the blocks'
@@ -243,6 +244,21 @@ def fit(core_text, out_text):
     return values, blocks, diag
 
 
+def model_figures(points):
+    """The model's range, smallest bandwidth and largest gain from its acpt
+    points, and its law error (benches/law.py) where the range spans the
+    central 20 dB over which the law is judged; else a note says why it is
+    not printed (a broken circuit's model: the range row still judges it)."""
+    xs, gains_db, bws = [p[0] for p in points], [p[1] for p in points], [p[2] for p in points]
+    result = {"range_db": gains_db[-1] - gains_db[0], "bw_min_mhz": min(bws) / 1e6,
+              "gain_max_db": max(gains_db)}
+    try:
+        result["law_err_db"] = law.law_error(xs, gains_db)[0]
+    except BadInput as error:
+        return result, f"model_law_err_db not printed: {error}"
+    return result, None
+
+
 def gains(text, tag):
     """{x: gain_db} from the acpt or mwhole lines."""
     if tag == "acpt":
@@ -266,24 +282,26 @@ def main():
         vga = inline(DECKS / "vga.sp").replace("badge_vga_card", f"badge_vga_{corner}")
         (work / "vga.sp").write_text("\n".join([f"* vga.sp, for benches/model.py", f".include {header}",
                                                 vga, ".end", ""]))
-        model = law.figures(law.read_points(ngspice(work / "vga.sp")))
+        points = law.read_points(ngspice(work / "vga.sp"))
+        model, note = model_figures(points)
         model_gain = gains((work / "vga.log").read_text(), "acpt")
         (work / "whole.sp").write_text(deck("whole.sp", header, cells))
         whole = gains(ngspice(work / "whole.sp"), "mwhole")
         figures = {
             "err_db": worst_distance(model_gain, whole),
             "model_range_db": model["range_db"],
-            "model_law_err_db": model["law_err_db"],
             "model_bw_min_mhz": model["bw_min_mhz"],
             "model_gain_max_db": model["gain_max_db"],
             "tr_range_db": whole[0.7] - whole[-0.7],
             "tr_gain_max_db": max(whole.values()),
             "blocks_err_db": worst_distance(blocks, whole),
-        } | diag
+        } | diag | ({"model_law_err_db": model["law_err_db"]} if "law_err_db" in model else {})
     except (OSError, BadInput, ValueError, KeyError) as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 1
     print("card: " + " ".join(f"{key}={values[key]:.4g}" for key in CARD))
+    if note:
+        print(note)
     for x in sorted(whole):
         print(f"gain x={x:+.2f} transistors={whole[x]:.3f} model={model_gain[x]:.3f} blocks={blocks[x]:.3f}")
     for name, value in figures.items():

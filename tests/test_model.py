@@ -150,3 +150,16 @@ def test_fit_fails_without_the_out_block():
     core, _ = block_text()
     with pytest.raises(BadInput):
         model.fit(core, "")
+
+
+def test_model_figures_known_and_without_a_law():
+    points = [(x, 20 * x + 10, 3e8 - 1e8 * x, 1.0) for x in XS]
+    result, note = model.model_figures(points)
+    assert result["range_db"] == pytest.approx(28.0)
+    assert result["bw_min_mhz"] == pytest.approx(230.0)
+    assert result["law_err_db"] == pytest.approx(0.0, abs=1e-9)
+    assert note is None
+    narrow = [(x, 10 * x, 3e8, 1.0) for x in XS]         # 14 dB: no central 20 dB
+    result, note = model.model_figures(narrow)
+    assert result["range_db"] == pytest.approx(14.0)
+    assert "law_err_db" not in result and "20 dB" in note
