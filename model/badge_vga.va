@@ -96,12 +96,15 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
         w1 = 2 * `M_PI * p1c * g1;
         w2 = 2 * `M_PI * p2c * g2;
 
-        code = 32 * (0.5 + 0.5 * tanh((V(t5, vss) - vth) / 0.02))
-             + 16 * (0.5 + 0.5 * tanh((V(t4, vss) - vth) / 0.02))
-             +  8 * (0.5 + 0.5 * tanh((V(t3, vss) - vth) / 0.02))
-             +  4 * (0.5 + 0.5 * tanh((V(t2, vss) - vth) / 0.02))
-             +  2 * (0.5 + 0.5 * tanh((V(t1, vss) - vth) / 0.02))
-             +  1 * (0.5 + 0.5 * tanh((V(t0, vss) - vth) / 0.02));
+        // code = sum of 2^k b_k, b_k = (1 + tanh((t_k - vth)/20 mV))/2, written
+        // as 31.5 plus the half-weights: OpenVAF compiled the sum of the six
+        // (0.5 + 0.5 tanh) terms one code low (failure note 62)
+        code = 31.5 + 16 * tanh((V(t5, vss) - vth) / 0.02)
+                    + 8 * tanh((V(t4, vss) - vth) / 0.02)
+                    + 4 * tanh((V(t3, vss) - vth) / 0.02)
+                    + 2 * tanh((V(t2, vss) - vth) / 0.02)
+                    + 1 * tanh((V(t1, vss) - vth) / 0.02)
+                    + 0.5 * tanh((V(t0, vss) - vth) / 0.02);
         vtrim = (code - cmid) * lsbc * pow((0.3 + f2) / (1 - x + f2), ntr);
 
         // each stage: unit conductance and a capacitance 1/w to ground
