@@ -1,10 +1,12 @@
 // badge_cal: power-up offset calibration of BADGE (successive approximation
-// on the 6-bit trim DAC, decided by badge_comp).
+// on the 6-bit trim DAC, decided by badge_comp), with the held code readable,
+// a code forced from outside for test, and a request to calibrate again.
 //
 // Sequence, 20-25 MHz clk:
-//   en low         : every register reset at once (trim = 100000, cal = 0,
-//                    cal_done = 0); the logic leaves reset only once en has
-//                    passed a two-flop synchroniser (synchronous release).
+//   en low         : every register reset at once (code = trim = 100000,
+//                    cal = 0, cal_done = 0, every synchroniser cleared); the
+//                    logic leaves reset only once en has passed a two-flop
+//                    synchroniser (synchronous release).
 //   en synchronised: cal = 1 (inputs opened, comparator clocked).
 //   wait           : bias_ok (two-flop synchroniser) high, then 16 cycles
 //                    with it high; a low bias_ok restarts the count.
@@ -14,23 +16,57 @@
 //                    is read: cmp = 1 (output still positive with the trial)
 //                    clears the bit, cmp = 0 keeps it. A low bias_ok here
 //                    restarts the wait from mid-scale.
-//   done           : cal = 0, cal_done = 1, trim held until en falls.
+//   done           : cal = 0, cal_done = 1, code held until en falls or a
+//                    recalibration is requested.
 // cal_done is only reached through the SAR, which only starts after bias_ok
 // has been high for 16 cycles (review R12).
 //
+// Held code, read port: code[5:0] is the search register: mid-scale in
+// reset, the trial code during the search, and the held code once cal_done
+// is high. The chip reads the calibrated code there (valid while cal_done = 1),
+// also while a forced code drives the trim DAC.
+//
+// Forced code, for test: force_en and force_code[5:0] each pass a two-flop
+// synchroniser (both may come from a tester, asynchronous to clk). While the
+// synchronised force_en is high, trim = the synchronised force_code; code,
+// cal and cal_done are unchanged. force_code is to be set at least one clock
+// period before force_en rises; a change of force_code while forced reaches
+// trim two edges later (a bus changing across an edge may show a mixed code
+// for one cycle). Released, trim follows code again: in the done state the
+// held code returns at once, with no new search. A search cannot run on a
+// forced code, so force_en high in the wait or the search holds the logic in
+// the wait, at mid-scale, with the bias count at zero; released, the wait's
+// 16 cycles and a whole search follow, and their code returns. en low clears
+// the force with everything else: a code is forced only while en is high.
+//
+// Recalibration: recal passes a two-flop synchroniser and a third flop for
+// its edge. A rising edge of the synchronised recal in the done state starts
+// a new calibration without dropping en: cal_done = 0, cal = 1, code back to
+// mid-scale, then the wait's 16 cycles of bias_ok (the output settles with
+// the inputs opened) and a whole search. A rising edge before en is
+// synchronised, in the wait or in the search is ignored: the search under way
+// already measures the present offset, and its code is fresh. recal held high
+// requests one calibration, not one after another; it must fall and rise again.
+//
 // Time from en at 20 MHz, bias_ok 300 ns after en: about 0.3 us + 2 cycles of
-// synchroniser + 16 + 12 cycles = about 1.8 us (limit 2 us).
+// synchroniser + 16 + 12 cycles = about 1.8 us (limit 2 us). From a rising
+// recal in the done state: 3 cycles (synchroniser and edge) + 16 + 12 =
+// 31 cycles, 1.55 us at 20 MHz, 1.24 us at 25 MHz.
 
 `timescale 1ns / 1ps
 
 module badge_cal (
-    input  logic       clk,       // calibration clock, 20-25 MHz
-    input  logic       en,        // 0 = power-down: asynchronous reset
-    input  logic       bias_ok,   // from badge_bias, asynchronous to clk
-    input  logic       cmp,       // from badge_comp, valid 2 ns after a rising clk edge
-    output logic [5:0] trim,      // t5 (MSB) .. t0; a higher code raises outp - outm
-    output logic       cal,       // 1 while calibrating
-    output logic       cal_done   // 1 once the code is held
+    input  logic       clk,         // calibration clock, 20-25 MHz
+    input  logic       en,          // 0 = power-down: asynchronous reset
+    input  logic       bias_ok,     // from badge_bias, asynchronous to clk
+    input  logic       cmp,         // from badge_comp, valid 2 ns after a rising clk edge
+    input  logic       recal,       // a rising edge in the done state calibrates again; asynchronous
+    input  logic       force_en,    // 1 = trim driven by force_code (test); asynchronous
+    input  logic [5:0] force_code,  // forced trim code, quasi-static; asynchronous
+    output logic [5:0] trim,        // t5 (MSB) .. t0; a higher code raises outp - outm
+    output logic       cal,         // 1 while calibrating
+    output logic       cal_done,    // 1 once the code is held
+    output logic [5:0] code         // read port: the searched, then held, code
 );
 
     localparam logic [5:0] MID = 6'b100000;  // reset code, first trial
@@ -41,23 +77,47 @@ module badge_cal (
                            S_SAR  = 2'd2,   // search
                            S_DONE = 2'd3;   // code held
 
-    // Two-flop synchronisers, reset while en is low.
+    // Two-flop synchronisers, reset while en is low; a third flop on recal
+    // gives its rising edge.
     logic en_q1, en_q2;
     logic bias_q1, bias_q2;
+    logic recal_q1, recal_q2, recal_q3;
+    logic force_q1, force_q2;
+    logic [5:0] fcode_q1, fcode_q2;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            en_q1   <= 1'b0;
-            en_q2   <= 1'b0;
-            bias_q1 <= 1'b0;
-            bias_q2 <= 1'b0;
+            en_q1    <= 1'b0;
+            en_q2    <= 1'b0;
+            bias_q1  <= 1'b0;
+            bias_q2  <= 1'b0;
+            recal_q1 <= 1'b0;
+            recal_q2 <= 1'b0;
+            recal_q3 <= 1'b0;
+            force_q1 <= 1'b0;
+            force_q2 <= 1'b0;
+            fcode_q1 <= MID;
+            fcode_q2 <= MID;
         end else begin
-            en_q1   <= 1'b1;
-            en_q2   <= en_q1;
-            bias_q1 <= bias_ok;
-            bias_q2 <= bias_q1;
+            en_q1    <= 1'b1;
+            en_q2    <= en_q1;
+            bias_q1  <= bias_ok;
+            bias_q2  <= bias_q1;
+            recal_q1 <= recal;
+            recal_q2 <= recal_q1;
+            recal_q3 <= recal_q2;
+            force_q1 <= force_en;
+            force_q2 <= force_q1;
+            fcode_q1 <= force_code;
+            fcode_q2 <= fcode_q1;
         end
     end
+
+    logic recal_rise;
+    assign recal_rise = recal_q2 & ~recal_q3;
+
+    // The trim DAC follows the search register unless a code is forced.
+    assign trim = force_q2 ? fcode_q2 : code;
 
     logic [1:0] state;
     logic [3:0] wait_cnt;   // cycles of synchronised bias_ok
@@ -66,7 +126,7 @@ module badge_cal (
 
     // Code after reading the comparator on the current trial bit.
     logic [5:0] resolved;
-    assign resolved = cmp ? (trim & ~trial) : trim;
+    assign resolved = cmp ? (code & ~trial) : code;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -74,7 +134,7 @@ module badge_cal (
             wait_cnt <= 4'd0;
             trial    <= MID;
             decide   <= 1'b0;
-            trim     <= MID;
+            code     <= MID;
             cal      <= 1'b0;
             cal_done <= 1'b0;
         end else begin
@@ -86,12 +146,12 @@ module badge_cal (
                     end
                 end
                 S_WAIT: begin
-                    if (!bias_q2) begin
+                    if (!bias_q2 || force_q2) begin
                         wait_cnt <= 4'd0;
                     end else if (wait_cnt == WAIT_LAST) begin
                         // First edge of the MSB step: trial 100000.
                         state  <= S_SAR;
-                        trim   <= MID;
+                        code   <= MID;
                         trial  <= MID;
                         decide <= 1'b1;
                     end else begin
@@ -99,27 +159,37 @@ module badge_cal (
                     end
                 end
                 S_SAR: begin
-                    if (!bias_q2) begin
-                        // Bias lost: the comparator is not to be trusted.
+                    if (!bias_q2 || force_q2) begin
+                        // Bias lost, or a code forced: the comparator does not
+                        // see the search's code. Back to the wait.
                         state    <= S_WAIT;
                         wait_cnt <= 4'd0;
-                        trim     <= MID;
+                        code     <= MID;
                         trial    <= MID;
                         decide   <= 1'b0;
                     end else if (decide) begin
                         decide <= 1'b0;  // the comparator decides at this edge
                     end else if (trial[0]) begin
-                        trim     <= resolved;  // last bit resolved
+                        code     <= resolved;  // last bit resolved
                         state    <= S_DONE;
                         cal      <= 1'b0;
                         cal_done <= 1'b1;
                     end else begin
-                        trim   <= resolved | (trial >> 1);  // next trial bit
+                        code   <= resolved | (trial >> 1);  // next trial bit
                         trial  <= trial >> 1;
                         decide <= 1'b1;
                     end
                 end
-                default: begin  // S_DONE: hold until en falls
+                default: begin  // S_DONE: hold until en falls or recal rises
+                    if (recal_rise) begin
+                        state    <= S_WAIT;
+                        wait_cnt <= 4'd0;
+                        code     <= MID;
+                        trial    <= MID;
+                        decide   <= 1'b0;
+                        cal      <= 1'b1;
+                        cal_done <= 1'b0;
+                    end
                 end
             endcase
         end

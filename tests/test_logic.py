@@ -1,5 +1,8 @@
 """Tests of the calibration logic's d_cosim wrapper through ngspice
-(tests/cases/cosim_smoke.sp, behavioural plant, no kit models)."""
+(tests/cases/cosim_smoke.sp, behavioural plant, no kit models): the code found
+on the trim outputs and on the read port, and the timing from en. recal,
+force_en and the forced code are tied low there (their behaviour is the logic
+bench's: benches/logic.sh)."""
 import os
 import re
 import shutil
@@ -53,7 +56,7 @@ def figures(log, returncode=0):
     if returncode != 0:
         raise RuntimeError(f"ngspice exited {returncode}")
     found = {}
-    for name in ("final_code", "done_us", "cal_us"):
+    for name in ("final_code", "read_code", "done_us", "cal_us"):
         m = re.search(rf"^{name} = (\S+)\s*$", log, flags=re.M)
         if m is None:
             raise ValueError(f"{name} not printed")
@@ -74,6 +77,9 @@ def built():
 def test_known_code(tmp_path, vos, code):
     result = run_smoke(tmp_path, vos)
     assert result["final_code"] == code
+    # The read port (c0..c5, the new output vector's low bits) holds the same
+    # code: a port map shifted by one or in the wrong order gives another.
+    assert result["read_code"] == code
 
 
 def test_done_time(tmp_path):
@@ -97,4 +103,5 @@ def test_garbled_log_fails():
     with pytest.raises(ValueError):
         figures("final_code = 18\n")
     with pytest.raises(RuntimeError):
-        figures("final_code = 18\ndone_us = 1.76\ncal_us = 0.11\n", returncode=1)
+        figures("final_code = 18\nread_code = 18\ndone_us = 1.76\ncal_us = 0.11\n",
+                returncode=1)

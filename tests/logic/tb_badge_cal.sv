@@ -1,6 +1,9 @@
 // tb_badge_cal: self-checking Icarus bench of rtl/badge_cal.sv, with its
 // reset test. Run by benches/logic.sh; prints "failures = N" and
-// "x_outputs = N" at the end, details on the lines before.
+// "x_outputs = N" at the end, details on the lines before. The bench around
+// the Verilog-A model (benches/logic_model.py) checks the search, the
+// recalibration and the forced code in ngspice; this one adds, cheaply, every
+// clock position of en, bias_ok, recal and force_en around a plant.
 //
 // Plant (behavioural, in this bench only): the VGA's output at maximum gain
 // is (off_lsb + trim - 32) LSB; the comparator is clocked by clk AND cal,
@@ -23,11 +26,24 @@
 //              a new calibration afterwards is right.
 //   monitor    cal_done never rises unless bias_ok was high for 18 edges since en
 //              rose.
+//   recal      a recal pulse at every cycle of a calibration and after it: in
+//              the done state cal_done falls at the 3rd edge and rises again at
+//              the 31st, with the right code; earlier it is ignored (one
+//              cal_done, at the 30th edge after bias_ok).
+//   force      force_en high for 5 cycles at every cycle of a calibration and
+//              after it, force_code = 7: trim = 7 from the 2nd edge after
+//              force_en to the 2nd after its fall. If the search sees it (3rd
+//              edge) in the done state: the read port, cal and cal_done
+//              unchanged, then the held code; earlier the logic waits while
+//              forced (cal high, no cal_done) and cal_done comes at the 30th
+//              edge after the release, with the right code.
+//   read port  code = trim whenever no code is forced.
 //   reset      inputs unknown at the start, then en low, then high: from the
-//              first clk edge after en fell, any unknown (X or Z) output, at any
-//              edge or output change for the rest of the run, counts in
-//              x_outputs. cmp stays unknown until the comparator's first
-//              decision.
+//              first clk edge after en fell, any unknown (X or Z) output (trim,
+//              cal, cal_done, code), at any edge or output change for the rest
+//              of the run, counts in x_outputs. cmp stays unknown until the
+//              comparator's first decision; recal, force_en and force_code are
+//              unknown until en has been low.
 
 `timescale 1ns / 1ps
 
@@ -37,18 +53,26 @@ module tb_badge_cal;
     logic       en;
     logic       bias_ok;
     logic       cmp;
+    logic       recal;
+    logic       force_en;
+    logic [5:0] force_code;
     logic [5:0] trim;
     logic       cal;
     logic       cal_done;
+    logic [5:0] code;
 
     badge_cal dut (
         .clk     (clk),
         .en      (en),
         .bias_ok (bias_ok),
-        .cmp     (cmp),
-        .trim    (trim),
-        .cal     (cal),
-        .cal_done(cal_done)
+        .cmp       (cmp),
+        .recal     (recal),
+        .force_en  (force_en),
+        .force_code(force_code),
+        .trim      (trim),
+        .cal       (cal),
+        .cal_done  (cal_done),
+        .code      (code)
     );
 
     // ---- clock: the period may change between runs --------------------------
@@ -78,12 +102,21 @@ module tb_badge_cal;
 
     // Reset test: any unknown output once watching has begun. (Icarus 13's
     // $isunknown is wrong on a concatenation: use the XOR reduction.)
-    always @(clk or trim or cal or cal_done) begin
-        if (x_watch && ((^{trim, cal, cal_done}) === 1'bx)) begin
+    always @(clk or trim or cal or cal_done or code) begin
+        if (x_watch && ((^{trim, cal, cal_done, code}) === 1'bx)) begin
             x_outputs++;
             if (x_outputs <= 5)
-                $display("X at %0.1f ns: trim=%b cal=%b cal_done=%b", $realtime, trim, cal, cal_done);
+                $display("X at %0.1f ns: trim=%b cal=%b cal_done=%b code=%b", $realtime, trim,
+                         cal, cal_done, code);
         end
+    end
+
+    // Read port: equal to trim whenever no code is forced (sampled 1 ns after
+    // each edge, once the reset test has begun).
+    always @(posedge clk) begin
+        #1;
+        if (x_watch && force_en === 1'b0 && dut.force_q2 === 1'b0)
+            check(code === trim, $sformatf("read port %b, trim %b", code, trim));
     end
 
     // Edge counts since en and bias_ok last rose; the R12 monitor.
@@ -99,6 +132,13 @@ module tb_badge_cal;
     always @(posedge bias_ok) edges_bias = 0;
     always @(posedge cal_done)
         check(bias_high >= 18, $sformatf("cal_done rose after only %0d edges of bias_ok", bias_high));
+
+    // cal_done's rises and falls, by the edge count since bias_ok rose.
+    int n_done = 0;
+    int last_done_edge = 0;
+    int fall_done_edge = 0;
+    always @(posedge cal_done) begin n_done++; last_done_edge = edges_bias; end
+    always @(negedge cal_done) fall_done_edge = edges_bias;
 
     function automatic int expected_code(input real off);
         real c;
@@ -118,9 +158,9 @@ module tb_badge_cal;
     task automatic drop_en(input string where);
         en = 1'b0;
         #0.1;
-        check(trim === 6'b100000 && cal === 1'b0 && cal_done === 1'b0,
-              $sformatf("%s: outputs not reset at once after en fell (trim=%b cal=%b done=%b)",
-                        where, trim, cal, cal_done));
+        check(trim === 6'b100000 && cal === 1'b0 && cal_done === 1'b0 && code === 6'b100000,
+              $sformatf("%s: outputs not reset at once after en fell (trim=%b cal=%b done=%b code=%b)",
+                        where, trim, cal, cal_done, code));
         bias_ok = 1'b0;
         repeat (3) begin
             @(posedge clk);
@@ -185,7 +225,7 @@ module tb_badge_cal;
 
     initial begin
         real per;
-        int n, k;
+        int n, k, want;
         real fr [3];
         fr[0] = 0.0; fr[1] = 0.3; fr[2] = -0.45;
 
@@ -193,11 +233,17 @@ module tb_badge_cal;
         en = 1'bx;
         bias_ok = 1'bx;
         cmp = 1'bx;
+        recal = 1'bx;
+        force_en = 1'bx;
+        force_code = 6'bx;
         repeat (3) @(posedge clk);
         #7 en = 1'b0;
         @(posedge clk);
         x_watch = 1'b1;   // from the first edge after reset, for the whole run
         #3 bias_ok = 1'b0;
+        recal = 1'b0;
+        force_en = 1'b0;
+        force_code = 6'd0;
         repeat (3) @(posedge clk);
         #11 en = 1'b1;
         #300 bias_ok = 1'b1;
@@ -289,6 +335,84 @@ module tb_badge_cal;
             calibrate(per, 25.7 - k, 0.5, 300.0, 1'b1);
         end
         drop_en("en dropped after done");
+
+        // ---- recal at every cycle of a calibration and after it --------------
+        // The logic acts on recal at the 3rd edge after it: in the done state
+        // (after the 30th edge from bias_ok) it calibrates again.
+        for (k = 0; k < 40; k++) begin
+            int want_done;
+            period = (k % 2 == 0) ? 50.0 : 40.0;
+            off_lsb = 17.6 - k;
+            want = expected_code(off_lsb);
+            en = 1'b0;
+            bias_ok = 1'b0;
+            recal = 1'b0;
+            to_phase(0.3);
+            en = 1'b1;
+            #300 bias_ok = 1'b1;
+            n_done = 0;
+            repeat (k) @(posedge clk);
+            #(0.4 * period) recal = 1'b1;
+            repeat (2) @(posedge clk);
+            #(0.4 * period) recal = 1'b0;
+            // done state at the logic's edge k + 3: a new search, done at k + 31
+            want_done = (k + 3 > 30) ? 2 : 1;
+            while (edges_bias < ((want_done == 2) ? k + 33 : 33)) @(posedge clk);
+            #1;
+            check(n_done == want_done && last_done_edge == ((want_done == 2) ? k + 31 : 30)
+                  && cal_done === 1'b1 && trim == 6'(want) && code == 6'(want),
+                  $sformatf("recal at cycle %0d: %0d cal_done (want %0d), last at edge %0d, code %0d want %0d",
+                            k, n_done, want_done, last_done_edge, trim, want));
+            if (want_done == 2)
+                check(fall_done_edge == k + 3,
+                      $sformatf("recal at cycle %0d: cal_done fell at edge %0d, want %0d",
+                                k, fall_done_edge, k + 3));
+        end
+
+        // ---- force_en for 5 cycles at every cycle of a calibration and after --
+        force_code = 6'd7;
+        for (k = 0; k < 40; k++) begin
+            int want_done;
+            bit forced_ok;
+            period = (k % 2 == 0) ? 40.0 : 50.0;
+            off_lsb = -12.2 + k;
+            want = expected_code(off_lsb);
+            en = 1'b0;
+            bias_ok = 1'b0;
+            force_en = 1'b0;
+            to_phase(0.6);
+            en = 1'b1;
+            #300 bias_ok = 1'b1;
+            n_done = 0;
+            forced_ok = 1'b1;
+            repeat (k) @(posedge clk);
+            #(0.4 * period) force_en = 1'b1;
+            // forced from the 2nd edge after force_en until the 2nd after its fall
+            repeat (2) @(posedge clk);
+            repeat (5) begin
+                #1 if (trim !== 6'd7) forced_ok = 1'b0;
+                if (k + 3 > 30 && (cal_done !== 1'b1 || cal !== 1'b0 || code != 6'(want)))
+                    forced_ok = 1'b0;
+                if (k + 3 <= 30 && (cal_done !== 1'b0 || cal !== 1'b1)) forced_ok = 1'b0;
+                @(posedge clk);
+            end
+            #1 if (trim !== 6'd7) forced_ok = 1'b0;
+            #(0.4 * period - 1.0) force_en = 1'b0;
+            check(forced_ok, $sformatf("force at cycle %0d: trim not 7, or flags moved", k));
+            // force_en fell 0.4 period after edge k + 7, and trim is free again
+            // from edge k + 9. The search reads the synchronised force_en at
+            // edge k + 3: in the done state (k + 3 > 30) the held code comes
+            // back; else a search follows: cal_done at the 30th edge after the
+            // release, edge k + 37.
+            want_done = (k + 3 > 30) ? 30 : k + 37;
+            while (edges_bias < ((k + 3 > 30) ? k + 11 : k + 39)) @(posedge clk);
+            #1;
+            check(n_done == 1 && cal_done === 1'b1 && trim == 6'(want) && code == 6'(want)
+                  && last_done_edge == want_done,
+                  $sformatf("force at cycle %0d: %0d cal_done at edge %0d (want %0d), code %0d want %0d",
+                            k, n_done, last_done_edge, want_done, trim, want));
+        end
+        force_en = 1'b0;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
