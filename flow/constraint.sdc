@@ -12,16 +12,20 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_input_delay -clock clk -min 2.0 [get_ports cmp]
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports cmp]
 
-# en and bias_ok are asynchronous: each enters a two-flop synchroniser (en also
-# clears every register at once). Bound their wire to one period, with no hold check.
-set_max_delay $period -ignore_clock_latency -from [get_ports {en bias_ok}]
-set_false_path -hold -from [get_ports {en bias_ok}]
+# en, bias_ok, recal, force_en and force_code are asynchronous: each bit enters
+# a two-flop synchroniser (en also clears every register at once). Bound their
+# wire to one period, with no hold check.
+set async_in [get_ports {en bias_ok recal force_en force_code[*]}]
+set_max_delay $period -ignore_clock_latency -from $async_in
+set_false_path -hold -from $async_in
 
-# Outputs drive badge's input inverters; trim and cal settle well within a cycle.
-set_output_delay -clock clk -max [expr {0.25 * $period}] [get_ports {trim[*] cal cal_done}]
-set_output_delay -clock clk -min 0.0 [get_ports {trim[*] cal cal_done}]
+# Outputs drive badge's input inverters (trim, cal) or the chip's logic
+# (cal_done, the read port code); they settle well within a cycle.
+set outs [get_ports {trim[*] cal cal_done code[*]}]
+set_output_delay -clock clk -max [expr {0.25 * $period}] $outs
+set_output_delay -clock clk -min 0.0 $outs
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [get_ports {en bias_ok cmp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [get_ports {en bias_ok cmp recal force_en force_code[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [get_ports clk]
 set_load 0.01 [all_outputs]
 set_max_transition 1.5 [current_design]
