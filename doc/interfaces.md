@@ -37,6 +37,10 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 | cal | logic | badge_insw, badge_comp | 1 during calibration: inputs opened and S1's gates tied to v10; comparator clocked (clk AND cal) |
 | t0..t5 | logic | badge_trim | trim code, t5 the MSB; a higher code makes v(outp) - v(outm) more positive |
 | cmp | badge_comp | logic | 1 when the filtered v(outp) > v(outm); valid from 2 ns after a rising clk edge (while cal = 1) until the next rising edge |
+| cal_done | logic | pin (the chip's AGC) | 1 once the trim code is held |
+| recal | pin (the chip) | logic | a rising edge while cal_done = 1 calibrates again without dropping en (cal_done falls at the 3rd clk edge, rises again at the 31st); ignored during a calibration; two-flop synchroniser |
+| force_en, force_code[5:0] | pins (the chip's test controller) | logic | while force_en = 1, t0..t5 = force_code (from the 2nd clk edge); in the done state cal, cal_done and the read port stay as they are; during a calibration the logic waits until force_en falls, then searches anew; two-flop synchronisers, force_code set one period before force_en |
+| code[5:0] | logic | pin (the chip) | read port: the searched, then held, code (valid while cal_done = 1), also while a code is forced |
 
 The SAR keeps a trial bit when cmp = 0 (the output is still below zero with it)
 and clears it when cmp = 1.
