@@ -28,7 +28,8 @@ Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Rclk fx_clk clk 50
 Ven fx_en 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren fx_en en 50
-Xlogic clk en bias_ok cmp lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done badge_cal_logic
+Xlogic clk en bias_ok cmp 0 0 0 0 0 0 0 0 lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done
++ lc0 lc1 lc2 lc3 lc4 lc5 badge_cal_logic
 Rt0 lt0 t0 200
 Rt1 lt1 t1 200
 Rt2 lt2 t2 200
