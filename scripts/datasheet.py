@@ -63,7 +63,8 @@ SOURCES = {
     "op": "transistors, extracted core",
     "comp": "schematic, badge_comp alone",
     "model": "model against transistors (extracted core)",
-    "logic": "RTL in Icarus",
+    "logic": "RTL in Icarus, and through d_cosim around the model",
+    "recal": "transistors, extracted core, logic in d_cosim",
     "flow": "gates, the kit's OpenROAD flow",
     "core_range": "extracted core alone",
     "badge_core": "drawn layout",
@@ -81,9 +82,12 @@ PINS = [
     ("en", "in", "1.8 V CMOS", "0 = power-down (bias off, logic reset); a rising edge starts bias and calibration"),
     ("clk", "in", "10-25 MHz, 1.8 V CMOS", "calibration clock (20 MHz nominal)"),
     ("cal_done", "out", "1.8 V CMOS", "1 once the trim code is held; releases the chip's AGC"),
+    ("recal", "in", "1.8 V CMOS", "a rising edge once calibrated starts a new calibration without dropping en"),
+    ("force_en, force_code[5:0]", "in", "1.8 V CMOS", "test: while force_en is high the trim takes force_code; released, the held code returns"),
+    ("code[5:0]", "out", "1.8 V CMOS", "read port: the trim code held (searched code during a search; the held code while forced)"),
 ]
 INTERNAL = ["t0", "t1", "t2", "t3", "t4", "t5", "cal", "cmp", "bias_ok"]
-LOGIC_PINS = ["cal_done"]
+LOGIC_PINS = ["cal_done", "recal", "force_en", "force_code[5:0]", "code[5:0]"]
 
 DIAGRAM = """\
 inp ─[INSW]─┬─[S1 NMOS pair / lvt PMOS diodes]─[S2 lvt PMOS pair / NMOS diodes]─┬─[OUT cascoded pair, poly RL, CMFB]─┬─ outp
