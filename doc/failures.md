@@ -329,3 +329,33 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     see: S1's level-shift resistor folded into four pieces of the same total
     length, whose extra heads add about 44 % (core_gain_range 22.5 dB at
     ss_cold on the extracted core).
+62. **The model read the trim code one low.** With t5..t0 all at 0.9 V the
+    model computed code 30.5 instead of 31.5, and 31 with only t5 high, so its
+    output crossed zero between codes 32 and 33 (logic bench around the model,
+    first cut). Cause: OpenVAF compiled the sum of six `w*(0.5 + 0.5*tanh(...))`
+    terms one low; a six-term test module showed it, also written as separate
+    statements. Fix: the code written as 31.5 plus the half-weights,
+    `16*tanh(...) + ... + 0.5*tanh(...)`; codes 31 and 32 now give -6.27 and
+    +6.27 mV at the output (tt card).
+63. **The Icarus bench expected the wrong done edge after a force.** Cause:
+    trim follows the synchronised force_en at the 2nd edge, but the state
+    machine reads it at the 3rd, and the release was one edge later than the
+    bench counted. Fix: the bench decides the state at the 3rd edge and
+    expects cal_done at the 30th edge after the release.
+64. **The bench around the model refused its own table.** Cause: en at 100 ns
+    fell exactly on a rising clock edge at 25 MHz with phase 0.5. Fix: en at
+    110 ns; benches/logic_model.py refuses any asynchronous event within 2 ns
+    of a rising edge, or one that lands in a state the row does not name.
+65. **The noise curve was voided by a measure on the noise plot.** ngspice's
+    `meas` reads only tran, dc, sp and ac plots, so `meas noise ... find at=10e6`
+    left its figure undefined. Fix: benches/curves/noise.sp reads point 80 of
+    the `dec 40` sweep from 100 kHz and prints the frequency that it read.
+66. **The THD curve was off by a factor of 2 and its offset not cancelled.**
+    The input amplitude was set as target over gain, but the deck's ain is
+    the peak differential input (target / 2 / gain); and `save outp outm`
+    dropped the source nodes that the 100 kHz gain needs. Fix: both.
+67. **The recal bench ran the logic's old build.** After the logic gained its
+    new ports, build/logic/badge_cal.vvp was still the four-input build, and
+    d_cosim warned of mismatched input and output counts (12/4, 14/8); signoff
+    voided the runs. Fix: `make logic` before any bench with the logic (the
+    CI's make test does it first).
