@@ -25,6 +25,14 @@ iref ─[BIAS: en, mirrors, 1.2 V and 1.0 V levels, bias_ok]─> every block    
 clk, en ─────────────────────────────────────────> [CAL: rtl/badge_cal.sv, SAR] ─> t0..t5, cal, cal_done
 ```
 
+The calibration logic (rtl/badge_cal.sv) also keeps the held code on a read
+port (code[5:0]), takes a code forced from outside for test (force_en,
+force_code[5:0]) and calibrates again on request (recal) without dropping en.
+A Verilog-A model of the whole IP (model/badge_vga.va, compiled by OpenVAF)
+takes its parameters from block decks at each corner (the model bench) and is
+held within 0.5 dB of the transistors' gain against x; the logic's own bench
+runs it through d_cosim around that model.
+
 `badge_core` (S1 + S2 + CTL, netlist/badge_core.spice) is drawn by a gdstk
 script, layout/badge_core.py (common-centroid pairs and diode loads, steering
 copies interleaved with their masters); `make layout` writes its GDS to
@@ -127,6 +135,10 @@ pending list; it is not a sign-off).
     make signoff  # the whole sign-off, every configuration in signoff/
     make layout   # badge_core's GDS in build/layout (gdstk); make layout-png its picture (matplotlib)
     make crossings  # each block's shortest bench at the specification's crossings, outside CI (doc/crossings.md)
+    make model    # the Verilog-A model, compiled by OpenVAF (build/model/badge_vga.osdi)
+    make records RUN=build/signoff   # records too long for CI, on the model, into doc/records.md
+    make datasheet-curves            # the datasheet's curve benches at tt
+    make datasheet RUN=build/signoff RUN_NAME="..."   # doc/datasheet.md and doc/plots/ from a named run
 
 `bash .ci/run` installs what it uses, runs `make test` and `make layout`, then
 `signoff run` on every configuration, prints signoff/pending and its own wall
@@ -144,5 +156,7 @@ time.
 | crossings/ | the configuration of the specification's crossings, run outside CI by `make crossings` |
 | flow/ | the calibration logic through the kit's OpenROAD flow |
 | signoff/ | badge.toml (kind models, the whole IP), core.toml (kind analog, the drawn core), the locked limits' copy, pending |
-| tests/ | tests of every measurement the project writes, the logic's bench and co-simulation test; tests/cases/ holds inputs written here |
-| doc/ | interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7), design failures (doc/failures.md) |
+| tests/ | tests of every measurement the project writes, the logic's bench and co-simulation test; tests/cases/ holds inputs written here, tests/faults/ the planted faults (patches that signoff applies to a copy) |
+| model/ | the Verilog-A model of the IP (OpenVAF) and its Makefile fragment |
+| scripts/ | the README's results table, the datasheet's generator and the records |
+| doc/ | the datasheet (generated) and its plots, records (generated), interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7, the third step's finds), design failures (doc/failures.md) |
