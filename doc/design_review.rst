@@ -241,3 +241,71 @@ Review of the first cut (F1-F7)
        stab benches behind it (benches/include/ctl.sp).
      - ac, thd, op, trim, power, startup, cal, stab benches
      - every bench's control pins through 1 kohm: fixed (CI's figures above include it).
+
+Finds of the third step (model, logic, faults, datasheet)
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - M1
+     - The model read the trim code one low: OpenVAF compiled the sum of six
+       (0.5 + 0.5 tanh) terms one code low, so the model's null sat between
+       codes 32 and 33.
+     - medium
+     - The code written as 31.5 plus the half-weights (failure 62).
+     - the logic bench around the model (null codes by the model's own DC
+       sweep); codes 31 and 32 at -6.27 / +6.27 mV (tt card, by hand)
+     - logic_bench 0 failures around the model (make test): fixed.
+   * - M2
+     - The model's bandwidth read 20 % high (250 MHz against 208 MHz at tt)
+       with the stages' poles taken at x = -0.7 and scaled by the gain law's
+       exponents.
+     - low
+     - The poles and the trim step are read at x = +0.7, where the bandwidth
+       is least and the calibration runs (failures 57, 58).
+     - model bench, model_bw_min_mhz beside the ac bench's bw_min_mhz
+     - 219 against 208 MHz at tt, 173 against 165 MHz at ss_hot (sim runs of the model bench): fixed; the model stays a little optimistic.
+   * - M3
+     - The model's THD was 8 times the transistors' at 0.8 Vppd: OUT's tanh
+       fitted where OUT clips hard.
+     - medium
+     - OUT's compression fitted within +-0.5 V of output (failure 59).
+     - records, long spectrum on the model (doc/records.md)
+     - See doc/records.md: the model's THD stays above the transistors' row thd (OUT's DC transfer compresses more than its 20 MHz tone shows); stated there: open as a model limit, no row reads it.
+   * - M4
+     - A planted circuit slip crashed the model bench (a stage with no -3 dB
+       point below 20 GHz; a law fit with no solution), and a crash is no
+       catch: a broken circuit must still give the model's figures.
+     - medium
+     - Poles read at x = +0.7 only; the diode exponent may fall below 0; the
+       law error is left out, with a note, where the model's range is under
+       20 dB (failure 60).
+     - fault bias_ibc_ratio (signoff's faults check, CI); tests/test_model.py
+     - model_range 18.5 dB at ss_cold and 21.7 dB at tt under the slip (sim runs): caught.
+   * - M5
+     - The planned layout slip (a resistor drawn at the wrong length) is
+       caught by signoff's LVS here, which compares the summed length of
+       series pieces; the tool notes say that LVS compares no resistor body.
+     - low
+     - The planted layout slip is one that LVS cannot see: S1's level-shift
+       resistor folded into four pieces of the same total length, whose
+       extra heads raise it about 44 % (failure 61).
+     - fault layout_rls_folded in signoff/core.toml (faults check, CI)
+     - core_gain_range 22.5 dB at ss_cold under the slip (sim run): caught.
+   * - M6
+     - A user of the IP expects the held code readable, a code forced for
+       test and a recalibration on request; the logic had none of them.
+     - medium
+     - code[5:0], force_en with force_code[5:0], and recal, each through a
+       two-flop synchroniser (rtl/badge_cal.sv's header).
+     - logic bench (Icarus and around the model), recal bench on the whole
+       IP at every corner, the flow
+     - recal bench: recalibration 1.53 us after the request, the same code, 5.0-6.0 mV of offset after it, forced codes within 0.08 LSB of their steps (sim runs at the four corners): met.
