@@ -279,9 +279,8 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
 52. **v12 50.3 mV low in one of 10 mismatch samples at ss_cold** (bias block
     bench; target 1.2 V +-50 mV). Cause: -18 mV from the level branch's PMOS
     copy at 0.52 V of Vsd against its diode's 0.82 V, -8 mV of systematic
-    offset in the v12 buffer, and sigma 10.6 mV of current mismatch. Not fixed
-    (pending v12_level): a fix needs the master and the copy at matched Vsd and
-    a buffer with less systematic offset.
+    offset in the v12 buffer, and sigma 10.6 mV of current mismatch. Fixed in
+    note 68.
 53. **S2's own pole 404-438 MHz at ss_hot**, under the plan's 450 MHz (review
     R4); the bandwidth row still holds (165 MHz on the extracted core at
     ss_hot against 150 MHz). Reported (row pole_s2), not fixed.
@@ -359,3 +358,22 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     d_cosim warned of mismatched input and output counts (12/4, 14/8); signoff
     voided the runs. Fix: `make logic` before any bench with the logic (the
     CI's make test does it first).
+68. **v12 within 16.7 mV in every mismatch sample** (v12_level, first
+    attempt, kept). Cause (note 52): the level copy 0.3 V of Vsd below its
+    diode at ss_cold, the NMOS copy's Vds, and the single-stage buffer (mirror
+    at unequal Vsd; the helper's error through about 5 kohm). Fix: the level
+    branch has its own NMOS copy and lvt PMOS diode, whose drain a cascode
+    holds at v12 (gate one Vsg below v12 by a replica fed from v12), so diode
+    and copy sit at the same Vsd (0.28-0.50 V) at every corner; every NMOS on
+    the iref line and the chain's PMOS stand on 10 kohm of res_high_po per
+    20 uA, and the iref diode's drain hangs 0.2 V below its gate; the buffer
+    is a two-stage Miller amplifier whose output device runs at its mirror's
+    density (no systematic offset; 49-54 dB, 66-87 degrees by a double
+    injection in a scratch deck). Bias block bench: nominal 1.1961-1.2019 V
+    over the four corners (was 1.174 V at ss_cold); 10 samples
+    1.1833-1.2108 V (was 1.1497-1.219 V); row v12_level. Cost: 29 uA more at
+    tt; with en = 0 a supply ramp lifts v12 to about 0.8 V through the Miller
+    capacitor. Tried and dropped in scratch runs: a 0.4 V drain-gate level
+    shift in the chain's diode (+1.4 % at ss_hot), 2 pF from o1 to vdd
+    (oscillated at 25-30 MHz), a PMOS switch in the Miller branch
+    (oscillated at ss_cold).
