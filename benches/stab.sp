@@ -11,6 +11,17 @@
 *    copy 1; benches/stab_step.py turns the overshoot of each loop's output
 *    (the mirror gates gnm and gnp) into a phase margin, as for a second-order
 *    loop, and prints pm_min_deg over every loop with the method of each.
+* 3) badge_bias's v12 buffer (a two-stage Miller amplifier in unity gain,
+*    inside the bias block): closed-loop step in copy 2, whose reference
+*    current steps by 2 % (0.4 uA into iref, 0.2 ns edge) at 100 ns, so that
+*    vr12 and with it v12 step by about 24 mV; stab_step.py reads v12's
+*    overshoot as for CTL's loops (copy 2's AC injection is idle in the
+*    transient). The step reaches vr12 through the reference mirrors with a
+*    time constant of about 40 ns (tt), slower than the buffer, so this
+*    margin bounds the loop loosely: a loop near instability still rings
+*    on it, a modest loss of margin may not show. The buffer's loop gain
+*    by double injection in a scratch deck, outside CI, gave 66-87 deg
+*    (failure note 68).
 .include ../netlist/badge.spice
 Vdd vdd 0 {vdd}
 Vbg fx_bg 0 1.2
@@ -45,6 +56,7 @@ X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln1 iref1 en clk cal fx_lo fx_lo fx
 
 * copy 2: shunt current injection into cmo, the break closed by a 0 V source
 Fref2 0 iref2 Vrsense 1
+Istep2 0 iref2 pwl(0 0 100n 0 100.2n 0.4u)
 Rocm2 fx_ocm vocm2 1k
 Rip2 fx_ip inp2 100
 Rim2 fx_im inm2 100
@@ -74,10 +86,11 @@ let ugf_cmfb_mhz = ugf / 1e6
 echo "cmfb_t0_db = $&t0_db"
 echo "ugf_cmfb_mhz = $&ugf_cmfb_mhz"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
-save v(x1.gnm) v(x1.gnp)
+save v(x1.gnm) v(x1.gnp) v(x2.v12)
 tran 0.02n 300n 50n 0.05n
 let gnm = v(x1.gnm)
 let gnp = v(x1.gnp)
-wrdata stab_step.txt gnm gnp
+let v12 = v(x2.v12)
+wrdata stab_step.txt gnm gnp v12
 .endc
 .end
