@@ -13,7 +13,10 @@
 *                   difference still on (1.7-2.033 us, one period of the tone):
 *                   about the gain times vcal, which shows that vcal reaches the IP
 *   offset_mv       |output offset| at x = +0.7 after calibration, 2.15-2.35 us
-*   offset_x0_mv, offset_xm07_mv   the same at x = 0 and x = -0.7 (review R11)
+*   offset_x0_mv, offset_xm07_mv   the same at x = 0 (2.45-2.55 us) and x = -0.7
+*                   (2.65-2.75 us), 90 ns after each step of the control (review
+*                   R11; with 140 ns, as first written, the figures at tt moved
+*                   by 0.2 uV and the run took 11 % longer)
 *   code            the trim code held at the end
 .include ../netlist/badge.spice
 .include ../rtl/badge_cal_logic.spice
@@ -29,10 +32,10 @@ Bip fx_ip 0 v = 1.0 + (v(fx_dc) + v(fx_tone))/2
 Bim fx_im 0 v = 1.0 - (v(fx_dc) + v(fx_tone))/2
 Rip fx_ip inp 100
 Rim fx_im inm 100
-* gain control: x = +0.7 until 2.35 us, 0 until 2.65 us, then -0.7
+* gain control: x = +0.7 until 2.35 us, 0 until 2.55 us, then -0.7
 * (10 ns edges, through 1 kohm a pin: the AGC's output impedance, review F7)
-Vcp fx_cp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.65u 0.9 2.66u 0.55)
-Vcn fx_cn 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.65u 0.9 2.66u 1.25)
+Vcp fx_cp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.55u 0.9 2.56u 0.55)
+Vcn fx_cn 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.55u 0.9 2.56u 1.25)
 Rcp fx_cp ctlp 1k
 Rcn fx_cn ctln 1k
 * clock: 0.2 ns edges through 50 ohm; en at 100 ns
@@ -57,7 +60,7 @@ Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cm
 .control
 set noaskquit
 save v(fx_fclk) v(outp) v(outm) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-tran 0.1n 2.95u 0 0.5n
+tran 0.1n 2.75u 0 0.5n
 let vd = (v(outp) - v(outm))*1000
 meas tran tdone when v(cal_done)=0.9 rise=1
 let done_us = (tdone - 100.1n)*1e6
@@ -67,8 +70,8 @@ let rawto = 0.19e-6 + 17/fclkv
 meas tran raw avg vd from=0.7u to=$&rawto
 meas tran offin avg vd from=1.7u to=2.0333u
 meas tran off07 avg vd from=2.15u to=2.35u
-meas tran off00 avg vd from=2.5u to=2.65u
-meas tran offm07 avg vd from=2.8u to=2.95u
+meas tran off00 avg vd from=2.45u to=2.55u
+meas tran offm07 avg vd from=2.65u to=2.75u
 let offset_raw_mv = abs(raw)
 let offset_mv = abs(off07)
 let offset_x0_mv = abs(off00)
@@ -79,12 +82,12 @@ echo "offset_x0_mv = $&offset_x0_mv"
 echo "offset_xm07_mv = $&offset_xm07_mv"
 echo "offset_signed_mv = $&off07"
 echo "offset_in_mv = $&offin"
-meas tran b0 find v(t0) at=2.9u
-meas tran b1 find v(t1) at=2.9u
-meas tran b2 find v(t2) at=2.9u
-meas tran b3 find v(t3) at=2.9u
-meas tran b4 find v(t4) at=2.9u
-meas tran b5 find v(t5) at=2.9u
+meas tran b0 find v(t0) at=2.7u
+meas tran b1 find v(t1) at=2.7u
+meas tran b2 find v(t2) at=2.7u
+meas tran b3 find v(t3) at=2.7u
+meas tran b4 find v(t4) at=2.7u
+meas tran b5 find v(t5) at=2.7u
 let code = (b0 gt 0.9) + 2*(b1 gt 0.9) + 4*(b2 gt 0.9) + 8*(b3 gt 0.9) + 16*(b4 gt 0.9) + 32*(b5 gt 0.9)
 echo "code = $&code"
 .endc
