@@ -51,26 +51,26 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vfs = 1.0 from (0:inf);        // V, full-scale control (architecture)
     parameter real xlim = 0.95 from (0:1);        // 1, |x| held below this
     // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted
-    parameter real k1 = 1.022 from (0:inf);       // V/V
-    parameter real np1 = 0.8242 from (0:3);       // 1, pair's exponent
-    parameter real nd1 = 0.4732 from (-2:3);      // 1, diode's exponent
-    parameter real f1 = 0.0375 from [0:inf);      // 1, floor current over I0
-    parameter real p1c = 4.388e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
+    parameter real k1 = 1.017 from (0:inf);       // V/V
+    parameter real np1 = 0.8373 from (0:3);       // 1, pair's exponent
+    parameter real nd1 = 0.4639 from (-2:3);      // 1, diode's exponent
+    parameter real f1 = 0.025 from [0:inf);       // 1, floor current over I0
+    parameter real p1c = 4.347e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
-    parameter real k2 = 0.7769 from (0:inf);      // V/V
-    parameter real np2 = 0.8073 from (0:3);       // 1
-    parameter real nd2 = 0.1614 from (-2:3);      // 1
-    parameter real f2 = 0.0025 from [0:inf);      // 1
-    parameter real p2c = 5.468e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
+    parameter real k2 = 0.7765 from (0:inf);      // V/V
+    parameter real np2 = 0.8175 from (0:3);       // 1
+    parameter real nd2 = 0.1598 from (-2:3);      // 1
+    parameter real f2 = 0 from [0:inf);           // 1
+    parameter real p2c = 5.418e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
     parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
-    parameter real lsbc = 0.001284 from (0:inf);  // V, o2 step a code at x = +0.7
-    parameter real ntr = 0.2289 from [0:2);       // 1, its exponent, from the step at x = -0.7
+    parameter real lsbc = 0.001103 from (0:inf);  // V, o2 step a code at x = +0.7
+    parameter real ntr = 0.2294 from [0:2);       // 1, its exponent, from the step at x = -0.7
     // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
-    parameter real aout = 9.763 from (0:inf);     // V/V
-    parameter real pout = 3.609e+08 from (0:inf); // Hz
+    parameter real aout = 9.761 from (0:inf);     // V/V
+    parameter real pout = 3.608e+08 from (0:inf); // Hz
     parameter real vsat = 1.91 from (0:inf);      // V, OUT's tanh compression, fitted to +-0.5 V out
-    parameter real vcmo = -0.001446;              // V, output CM less vocm
+    parameter real vcmo = -0.001441;              // V, output CM less vocm
     parameter real rout = 100.0 from (0:inf);     // ohm a side
     // COMP: benches/model/out.sp (prefilter); the comp bench's samples (offset)
     parameter real pcmp = 2.2e+07 from (0:inf);   // Hz, prefilter pole
@@ -78,7 +78,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vres = 0.5e-3 from (0:inf);    // V, decision width
     // the part
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
-    parameter real idd = 0.00457 from [0:inf);    // A, supply current (core and OUT blocks)
+    parameter real idd = 0.004581 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;

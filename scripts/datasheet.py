@@ -62,6 +62,7 @@ SOURCES = {
     "trim": "transistors, extracted core",
     "op": "transistors, extracted core",
     "comp": "schematic, badge_comp alone",
+    "bias": "schematic, badge_bias alone",
     "model": "model against transistors (extracted core)",
     "logic": "RTL in Icarus, and through d_cosim around the model",
     "recal": "transistors, extracted core, logic in d_cosim",

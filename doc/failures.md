@@ -174,7 +174,8 @@ Core repairs against the first cut's review (F1-F3, F5, F6). Figures from
     (tt), 0.86 % (ss_cold), 0.52 % (ss_hot), 1.03 % (ff_cold), mostly HD2 from
     the offset's imbalance; thd_pct (mid-code) is 0.07-0.23 %. The thd bench
     prints both (thd_end_pct), and the project row thd_end_codes holds the
-    end codes to 1 % (pending: 1.03 % at ff_cold on the extracted core).
+    end codes to 1 % (1.03 % at ff_cold on the extracted core then; fixed
+    by note 70: 0.49-0.89 %).
 37. **CTL at Vd = +-1.0 V:** the off half's M1 sat at 11 mV under Vdsat (ss_cold).
     Cause: at full scale that half carries Ib(1-|x|) = 0 and its loop rails,
     by definition. The op bench judges the other half (M2 at 2 Ib, its Ib
@@ -377,3 +378,27 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     shift in the chain's diode (+1.4 % at ss_hot), 2 pF from o1 to vdd
     (oscillated at 25-30 MHz), a PMOS switch in the Miller branch
     (oscillated at ss_cold).
+69. **THD at the trim's end codes, attempt 1: the trim at S1's outputs
+    (dropped).** Cause, from Fourier at o1 (thd bench, ff_cold, code 0): the
+    input offset that the end code cancels (9.5 mV) leaves S1's pair, and so
+    S1's diodes, about +-15 uA apart at x = +0.7 (67 uA each); the diodes'
+    unequal gm makes HD2: 1.33 % at o1, 1.17 % at o2, 1.03 % at the output
+    (S2's diodes are balanced there, so note 36's "+-30 uA on S2's diodes"
+    named the wrong stage). Change: the DAC on o1p/o1m with half the unit
+    current. It met the row (0.13-0.27 %), span 340-392 mV, bandwidth
+    162.6 MHz at ss_hot, but with no input offset the end codes took
+    +-11.7 uA from S1's diodes and +-30 uA from S2's at x = +0.8:
+    mismatch_op 22.6 uA at ss_cold (sample 3) against 30 uA, diode_floor
+    35.1 uA. Dropped. Also: a 0.42/20 nfet_01v8 stops ngspice at ss
+    (negative pclm), so long sinks are 0.5 wide.
+70. **THD at the trim's end codes, attempt 2: the span near its row (kept).**
+    The HD2 of note 69 grows with the end code's input offset, which is the
+    trim's full span: 370-396 mV against the 300 mV row. Fix: the DAC's units
+    at 0.86 of the reference (0.5/9.3 sources, 0.5/18.6 sinks): span
+    319-334 mV, LSB 10.3-10.8 mV (the architecture's 10.5 mV); thd_end_pct
+    0.64 % tt, 0.75 % ss_cold, 0.49 % ss_hot, 0.89 % ff_cold (thd bench, sim
+    runs); mismatch_op rose from 31.9 to 34.7 uA. Cost: a smaller span; the
+    largest raw offset at ss_cold (290.7 mV, sample 3) settles at code 4, so
+    the span is about 2.9 sigma of the pre-trim offset, under review R8's
+    3.5 sigma (a second, smaller DAC at o1 would add span; mismatch_op caps
+    its share at about 0.4).
