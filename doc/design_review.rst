@@ -56,7 +56,7 @@ Review of the plan (R1-R14)
      - OUT's gain 8-10 with Miller kept off S2's node; m of S2's diode <= 0.3
        (F1).
      - thd bench, rows thd and thd_end_codes, THD at S2's output printed; op bench, m_s2
-     - THD 0.089 % at tt, 0.24 % worst (ss_hot), CI, extracted: met at every corner; m of S2's diode 0.24-0.27; at the trim's end codes 1.03 % at ff_cold: pending (thd_end_codes).
+     - THD 0.089 % at tt, 0.24 % worst (ss_hot), CI, extracted: met at every corner; m of S2's diode 0.24-0.27; at the trim's end codes 0.64 % at tt, 0.89 % worst (ff_cold), CI of 8dd1590, after failure notes 69-70 (was 1.03 %): met.
    * - R4
      - Stage poles about half of the budget (145-165 MHz at tt estimated).
      - high
@@ -92,7 +92,7 @@ Review of the plan (R1-R14)
      - Gain planned from the tables; input pair >= 15 um2; mult = N on every
        mirror (failure 26); RC prefilter before the comparator.
      - cal bench (offset_before_trim), trim bench (trim_span)
-     - Raw offsets 4-229 mV over 10 samples at tt, inside the span (370 mV worst, ff_cold), CI: met.
+     - Raw offsets 42-233 mV over 40 samples, inside the span (318 mV worst, ff_cold), CI of 8dd1590: met; but the span is 2.6 sigma of the raw offset against the plan's 3.5 sigma since failure note 70: open (pending trim_span_sigma).
    * - R9
      - The trim DAC's common-mode current lands on S2's starved diodes.
      - high
@@ -133,7 +133,7 @@ Review of the plan (R1-R14)
      - Binary trim groups as one device with m = mult = 2^k; fine steps only
        where needed.
      - CI wall time printed by .ci/run
-     - CI wall time 1437 s on 8 cores with the extracted core (442 s for the first cut on the schematic; which bench took the added time was not measured): within the 30 minutes.
+     - CI wall time 1691 s on 8 cores (CI run of 8dd1590, with the model bench, the recal bench, v12_level and four planted faults; 1437 s before them; the cal bench's 100 runs take about three quarters of the spec check's CPU time, from a preliminary CI run's folders): within the 30 minutes.
 
 Second review of the plan
 -------------------------
@@ -207,7 +207,7 @@ Review of the first cut (F1-F7)
      - S2's floor 4/9 I0 keeps each diode above 0.2 I0 at full-scale trim; the op bench runs codes 0 and 63 at x = -0.7, +0.7, +0.8; the thd bench runs codes 0 and 63 (row thd_end_codes).
      - op bench at codes 0 and 63 (diode_floor, sat_margin); thd at codes 0
        and 63
-     - Diode current at codes 0 and 63 at least 45.8 uA nominal and 31.9 uA with mismatch, CI: fixed; THD at the end codes 0.54-1.03 %, over 1 % at ff_cold: open (pending thd_end_codes).
+     - Diode current at codes 0 and 63 at least 45.1 uA nominal and 33.0 uA with mismatch, CI of 8dd1590: fixed; THD at the end codes 0.49-0.89 % after the trim span was brought near its row (failure notes 69-70; was 0.54-1.03 %), CI of 8dd1590: fixed.
    * - F4
      - The startup row can't see a wrong state: each node compared with its
        own recent mean, so the output CM stuck at 1.2-1.5 V would pass.
@@ -279,7 +279,7 @@ Finds of the third step (model, logic, faults, datasheet)
      - medium
      - OUT's compression fitted within +-0.5 V of output (failure 59).
      - records, long spectrum on the model (doc/records.md)
-     - See doc/records.md: the model's THD stays above the transistors' row thd (OUT's DC transfer compresses more than its 20 MHz tone shows); stated there: open as a model limit, no row reads it.
+     - Model THD 0.33-0.49 % at 0.8 Vppd (records on the cards of the CI run of 8dd1590, doc/records.md) against the transistors' 0.09-0.24 % (row thd): the model stays pessimistic (OUT's DC transfer compresses more than its 20 MHz tone shows); no row reads it: open as a limit of the model, said in the records.
    * - M4
      - A planted circuit slip crashed the model bench (a stage with no -3 dB
        point below 20 GHz; a law fit with no solution), and a crash is no
@@ -309,3 +309,23 @@ Finds of the third step (model, logic, faults, datasheet)
      - logic bench (Icarus and around the model), recal bench on the whole
        IP at every corner, the flow
      - recal bench: recalibration 1.53 us after the request, the same code, 5.0-6.0 mV of offset after it, forced codes within 0.08 LSB of their steps (sim runs at the four corners): met.
+   * - M7
+     - badge_bias's v12 missed its +-50 mV window in one mismatch sample at
+       ss_cold (50.3 mV low), and its buffer was in no stability bench.
+     - medium
+     - The level chain at matched Vsd under a cascode, degenerated mirrors and
+       a two-stage Miller buffer without systematic offset (failure note
+       68); row v12_level; the stab bench steps the reference of its second
+       copy and reads v12's overshoot (a loose bound, said in the bench).
+     - bias block bench, row v12_level (10 samples at every corner); stab
+       bench (pm_v12_deg)
+     - v12 1.1833-1.2100 V over 40 samples, CI of 8dd1590: met; v12 buffer 73.6 deg at tt by the step (sim run); stability 65.8 deg worst over every loop, CI: met.
+   * - M8
+     - THD at the trim's end codes (F3) came from S1's diodes, not S2's: the
+       input offset that an end code cancels stays in S1 (+-15 uA at ff_cold).
+     - medium
+     - Attempt 1 (trim at S1's outputs) met THD but starved the diodes at
+       x = +0.8 with mismatch: dropped. Attempt 2 brought the span near its
+       row (0.86 of the reference unit): kept (failure notes 69-70).
+     - thd bench, row thd_end_codes; trim bench; op bench (mismatch_op)
+     - thd_end_codes 0.89 % worst (ff_cold), trim_span 318.3 mV worst, mismatch_op 33.0 uA, CI of 8dd1590: met; span against 3.5 sigma: open (pending trim_span_sigma).
