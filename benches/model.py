@@ -32,7 +32,6 @@ Exits non-zero when ngspice fails, a line is missing or garbled, or a fit fails.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,7 +40,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import law  # noqa: E402
-from postlib import BadInput  # noqa: E402
+from postlib import BadInput, emit_finite, ngspice  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 TOP = (ROOT / "netlist" / "badge.spice").resolve()
@@ -91,19 +90,6 @@ def deck(name, header, cells, params=None):
             raise BadInput(f"{name} has no single '.param {key}=' line")
     return "\n".join([f"* {name}, for benches/model.py", f".include {header}", f".include {cells}",
                       body, ".end", ""])
-
-
-def ngspice(path):
-    """Runs one deck; returns its output, raising BadInput when it failed."""
-    log, err = path.with_suffix(".log"), path.with_suffix(".err")
-    with open(log, "w") as out, open(err, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=errors, cwd=path.parent)
-    text = log.read_text()
-    bad = [line.strip() for line in (text + err.read_text()).splitlines()
-           if re.match(r"\s*error\b", line, re.I) or "simulation(s) aborted" in line]
-    if done.returncode or bad:
-        raise BadInput(f"ngspice failed on {path.name} (exit {done.returncode}): {bad[:3]}")
-    return text
 
 
 def lines(text, tag, fields):
@@ -304,12 +290,7 @@ def main():
         print(note)
     for x in sorted(whole):
         print(f"gain x={x:+.2f} transistors={whole[x]:.3f} model={model_gain[x]:.3f} blocks={blocks[x]:.3f}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model.py: error: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit_finite("model.py", figures)
 
 
 if __name__ == "__main__":

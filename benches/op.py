@@ -27,10 +27,8 @@ apart, dummies added), so the bench finds them itself. In $SIGNOFF_DIR it
 Exits non-zero when ngspice fails or reports an error, when a device maps to
 nothing, or when opcheck.py can't read the log.
 """
-import math
 import os
 import re
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -38,7 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import opcheck  # noqa: E402
-from postlib import BadInput  # noqa: E402
+from postlib import BadInput, emit_finite, ngspice  # noqa: E402
 
 BENCH = ROOT / "benches" / "op.sp"
 TOP = ROOT / "netlist" / "badge.spice"
@@ -146,19 +144,6 @@ def deck(title, header, cells, own_cells, control):
                      + [inline(BENCH, own_cells), ".control", control, ".endc", ".end", ""])
 
 
-def ngspice(path):
-    """Runs one deck; returns its output, raising BadInput when it failed."""
-    log = path.with_suffix(".log")
-    with open(log, "w") as out, open(path.with_suffix(".err"), "w") as err:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=err, cwd=path.parent)
-    text = log.read_text()
-    errors = [line.strip() for line in (text + path.with_suffix(".err").read_text()).splitlines()
-              if re.match(r"\s*error\b", line, re.I) or "simulation(s) aborted" in line]
-    if done.returncode or errors:
-        raise BadInput(f"ngspice failed on {path.name} (exit {done.returncode}): {errors[:3]}")
-    return text
-
-
 def control(mapping):
     """The .control block of the operating-point deck: opset, opdev, opdevs, opthd lines."""
     fingers = sorted(mapping, key=lambda name: (mapping[name], name))
@@ -219,12 +204,7 @@ def main():
         return 1
     print(f"worst device: {device}")
     print(f"mapped: {len(mapping)} fingers onto {len(set(mapping.values()))} instances")
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"op.py: error: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return emit_finite("op.py", result)
 
 
 if __name__ == "__main__":

@@ -163,3 +163,23 @@ def test_model_figures_known_and_without_a_law():
     result, note = model.model_figures(narrow)
     assert result["range_db"] == pytest.approx(14.0)
     assert "law_err_db" not in result and "20 dB" in note
+
+
+def test_emit_finite_prints_or_fails(capsys):
+    from postlib import emit_finite
+    assert emit_finite("x.py", {"a": 1.5, "b": 2e-3}) == 0
+    assert capsys.readouterr().out == "a = 1.5\nb = 0.002\n"
+    assert emit_finite("x.py", {"a": 1.5, "b": float("nan")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "b is nan" in captured.err
+
+
+def test_ngspice_runner_fails_on_an_error(tmp_path):
+    from postlib import ngspice
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n")
+    with pytest.raises(BadInput):
+        ngspice(deck)
+    good = tmp_path / "good.sp"
+    good.write_text("* good\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n")
+    assert "va = 1" in ngspice(good)
