@@ -56,7 +56,7 @@ Review of the plan (R1-R14)
      - OUT's gain 8-10 with Miller kept off S2's node; m of S2's diode <= 0.3
        (F1).
      - thd bench, rows thd and thd_end_codes, THD at S2's output printed; op bench, m_s2
-     - THD 0.089 % at tt, 0.24 % worst (ss_hot), CI, extracted: met at every corner; m of S2's diode 0.24-0.27; at the trim's end codes 0.64 % at tt, 0.89 % worst (ff_cold), CI of 8dd1590, after failure notes 69-70 (was 1.03 %): met.
+     - THD 0.089 % at tt, 0.24 % worst (ss_hot), CI, extracted: met at every corner; m of S2's diode 0.24-0.27; at the trim's end codes 0.64 % at tt, 0.89 % worst (ff_cold), CI of 8dd1590 and acccf12, after failure notes 69-70 (was 1.03 %): met.
    * - R4
      - Stage poles about half of the budget (145-165 MHz at tt estimated).
      - high
@@ -92,7 +92,7 @@ Review of the plan (R1-R14)
      - Gain planned from the tables; input pair >= 15 um2; mult = N on every
        mirror (failure 26); RC prefilter before the comparator.
      - cal bench (offset_before_trim), trim bench (trim_span)
-     - Raw offsets 42-233 mV over 40 samples, inside the span (318 mV worst, ff_cold), CI of 8dd1590: met; but the span is 2.6 sigma of the raw offset against the plan's 3.5 sigma since failure note 70: open (pending trim_span_sigma).
+     - Raw offsets 42-233 mV over 40 samples, inside the span (318 mV worst, ff_cold), CI of 8dd1590 and acccf12: met; but the span is 2.6 sigma of the raw offset against the plan's 3.5 sigma since failure note 70: open (pending trim_span_sigma).
    * - R9
      - The trim DAC's common-mode current lands on S2's starved diodes.
      - high
@@ -133,7 +133,7 @@ Review of the plan (R1-R14)
      - Binary trim groups as one device with m = mult = 2^k; fine steps only
        where needed.
      - CI wall time printed by .ci/run
-     - CI wall time 1691 s on 8 cores (CI run of 8dd1590, with the model bench, the recal bench, v12_level and four planted faults; 1437 s before them; the cal bench's 100 runs take about three quarters of the spec check's CPU time, from a preliminary CI run's folders): within the 30 minutes.
+     - CI wall time 1691 s on 8 cores (CI run of 8dd1590) and 1991 s for the same benches (CI run of acccf12, which only moved two helper functions), with the model bench, the recal bench, v12_level and four planted faults (1437 s before them); the cal bench's 100 runs take about three quarters of the spec check's CPU time (a preliminary CI run's folders). The second run is over the 30 minutes: open, the machine's run-to-run spread alone decides it; not mended yet.
 
 Second review of the plan
 -------------------------
@@ -207,7 +207,7 @@ Review of the first cut (F1-F7)
      - S2's floor 4/9 I0 keeps each diode above 0.2 I0 at full-scale trim; the op bench runs codes 0 and 63 at x = -0.7, +0.7, +0.8; the thd bench runs codes 0 and 63 (row thd_end_codes).
      - op bench at codes 0 and 63 (diode_floor, sat_margin); thd at codes 0
        and 63
-     - Diode current at codes 0 and 63 at least 45.1 uA nominal and 33.0 uA with mismatch, CI of 8dd1590: fixed; THD at the end codes 0.49-0.89 % after the trim span was brought near its row (failure notes 69-70; was 0.54-1.03 %), CI of 8dd1590: fixed.
+     - Diode current at codes 0 and 63 at least 45.1 uA nominal and 33.0 uA with mismatch, CI of 8dd1590 and acccf12: fixed; THD at the end codes 0.49-0.89 % after the trim span was brought near its row (failure notes 69-70; was 0.54-1.03 %), CI of 8dd1590 and acccf12: fixed.
    * - F4
      - The startup row can't see a wrong state: each node compared with its
        own recent mean, so the output CM stuck at 1.2-1.5 V would pass.
@@ -319,7 +319,7 @@ Finds of the third step (model, logic, faults, datasheet)
        copy and reads v12's overshoot (a loose bound, said in the bench).
      - bias block bench, row v12_level (10 samples at every corner); stab
        bench (pm_v12_deg)
-     - v12 1.1833-1.2100 V over 40 samples, CI of 8dd1590: met; v12 buffer 73.6 deg at tt by the step (sim run); stability 65.8 deg worst over every loop, CI: met.
+     - v12 1.1833-1.2100 V over 40 samples, CI of 8dd1590 and acccf12: met; v12 buffer 73.6 deg at tt by the step (sim run); stability 65.8 deg worst over every loop, CI: met.
    * - M8
      - THD at the trim's end codes (F3) came from S1's diodes, not S2's: the
        input offset that an end code cancels stays in S1 (+-15 uA at ff_cold).
@@ -328,4 +328,4 @@ Finds of the third step (model, logic, faults, datasheet)
        x = +0.8 with mismatch: dropped. Attempt 2 brought the span near its
        row (0.86 of the reference unit): kept (failure notes 69-70).
      - thd bench, row thd_end_codes; trim bench; op bench (mismatch_op)
-     - thd_end_codes 0.89 % worst (ff_cold), trim_span 318.3 mV worst, mismatch_op 33.0 uA, CI of 8dd1590: met; span against 3.5 sigma: open (pending trim_span_sigma).
+     - thd_end_codes 0.89 % worst (ff_cold), trim_span 318.3 mV worst, mismatch_op 33.0 uA, CI of 8dd1590 and acccf12: met; span against 3.5 sigma: open (pending trim_span_sigma).

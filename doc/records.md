@@ -10,8 +10,8 @@ recorded as they came.
 ## Gain against x in 0.01 steps (model)
 
 - command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit 8dd1590, 2026-12-23 15:10 UTC
-- status: ran, 1.2 s
+- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
+- status: ran, 1.0 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
@@ -24,8 +24,8 @@ recorded as they came.
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
 - command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit 8dd1590, 2026-12-23 15:10 UTC
-- status: ran, 7.3 s
+- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
+- status: ran, 7.7 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
@@ -38,8 +38,8 @@ recorded as they came.
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
 - command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit 8dd1590, 2026-12-23 15:11 UTC
-- status: ran, 102.1 s
+- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
+- status: ran, 127.9 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
