@@ -3,7 +3,9 @@
 #   make datasheet-curves   the datasheet's curve benches (curve_ac, curve_thd,
 #                           curve_noise, curve_cal: benches/curves/) at tt, through
 #                           signoff sim, into $(CURVES), with the file RUN that
-#                           names the commit they ran on
+#                           names the commit they ran on (commit= and tree=
+#                           lines: scripts/datasheet.py refuses curves of a
+#                           dirty tree or of another commit than the run's)
 #   make datasheet RUN=build/signoff RUN_NAME="CI run of commit abc1234"
 #                           doc/datasheet.md and doc/plots/*.png from the sign-off
 #                           run in $(RUN)/badge and $(RUN)/core and the curves in
@@ -25,7 +27,9 @@ DATASHEET_ARGS = --run-name "$(RUN_NAME)" --badge $(RUN)/badge --core $(RUN)/cor
 
 datasheet-curves: logic layout
 	$(SIGNOFF) sim $(CURVES_CONFIG) $(CURVE_BENCHES) --corner tt -j 2 --out $(CURVES)
-	@echo "signoff sim at tt on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)" > $(CURVES)/RUN
+	@tree=clean; test -z "$$(git status --porcelain)" || tree=dirty; \
+	{ echo "signoff sim at tt on commit $$(git rev-parse --short HEAD)$$( [ $$tree = clean ] || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
+	  echo "commit=$$(git rev-parse HEAD)"; echo "tree=$$tree"; } > $(CURVES)/RUN
 	@cat $(CURVES)/RUN
 
 datasheet:

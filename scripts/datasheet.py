@@ -21,6 +21,11 @@ curve_cal at tt, and the file RUN that names its commit). It reads:
                          curve_thd and curve_noise, calsearch.dat)
     pins                 netlist/badge.spice's .subckt badge
     open items           signoff/pending
+The sign-off run and the curves run must be of one commit, each made on a clean
+tree: the SOURCE file that .ci/run writes beside the run's folders and the RUN
+file of the curves each hold 'commit=HASH' and 'tree=clean|dirty' lines; a
+dirty tree, two commits, or a run name that names another commit is refused
+with an error that says which (review G5).
 A section whose input is missing or garbled stops the script with a non-zero
 exit that names the input: it never writes a blank. --draft writes such a
 section as a plainly marked gap instead and puts DRAFT in the document's first
@@ -425,11 +430,44 @@ def read_cal_curve(curves):
 
 
 def read_curves_name(curves):
+    """The curves run's name: the first line of RUN (make datasheet-curves)."""
     path = Path(curves, "RUN")
     text = read_text(path, "the curves run's name, written by make datasheet-curves").strip()
     if not text:
         raise Missing(f"{path} is empty")
-    return text
+    return text.splitlines()[0].strip()
+
+
+def read_source(path, what):
+    """(commit, tree) from a file of 'commit=HASH' and 'tree=clean|dirty' lines: RUN
+    of make datasheet-curves, SOURCE of .ci/run beside a sign-off run's folders."""
+    text = read_text(path, what)
+    found = dict(re.findall(r"^(commit|tree)=(\S*)\s*$", text, re.M))
+    commit, tree = found.get("commit", ""), found.get("tree", "")
+    if not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise Missing(f"{path}: no 'commit=' line with a whole commit hash")
+    if tree not in ("clean", "dirty"):
+        raise Missing(f"{path}: no 'tree=clean' or 'tree=dirty' line")
+    return commit, tree
+
+
+def check_one_source(run_source, curves_source, run_name):
+    """The sign-off run and the curves run must come from one clean commit, the one
+    the run's name names (if it names one): else the document could not be rebuilt."""
+    (run_commit, run_tree), (curves_commit, curves_tree) = run_source, curves_source
+    if run_tree != "clean":
+        raise Missing(f"the sign-off run was made on a dirty tree (commit {run_commit[:7]} with uncommitted "
+                      "changes): run it again from a clean checkout")
+    if curves_tree != "clean":
+        raise Missing(f"the curves run was made on a dirty tree (commit {curves_commit[:7]} with uncommitted "
+                      "changes): run make datasheet-curves again from a clean checkout")
+    if curves_commit != run_commit:
+        raise Missing(f"the curves run is of commit {curves_commit[:7]}, the sign-off run of commit "
+                      f"{run_commit[:7]}: run make datasheet-curves on the sign-off run's commit")
+    for word in re.findall(r"\b[0-9a-f]{7,40}\b", run_name):
+        if not run_commit.startswith(word):
+            raise Missing(f"the run name '{run_name}' names commit {word}, but the sign-off run is of commit "
+                          f"{run_commit[:7]}")
 
 
 def read_ports(netlist):
@@ -633,6 +671,8 @@ def main(argv=None):
     parser.add_argument("--badge", required=True, help="signoff run folder of signoff/badge.toml")
     parser.add_argument("--core", required=True, help="signoff run folder of signoff/core.toml")
     parser.add_argument("--curves", required=True, help="folder of make datasheet-curves")
+    parser.add_argument("--run-source", help="the sign-off run's SOURCE file (commit= and tree= lines; "
+                        "default: SOURCE beside the --badge folder, as .ci/run writes it)")
     parser.add_argument("--config", default="signoff/badge.toml")
     parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--model-source", default="model/badge_vga.va")
@@ -663,6 +703,15 @@ def build(args):
     for folder, what in ((args.badge, "--badge"), (args.core, "--core")):
         if not Path(folder).is_dir():
             raise Missing(f"{what} folder {folder} is missing")
+    run_source_path = Path(args.run_source) if args.run_source else Path(args.badge).parent / "SOURCE"
+    try:
+        check_one_source(read_source(run_source_path, "the sign-off run's source, written by .ci/run"),
+                         read_source(Path(args.curves, "RUN"), "the curves run's name, written by "
+                                     "make datasheet-curves"), args.run_name)
+    except Missing as error:
+        if not args.draft:
+            raise Missing(f"refused: {error}") from None
+        print(f"datasheet.py: DRAFT: not from one clean commit: {error}", file=sys.stderr)
     rows, corner_defs = read_config(args.config)
     core_rows, _ = read_config(args.core_config)
     corners = [corner["name"] for corner in corner_defs]

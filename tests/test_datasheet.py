@@ -286,3 +286,66 @@ def test_a_figure_printed_with_two_values_fails_only_when_asked_for():
     assert datasheet.need(figures, ["done_us"], "log") == {"done_us": 1.5}
     with pytest.raises(Missing, match="printed twice"):
         datasheet.need(figures, ["g0"], "log")
+
+
+# ---- one clean commit for the run and the curves (review G5) ------------------------------
+
+OTHER = "fedcba9876543210fedcba9876543210fedcba98"
+
+
+def test_curves_of_a_dirty_tree_are_refused(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "curves" / "RUN"
+    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    err = capsys.readouterr().err
+    assert "refused" in err and "curves run was made on a dirty tree" in err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_curves_of_another_commit_are_refused(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "curves" / "RUN"
+    path.write_text(re.sub(r"commit=\w+", f"commit={OTHER}", path.read_text()))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "the curves run is of commit fedcba9, the sign-off run of commit 0123456" in capsys.readouterr().err
+
+
+def test_a_run_of_a_dirty_tree_is_refused(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "run" / "SOURCE"
+    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "sign-off run was made on a dirty tree" in capsys.readouterr().err
+
+
+def test_a_run_name_of_another_commit_is_refused(tmp_path, capsys):
+    argv = args(tmp_path)
+    argv[argv.index("--run-name") + 1] = "CI run of commit fedcba9"
+    assert datasheet.main(argv) == 1
+    assert "names commit fedcba9" in capsys.readouterr().err
+
+
+def test_a_run_name_of_the_same_commit_passes(tmp_path):
+    argv = args(tmp_path)
+    argv[argv.index("--run-name") + 1] = "CI run of commit 0123456"
+    assert datasheet.main(argv) == 0
+
+
+@pytest.mark.parametrize("text", ["", "commit=0123\ntree=clean\n", f"commit={OTHER}\ntree=maybe\n"])
+def test_a_missing_or_garbled_source_fails(tmp_path, capsys, text):
+    case = copy_case(tmp_path)
+    if text:
+        (case / "run" / "SOURCE").write_text(text)
+    else:
+        (case / "run" / "SOURCE").unlink()
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "SOURCE" in capsys.readouterr().err
+
+
+def test_a_draft_of_a_dirty_tree_is_written_and_says_so(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "curves" / "RUN"
+    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
+    assert datasheet.main(args(tmp_path, case, draft=True)) == 0
+    assert "DRAFT: not from one clean commit" in capsys.readouterr().err
