@@ -9,6 +9,8 @@
 *   offset_raw_mv   |output offset| at x = +0.7 at mid-code 32 (before trim), averaged
 *                   from 0.7 us until 40 ns before the search starts (0.19 us +
 *                   17 clock periods), while the logic waits with the inputs shorted
+*   offset_raw_signed_mv  the same with its sign (its sigma over the samples
+*                   is row trim_span_sigma's figure)
 *   offset_in_mv    output at x = +0.7 after calibration with the source's
 *                   difference still on (1.7-2.033 us, one period of the tone):
 *                   about the gain times vcal, which shows that vcal reaches the IP
@@ -93,6 +95,7 @@ meas tran off07 avg vd from=2.15u to=2.35u
 let offset_raw_mv = abs(raw)
 let offset_mv = abs(off07)
 echo "offset_raw_mv = $&offset_raw_mv"
+echo "offset_raw_signed_mv = $&raw"
 echo "offset_mv = $&offset_mv"
 if xsweep > 0.5
   meas tran off00 avg vd from=2.45u to=2.55u
