@@ -6,7 +6,9 @@ build/signoff/CONFIG/..., with the command line of each tool it started in a
 file NAME.log.cmd (or command.log.cmd), written as the tool starts, and the
 tool's log written until it ends. A run's time is taken as the time from its
 first .cmd file to the last file written in its folder (post scripts
-included); a bench's time is the sum over its run folders, one core each.
+included); a bench's time is the sum over its run folders, one core each. A folder
+with run folders inside it (a planted fault's, whose log spans its rerun)
+is not counted itself.
 
     python3 scripts/sim_time.py build/signoff/badge build/signoff/core
 
@@ -54,6 +56,10 @@ def run_folders(root):
     for here, _dirs, names in os.walk(root):
         if any(name.endswith(".cmd") for name in names):
             found.append(Path(here))
+    # A folder that holds run folders of its own (a planted fault's, which
+    # logs the whole rerun that it wraps) is not a run: its time is theirs.
+    nested = {parent for folder in found for parent in folder.parents}
+    found = [folder for folder in found if folder not in nested]
     if not found:
         raise BadRun(f"{root}: no run folder")
     return sorted(found)

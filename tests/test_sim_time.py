@@ -92,3 +92,15 @@ def test_command_line_fails_on_missing_root(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "no such folder" in done.stderr
+
+
+def test_a_fault_wrapping_its_rerun_is_not_counted_twice(tmp_path):
+    top = tmp_path / "badge"
+    run_folder(top / "faults" / "f1" / "run" / "spec" / "stab" / "tt", T0 + 1, 40.0)
+    run_folder(top / "faults" / "f1" / "run" / "spec" / "stab" / "ss_hot", T0 + 1, 60.0)
+    wrapper = top / "faults" / "f1"
+    for name, when in (("run.log.cmd", T0), ("run.log", T0 + 62)):
+        (wrapper / name).write_text(name)
+        os.utime(wrapper / name, (when, when))
+    sums = sim_time.bench_times([top])
+    assert sums == {"badge/faults/f1/run/spec/stab": [2, pytest.approx(100.0, abs=1e-3)]}
