@@ -70,7 +70,11 @@ Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cm
 .control
 set noaskquit
 save v(outp) v(outm) v(cal_done) v(recal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5)
-tran 0.1n 4.05u 0 0.5n
+* steps of at most 5 ns: the clock's 0.2 ns edges are breakpoints, and the
+* comparator's decisions and the trim's steps take the short steps that the
+* truncation error asks (0.5 ns at most before: codes, times and offsets the
+* same at tt and ss_hot to 2e-4 mV, signoff sim recal, before and after)
+tran 0.1n 4.05u 0 5n
 let vd = (v(outp) - v(outm))*1000
 let trimc = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
 let readc = (v(lc0) gt 0.9) + 2*(v(lc1) gt 0.9) + 4*(v(lc2) gt 0.9) + 8*(v(lc3) gt 0.9) + 16*(v(lc4) gt 0.9) + 32*(v(lc5) gt 0.9)
