@@ -4,7 +4,10 @@
 * The amplitude is set from the transient itself (review F6): a first guess
 * from the 20 MHz AC gain (0.4 V peak), one transient, then one correction of the input
 * amplitude by 0.8 V over the measured output, and the transient that is
-* judged. The trim runs at mid-code 32 and at its end codes 0 and 63 (review
+* judged. Each transient settles 300 ns (review F1) and stops one period
+* later, where fourier reads its last period: at tt the judged THD is the same
+* to 5e-5 of itself as with 450 ns of settling (signoff sim thd --corner tt,
+* before and after). The trim runs at mid-code 32 and at its end codes 0 and 63 (review
 * F3), each with the input DC difference that cancels its output offset, as
 * calibration leaves a part that needs that code (found from the operating
 * point and the gain at 100 kHz). benches/fourier.py reads the fourier blocks
@@ -65,7 +68,8 @@ foreach c 32 0 63
   set ampv = "$&amp"
   alterparam ain = $ampv
   reset
-  tran 0.05n 500n 300n 0.05n
+  * (its peak-to-peak only: 0.2 ns steps, 250 a period, read over 300-350 ns)
+  tran 0.2n 350n 300n 0.2n
   let vd = v(outp) - v(outm)
   let pp = vecmax(vd) - vecmin(vd)
   * one correction step from the transient's own output
@@ -73,7 +77,9 @@ foreach c 32 0 63
   set amp2v = "$&amp2"
   alterparam ain = $amp2v
   reset
-  tran 0.05n 500n 300n 0.05n
+  * judged: 0.05 ns steps (111 a period of the 9th harmonic); fourier reads
+  * the last period, 300-350 ns, and the peak-to-peak is read over 295-350 ns
+  tran 0.05n 350n 295n 0.05n
   let vd = v(outp) - v(outm)
   let v2 = v(xdut.xip.o2p) - v(xdut.xip.o2m)
   let pp = vecmax(vd) - vecmin(vd)
