@@ -22,6 +22,19 @@
 *    on it, a modest loss of margin may not show. The buffer's loop gain
 *    by double injection in a scratch deck, outside CI, gave 66-87 deg
 *    (failure note 68).
+* 4) S2's tail-replica loop (badge_gcp: the master XMpt on gpt feeds rt, the
+*    replica pair XMrp/XMrm from rt back into gpt, which CTL sinks by
+*    Ib(1+x)): no port opens it, and the extraction keeps only the core's
+*    labelled nets, so it gets a closed-loop step: copy 1's gpt takes a 1.7 uA
+*    current step (2 % of the sink, 0.2 ns edge) at 200 ns, once CTL's step
+*    has settled, and stab_step.py reads the overshoot of rt (the extracted
+*    core's net xs2_rt), the loop's inner node. Current into gpt reaches rt
+*    through the master's gm and rt's own pole (about 2 GHz), with no zero,
+*    so rt's step is the closed loop's two poles alone and its overshoot
+*    gives the margin as for a second-order loop; a loop with a third pole
+*    nearby would read optimistic. gnm and gnp are judged 100-200 ns, before
+*    that step ('step_window' lines below); every other signal from its step
+*    to the end of the run.
 .include ../netlist/badge.spice
 Vdd vdd 0 {vdd}
 Vbg fx_bg 0 1.2
@@ -52,6 +65,8 @@ Rim1 fx_im inm1 100
 Clp1 outp1 0 0.4p
 Clm1 outm1 0 0.4p
 Vinj1 pg1 cmo1 dc 0 ac 1
+* S2's replica loop: current step into gpt (a net of the extracted core)
+Igpt1 0 x1.xcore.gpt pwl(0 0 200n 0 200.2n 1.7u)
 X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln1 iref1 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp1 ok1 cmo1 pg1 badge_loops
 
 * copy 2: shunt current injection into cmo, the break closed by a 0 V source
@@ -86,11 +101,15 @@ let ugf_cmfb_mhz = ugf / 1e6
 echo "cmfb_t0_db = $&t0_db"
 echo "ugf_cmfb_mhz = $&ugf_cmfb_mhz"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
-save v(x1.gnm) v(x1.gnp) v(x2.v12)
+save v(x1.gnm) v(x1.gnp) v(x2.v12) v(x1.xcore.xs2_rt)
 tran 0.02n 300n 50n 0.05n
 let gnm = v(x1.gnm)
 let gnp = v(x1.gnp)
 let v12 = v(x2.v12)
-wrdata stab_step.txt gnm gnp v12
+let rt = v(x1.xcore.xs2_rt)
+wrdata stab_step.txt gnm gnp v12 rt
+echo "step_window gnm 100e-9 200e-9"
+echo "step_window gnp 100e-9 200e-9"
+echo "step_window rt 200e-9 300e-9"
 .endc
 .end

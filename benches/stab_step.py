@@ -14,6 +14,14 @@ With no overshoot (zeta >= 1) the margin is at least 76.3 deg, and that bound is
 printed. Prints pm_<name>_deg for each, pm_min_deg over them and the probed
 CMFB loop, and a line naming each method. Exits non-zero on a missing or
 garbled file, a missing pm_cmfb_deg, or a step smaller than 10 uV.
+
+A signal stepped at another time, or judged before a later step of its own
+copy, is named in run.log by a line 'step_window NAME T_STEP T_END' (seconds):
+its initial value is then the mean over 20 ns before T_STEP, its final one
+the mean over 20 ns before T_END, and its peak is sought between them. A
+signal with no such line is judged from 100 ns to the end of the file. A
+step_window line that is garbled, names no signal of the file, repeats a
+name or does not fit inside the file fails.
 """
 import math
 import os
@@ -44,17 +52,41 @@ def read_waves(text):
     return names, data
 
 
-def overshoot(times, values, t_step=T_STEP, window=20e-9):
+def overshoot(times, values, t_step=T_STEP, window=20e-9, t_end=None):
+    end = times[-1] if t_end is None else t_end
+    if not t_step < end <= times[-1] * (1 + 1e-9):
+        raise BadInput(f"the window {t_step:.3g}-{end:.3g} s does not fit the step file (to {times[-1]:.3g} s)")
     before = [v for t, v in zip(times, values) if t_step - window <= t < t_step]
-    after = [v for t, v in zip(times, values) if t >= times[-1] - window]
+    after = [v for t, v in zip(times, values) if end - window <= t <= end]
     if not before or not after:
         raise BadInput("the step file does not span the windows before the step and at the end")
     start, final = sum(before) / len(before), sum(after) / len(after)
     step = final - start
     if abs(step) < 1e-5:
         raise BadInput(f"the step is only {step * 1e6:.3g} uV")
-    peak = max((v - start) / step for t, v in zip(times, values) if t >= t_step)
+    peak = max((v - start) / step for t, v in zip(times, values) if t_step <= t <= end)
     return peak - 1.0
+
+
+def step_windows(log_text, names):
+    """{name: (t_step, t_end)} from the log's 'step_window NAME T_STEP T_END' lines."""
+    found = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "step_window":
+            continue
+        if len(words) != 4:
+            raise BadInput(f"garbled line: {line.strip()}")
+        try:
+            t_step, t_end = float(words[2]), float(words[3])
+        except ValueError:
+            raise BadInput(f"garbled line: {line.strip()}") from None
+        if words[1] not in names or words[1] in found:
+            raise BadInput(f"step_window names no signal of the step file, or repeats one: {line.strip()}")
+        if not (math.isfinite(t_step) and math.isfinite(t_end) and 0 < t_step < t_end):
+            raise BadInput(f"step_window times out of order: {line.strip()}")
+        found[words[1]] = (t_step, t_end)
+    return found
 
 
 def phase_margin(os_ratio):
@@ -79,9 +111,11 @@ def figures(step_text, log_text):
         raise BadInput("pm_cmfb_deg is not finite")
     names, data = read_waves(step_text)
     times = [row[0] for row in data]
+    windows = step_windows(log_text, names)
     result, lines = {}, ["method: cmfb by Middlebrook/Tian probe between cmo and pg (AC)"]
     for index, name in enumerate(names, 1):
-        os_ratio = overshoot(times, [row[index] for row in data])
+        t_step, t_end = windows.get(name, (T_STEP, None))
+        os_ratio = overshoot(times, [row[index] for row in data], t_step, t_end=t_end)
         result[f"os_{name}_pct"] = 100 * os_ratio
         result[f"pm_{name}_deg"] = phase_margin(os_ratio)
         lines.append(f"method: {name} by closed-loop step, overshoot {100 * os_ratio:.2f} %, second-order fit")

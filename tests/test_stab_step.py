@@ -83,3 +83,47 @@ def test_missing_file_exits_non_zero(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/stab_step.py"), str(tmp_path / "a"), str(tmp_path / "b")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def two_steps(zeta_first, zeta_second, t_second=200e-9):
+    """A step at 100 ns, then a second one of its own at t_second (as rt or
+    gnp see in copy 1 of the deck)."""
+    first = second_order(zeta_first)
+    later = second_order(zeta_second, start=0.0, size=-0.01, t0=t_second)
+    return lambda t: first(t) + later(t)
+
+
+WINDOWS = LOG + "step_window a 100e-9 200e-9\nstep_window b 200e-9 300e-9\n"
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_step_windows_judge_each_signal_on_its_own_step(order):
+    shapes = {"a": two_steps(0.3, 0.6), "b": two_steps(0.6, 0.3)}
+    result, _ = stab_step.figures(table({n: shapes[n] for n in order}), WINDOWS)
+    # a: its 100 ns step (zeta 0.3), not the later one; b: the 200 ns step (zeta 0.3)
+    assert result["pm_a_deg"] == pytest.approx(33.27, abs=0.5)
+    assert result["pm_b_deg"] == pytest.approx(33.27, abs=0.5)
+    assert result["pm_min_deg"] == pytest.approx(33.27, abs=0.5)
+
+
+def test_step_window_changes_the_reading():
+    shape = {"b": two_steps(0.3, 0.6)}
+    judged_late, _ = stab_step.figures(table(shape), LOG + "step_window b 200e-9 300e-9\n")
+    assert judged_late["pm_b_deg"] == pytest.approx(59.19, abs=0.5)
+    # without the window the 100 ns step of zeta 0.3 would be read, against a
+    # final value that the later step has moved
+    judged_whole, _ = stab_step.figures(table(shape), LOG)
+    assert judged_whole["pm_b_deg"] < 45
+
+
+@pytest.mark.parametrize("lines", [
+    "step_window a 100e-9\n",
+    "step_window a 100e-9 abc\n",
+    "step_window c 100e-9 200e-9\n",
+    "step_window a 100e-9 200e-9\nstep_window a 100e-9 200e-9\n",
+    "step_window a 200e-9 100e-9\n",
+    "step_window a 100e-9 400e-9\n",
+])
+def test_bad_step_window_fails(lines):
+    with pytest.raises(stab_step.BadInput):
+        stab_step.figures(table({"a": two_steps(0.5, 0.5)}), LOG + lines)
