@@ -55,8 +55,10 @@ Cok bias_ok 0 20f
 
 .control
 save v(vdd) v(en) v(bias_ok) v(v12) v(v10) i(vmc) i(vmo) i(vdd)
-* --- transient: supply ramp, then en
-tran 0.1n 2u
+* --- transient: supply ramp, then en; steps of at most 0.3 ns (0.1 ns
+* before: v12_v the same to the digit, ibc_ua and ibo_ua to 1e-5, settle_ns
+* to 0.1 ns at tt, two samples, signoff sim bias --samples 2)
+tran 0.1n 2u 0 0.3n
 meas tran t_en when v(en)=0.9 rise=1
 let vh = v(vdd)[length(v(vdd))-1] / 2
 meas tran t_ok when v(bias_ok)=$&vh rise=1 from=150n
@@ -100,7 +102,7 @@ echo "v10_v = $&v10_v"
 alterparam vbg=0
 reset
 save v(vdd) v(bias_ok)
-tran 0.1n 1u
+tran 0.1n 1u 0 0.3n
 let m = length(time) - 1
 let bias_ok_noiref_v = v(bias_ok)[m]
 echo "bias_ok_noiref_v = $&bias_ok_noiref_v"
