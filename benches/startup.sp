@@ -74,8 +74,10 @@ foreach xv 0 0.7 -0.7
   echo "startup_signal x=$xv name=cmo floor=5e-3 op=$&cmo"
   echo "startup_signal x=$xv name=itr floor=5e-3 op=$&itr"
   echo "startup_signal x=$xv name=nref floor=5e-3 op=$&nref"
-  * transient from the supply ramp
-  tran 0.2n 2400n 0 1n
+  * transient from the supply ramp; steps of at most 2 ns (1 ns before:
+  * settle_ns 390.1 to 389.2 ns at tt, within the old step, each node's
+  * time within 1 ns; signoff sim startup --corner tt, before and after)
+  tran 0.2n 2400n 0 2n
   let en = v(en)
   let cm_out = (v(outp)+v(outm))/2
   let cm_o2 = (v(xdut.xip.o2p)+v(xdut.xip.o2m))/2

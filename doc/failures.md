@@ -402,3 +402,34 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     the span is about 2.9 sigma of the pre-trim offset, under review R8's
     3.5 sigma (a second, smaller DAC at o1 would add span; mismatch_op caps
     its share at about 0.4).
+
+## The benches' cost (review G6)
+
+90. **The trim bench as one dc sweep gained 3 %, not the factor hoped
+    (kept).** The 64 codes as one `dc` sweep of a code source that six
+    B-sources decode gave every offset identical to the digit (tt), but the
+    CPU time at tt fell only from 103 s to 100 s (`signoff sim trim --corner
+    tt`, before and after). Cause: under the sign-off's `ngbehavior=hsa`
+    every sweep point fails its Newton iterations from the last point's
+    solution and falls back to dynamic gmin stepping, even a point whose
+    inputs did not change (scratch runs of the bench's deck with the
+    sign-off's start-up file: four points of one code, four gmin steppings;
+    without hsa the same points converged directly). itl2 = 400 and
+    noopiter did not help. Kept for the 64 reloads that it saves; the cause
+    is open, and it bears on every bench made of operating points (op,
+    model, ac, trim).
+91. **The thd bench's judged transient at 0.1 ns steps moved THD (dropped).**
+    At 0.1 ns in place of 0.05 ns the CPU time at tt fell from 124 s to 87 s,
+    but thd_end_pct rose from 0.641338 to 0.641474 % and thd_pct from
+    0.0896326 to 0.0896498 %, 2.4e-4 of themselves, against 5e-5 for the
+    shorter settling alone (tt, `--at` runs of a scratch copy of the deck's
+    steps). The judged transient keeps 0.05 ns; the first one, which only
+    sets the amplitude, runs at 0.2 ns (its amplitude the same to 1e-5).
+92. **The comparator bench's ramp at 0.5 ns steps flipped a marginal
+    decision (dropped).** comp.sp's first transient with steps of at most
+    0.5 ns (0.1 ns, the default, before) cut the CPU time by a third and left
+    tt's two samples unmoved, but at ss_cold sample 10, whose trip point lay
+    on a decision's edge (t_dec_ramp_ns 1.148), the offset moved one step,
+    -0.106 to -0.606 mV, and comp_offset_sigma from 1.2247 to 1.2349 mV
+    (`signoff sim comp --corner ss_cold`, against the baseline run's
+    samples). The ramp keeps 0.1 ns steps.
