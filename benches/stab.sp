@@ -28,7 +28,8 @@
 *    labelled nets, so it gets a closed-loop step: copy 1's gpt takes a 1.7 uA
 *    current step (2 % of the sink, 0.2 ns edge) at 200 ns, once CTL's step
 *    has settled, and stab_step.py reads the overshoot of rt (the extracted
-*    core's net xs2_rt), the loop's inner node. Current into gpt reaches rt
+*    core's net xs2_rt; a --schematic run names it xs2.rt, so this deck
+*    runs on the extraction only), the loop's inner node. Current into gpt reaches rt
 *    through the master's gm and rt's own pole (about 2 GHz), with no zero,
 *    so rt's step is the closed loop's two poles alone and its overshoot
 *    gives the margin as for a second-order loop; a loop with a third pole
