@@ -74,7 +74,13 @@ save v(outp) v(outm) v(cal_done) v(recal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(
 * comparator's decisions and the trim's steps take the short steps that the
 * truncation error asks (0.5 ns at most before: codes, times and offsets the
 * same at tt and ss_hot to 2e-4 mV, signoff sim recal, before and after)
-tran 0.1n 4.05u 0 5n
+* The deck's own relative tolerance, 2e-3 (the configuration's 1e-4 elsewhere),
+* as the cal bench's: at tt and ss_hot every figure the same to 2e-4 mV,
+* 5e-5 us and 5e-6 LSB, the codes alike, in 68 s a run of one core against
+* 153 s with 1e-4 (signoff sim recal --corner tt,ss_hot, against the sign-off
+* run of 2c0448b on this machine).
+option reltol=2e-3
+tran 1n 4.05u 0 5n
 let vd = (v(outp) - v(outm))*1000
 let trimc = (v(t0) gt 0.9) + 2*(v(t1) gt 0.9) + 4*(v(t2) gt 0.9) + 8*(v(t3) gt 0.9) + 16*(v(t4) gt 0.9) + 32*(v(t5) gt 0.9)
 let readc = (v(lc0) gt 0.9) + 2*(v(lc1) gt 0.9) + 4*(v(lc2) gt 0.9) + 8*(v(lc3) gt 0.9) + 16*(v(lc4) gt 0.9) + 32*(v(lc5) gt 0.9)
