@@ -49,6 +49,8 @@ SETTINGS = ([(32, x) for x in (-1.0, -0.7, 0.0, 0.7, 0.8, 1.0)]
 DIODES = ("xcore.xs1.xmdp.", "xcore.xs1.xmdm.", "xcore.xs2.xmdp.", "xcore.xs2.xmdm.")
 S2_DIODE = "xcore.xs2.xmdp."            # the p side, as the thd bench reads it
 TOLERANCE = 0.01
+THD_SETTING = (32, 0.7)                 # the thd bench's x and code (inputs at 1.0 V)
+SWEEP = "sweep.raw"                     # the DC sweep over SETTINGS, ASCII
 
 Device = namedtuple("Device", "name model d g s b w l")
 
@@ -138,41 +140,109 @@ def inline(path, own_cells):
     return "\n".join(lines)
 
 
+def pwl(values):
+    """A B-source expression that gives values[k] at v(sw) = k."""
+    return "pwl(v(sw), " + ", ".join(f"{k},{v:g}" for k, v in enumerate(values)) + ")"
+
+
+def drive():
+    """The sources that op.sp leaves to op.py: Vsw, swept 0, 1, ... (one step a
+    setting of SETTINGS), and the gain control (CM 0.9 V, x = ctlp - ctln in
+    volts, as include/ctl.sp) and trim bits (bit k of the code at vdd) that
+    follow it. Between steps the sources are ramps; only the steps are read."""
+    xs = pwl([x for code, x in SETTINGS])
+    lines = ["* the settings of x and code, one a step of Vsw (op.py)", "Vsw sw 0 0",
+             f"Bcp fx_cp 0 v = 0.9 + {xs} / 2", f"Bcn fx_cn 0 v = 0.9 - {xs} / 2"]
+    lines += [f"Bt{k} fx_t{k} 0 v = {{vdd}} * " + pwl([(code >> k) & 1 for code, x in SETTINGS])
+              for k in range(6)]
+    return "\n".join(lines)
+
+
 def deck(title, header, cells, own_cells, control):
     return "\n".join([f"* op bench: {title}", f".include {header}"]
-                     + ([f".include {cells}"] if cells else [])
-                     + [inline(BENCH, own_cells), ".control", control, ".endc", ".end", ""])
+                      + ([f".include {cells}"] if cells else [])
+                      + [inline(BENCH, own_cells), drive(), ".control", control, ".endc", ".end", ""])
+
+
+def probes(mapping):
+    """[(finger, instance, [keys])], every finger with the quantities read of it."""
+    return [(fin, mapping[fin], ["id", "vds", "vdsat"] + (["gm"] if mapping[fin].startswith(DIODES) else []))
+            for fin in sorted(mapping, key=lambda name: (mapping[name], name))]
 
 
 def control(mapping):
-    """The .control block of the operating-point deck: opset, opdev, opdevs, opthd lines."""
-    fingers = sorted(mapping, key=lambda name: (mapping[name], name))
-    body = []
-    for fin in fingers:
-        dev, probe = mapping[fin], PREFIX + fin
-        keys = ("id", "vds", "vdsat") + (("gm",) if dev.startswith(DIODES) else ())
-        body += [f"    let {key} = @{probe}[{key}]" for key in keys]
-        values = " ".join(f"{key}=$&{key}" for key in keys)
-        body.append(f'    echo "opdev x=$xv code=$c dev={dev} fin={fin} {values}"')
+    """The .control block of the operating-point deck: one DC sweep of Vsw over
+    SETTINGS that saves each finger's id, vds, vdsat (and gm of the diodes)
+    and iref's current, written to sweep.raw; then the thd bench's point (an op
+    and a 20 MHz ac at x = +0.7, code 32, inputs at 1.0 V), its 'opthd' line."""
+    saved = [f"@{PREFIX}{fin}[{key}]" for fin, dev, keys in probes(mapping) for key in keys]
     s2 = fingers_of(mapping, S2_DIODE)
     if not s2:
         raise BadInput(f"no finger of {S2_DIODE[:-1]}")
-    loops = []
-    for code in (32, 0, 63):
-        xs = " ".join(f"{x:.1f}" for c, x in SETTINGS if c == code)
-        loops += [f"alterparam code = {code}", f"foreach xv {xs}", "  alterparam xc = $xv",
-                  "  reset", "  op", f"  set c = {code}", "  let iref = i(vrsense)*1e6",
-                  '  echo "opset x=$xv code=$c iref_ua=$&iref"', *[line[2:] for line in body], "end"]
     return "\n".join(
-        ["set noaskquit", f'echo "opdevs n={len(fingers)}"', *loops,
+        ["set noaskquit", "set filetype=ascii", "save vrsense#branch",
+         *["save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)],
+         f"dc vsw 0 {len(SETTINGS) - 1} 1", f"write {SWEEP}", "delete all", "destroy all",
          "* the thd bench's point: x = +0.7, code 32, input CM 1.0 V",
-         "alterparam code = 32", "alterparam xc = 0.7", "alterparam vcm = 1.0", "reset", "op",
+         f"alter vsw dc = {SETTINGS.index(THD_SETTING)}", "alter vip dc = 1.0", "alter vim dc = 1.0", "op",
          "let gm2 = " + " + ".join(f"abs(@{p}[gm])" for p in s2),
          "let id2 = " + " + ".join(f"abs(@{p}[id])" for p in s2),
          'set s2v = "gm_s2=$&gm2 id_s2=$&id2"',
          "ac lin 1 20e6 20e6",
          "let ratio = mag(v(xdut.xip.o2p) - v(xdut.xip.o2m)) / mag(v(outp) - v(outm))",
          'echo "opthd x=0.7 code=32 vcm=1.0 $s2v o2_over_out=$&ratio"'])
+
+
+def read_raw(text):
+    """{name: [value a point]} from ngspice's ASCII raw file of one real plot;
+    raises BadInput on a missing header, a garbled line or a short table."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start, values = lines.index("Variables:") + 1, lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BadInput("no raw file header (variables, points, values)") from None
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if len(names) != count or start + count != values - 1:
+        raise BadInput(f"{len(names)} variables listed, not {count}")
+    numbers = []
+    for line in lines[values:]:
+        words = line.split()
+        if len(words) == 2:             # a point's index, then its first value
+            if words[0] != str(len(numbers) // count) or len(numbers) % count:
+                raise BadInput(f"point {words[0]} out of order in the raw file")
+            words = words[1:]
+        elif len(words) > 2:
+            raise BadInput(f"garbled raw file line: {line.strip()}")
+        numbers += words
+    if len(numbers) != count * points:
+        raise BadInput(f"{len(numbers)} values for {count} variables at {points} points")
+    try:
+        table = [float(word) for word in numbers]
+    except ValueError:
+        raise BadInput("a value that is not a number in the raw file") from None
+    return {name: table[k::count] for k, name in enumerate(names)}
+
+
+def points(mapping, table):
+    """The sweep as opcheck.py's 'opdevs', 'opset' and 'opdev' lines, one
+    setting a step; raises BadInput on a quantity missing from the table."""
+    def column(name):
+        # ngspice names a saved device quantity i(@...[id]), v(@...[vds]) or @...[gm]
+        found = next((table[key] for key in (name, f"i({name})", f"v({name})") if key in table), None)
+        if found is None or len(found) != len(SETTINGS):
+            raise BadInput(f"{name} not in the sweep at {len(SETTINGS)} points")
+        return found
+    read = probes(mapping)
+    iref = column("vrsense")
+    values = {(fin, key): column(f"@{PREFIX}{fin}[{key}]") for fin, dev, keys in read for key in keys}
+    lines = [f"opdevs n={len(read)}"]
+    for step, (code, x) in enumerate(SETTINGS):
+        lines.append(f"opset x={x:.1f} code={code} iref_ua={iref[step] * 1e6:.10g}")
+        lines += [f"opdev x={x:.1f} code={code} dev={dev} fin={fin} "
+                  + " ".join(f"{key}={values[(fin, key)][step]:.10g}" for key in keys) for fin, dev, keys in read]
+    return "\n".join(lines)
 
 
 def mapping_for(work, header, cells):
@@ -197,7 +267,9 @@ def main():
         mapping = mapping_for(work, header, cells)
         (work / "map.txt").write_text("".join(f"{fin} {dev}\n" for fin, dev in sorted(mapping.items())))
         (work / "op.sp").write_text(deck("operating points", header, cells, False, control(mapping)))
-        text = ngspice(work / "op.sp")
+        thd = [line for line in ngspice(work / "op.sp").splitlines() if line.startswith("opthd")]
+        text = points(mapping, read_raw((work / SWEEP).read_text())) + "\n" + "\n".join(thd) + "\n"
+        (work / "op_points.log").write_text(text)
         result, device = opcheck.figures(text)
     except (OSError, BadInput, ValueError) as error:
         print(f"op.py: error: {error}", file=sys.stderr)
