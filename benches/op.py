@@ -15,17 +15,26 @@ apart, dummies added), so the bench finds them itself. In $SIGNOFF_DIR it
      so that no finger is lost from a sum. Instances that LVS would merge
      (same model and nodes: S2's XMsp and XMgp) share their fingers out by
      width, as each finger carries the same current;
-  2. writes map.txt (each finger and its instance) and op.sp, which prints
-     for every finger, at each setting of SETTINGS, an 'opdev' line with its
-     schematic instance (dev=), its own name (fin=), id, vds, vdsat (and gm
-     for S1's and S2's diodes), an 'opset' line with iref, and 'opdevs n='
-     with the number of fingers; then, at the thd bench's point (x = +0.7,
-     code 32, input CM 1.0 V), an 'opthd' line with gm and id of S2's p-side
-     diode and |o2| / |out| at 20 MHz;
-  3. runs op.sp (its output is op.log) and prints benches/opcheck.py's
-     figures from op.log.
+  2. writes map.txt (each finger and its instance) and op.sp, which sweeps
+     the source Vsw over 0, 1, ... in one DC sweep, each step one setting of
+     SETTINGS (x on ctlp - ctln and the code on t0..t5 follow Vsw through
+     B-sources, drive()), saving for every finger id, vds, vdsat (and gm for
+     S1's and S2's diodes) and iref's current, written to sweep.raw (ASCII);
+     then, at the thd bench's point (x = +0.7, code 32, inputs at 1.0 V), an
+     operating point and a 20 MHz ac that print an 'opthd' line with gm and
+     id of S2's p-side diode and |o2| / |out|. Each step of the sweep is an
+     operating point of its own (ngspice falls back to gmin stepping at each,
+     as the separate operating points did); one sweep spares the twelve
+     re-parsings of the netlist and the let and echo a finger and setting
+     that read the devices one by one (about 30 s against 24 s a run at tt);
+  3. runs op.sp (its output is op.log), turns sweep.raw and the 'opthd' line
+     into opcheck.py's lines (an 'opdev' line a finger and setting with its
+     schematic instance (dev=), its own name (fin=) and values, an 'opset'
+     line a setting with iref, 'opdevs n=' with the number of fingers), writes
+     them to op_points.log and prints benches/opcheck.py's figures from them.
 Exits non-zero when ngspice fails or reports an error, when a device maps to
-nothing, or when opcheck.py can't read the log.
+nothing, when the raw file is missing, garbled or lacks a quantity, or when
+opcheck.py can't read the lines.
 """
 import os
 import re

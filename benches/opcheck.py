@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Judgement of the op bench (benches/op.py): saturation margins and diode currents.
 
-Reads the operating-point log that op.py's deck writes ($SIGNOFF_DIR/op.log,
-or the first argument):
+Reads the operating points that op.py writes ($SIGNOFF_DIR/op_points.log,
+from its DC sweep and its deck's log, or the first argument):
   'opdevs n=N' once: the number of fingers printed at each setting;
   'opset x=X code=C iref_ua=I' lines, one a setting;
   'opdev x=X code=C dev=NAME fin=FINGER id= vds= vdsat= [gm=]' lines, one a
@@ -231,7 +231,7 @@ def main(argv):
     def compute(text):
         result, device = figures(text)
         return result, [f"worst device: {device}"]
-    return run("opcheck.py", "op.log", compute, argv)
+    return run("opcheck.py", "op_points.log", compute, argv)
 
 
 if __name__ == "__main__":

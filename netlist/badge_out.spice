@@ -27,12 +27,17 @@
 * 0.98 mA at tt at the tails' low Vds; 1.05 mA with 64.5 x, 0.45 mW more than the
 * 8 mW design ceiling allowed), the error amplifier's tail a half. The cascode
 * gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
-* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 21.4 kohm
-* resistors, one to each tail, so the pair keeps Vds = 10 uA x 21.4 kohm, about
-* 0.21 V, whatever the input common mode; ibo follows 1/R of the same poly, so
+* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 19.9 kohm
+* resistors, one to each tail, so the pair keeps Vds = 10 uA x 19.9 kohm, about
+* 0.2 V, whatever the input common mode; ibo follows 1/R of the same poly, so
 * I R holds over corners.
 * Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
 * need an input CM of about 0.9 V or more for 50 mV over Vdsat (0.85 V gives 25 mV).
+* With mismatch CM2 and the pair's Vgs move: at 120/0.15 a side and tails of
+* 456 um the tails kept 46.7 mV over Vdsat in one sample at ss_cold (x = +0.7,
+* code 63; op bench, review G7). The pair at 150 um (Vgs about 10 mV lower)
+* and every device on ibo 1.25 x wider (the tails' density, and so Vdsat,
+* lower; currents unchanged) give 58.9 mV there (failure notes 80, 82).
 *
 * Ports: vdd vss, inp inm (from S2, CM 0.75-0.95 V), outp outm (0.4 pF each),
 * vocm (0.9 V, gate only), ibo (20 uA in), cmo (error amplifier out), pg (load gates).
@@ -40,21 +45,23 @@
 .subckt badge_out vdd vss inp inm outp outm vocm ibo cmo pg
 
 * --- bias: ibo diode and tail mirrors (nfet_01v8 L = 0.3, gm/ID about 18) ---
-* diode at 20 uA, W 8 um; the tails keep its density (2.5 uA/um, Vdsat about 0.08 V)
-XMB0 ibo ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-* two tails, one a side, 57 x MB0 in width: 0.98 mA each at Vds of about 0.18 V
+* diode at 20 uA, W 10 um; the tails keep its density (2 uA/um, Vdsat about 0.075 V)
+XMB0 ibo ibo vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
+* two tails, one a side, 57 x MB0 in width (570 um): 0.98 mA each at Vds of about 0.18 V
 * (the short device loses about 20% against MB0 at 0.7 V); the tail nodes sit at
 * input CM - Vgs(pair), about 0.15-0.2 V at 0.85 V in
-XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.3 nf=38 ad=67.66 as=67.66 pd=478.1 ps=478.1 m=1
-XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=456 l=0.3 nf=38 ad=67.66 as=67.66 pd=478.1 ps=478.1 m=1
+XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=570 l=0.3 nf=38 ad=84.58 as=84.58 pd=597.6 ps=597.6 m=1
+XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=570 l=0.3 nf=38 ad=84.58 as=84.58 pd=597.6 ps=597.6 m=1
 * error amplifier tail, 0.5 x MB0 = 10 uA (about 8 uA at its Vds)
-XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
 
 * --- input pair: nfet_01v8_lvt L = 0.15, 0.98 mA a side at gm/ID about 17 ---
-* wide and short: Vgs about 0.66 V at tt (tail headroom), about 90 fF of gate on
-* S2's node; separate instances so that mismatch is drawn for each
-XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
-XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 m=1
+* wide and short: Vgs about 0.65 V at tt (tail headroom), about 110 fF of gate on
+* S2's node (S2's own pole 370 MHz at ss_hot, 400 MHz at 120 um; bandwidth
+* 160.3 MHz against 163.8, ac bench); separate instances so that mismatch is
+* drawn for each
+XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=15 ad=21.75 as=25.38 pd=154.4 ps=180.1 m=1
+XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=15 ad=21.75 as=25.38 pd=154.4 ps=180.1 m=1
 * degeneration RS between the sources, 40 ohm: twelve res_high_po of 481 ohm in
 * parallel, each at the fitted width 5.73 um and 7.2 um long (heads 12 %; the
 * former five 2 x 0.71 um pieces were half head, which has its own corner and
@@ -83,18 +90,21 @@ XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.
 * Vdsat was 0.38 V and its margin -77 mV). It must not hang on pg: at power-up the
 * output CM starts high, the CM loop drives pg to vdd, and a source on pg
 * would then leave the cascodes and the pair off for good (startup bench).
-XMNB pb ibo vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMNB pb ibo vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
 XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 * cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
 XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* 21.4 kohm to each tail (fitted width 0.69 x 44.25 um, heads 2 %; 10 uA each,
-* the same into both sides): 10 uA x 21.4 k (23.4 k left the cascodes 43 mV over
-* Vdsat at ss_hot, x = -0.7, trim code 0; the pair keeps 66 mV there),
+* 19.9 kohm to each tail (fitted width 0.69 x 41.1 um, heads 2 %; 10 uA each,
+* the same into both sides): 10 uA x 19.9 k (23.4 k left the cascodes 43 mV over
+* Vdsat at ss_hot, x = -0.7, trim code 0; 21.4 k with the wider pair left a
+* cascode 40.8 mV in a mismatch sample at tt, x = +0.7, code 63, as the
+* cascodes' sources ride up with the tails; the pair keeps 65.7 mV at ss_hot,
+* x = -0.7, code 0),
 * about 0.23 V = Vds of the pair (Vdsat about 0.11-0.17 V); the rest of the stack
 * below the lowest output (0.7 V) goes to the cascode
-XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=44.25
-XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=44.25
+XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=41.1
+XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=41.1
 
 * --- PMOS loads: pfet_01v8_lvt L = 0.5, 0.98 mA at gm/ID about 6 ---
 * lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;

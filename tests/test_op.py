@@ -91,3 +91,93 @@ def test_listing_without_devices_fails():
 def test_net_names_agree():
     assert op.net("xdut.xip.xcore.xs1.ls") == op.net("xdut.xip.xcore.xs1_ls") == "xs1_ls"
     assert op.net("xdut.xip.o1p") == "xdut.xip.o1p" and op.net("vdd") == "vdd"
+
+
+# ---- the DC sweep over the settings: its sources and its raw file ----
+
+RAW = (CASES / "op_sweep_small.raw").read_text()
+
+
+def test_raw_file_read_by_name_and_point():
+    table = op.read_raw(RAW)
+    assert list(table) == ["v(v-sweep)", "i(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[id])", "i(vrsense)"]
+    assert table["v(v-sweep)"] == [0.0, 1.0]
+    assert table["i(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[id])"] == [1.25e-3, -7.5e-4]  # sign kept
+    assert table["i(vrsense)"] == [-2e-5, -1.9e-5]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RAW.replace("No. Points: 2", "No. Points: 3"),                 # a point short
+    RAW.replace("No. Variables: 3", "No. Variables: 4"),           # a variable short
+    RAW.replace("\t-7.500000000000000e-04\n", ""),                 # a value lost
+    RAW.replace("-7.500000000000000e-04", "abc"),                  # not a number
+    RAW.replace(" 1\t1.0000", " 2\t1.0000"),                       # a point out of order
+    RAW.replace("Values:\n", ""),                                  # no table
+])
+def test_garbled_raw_file_fails(text):
+    with pytest.raises(op.BadInput):
+        op.read_raw(text)
+
+
+def test_drive_steps_through_every_setting():
+    # each step k of Vsw gives the setting SETTINGS[k]: x on ctlp - ctln, code on t0..t5
+    lines = op.drive().splitlines()
+    def table(prefix):
+        line = next(line for line in lines if line.startswith(prefix))
+        pairs = line.split("pwl(v(sw), ")[1].split(")")[0].split(", ")
+        return [float(pair.split(",")[1]) for pair in pairs]
+    xs = table("Bcp ")
+    assert xs == [x for code, x in op.SETTINGS] and table("Bcn ") == xs
+    assert "0.9 + pwl" in next(l for l in lines if l.startswith("Bcp ")) and \
+        "0.9 - pwl" in next(l for l in lines if l.startswith("Bcn "))
+    bits = [table(f"Bt{k} ") for k in range(6)]
+    codes = [sum(int(bits[k][step]) << k for k in range(6)) for step in range(len(op.SETTINGS))]
+    assert codes == [code for code, x in op.SETTINGS]
+    assert (0, -0.7) in op.SETTINGS and (63, 0.8) in op.SETTINGS and 33 not in codes  # t0 high for 63 only
+    assert op.SETTINGS.index(op.THD_SETTING) == 3
+
+
+def sweep_table(mapping, scale=1.0, drop=None):
+    n = len(op.SETTINGS)
+    table = {"i(vrsense)": [-2e-5] * n}
+    for k, (fin, dev, keys) in enumerate(op.probes(mapping)):
+        for key in keys:
+            name = f"@{op.PREFIX}{fin}[{key}]"
+            name = name if key == "gm" else f"{'i' if key == 'id' else 'v'}({name})"
+            table[name] = [scale * (k + 1) * {"id": 1e-4, "vds": 0.5, "vdsat": 0.1, "gm": 1e-3}[key]] * n
+    table.pop(drop, None)
+    return table
+
+
+MAPPING = {"xcore.x1.msky130_fd_pr__pfet_01v8_lvt": "xcore.xs1.xmdp.msky130_fd_pr__pfet_01v8_lvt",
+           "xcore.x0.msky130_fd_pr__pfet_01v8_lvt": "xcore.xs1.xmdp.msky130_fd_pr__pfet_01v8_lvt",
+           "xout.xm1.msky130_fd_pr__nfet_01v8_lvt": "xout.xm1.msky130_fd_pr__nfet_01v8_lvt"}
+
+
+def test_points_as_opcheck_lines():
+    text = op.points(MAPPING, sweep_table(MAPPING))
+    lines = text.splitlines()
+    assert lines[0] == "opdevs n=3"
+    assert sum(line.startswith("opset ") for line in lines) == len(op.SETTINGS)
+    assert sum(line.startswith("opdev ") for line in lines) == 3 * len(op.SETTINGS)
+    assert "opset x=-1.0 code=32 iref_ua=-20" in lines  # i(vrsense) in uA, signed as ngspice gives it
+    diode = [line for line in lines if line.startswith("opdev x=0.8 code=63 ") and "fin=xcore.x1." in line]
+    # the diode's fingers carry gm; the second finger by sorted name is x1 (the second probe)
+    assert diode == ["opdev x=0.8 code=63 dev=xcore.xs1.xmdp.msky130_fd_pr__pfet_01v8_lvt "
+                     "fin=xcore.x1.msky130_fd_pr__pfet_01v8_lvt id=0.0002 vds=1 vdsat=0.2 gm=0.002"]
+    out = [line for line in lines if line.startswith("opdev x=0.0 code=32 ") and "dev=xout." in line]
+    assert out and "gm=" not in out[0] and "id=0.0003 " in out[0]
+
+
+@pytest.mark.parametrize("drop", ["i(vrsense)", "v(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])",
+                                  "@m.xdut.xip.xcore.x0.msky130_fd_pr__pfet_01v8_lvt[gm]"])
+def test_points_missing_quantity_fails(drop):
+    with pytest.raises(op.BadInput, match="not in the sweep"):
+        op.points(MAPPING, sweep_table(MAPPING, drop=drop))
+
+
+def test_points_short_sweep_fails():
+    table = {name: values[:-1] for name, values in sweep_table(MAPPING).items()}
+    with pytest.raises(op.BadInput):
+        op.points(MAPPING, table)

@@ -402,3 +402,70 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     the span is about 2.9 sigma of the pre-trim offset, under review R8's
     3.5 sigma (a second, smaller DAC at o1 would add span; mismatch_op caps
     its share at about 0.4).
+
+## Open budgets with mismatch and the op bench's cost (review G6, G7)
+
+80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
+    wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
+    runs of acccf12 and the baseline run of 2c0448b, ss_cold sample 10):
+    OUT's tail xmtm at x = +0.7, code 63 sat at Vds 0.107 V over a Vdsat of
+    0.060 V, 46.7 mV; the tails sit at CM2 - Vgs(pair), and with mismatch
+    both move (samples 4, 8, 9: 49.4-52.2 mV). Change: OUT's pair 120 to
+    150 um (Vgs about 10 mV lower) and every device on ibo 1.25 x wider
+    (MB0, MNB, MET, the tails 456 to 570 um: the same currents at a lower
+    density). OUT's least margin over the 10 samples at ss_cold rose to
+    59.6 mV (`signoff sim signoff/badge.toml op --corner ss_cold`), but at tt
+    sample 1 the cascode xm3 fell from 57.3 to 40.8 mV (x = +0.7, code 63):
+    the cascodes' bias rides on the tails, so their sources rose with them.
+    Fixed by note 82. Cost: S2's own pole 400 to 370 MHz and bandwidth
+    163.8 to 160.3 MHz at ss_hot (ac bench), THD 0.239 to 0.267 % at ss_hot,
+    power 7.938 to 7.960 mW at tt.
+81. **Saturation margin with mismatch, attempt 2: CTL's level-shifting
+    followers 64 to 80 um (dropped).** With note 80 the least margin was
+    CTL's Ib source XMbm at x = +1.0, 49.88 mV (ss_cold sample 1; 51.6-54.0 mV
+    in samples 2, 3, 5); its Vsd is vdd - (gnp + Vgs of XMfm). XMfp and XMfm
+    went to four fingers of 20 um (drawn; `signoff run signoff/core.toml`
+    passed, area 41743 to 42320 um2), and XMbm kept 58.5 mV in sample 1. But
+    a new drawing renumbers the extracted core's devices, and so re-draws
+    every mismatch sample: in the new draw mismatch_op fell to 22.1 uA
+    (ss_cold sample 10, against 30), diode_error_mismatch rose to 47.6 % and
+    OUT's cascode xm4 kept 6.5 mV at tt sample 1 (x = +0.7, code 0; before
+    note 82). Dropped, as it leaves mismatch_op unmet; the drawing is back
+    as it was. The find stands: the rows with samples on the extracted core
+    are 10 draws that any change of the drawing replaces, and mismatch_op's
+    32.99 uA is one such draw (the lead's list).
+82. **Saturation margin with mismatch, attempt 3: OUT's cascode bias
+    resistors 21.4 to 19.9 kohm** (kept). Cause: note 80's cascode at tt
+    sample 1. RSHP and RSHM 0.69 x 41.1 um lower the cascodes' sources by
+    about 15 mV against the tails. OUT's least margin over the 20 samples:
+    56.6 mV (xm3, tt sample 1, x = +0.7, code 63), 58.9 mV at ss_cold
+    (xmtm, sample 10); the pair keeps 65.7 mV at ss_hot, x = -0.7, code 0
+    (nominal, the row's worst there). The row stays at 49.88 mV (CTL's XMbm,
+    ss_cold sample 1, x = +1.0: note 81), 0.12 mV short; its fix is in the
+    drawn core and re-draws the samples. Checked with the change (sim runs,
+    one corner each): thd 0.264 % ss_hot (0.239 before note 80),
+    thd_end_codes 0.852 % ff_cold (0.889 before) and 0.482 % ss_hot,
+    stability 65.86 deg ss_cold (65.79),
+    startup 493.6 ns ss_hot (493.3), power 7.960 mW tt (7.938), trim_span
+    330.7 mV ff_cold (318.3), bandwidth 160.3 MHz ss_hot (163.8), gain_range
+    33.09 dB ss_hot (33.10), gain_law 1.015 dB ss_hot; stability, startup,
+    power, trim and ac ran with note 80 alone (the resistor moves only the
+    cascodes' DC level); every op-bench row met at the four corners and
+    mismatch_op 32.99 uA (ss_cold sample 8).
+83. **Diode current error with mismatch, attempt 1: S1's steering master at
+    four times its area (schematic only, dropped).** Cause (op bench, CI
+    runs and baseline run; the core's schematic, ss_cold, 10 samples:
+    30.65 % in sample 10): at x = +0.7 the diode carries a small difference
+    of currents near 255 uA (pair half of the tail against the steering
+    copies), so a 1 % error of a copy ratio is 4 % of the diode; both sides
+    stray together (sample 10: S1 -30.7/-27.7 %, S2 -19.2/-27.8 %), which
+    points at the masters that both sides share: S1's XMfc (4 units) and
+    XMps (3 units), S2's XMpf and XMns (3 units each). Change, in a copy of
+    the tree on the schematic: XMfc 16 units and XMps 12 (4 Ib(1+x), Rps and
+    Rfc four pieces in parallel), XMfd gone (its 3 Ib(1+x) into ls now flows
+    in the master, so LS1's current, gnp's load and Voff1 stay as they were).
+    `signoff sim signoff/badge.toml op --corner ss_cold --schematic`: 30.65 to
+    28.92 % (sample 10; 5 samples over 15 % against 7); S1's share fell
+    (-30.7 to -22.9 % there) but its nominal error at x = +0.7 grew from -11.3
+    to -14.0 % (the drop resistors no longer set the master's Vsd as they
+    did), and S2's -28.9 % now binds. Dropped (not drawn).
