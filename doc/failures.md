@@ -469,3 +469,16 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     (-30.7 to -22.9 % there) but its nominal error at x = +0.7 grew from -11.3
     to -14.0 % (the drop resistors no longer set the master's Vsd as they
     did), and S2's -28.9 % now binds. Dropped (not drawn).
+84. **Diode current error with mismatch, attempt 2: S2's steering master
+    at four times its area too (schematic only, dropped).** On note 83's
+    copy: XMpf and XMns 12 units (Rpf and Rns four pieces in parallel), the
+    complement XMpg 12 units so that LS2's current stays x-independent
+    (8 Ib + 7.5 uA, 300 uA more, so R_LS2's pieces 10.6 to 7.7 um long).
+    Same command: 28.92 to 28.08 % (ss_cold sample 10, 5 samples over
+    15 %); S2's m side there moved only from -28.9 to -28.1 % while its p
+    side is at -14.6 %: what is left is one side's own error (its sources,
+    floors and sinks, and the share of the tail that the input pair's
+    offset gives it), not a shared master. Meeting the row needs each side's
+    copies at several times their area, or a diode current that is not a
+    small difference at x = +0.7; neither is drawn. Dropped: 0.5 mW more for
+    under 1 % of error. Not reached: a third attempt.
