@@ -26,7 +26,8 @@ apart, dummies added), so the bench finds them itself. In $SIGNOFF_DIR it
      operating point of its own (ngspice falls back to gmin stepping at each,
      as the separate operating points did); one sweep spares the twelve
      re-parsings of the netlist and the let and echo a finger and setting
-     that read the devices one by one (about 30 s against 24 s a run at tt);
+     that read the devices one by one (35.6 s of CPU against 21.4 s for
+     `signoff sim ... op --corner tt --samples 0 -j 1`, one lone run each);
   3. runs op.sp (its output is op.log), turns sweep.raw and the 'opthd' line
      into opcheck.py's lines (an 'opdev' line a finger and setting with its
      schematic instance (dev=), its own name (fin=) and values, an 'opset'
