@@ -31,7 +31,8 @@ apart, dummies added), so the bench finds them itself. In $SIGNOFF_DIR it
   3. runs op.sp (its output is op.log), turns sweep.raw and the 'opthd' line
      into opcheck.py's lines (an 'opdev' line a finger and setting with its
      schematic instance (dev=), its own name (fin=) and values, an 'opset'
-     line a setting with iref, 'opdevs n=' with the number of fingers), writes
+     line a setting with iref and itr (the trim reference, at the trim DAC's
+     diode), 'opdevs n=' with the number of fingers), writes
      them to op_points.log and prints benches/opcheck.py's figures from them.
 Exits non-zero when ngspice fails or reports an error, when a device maps to
 nothing, when the raw file is missing, garbled or lacks a quantity, or when
@@ -58,6 +59,9 @@ SETTINGS = ([(32, x) for x in (-1.0, -0.7, 0.0, 0.7, 0.8, 1.0)]
             + [(c, x) for c in (0, 63) for x in (-0.7, 0.7, 0.8)])
 DIODES = ("xcore.xs1.xmdp.", "xcore.xs1.xmdm.", "xcore.xs2.xmdp.", "xcore.xs2.xmdm.")
 S2_DIODE = "xcore.xs2.xmdp."            # the p side, as the thd bench reads it
+# the trim DAC's reference diode, which carries all of itr (review G8: the one
+# figure of the trim reference; badge_trim is a schematic, so the name holds)
+TRIM_DIODE = PREFIX + "xtrim.xmrd.msky130_fd_pr__pfet_01v8_lvt"
 TOLERANCE = 0.01
 THD_SETTING = (32, 0.7)                 # the thd bench's x and code (inputs at 1.0 V)
 SWEEP = "sweep.raw"                     # the DC sweep over SETTINGS, ASCII
@@ -190,7 +194,7 @@ def control(mapping):
     if not s2:
         raise BadInput(f"no finger of {S2_DIODE[:-1]}")
     return "\n".join(
-        ["set noaskquit", "set filetype=ascii", "save vrsense#branch",
+        ["set noaskquit", "set filetype=ascii", f"save vrsense#branch @{TRIM_DIODE}[id]",
          *["save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)],
          f"dc vsw 0 {len(SETTINGS) - 1} 1", f"write {SWEEP}", "delete all", "destroy all",
          "* the thd bench's point: x = +0.7, code 32, input CM 1.0 V",
@@ -246,10 +250,12 @@ def points(mapping, table):
         return found
     read = probes(mapping)
     iref = column("vrsense")
+    itr = column(f"@{TRIM_DIODE}[id]")
     values = {(fin, key): column(f"@{PREFIX}{fin}[{key}]") for fin, dev, keys in read for key in keys}
     lines = [f"opdevs n={len(read)}"]
     for step, (code, x) in enumerate(SETTINGS):
-        lines.append(f"opset x={x:.1f} code={code} iref_ua={iref[step] * 1e6:.10g}")
+        lines.append(f"opset x={x:.1f} code={code} iref_ua={iref[step] * 1e6:.10g} "
+                     f"itr_ua={abs(itr[step]) * 1e6:.10g}")
         lines += [f"opdev x={x:.1f} code={code} dev={dev} fin={fin} "
                   + " ".join(f"{key}={values[(fin, key)][step]:.10g}" for key in keys) for fin, dev, keys in read]
     return "\n".join(lines)

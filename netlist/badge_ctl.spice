@@ -19,7 +19,8 @@
 *   gpm  PMOS on vdd, Ib(1-x) per 3 units of 20/0.5
 * The masters of the copies that stand on LS1 and LS2 stand on those nodes
 * themselves, in badge_gcn and badge_gcp (review R1).
-* itr sinks 32.5 uA for the trim DAC's reference.
+* itr sinks 13 units of ibc's 2.5 uA for the trim DAC's reference:
+* 33.6 uA at tt (op bench, opset line: `signoff sim signoff/badge.toml op --corner tt`, the same at every x).
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
@@ -38,7 +39,7 @@ XMnp gpf ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 XMpr gpfd gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 XRpr1 gpfd gpfm vss sky130_fd_pr__res_high_po w=0.69 l=28.03 mult=1
 XRpr2 gpfm gpf vss sky130_fd_pr__res_high_po w=0.69 l=28.03 mult=1
-* trim reference: 32.5 uA sunk from the trim DAC's PMOS diode (13 units). It
+* trim reference: 13 units (33.6 uA at tt, op bench) sunk from the trim DAC's PMOS diode. It
 * follows iref, as S2's diode current at x = +0.7 does, so the span tracks the
 * diode's gm (review R9). 8 units gave 235 mV; 12 units 307 mV at ss_cold and
 * ff_cold with S2's diode at 0.74*I0 (f2 = 4/9); 13 units 332-355 mV; 14 units

@@ -1,7 +1,7 @@
 * badge_trim: BADGE 6-bit offset-trim current DAC (TRIM), common-mode free.
 *
 * Code c (t5 the MSB) puts (2c - 63) Iu into tp and takes the same out of tm,
-* Iu = 0.86 itr/64 (about 0.40 uA with itr = 30 uA, sunk by CTL). 63 unit pairs in six binary
+* Iu = 0.86 itr/64 (0.45 uA with itr = 33.6 uA at tt, sunk by CTL: op bench). 63 unit pairs in six binary
 * groups; group k is one PMOS source and one NMOS sink, each a single device
 * with m = mult = 2^k (the kit's mismatch scales with 1/sqrt(w l mult)), and four
 * steering switches: bit k = 1 sends the source to tp and the sink to tm, bit k = 0
@@ -27,7 +27,7 @@
 * Vsd about 0.7 V (Vdsat about 0.3 V), the NMOS sinks Vds about 0.75 V (Vdsat about 0.25 V);
 * the lvt PMOS switches conduct with the gate at 0 V, the NMOS switches with the
 * gate at vdd.
-* Ports: vdd vss; itr (the core sinks 30 uA from the PMOS diode here,
+* Ports: vdd vss; itr (the core sinks 33.6 uA at tt, op bench, from the PMOS diode here,
 * node at about vdd - 0.85 V); t0..t5 (1.8 V CMOS, buffered here); tp, tm (to o2p, o2m).
 
 .subckt badge_trim vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
@@ -36,7 +36,7 @@
 * below are longer and carry 0.86 of that ---
 * pfet_01v8_lvt so that itr sits at about 0.6-1.0 V, leaving the core's sink headroom
 XMRD itr itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
-* 64 PMOS units (itr, 30 uA in the IP) into an NMOS diode of 64 units: the sinks'
+* 64 PMOS units (itr, 33.6 uA in the IP at tt) into an NMOS diode of 64 units: the sinks'
 * reference. 16 units (7.5 uA) slewed nref's ~5 pF of sink gates at ~1 V/us and
 * missed the startup row (678-825 ns); 64 units settle it in 386-484 ns.
 XMRC nref itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64

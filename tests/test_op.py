@@ -140,7 +140,8 @@ def test_drive_steps_through_every_setting():
 
 def sweep_table(mapping, scale=1.0, drop=None):
     n = len(op.SETTINGS)
-    table = {"i(vrsense)": [-2e-5] * n}
+    # the trim diode's id as ngspice signs a PMOS's drain current (negative)
+    table = {"i(vrsense)": [-2e-5] * n, f"i(@{op.TRIM_DIODE}[id])": [-3.25e-5] * n}
     for k, (fin, dev, keys) in enumerate(op.probes(mapping)):
         for key in keys:
             name = f"@{op.PREFIX}{fin}[{key}]"
@@ -161,7 +162,8 @@ def test_points_as_opcheck_lines():
     assert lines[0] == "opdevs n=3"
     assert sum(line.startswith("opset ") for line in lines) == len(op.SETTINGS)
     assert sum(line.startswith("opdev ") for line in lines) == 3 * len(op.SETTINGS)
-    assert "opset x=-1.0 code=32 iref_ua=-20" in lines  # i(vrsense) in uA, signed as ngspice gives it
+    # i(vrsense) in uA, signed as ngspice gives it; itr as the current's size
+    assert "opset x=-1.0 code=32 iref_ua=-20 itr_ua=32.5" in lines
     diode = [line for line in lines if line.startswith("opdev x=0.8 code=63 ") and "fin=xcore.x1." in line]
     # the diode's fingers carry gm; the second finger by sorted name is x1 (the second probe)
     assert diode == ["opdev x=0.8 code=63 dev=xcore.xs1.xmdp.msky130_fd_pr__pfet_01v8_lvt "
@@ -170,7 +172,7 @@ def test_points_as_opcheck_lines():
     assert out and "gm=" not in out[0] and "id=0.0003 " in out[0]
 
 
-@pytest.mark.parametrize("drop", ["i(vrsense)", "v(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])",
+@pytest.mark.parametrize("drop", ["i(vrsense)", f"i(@{op.TRIM_DIODE}[id])", "v(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])",
                                   "@m.xdut.xip.xcore.x0.msky130_fd_pr__pfet_01v8_lvt[gm]"])
 def test_points_missing_quantity_fails(drop):
     with pytest.raises(op.BadInput, match="not in the sweep"):

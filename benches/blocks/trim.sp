@@ -1,14 +1,15 @@
 * badge_trim block bench: differential current at codes 0, 31, 32, 63, span, DNL, common-mode current
-* itr: an ideal 20 uA sink (the core's). tp and tm: 1 kohm each to 0.85 V (stand-in
+* itr: an ideal 33.6 uA sink, the core's at tt (op bench, opset line: signoff
+* sim signoff/badge.toml op --corner tt; 20 uA before review G8). tp and tm: 1 kohm each to 0.85 V (stand-in
 * for S2's outputs), through 0 V sources that measure the current the DAC puts into each.
 * The code is one swept voltage decoded into the six bits by ideal sources in the bench
 * (t5 the MSB); the block buffers them with its own inverters.
 * The sweep is repeated with tp/tm at 0.75 V and 0.95 V (S2's output CM range).
-* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = itr/64 = 0.3125 uA.
+* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = 0.86 itr/64 = 0.4515 uA.
 .include ../../netlist/badge_trim.spice
 
 Vdd vdd 0 {vdd}
-Iitr itr 0 20u
+Iitr itr 0 33.6u
 Vcm cm 0 0.85
 Vmp tp tpl 0
 Vmm tm tml 0

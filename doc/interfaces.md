@@ -25,7 +25,7 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 | ibo | badge_bias (PMOS drain) | badge_out (NMOS diode to vss) | 20 uA sourced into OUT |
 | v12 | badge_bias | badge_core (CTL's 2:1 dividers) | 1.2 V +-50 mV at every corner while sourcing a constant 7.5 uA (the dividers are 40 k + 40 k a pin and the control CM is 0.9 V, so their current does not depend on x) |
 | v10 | badge_bias | badge_insw | 1.0 V +-50 mV, gate load only |
-| itr | badge_core (NMOS drain, sinks) | badge_trim (PMOS diode from vdd) | reference of the trim units, about 20 uA, scaled from the core's I0 |
+| itr | badge_core (NMOS drain, sinks) | badge_trim (PMOS diode from vdd) | reference of the trim units, 13 units of ibc's 2.5 uA: 33.6 uA at tt (op bench, opset line: `signoff sim signoff/badge.toml op --corner tt`, the same at every x) |
 | bias_ok | badge_bias | logic | 1.8 V CMOS, driven by an inverter; 1 once the mirrored reference current flows |
 
 ## Digital (1.8 V CMOS; every block buffers each digital input with its own inverter)
