@@ -172,9 +172,14 @@ pending list; it is not a sign-off).
     make datasheet-curves            # the datasheet's curve benches at tt
     make datasheet RUN=build/signoff RUN_NAME="..."   # doc/datasheet.md and doc/plots/ from a named run
 
-`bash .ci/run` installs what it uses, runs `make test` and `make layout`, then
-`signoff run` on every configuration, prints signoff/pending and its own wall
-time.
+`bash .ci/run` installs what it uses, runs `make test` and `make layout`,
+writes build/signoff/SOURCE (the commit it runs on and whether the tree is
+clean), then `signoff run` on every configuration, prints signoff/pending,
+each bench's summed simulation time and the total (scripts/sim_time.py, read
+from the run folders' file times: a printed figure, not a timed test) and its
+own wall time. `make datasheet` takes curves only from the commit that
+build/signoff/SOURCE names, made on a clean tree (its RUN file says so), and
+refuses any other with an error that says why.
 
 ## Layout of the project
 

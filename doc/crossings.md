@@ -3,15 +3,15 @@
 The specification asks, before the corners count as closed, for each block's
 shortest bench to be run once, outside CI, at the crossings that its ranges
 allow: slow and cold; fast and hot at low supply; passives against
-transistors. This file records that run.
+transistors. Review G4 asked for the whole circuit's ac and thd benches there
+as well. This file records that run.
 
 ## What was run
 
-`make crossings` at commit 05703c8 plus the thd bench change of the next
-commit (netlists as at 05703c8, badge_core drawn and extracted), on
-2026-12-23: `signoff run crossings/crossings.toml`, whose configuration
-(crossings/crossings.toml, outside signoff/ so that CI does not run it) holds
-these corners:
+`make crossings` at commit 8437635 (its netlists and benches unchanged; the
+README's text was being edited), on 2026-12-23: `signoff run
+crossings/crossings.toml`, whose configuration (crossings/crossings.toml,
+outside signoff/ so that CI does not run it) holds these corners:
 
 | corner | devices | supply | temperature | poly and MIM |
 |---|---|---|---|---|
@@ -20,17 +20,17 @@ these corners:
 | ss_polylow | ss | 1.8 V | 27 C | low |
 | ff_polyhigh | ff | 1.8 V | 27 C | high |
 
-and these benches, each a block alone with nominal devices (no mismatch):
-bias (benches/blocks/bias.sp), insw (benches/blocks/insw.sp), core_range
+and these benches, with nominal devices (no mismatch): each block alone, bias
+(benches/blocks/bias.sp), insw (benches/blocks/insw.sp), core_range
 (benches/core_range.sp, the drawn core's extraction), trimblk
-(benches/blocks/trim.sp), out (benches/blocks/out.sp) and comp
-(benches/comp.sp). Verdict: **SIGNOFF PASS** (every row with a limit met; the
-stretch rows print figures and gate nothing).
-
-One more run, by hand, because OUT's block bench showed its THD rising at
-ff_hot_lowv: the whole circuit's thd bench at that crossing,
-`signoff sim signoff/badge.toml thd --corner ff_cold --at temp=125 --at vdd=1.7`
-(ff devices and low poly, as ff_cold, at 125 C and 1.7 V).
+(benches/blocks/trim.sp, now fed the trim reference's 33.6 uA of the op bench
+at tt in place of 20 uA), out (benches/blocks/out.sp) and comp
+(benches/comp.sp); and the whole circuit, badge_core extracted and every other
+block a schematic: ac (benches/ac.sp: gain range, law, bandwidth) and thd
+(benches/thd.sp: mid-code 32 and the end codes 0 and 63, each with the input
+offset that such a part has). Verdict: **SIGNOFF FAIL**: one row with a limit
+missed (the gain law at ff_hot_lowv); 983.9 s of summed simulation time
+(scripts/sim_time.py on the run's folders).
 
 ## Figures
 
@@ -40,41 +40,47 @@ is simulated).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| badge_bias's 1.2 V level (target 1.2 V +- 50 mV) | at least 1.15, at most 1.25 | 1.1738 | V | ss_cold_x | 1.1738 | 1.2232 | met on the schematic |
-| badge_bias's 1.0 V level (target 1.0 V +- 50 mV) | at least 0.95, at most 1.05 | 0.9848 | V | ss_cold_x | 0.9848 | 1.0144 | met on the schematic |
-| bias_ok with the reference current missing: must stay low (review R12) | at most 0.2 | 0.00021667 | V | ff_hot_lowv | 1.754e-09 | 0.00021667 | met on the schematic |
-| badge_bias alone: en to the last time a current or level is outside 1 % (reported) | at most 600 | 298.38 | ns | ss_cold_x | 217.2 | 298.38 | met on the schematic (stretch) |
-| badge_bias alone: en to bias_ok (reported) | no limit | 118.4 | ns | ss_cold_x | 61.89 | 118.4 | measured on the schematic (stretch) |
-| badge_bias's output current into the core's diode (reported; follows 1/R of the poly) | no limit | 18.375 | uA | ss_cold_x | 17.993 | 24.066 | measured on the schematic (stretch) |
+| badge_bias's 1.2 V level (target 1.2 V +- 50 mV) | at least 1.15, at most 1.25 | 1.2057 | V | ff_hot_lowv | 1.1961 | 1.2057 | met on the schematic |
+| badge_bias's 1.0 V level (target 1.0 V +- 50 mV) | at least 0.95, at most 1.05 | 1.0049 | V | ff_hot_lowv | 0.99683 | 1.0049 | met on the schematic |
+| bias_ok with the reference current missing: must stay low (review R12) | at most 0.2 | 0.00021667 | V | ff_hot_lowv | 1.8772e-09 | 0.00021667 | met on the schematic |
+| badge_bias alone: en to the last time a current or level is outside 1 % (reported) | at most 600 | 302.36 | ns | ss_cold_x | 204.33 | 302.36 | met on the schematic (stretch) |
+| badge_bias alone: en to bias_ok (reported) | no limit | 109.05 | ns | ss_cold_x | 65.124 | 109.05 | measured on the schematic (stretch) |
+| badge_bias's output current into the core's diode (reported; follows 1/R of the poly) | no limit | 18.347 | uA | ss_cold_x | 17.848 | 23.988 | measured on the schematic (stretch) |
 | Series gate's on-resistance, largest of both sides at 0.95 V and 1.05 V (reported) | no limit | 92.168 | ohm | ss_cold_x | 37.524 | 92.168 | measured on the schematic (stretch) |
 | Shunt gate's on-resistance to v10 during calibration (reported) | no limit | 90.172 | ohm | ss_cold_x | 44.198 | 90.172 | measured on the schematic (stretch) |
 | gp - gm during calibration with 5 mV of input difference (reported) | no limit | 9.4369e-09 | uV | ss_cold_x | 8.5487e-09 | 1.2998e-05 | measured on the schematic (stretch) |
 | Gain range of the core alone, gp/gm to o2p/o2m, x from -0.7 to +0.7, OUT's input as its load | at least 24 | 29.032 | dB | ff_hot_lowv | 29.032 | 39.518 | met |
 | The core's gain at x = +0.7 (reported) | no limit | 12.678 | dB | ss_cold_x | 6.5991 | 12.678 | measured (stretch) |
-| Trim DAC's DNL, block bench (architecture: 0.25 LSB) | at most 0.25 | 0.037356 | LSB | ss_cold_x | 0.014089 | 0.037356 | met on the schematic |
-| Trim DAC's differential current span from mid-code, block bench (reported) | no limit | 39.218 | uA | ss_cold_x | 39.218 | 39.41 | measured on the schematic (stretch) |
-| Trim DAC's largest common-mode output current over the codes (reported; review R9 wants none) | no limit | 0.022937 | uA | ss_cold_x | 0.0040636 | 0.022937 | measured on the schematic (stretch) |
-| OUT's output common mode against vocm = 0.9 V (+- 20 mV, as the startup bench's window) | at least 0.88, at most 0.92 | 0.89681 | V | ff_hot_lowv | 0.89681 | 0.89912 | met on the schematic |
-| OUT's fixed gain (plan: 18-20 dB; reported) | no limit | 20.6 | dB | ss_cold_x | 17.612 | 20.6 | measured on the schematic (stretch) |
-| OUT's -3 dB bandwidth with its block bench's source (reported) | no limit | 285.84 | MHz | ss_cold_x | 282.94 | 328.46 | measured on the schematic (stretch) |
-| OUT's THD at 0.8 Vppd, 20 MHz (plan: its share 0.3 %; reported) | at most 0.3 | 0.80651 | % | ff_hot_lowv | 0.30816 | 0.80651 | missed on the schematic (stretch) |
+| Trim DAC's DNL, block bench (architecture: 0.25 LSB) | at most 0.25 | 0.094064 | LSB | ff_hot_lowv | 0.022976 | 0.094064 | met on the schematic |
+| Trim DAC's differential current span from mid-code, block bench (reported) | no limit | 56.423 | uA | ss_cold_x | 56.423 | 56.811 | measured on the schematic (stretch) |
+| Trim DAC's largest common-mode output current over the codes (reported; review R9 wants none) | no limit | 0.38564 | uA | ss_cold_x | 0.040447 | 0.38564 | measured on the schematic (stretch) |
+| OUT's output common mode against vocm = 0.9 V (+- 20 mV, as the startup bench's window) | at least 0.88, at most 0.92 | 0.89731 | V | ff_hot_lowv | 0.89731 | 0.89931 | met on the schematic |
+| OUT's fixed gain (plan: 18-20 dB; reported) | no limit | 20.914 | dB | ss_cold_x | 17.893 | 20.914 | measured on the schematic (stretch) |
+| OUT's -3 dB bandwidth with its block bench's source (reported) | no limit | 272.79 | MHz | ss_cold_x | 269.31 | 309.59 | measured on the schematic (stretch) |
+| OUT's THD at 0.8 Vppd, 20 MHz (plan: its share 0.3 %; reported) | at most 0.3 | 0.82652 | % | ff_hot_lowv | 0.31071 | 0.82652 | missed on the schematic (stretch) |
 | Comparator offset without mismatch (reported) | no limit | -0.106 | mV | ss_cold_x | -0.106 | -0.106 | measured on the schematic (stretch) |
 | Comparator decision delay, clk edge to cmp, 1.5-2.5 mV of overdrive (the logic's port: cmp valid 2 ns after a rising clk edge) | at most 2 | 1.1482 | ns | ss_cold_x | 0.7608 | 1.1482 | met on the schematic |
-
-Whole circuit, thd bench at ff devices, low poly, 125 C, 1.7 V (by hand, run
-named above): THD 0.744 % at mid-code (limit 1 %, met), 1.06 % at the trim's
-end codes (project row thd_end_codes, limit 1 %, missed, as at ff_cold), output
-0.799 Vppd.
+| Gain range of the whole circuit, x from -0.7 to +0.7 (the specification's row, at the crossing) | at least 24 | 28.119 | dB | ff_hot_lowv | 28.119 | 38.751 | met on the schematic |
+| Largest deviation of gain in dB from a line fitted over the central 20 dB (the specification's row, at the crossing) | at most 1.5 | 1.8203 | dB | ff_hot_lowv | 1.0124 | 1.8203 | missed on the schematic |
+| Smallest -3 dB bandwidth over every gain setting (the specification's row, at the crossing) | at least 150 | 192.21 | MHz | ff_polyhigh | 192.21 | 227.09 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, mid-code (the specification's row, at the crossing) | at most 1 | 0.75804 | % | ff_hot_lowv | 0.11178 | 0.75804 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, trim at code 0 or 63 with the input offset such a part has (project row, at the crossing) | at most 1 | 0.96996 | % | ff_hot_lowv | 0.48444 | 0.96996 | met on the schematic |
 
 ## Verdicts
 
-- Every block works at every crossing; every row with a limit is met.
-- OUT alone exceeds its planned THD share (0.3 %) at ff_hot_lowv (0.81 %) and
-  at other crossings; the whole circuit at mid-code still meets the thd row
-  there (0.74 %), with less margin than at the four corners (0.07-0.24 %).
-  This is kept as a finding, not a row: the locked thd row runs at the four
-  corners.
-- THD at the trim's end codes misses 1 % at ff devices, cold or hot, as it does
-  at ff_cold; it stays pending under thd_end_codes.
-- Not run at the crossings: the whole-circuit benches other than thd (ac, cal,
-  stab, startup, power, trim, op) and any mismatch sample.
+- The specification's gain law misses at ff_hot_lowv (ff devices, low poly,
+  125 C, 1.7 V): 1.82 dB against 1.5 dB, with a slope of 19.9 dB per unit of
+  x and a range of 28.1 dB (the least of the four crossings; the law is
+  1.01-1.16 dB at the other three). It is listed in signoff/pending as crossings:spec:gain_law,
+  with no attempt yet. Range, bandwidth (192-227 MHz) and THD hold at every
+  crossing.
+- THD at mid-code is 0.76 % and at the trim's end codes 0.97 % at
+  ff_hot_lowv, both under 1 % but with less margin than at the four corners
+  (the README's table). The former record's 1.06 % at the end
+  codes there (a run by hand before badge_trim and badge_out were reworked)
+  no longer stands.
+- OUT alone still exceeds its planned THD share (0.3 %) at every crossing
+  (0.31-0.83 %, a stretch row): the whole circuit meets the thd row with it.
+- Every block works at every crossing; every other row with a limit is met.
+- Not run at the crossings: the whole-circuit benches other than ac and thd
+  (cal, stab, startup, power, trim, op, recal, model) and any mismatch sample.
