@@ -329,3 +329,121 @@ Finds of the third step (model, logic, faults, datasheet)
        row (0.86 of the reference unit): kept (failure notes 69-70).
      - thd bench, row thd_end_codes; trim bench; op bench (mismatch_op)
      - thd_end_codes 0.89 % worst (ff_cold), trim_span 318.3 mV worst, mismatch_op 33.0 uA, CI of 8dd1590 and acccf12: met; span against 3.5 sigma: open (pending trim_span_sigma).
+
+Review of the drawn and modelled IP (G1-G8)
+-------------------------------------------
+
+The review's findings are in the project's design review, section "Review
+of the drawn and modelled IP".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - G1
+     - The input range falls with the gain: at x = -0.7 the output saturates
+       near +-80 mV, so at 0.8 Vppd out only the top 14 dB or so of the range
+       is usable.
+     - high
+     - None in this step: the next issue (a switched input attenuation,
+       compression rows).
+     - thd bench at x = 0 and -0.7 (the next issue)
+     - Open (the next issue).
+   * - G2
+     - The trim set at maximum gain leaves more offset at low gain than the
+       swing there (up to 110 mV at x = 0 and 153 mV at -0.7, CI of acccf12).
+     - high
+     - offset_x0 and offset_xm07 limited at 25 mV (project rows, 10 samples at
+       four corners). Analysis on the offset bench (benches/blocks/offset.sp):
+       of the offset before trim, RMS over 10 samples at tt, S1's part is 77 mV
+       at x = +0.7 and 8.6 mV at -0.7, S2's own 77 and 47 mV, OUT's own 16 and
+       16 mV; the best single trim ratio at each x still leaves 58 and 66 mV,
+       so no law of the trim current alone meets 25 mV. Three attempts (failure
+       notes 71-73: itr from Ib(1+x) alone, a fixed part plus Ib(1+x), a 17.5
+       uA + 0.1875 Ib(1+x) reference); the third cut the ideal residual from
+       100 to 86 mV at x = 0 on the same draws but was not merged (startup
+       margin, a new draw missing mismatch_op).
+     - cal bench (rows offset_x0, offset_xm07); offset bench
+     - offset_x0 115.4 (ss_cold; 60.1-85.1 elsewhere) mV and offset_xm07 159.3
+       (ss_cold; 91.5-115.3 elsewhere) mV worst, CI: missed, pending with three
+       attempts; offset at maximum gain 13.4 mV, CI: met.
+   * - G3
+     - The model's only limiting is OUT's; one input-referred offset cannot
+       show G2's sign change over x; two fit values were labelled as floor
+       currents.
+     - medium
+     - None in this step: the next issue.
+     - model bench (the next issue)
+     - Open (the next issue).
+   * - G4
+     - The crossings record was stale and its miss had left the pending list.
+     - medium
+     - make crossings run again on this step's tree, with the whole circuit's
+       ac and thd benches at each crossing (thd at codes 32, 0 and 63) as rows
+       of crossings/crossings.toml; doc/crossings.md names its commit.
+     - make crossings (doc/crossings.md)
+     - Gain law 1.82 dB at ff_hot_lowv against 1.5 dB: missed, pending
+       (crossings:spec:gain_law, no attempt yet); THD 0.76 % at mid-code and
+       0.97 % at the end codes there: met; range and bandwidth met at every
+       crossing.
+   * - G5
+     - The datasheet's curves and noise came from a tree no one could rebuild
+       (a dirty tree, another commit).
+     - medium
+     - .ci/run writes build/signoff/SOURCE (commit and a clean or dirty tree),
+       make datasheet-curves writes the same into its RUN file;
+       scripts/datasheet.py refuses a dirty tree, two commits, or a run name
+       that names another commit, with an error that says which.
+     - tests/test_datasheet.py (seven cases of refusal and one of the same
+       commit)
+     - Datasheet, plots and records regenerated from the CI run of commit
+       6cc7453 and curves of the same clean commit: done.
+   * - G6
+     - CI cost too much for a smaller or slower machine: 671 CPU-minutes on
+       another machine of this kind.
+     - high
+     - The cal and recal benches at a 20 ns and 5 ns largest step and a
+       relative tolerance of 2e-3 in their decks (figures the same to 0.012 mV
+       over 10 samples at tt and ss_cold), the second review's cases stopped at
+       2.35 us; thd transients one period after settling; op as one DC sweep
+       saved to a raw file; trim as one dc sweep; bias and startup at coarser
+       steps; .ci/run prints each bench's summed simulation time and the total
+       (scripts/sim_time.py, tests).
+     - .ci/run's printed total (scripts/sim_time.py on the run folders)
+     - 10119.6 s summed in the CI run of commit 6cc7453 against 17101 s for the
+       sign-off run of 2c0448b on the same machine: 59 %, against the 18 %
+       asked: missed, pending (ci_time).
+   * - G7
+     - The budgets left open stayed open with no attempt: trim span against 3.5
+       sigma, saturation margin with mismatch, diode current error with
+       mismatch.
+     - medium
+     - Three project rows with samples: trim_span_sigma (sigma of the signed
+       offset before trim at most 300/3.5 = 85.7 mV, cal bench, four corners),
+       sat_margin_mismatch and diode_error_mismatch (op bench, the runs of
+       mismatch_op). OUT's pair, tails and cascode bias resized (failure notes
+       80 and 82); CTL's followers and the steering masters tried and dropped
+       (81, 83, 84). A find: a drawn change deals new mismatch draws (note 74),
+       and mismatch_op fell to 22-25 uA under such new draws.
+     - cal and op benches with samples
+     - trim_span_sigma 156.4 (ss_cold; 108.1-130.4 elsewhere) mV worst sigma,
+       sat_margin_mismatch 49.88 mV, diode_error_mismatch 29.15 %, CI: each
+       missed and pending (three attempts for the margin, two for the diode
+       error, none yet for the span).
+   * - G8
+     - The stab bench did not cover S2's tail-replica loop; the trim reference
+       current read 30, 32.5 and about 20 uA in three files.
+     - medium
+     - The stab bench steps 1.7 uA into gpt and reads the replica loop's
+       overshoot as a second-order loop (said plainly in the bench), into
+       pm_min_deg; the op bench prints itr (opset line), and one figure, 33.6
+       uA at tt, stands in every file that states it.
+     - stab bench; op bench
+     - Replica loop 59.1-62.9 deg over the corners (sim), stability 59.1 deg
+       worst, CI: met; itr 33.6 uA at tt (sim).

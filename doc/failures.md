@@ -583,3 +583,18 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     -0.106 to -0.606 mV, and comp_offset_sigma from 1.2247 to 1.2349 mV
     (`signoff sim comp --corner ss_cold`, against the baseline run's
     samples). The ramp keeps 0.1 ns steps.
+93. **The cal bench's cost: solver settings that did not pay (dropped).**
+    Scratch runs of the cal deck of tt sample 1 (sign-off run of 2c0448b),
+    one core each, against the kept 2e-3 and 5 ns (33-35 s, every figure
+    equal): KLU (`.option klu`) stalled in gmin stepping at the operating
+    point and did not finish in the time the others took; method=gear 66 s
+    against 47 s at the same 1e-3 and 2 ns; trtol=20 the same 3566 points
+    and 40 s against 35 s; chgtol=1e-13 a third fewer points but 32 s,
+    within the machine's spread; 1 ns clock edges in place of
+    0.2 ns 67 s against 52 s for the same deck at the same load (more steps
+    across the slower edges, done_us 0.4 ns later). The device loads take
+    about 65 % of the time (`.option acct`: 7.8 of 11.6 s to 1 us), with
+    about 85 of a clock cycle's 110 points at its two edges, where the
+    StrongARM decides and resets: the clocked 1.5 us, not the settling,
+    sets the cost. Kept: the deck's reltol 2e-3 and a largest step of 20 ns
+    (README, review G6).

@@ -9,41 +9,41 @@ recorded as they came.
 
 ## Gain against x in 0.01 steps (model)
 
-- command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
-- status: ran, 1.0 s
+- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
+- status: ran, 1.3 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
-| tt | 34.07 | 1.248 | 21.54 | 0.5029 | 1 | 31.56 |
-| ss_cold | 38.42 | 1.271 | 25 | 0.6032 | 1 | 33.17 |
-| ss_hot | 33.08 | 1.279 | 21.32 | 0.4907 | 1 | 29.55 |
-| ff_cold | 33.89 | 1.222 | 21.3 | 0.4944 | 1 | 32.1 |
+| tt | 34.07 | 1.248 | 21.54 | 0.5029 | 1 | 31.87 |
+| ss_cold | 38.42 | 1.271 | 25 | 0.6032 | 1 | 33.48 |
+| ss_hot | 33.08 | 1.279 | 21.32 | 0.4907 | 1 | 29.84 |
+| ff_cold | 33.89 | 1.222 | 21.3 | 0.4944 | 1 | 32.41 |
 
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
-- command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
-- status: ran, 7.7 s
+- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
+- status: ran, 8.5 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
-| tt | 0.3605 | 70.79 | 48.89 | 48.89 | 0.7888 | 0.01056 |
-| ss_cold | 0.3258 | 71.94 | 49.77 | 49.77 | 0.7896 | 0.008777 |
-| ss_hot | 0.4909 | 68.43 | 46.21 | 46.21 | 0.7842 | 0.01332 |
-| ff_cold | 0.3433 | 71.59 | 49.31 | 49.31 | 0.7903 | 0.009933 |
+| tt | 0.3681 | 70.32 | 48.71 | 48.71 | 0.7886 | 0.0102 |
+| ss_cold | 0.3357 | 71.35 | 49.51 | 49.51 | 0.7894 | 0.00847 |
+| ss_hot | 0.5031 | 67.96 | 45.99 | 45.99 | 0.7839 | 0.01288 |
+| ff_cold | 0.3332 | 71.54 | 49.57 | 49.57 | 0.7905 | 0.009579 |
 
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
-- command: `scripts/records.py /tmp/D/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/D/main/build/signoff/badge`; commit acccf12, 2026-12-23 15:56 UTC
-- status: ran, 127.9 s
+- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
+- status: ran, 134.2 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 990 | 10.76 | 6.176 | 0 | 63 | 0 | 1.766 |
+| tt | 1000 | 990 | 10.76 | 6.173 | 0 | 63 | 0 | 1.766 |
 
-- offsets drawn from sigma 121.8 mV at the output (RMS of the 40 offset_before_trim values of the run), 10.77 mV a code on the typical card: sigma 11.31 LSB, seed 20261223
+- offsets drawn from sigma 125.8 mV at the output (RMS of the 40 offset_before_trim values of the run), 11.15 mV a code on the typical card: sigma 11.29 LSB, seed 20261223
 - the logic runs around the model's defaults (the typical card); residual_max_mv and residual_rms_mv are over the offsets within the trim span
