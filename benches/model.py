@@ -8,14 +8,15 @@ In $SIGNOFF_DIR it
      $SIGNOFF_NETLIST (the cells that signoff supplies: the extracted core,
      OUT, the trim DAC, the comparator, the bias block and the input switches):
        core.sp  bias + core + trim: S1's and S2's gain against x, their poles
-                at x = +0.7, the trim step at S2's output at x = -0.7 and
-                +0.7, S2's output CM;
+                at x = +0.7, the trim step at S2's output and the trim
+                reference current at x = -0.7 and +0.7, S2's output CM;
        out.sp   OUT loaded by 0.4 pF and the comparator, driven at S2's output
                 CM: gain, pole, output CM, DC transfer; the comparator's
                 prefilter pole;
   2. fits the parameters of model/badge_vga.va (fit_stage: the gain law
      A = k (1 + x)^np / (1 - x + f)^nd by least squares in ln A, f on a grid;
-     fit_vsat: OUT's compression at its working swing) and writes the card
+     fit_vsat: OUT's compression at its working swing; trim_law: the trim
+     step's law in x) and writes the card
      badge_vga.mod;
   3. runs the model in the ac bench's fixture (vga.sp, with the compiled
      model that signoff loads) and the whole circuit (whole.sp), both against
@@ -55,8 +56,12 @@ ND_RANGE = (-2.0, 3.0)
 VSAT_GRID = np.arange(0.5, 20.0001, 0.01)
 VOUT_FIT = 0.5                      # V, the swing fitted: 0.8 Vppd is 0.4 V a peak
 X_REF = 0.7                        # the model's poles and trim step are referred here
+TRIM_FIELDS = ("x", "step_v", "cm_v", "idd_a", "itr_a")
+XTR_RANGE = (-0.3, math.inf)        # 1 + x + xtr > 0 over x = -0.7..+0.7
+XTR_FIXED = 1e6                     # a reference within FIXED_TOL of fixed: (1 + x + xtr)/(1.7 + xtr) is 1
+FIXED_TOL = 1e-6
 # the card's order, each with its unit, as model/badge_vga.va names them
-CARD = ("k1", "np1", "nd1", "f1", "p1c", "k2", "np2", "nd2", "f2", "p2c", "cmid", "lsbc", "ntr",
+CARD = ("k1", "np1", "nd1", "f1", "p1c", "k2", "np2", "nd2", "f2", "p2c", "cmid", "lsbc", "ntr", "xtr",
         "aout", "pout", "vsat", "vcmo", "pcmp", "voscmp", "vos", "idd")
 
 
@@ -195,7 +200,7 @@ def fit(core_text, out_text):
     """The card's values from the block decks' outputs, and the diagnostics."""
     stages = lines(core_text, "mcore", ("x", "s1_db", "s2_db"))
     poles = lines(core_text, "mpole", ("x", "s1_hz", "s2_hz"))
-    trims = {round(t["x"], 3): t for t in lines(core_text, "mtrim", ("x", "step_v", "cm_v", "idd_a"))}
+    trims = {round(t["x"], 3): t for t in lines(core_text, "mtrim", TRIM_FIELDS)}
     out = lines(out_text, "mout", ("gain_db", "pole_hz", "cm_v", "idd_a"))
     cmp_pole = lines(out_text, "mcmp", ("pole_hz",))
     dc = lines(out_text, "mdc", ("vin", "vout"))
@@ -214,20 +219,43 @@ def fit(core_text, out_text):
     vsat, _, _ = fit_vsat([d["vin"] for d in dc], [d["vout"] for d in dc])
     if min(t["step_v"] for t in trims.values()) <= 0:
         raise BadInput("the trim step at S2's output is not positive: a higher code must raise outp - outm")
+    xtr, ntr = trim_law(trims[-0.7], trims[0.7], f2)
     values = {
         "k1": k1, "np1": np1, "nd1": nd1, "f1": f1, "p1c": poles[0]["s1_hz"],
         "k2": k2, "np2": np2, "nd2": nd2, "f2": f2, "p2c": poles[0]["s2_hz"],
-        "cmid": 31.5, "lsbc": trims[0.7]["step_v"],
-        "ntr": math.log(trims[-0.7]["step_v"] / trims[0.7]["step_v"]) / math.log((0.3 + f2) / (1.7 + f2)),
+        "cmid": 31.5, "lsbc": trims[0.7]["step_v"], "ntr": ntr, "xtr": xtr,
         "aout": aout, "pout": out[0]["pole_hz"], "vsat": vsat, "vcmo": out[0]["cm_v"],
         "pcmp": cmp_pole[0]["pole_hz"], "voscmp": 0.0, "vos": 0.0,
         "idd": trims[0.7]["idd_a"] + out[0]["idd_a"],
     }
     blocks = {round(s["x"], 3): s["s1_db"] + s["s2_db"] + out[0]["gain_db"] for s in stages}
-    if not 0 <= values["ntr"] < 2:
-        raise BadInput(f"the trim step's exponent {values['ntr']:.3g} is outside [0, 2)")
     diag = {"s1_fit_err_db": max1, "s2_fit_err_db": max2}
     return values, blocks, diag
+
+
+def trim_law(low, high, f2):
+    """(xtr, ntr) of the model's trim step from the mtrim lines at x = -0.7
+    (low) and +0.7 (high). The trim reference current follows 1 + x + xtr
+    (xtr = 0 for a reference drawn from Ib(1+x) alone, larger with a fixed
+    part), so xtr = (0.3 - 1.7 r) / (r - 1) with r = itr(-0.7) / itr(+0.7).
+    The step is that current over S2's diode and OUT's input, whose share
+    follows ((0.3 + f2) / (1 - x + f2))^ntr: ntr is the logarithm of the
+    steps' ratio over the currents' ratio, against that of the diodes'
+    currents. A reference within FIXED_TOL of fixed gets xtr = XTR_FIXED.
+    Fails on a current that is not positive or rises from x = +0.7 to -0.7,
+    and on an xtr or ntr outside the model's ranges."""
+    if min(low["itr_a"], high["itr_a"]) <= 0:
+        raise BadInput("the trim reference current is not positive")
+    ratio = low["itr_a"] / high["itr_a"]
+    if ratio > 1 + FIXED_TOL:
+        raise BadInput(f"the trim reference current rises from x = +0.7 to -0.7 (ratio {ratio:.4g})")
+    xtr = XTR_FIXED if ratio > 1 - FIXED_TOL else (0.3 - 1.7 * ratio) / (ratio - 1)
+    ntr = math.log(low["step_v"] / high["step_v"] / ratio) / math.log((0.3 + f2) / (1.7 + f2))
+    if not XTR_RANGE[0] < xtr < XTR_RANGE[1]:
+        raise BadInput(f"the trim current's law 1 + x + xtr gives xtr = {xtr:.3g}, outside {XTR_RANGE}")
+    if not 0 <= ntr < 2:
+        raise BadInput(f"the trim step's exponent {ntr:.3g} is outside [0, 2)")
+    return xtr, ntr
 
 
 def model_figures(points):
@@ -259,7 +287,7 @@ def main():
     try:
         (work / "core.sp").write_text(deck("core.sp", header, cells))
         core_text = ngspice(work / "core.sp")
-        cm = {round(t["x"], 3): t["cm_v"] for t in lines(core_text, "mtrim", ("x", "step_v", "cm_v", "idd_a"))}
+        cm = {round(t["x"], 3): t["cm_v"] for t in lines(core_text, "mtrim", TRIM_FIELDS)}
         if 0.7 not in cm:
             raise BadInput("no mtrim line at x = +0.7")
         (work / "out.sp").write_text(deck("out.sp", header, cells, {"vin_cm": cm[0.7]}))

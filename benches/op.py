@@ -18,7 +18,8 @@ apart, dummies added), so the bench finds them itself. In $SIGNOFF_DIR it
   2. writes map.txt (each finger and its instance) and op.sp, which prints
      for every finger, at each setting of SETTINGS, an 'opdev' line with its
      schematic instance (dev=), its own name (fin=), id, vds, vdsat (and gm
-     for S1's and S2's diodes), an 'opset' line with iref, and 'opdevs n='
+     for S1's and S2's diodes), an 'opset' line with iref and itr (the trim
+     reference current, read at the trim DAC's diode), and 'opdevs n='
      with the number of fingers; then, at the thd bench's point (x = +0.7,
      code 32, input CM 1.0 V), an 'opthd' line with gm and id of S2's p-side
      diode and |o2| / |out| at 20 MHz;
@@ -48,6 +49,8 @@ SETTINGS = ([(32, x) for x in (-1.0, -0.7, 0.0, 0.7, 0.8, 1.0)]
             + [(c, x) for c in (0, 63) for x in (-0.7, 0.7, 0.8)])
 DIODES = ("xcore.xs1.xmdp.", "xcore.xs1.xmdm.", "xcore.xs2.xmdp.", "xcore.xs2.xmdm.")
 S2_DIODE = "xcore.xs2.xmdp."            # the p side, as the thd bench reads it
+# the trim DAC's reference diode, which carries all of itr (badge_trim stays a schematic)
+TRIM_DIODE = PREFIX + "xtrim.xmrd.msky130_fd_pr__pfet_01v8_lvt"
 TOLERANCE = 0.01
 
 Device = namedtuple("Device", "name model d g s b w l")
@@ -162,7 +165,8 @@ def control(mapping):
         xs = " ".join(f"{x:.1f}" for c, x in SETTINGS if c == code)
         loops += [f"alterparam code = {code}", f"foreach xv {xs}", "  alterparam xc = $xv",
                   "  reset", "  op", f"  set c = {code}", "  let iref = i(vrsense)*1e6",
-                  '  echo "opset x=$xv code=$c iref_ua=$&iref"', *[line[2:] for line in body], "end"]
+                  f"  let itr = @{TRIM_DIODE}[id]*1e6",
+                  '  echo "opset x=$xv code=$c iref_ua=$&iref itr_ua=$&itr"', *[line[2:] for line in body], "end"]
     return "\n".join(
         ["set noaskquit", f'echo "opdevs n={len(fingers)}"', *loops,
          "* the thd bench's point: x = +0.7, code 32, input CM 1.0 V",

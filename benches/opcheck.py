@@ -4,7 +4,8 @@
 Reads the operating-point log that op.py's deck writes ($SIGNOFF_DIR/op.log,
 or the first argument):
   'opdevs n=N' once: the number of fingers printed at each setting;
-  'opset x=X code=C iref_ua=I' lines, one a setting;
+  'opset x=X code=C iref_ua=I itr_ua=T' lines, one a setting (T: the trim
+      reference current);
   'opdev x=X code=C dev=NAME fin=FINGER id= vds= vdsat= [gm=]' lines, one a
       finger and setting: NAME is the schematic instance under xdut.xip
       (block.instance.model: xcore.xs1..., xout...), FINGER the device as
@@ -36,6 +37,8 @@ follow iref). Prints
   s2_tail_vsd_v, s2_master_vsd_v  Vsd of S2's tail and of its master on the
                      tail's replica at x = +0.7, code 32 (review F1: they match)
   s1_<x>_ua, s2_<x>_ua  the p-side diode currents at code 32, each x read
+  itr_<x>_ua         the trim reference current at code 32, each x read
+                     (review G8: the one figure that the files state)
   gmid_s2            gm/ID of S2's p-side diode at x = +0.7, code 32, input CM
                      1.0 V (the thd bench's point)
   m_s2               gmid_s2 times S2's swing a side at 0.8 Vppd out, taken as
@@ -138,7 +141,7 @@ def read_diodes(text, devices):
         if line.strip().startswith("opset"):
             found = fields(line)
             try:
-                iref[setting(found)] = number(found["iref_ua"])
+                iref[setting(found)] = (number(found["iref_ua"]), number(found["itr_ua"]))
             except (KeyError, ValueError):
                 raise BadInput(f"garbled line: {line.strip()}") from None
     missing = [key for key in DIODE_SETTINGS if key not in iref]
@@ -146,7 +149,7 @@ def read_diodes(text, devices):
         raise BadInput(f"no opset line at (x, code) = {missing}")
     diodes = {}
     for key in sorted(set(iref) & set(devices)):
-        values = {"iref_ua": iref[key]}
+        values = {"iref_ua": iref[key][0], "itr_ua": iref[key][1]}
         for label, prefix in DIODE_DEVS.items():
             found = [i for name, i, *_ in devices[key] if name.startswith(prefix)]
             if len(found) != 1:
@@ -222,6 +225,7 @@ def figures(text):
             tag = f"{'m' if x < 0 else 'p'}{abs(x):.1f}".replace(".", "")
             result[f"s1_{tag}_ua"] = values["s1p_ua"]
             result[f"s2_{tag}_ua"] = values["s2p_ua"]
+            result[f"itr_{tag}_ua"] = values["itr_ua"]
     result["gmid_s2"] = gmid
     result["m_s2"] = gmid * 0.8 * ratio / 4
     return result, f"xdut.xip.{worst[3]} (finger {worst[4]}) at x = {worst[1]}, code {worst[2]}"

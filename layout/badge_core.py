@@ -508,7 +508,8 @@ DEVICES = {
     'c.Mnr': (NF, 2, 1, 8, 'ibc', 'ibc', 'vss'),
     'c.Mnp': (NF, 2, 1, 8, 'gpf', 'ibc', 'vss'),
     'c.Mpr': (PF, 4, 1, 8, 'gpfd', 'gpf', 'vdd'),
-    'c.Mtr': (NF, 2, 1, 13, 'itr', 'ibc', 'vss'),
+    'c.Mtr': (NF, 2, 1, 7, 'itr', 'ibc', 'vss'),
+    'c.Mtg': (NF, 1.5, 0.5, 2, 'itr', 'gnp', 'vss'),
     'c.M1p': (NL, 10, 0.5, 2, 'dp', 'ap', 'sp'),
     'c.M1m': (NL, 10, 0.5, 2, 'dm', 'am', 'sm'),
     'c.Mbp': (PF, 4, 1, 20, 'dp', 'gpf', 'vdd'),
@@ -642,11 +643,11 @@ def core(out):
     # short: CTL's bias and followers first, then S1's sinks and floors, S1's
     # pair, S1's loads, S2's pair, S2's loads and sources; no n-well within
     # 4.5 um of the deep n-well (nwell.7).
-    # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr), U/V (follower
-    # bias); S1's level-shift floor E
+    # NMOS 2/1 on ibc: CTL's diode R, feeds N (gpf), Q (itr's fixed part),
+    # U/V (follower bias); S1's level-shift floor E
     n = dict(R='c.Mnr', N='c.Mnp', Q='c.Mtr', U='c.Mfbp', V='c.Mfbm', E='s1.Mfe')
     y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'E'))
-    y = row(y, seg(n, '. UU VV RR QQ UU VV NN VV Q', 'EQE'))
+    y = row(y, seg(n, '. UU VV RR UU VV NN VV', 'EQE'))
     # CTL's followers M1p/M1m, each finger in its own p-well (bulk on its
     # source) over one deep n-well: P M M P; beside them the loop capacitors
     # on their drains dp and dm
@@ -663,8 +664,11 @@ def core(out):
     n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', D='s1.Mfd', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
     left = '. TT DD TT CC TT DD FF TT GG TT DD TT PP MM BB PP MM AA PP MM'
-    y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
-            seg(n, left, half=2))
+    # the trim reference's two 1.5/0.5 copies of gnp (Q, itr) at the row's ends
+    q = dict(Q='c.Mtg')
+    y = row(y, seg(q, '. Q', half=1), seg(n, left, half=1),
+            seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
+            seg(n, left, half=2), seg(q, '. Q', half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
     # followers Mfp/Mfm (P/M) PMMP MPPM
     # (two islands, PMMP and MPPM, so that gnm and gnp get a dummy pair each)

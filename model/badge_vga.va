@@ -12,8 +12,8 @@
 //   p1(x) = p1c ((1 - x + f1) / (0.3 + f1))^nd1     S1's pole follows its diode's gm
 //   p2(x) = p2c ((1 - x + f2) / (0.3 + f2))^nd2     S2's pole likewise
 //   v1    = A1 vin, through p1
-//   vtrim = (code - cmid) lsbc ((0.3 + f2) / (1 - x + f2))^ntr
-//                                                   TRIM's current into S2's diodes
+//   vtrim = (code - cmid) lsbc ((1 + x + xtr) / (1.7 + xtr))
+//           ((0.3 + f2) / (1 - x + f2))^ntr         TRIM's current into S2's diodes
 //   v2    = A2 v1 + vtrim, through p2
 //   v3    = aout v2, through pout                   OUT's fixed gain and pole
 //   vod   = vsat tanh(v3 / vsat)                    OUT's compression at its working swing
@@ -28,7 +28,9 @@
 // referred to x = +0.7, where the calibration runs, the bandwidth is least
 // and 1 - x + f is 0.3 + f; each scales with its diode's gm as x moves, the
 // trim step by its own exponent ntr (the trim current sees S2's diode and
-// OUT's input together).
+// OUT's input together) times its reference current, which CTL draws from
+// Ib(1+x), S1's tail master (review G2): xtr = 0 for that law alone, larger
+// with a fixed part in the reference.
 //
 // Each group of parameters names the block deck of benches/model.py that sets it; the
 // defaults are the typical corner's card (tt, extracted core), copied from
@@ -55,7 +57,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real np1 = 0.8373 from (0:3);       // 1, pair's exponent
     parameter real nd1 = 0.4639 from (-2:3);      // 1, diode's exponent
     parameter real f1 = 0.025 from [0:inf);       // 1, floor current over I0
-    parameter real p1c = 4.347e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
+    parameter real p1c = 4.333e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
     parameter real k2 = 0.7765 from (0:inf);      // V/V
     parameter real np2 = 0.8175 from (0:3);       // 1
@@ -64,8 +66,9 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real p2c = 5.418e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
     parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
-    parameter real lsbc = 0.001103 from (0:inf);  // V, o2 step a code at x = +0.7
-    parameter real ntr = 0.2294 from [0:2);       // 1, its exponent, from the step at x = -0.7
+    parameter real lsbc = 0.001098 from (0:inf);  // V, o2 step a code at x = +0.7
+    parameter real ntr = 0.2281 from [0:2);       // 1, the exponent of S2's diode share, from the steps and currents at x = -0.7 and +0.7
+    parameter real xtr = 1.992 from (-0.3:inf);   // 1, the trim reference current follows 1 + x + xtr (itr at x = -0.7 over +0.7)
     // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
     parameter real aout = 9.761 from (0:inf);     // V/V
     parameter real pout = 3.608e+08 from (0:inf); // Hz
@@ -78,7 +81,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vres = 0.5e-3 from (0:inf);    // V, decision width
     // the part
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
-    parameter real idd = 0.004581 from [0:inf);   // A, supply current (core and OUT blocks)
+    parameter real idd = 0.004614 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;
@@ -105,7 +108,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
                     + 2 * tanh((V(t2, vss) - vth) / 0.02)
                     + 1 * tanh((V(t1, vss) - vth) / 0.02)
                     + 0.5 * tanh((V(t0, vss) - vth) / 0.02);
-        vtrim = (code - cmid) * lsbc * pow((0.3 + f2) / (1 - x + f2), ntr);
+        vtrim = (code - cmid) * lsbc * max(1 + x + xtr, 0) / (1.7 + xtr) * pow((0.3 + f2) / (1 - x + f2), ntr);
 
         // each stage: unit conductance and a capacitance 1/w to ground
         I(n1) <+ V(n1) - a1 * vin + ddt(V(n1)) / w1;

@@ -19,7 +19,8 @@
 *   gpm  PMOS on vdd, Ib(1-x) per 3 units of 20/0.5
 * The masters of the copies that stand on LS1 and LS2 stand on those nodes
 * themselves, in badge_gcn and badge_gcp (review R1).
-* itr sinks 32.5 uA for the trim DAC's reference.
+* itr sinks 17.5 uA + 0.1875 Ib(1+x) for the trim DAC's reference (XMtr, XMtg
+* below): 33.4 uA at x = +0.7, 26.8 uA at 0, 20.8 uA at -0.7 (op bench, tt).
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
@@ -38,12 +39,29 @@ XMnp gpf ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 XMpr gpfd gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 XRpr1 gpfd gpfm vss sky130_fd_pr__res_high_po w=0.69 l=28.03 mult=1
 XRpr2 gpfm gpf vss sky130_fd_pr__res_high_po w=0.69 l=28.03 mult=1
-* trim reference: 32.5 uA sunk from the trim DAC's PMOS diode (13 units). It
-* follows iref, as S2's diode current at x = +0.7 does, so the span tracks the
-* diode's gm (review R9). 8 units gave 235 mV; 12 units 307 mV at ss_cold and
-* ff_cold with S2's diode at 0.74*I0 (f2 = 4/9); 13 units 332-355 mV; 14 units
-* 357 mV but a DNL of 0.22 LSB at ss_hot (trim bench).
-XMtr itr ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13 mult=13
+* trim reference (review G2): itr, sunk from the trim DAC's PMOS diode, has a
+* part that follows the gain and a fixed part, so that the trim's step at the
+* output (itr over S2's diode gm) falls with the gain, as most of the offset
+* before trim does (S1's and S2's pairs), but not to nothing, as the offset of
+* S2's diodes and OUT does not (doc/failures.md, notes 71-73):
+*   XMtg  2 copies of 1.5/0.5 on gnp, the master of S1's tail (4/0.5 units
+*         carry Ib(1+x)/4), so 0.1875 Ib(1+x): about 16 uA at x = +0.7
+*   XMtr  7 units of the fixed 2.5 uA on ibc: 17.5 uA
+* itr is 33.4 uA at x = +0.7, 26.8 uA at 0, 20.8 uA at -0.7 (op bench's opset
+* line, signoff sim signoff/badge.toml op --corner tt): the step at -0.7 is
+* 0.62 of that at +0.7 from the current, 0.42 with S2's diode (offset bench).
+* The sum keeps the span at x = +0.7 near where 13 fixed units put it
+* (309.3 mV at ss_cold, 323.4 mV at ff_cold, trim bench; 13 fixed units gave
+* 318-334 mV, 14 a DNL of 0.22 LSB at ss_hot); THD at the end codes 0.90 %
+* at ff_cold (thd bench). The fixed part also keeps itr at about 60 % of its top at
+* x = -0.7, where the trim's reference nodes (about 5 and 9 pF) must still
+* settle within the startup row: itr from gnp alone (5.8 uA at x = -0.7)
+* left nref short of its level 1 us after en at ss_hot, and 12.5 uA fixed
+* with 0.25 Ib(1+x) settled in 660 ns there (startup bench; notes 72, 73).
+* The gnp copies' Vds (itr, 0.6-1.0 V) is above their master's; the trim and
+* op benches read the current and span that they give.
+XMtr itr ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7 mult=7
+XMtg itr gnp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2 mult=2
 * ---- 2:1 dividers onto v12: 40 k + 40 k a pin; their current into the pins
 * depends on the control CM only (7.5 uA at 0.9 V). Each 40 k is three
 * straight pieces of res_high_po at a fitted width, 0.69 x 27.15 um, 13.3 k

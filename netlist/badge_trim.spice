@@ -1,7 +1,10 @@
 * badge_trim: BADGE 6-bit offset-trim current DAC (TRIM), common-mode free.
 *
 * Code c (t5 the MSB) puts (2c - 63) Iu into tp and takes the same out of tm,
-* Iu = 0.86 itr/64 (about 0.40 uA with itr = 30 uA, sunk by CTL). 63 unit pairs in six binary
+* Iu = 0.86 itr/64. itr is sunk by CTL, 17.5 uA fixed plus 0.1875 Ib(1+x)
+* from S1's tail master (review G2), so the trim's step falls with the gain:
+* 33.4 uA at x = +0.7 (Iu 0.45 uA), 26.8 uA at x = 0, 20.8 uA at x = -0.7
+* (op bench, opset line, signoff sim signoff/badge.toml op --corner tt). 63 unit pairs in six binary
 * groups; group k is one PMOS source and one NMOS sink, each a single device
 * with m = mult = 2^k (the kit's mismatch scales with 1/sqrt(w l mult)), and four
 * steering switches: bit k = 1 sends the source to tp and the sink to tm, bit k = 0
@@ -27,8 +30,9 @@
 * Vsd about 0.7 V (Vdsat about 0.3 V), the NMOS sinks Vds about 0.75 V (Vdsat about 0.25 V);
 * the lvt PMOS switches conduct with the gate at 0 V, the NMOS switches with the
 * gate at vdd.
-* Ports: vdd vss; itr (the core sinks 30 uA from the PMOS diode here,
-* node at about vdd - 0.85 V); t0..t5 (1.8 V CMOS, buffered here); tp, tm (to o2p, o2m).
+* Ports: vdd vss; itr (the core sinks 17.5 uA + 0.1875 Ib(1+x) from the PMOS
+* diode here, 33.4 uA at x = +0.7, tt, op bench; node at about vdd - 0.85 V);
+* t0..t5 (1.8 V CMOS, buffered here); tp, tm (to o2p, o2m).
 
 .subckt badge_trim vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
 
@@ -36,11 +40,15 @@
 * below are longer and carry 0.86 of that ---
 * pfet_01v8_lvt so that itr sits at about 0.6-1.0 V, leaving the core's sink headroom
 XMRD itr itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
-* 64 PMOS units (itr, 30 uA in the IP) into an NMOS diode of 64 units: the sinks'
-* reference. 16 units (7.5 uA) slewed nref's ~5 pF of sink gates at ~1 V/us and
-* missed the startup row (678-825 ns); 64 units settle it in 386-484 ns.
-XMRC nref itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
-XMRN nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64
+* 128 PMOS units (2 itr) into an NMOS diode of 128 units: the sinks'
+* reference, at the sinks' density. 16 units (7.5 uA) slewed nref's ~5 pF of
+* sink gates at ~1 V/us and missed the startup row (678-825 ns); 64 units
+* (all of a fixed 32.5 uA) settled it in 386-484 ns. Since itr follows the
+* gain in part and is least at x = -0.7, nref gets twice itr: slew goes as
+* current over the sinks' and the diode's gates, 2 itr over 1.5 times the
+* gate area of 64 units.
+XMRC nref itr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128
+XMRN nref nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=128 mult=128
 
 * --- input buffers: tk -> tkb (inverted) -> tkd (true); minimum inverters, PMOS 2x
 XIt0bn t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1

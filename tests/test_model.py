@@ -115,11 +115,12 @@ def test_card_names_every_parameter_of_the_verilog_a():
         assert f"parameter real {key} " in va, key
 
 
-def block_text(k1=1.3, k2=1.1, step=(2e-3, 4e-3), out_db=19.0):
+def block_text(k1=1.3, k2=1.1, step=(0.5e-3, 4e-3), out_db=19.0, itr=(20e-6, 20e-6 * 1.7 / 0.3)):
     s1, s2 = law_db(k1, 0.6, 0.7, 0.2), law_db(k2, 0.6, 0.5, 0.1)
     core = "".join(f"mcore x={x} s1_db={a} s2_db={b}\n" for x, a, b in zip(XS, s1, s2))
     core += "mpole x=0.7 s1_hz=1e9 s2_hz=8e8\n"
-    core += f"mtrim x=-0.7 step_v={step[0]} cm_v=0.85 idd_a=2e-3\nmtrim x=0.7 step_v={step[1]} cm_v=0.86 idd_a=2e-3\n"
+    core += (f"mtrim x=-0.7 step_v={step[0]} cm_v=0.85 idd_a=2e-3 itr_a={itr[0]}\n"
+             f"mtrim x=0.7 step_v={step[1]} cm_v=0.86 idd_a=2e-3 itr_a={itr[1]}\n")
     vin = [round(-0.11 + 0.01 * i, 2) for i in range(23)]
     gain = 10 ** (out_db / 20)
     out = f"mout gain_db={out_db} pole_hz=3e8 cm_v=0.001 idd_a=2.5e-3\nmcmp pole_hz=2e7\n"
@@ -133,12 +134,45 @@ def test_fit_takes_each_figure_from_its_block():
     assert values["aout"] == pytest.approx(10 ** (19 / 20), rel=1e-6)
     assert values["lsbc"] == pytest.approx(4e-3)       # the step at x = +0.7, not -0.7
     f2 = values["f2"]
-    assert values["ntr"] == pytest.approx(math.log(0.5) / math.log((0.3 + f2) / (1.7 + f2)))
+    # itr follows 1 + x alone (20 uA at -0.7 against 113 uA at +0.7): xtr = 0, and
+    # the steps' ratio 0.125 over the currents' 0.3/1.7 is the diode share's
+    assert values["xtr"] == pytest.approx(0.0, abs=1e-9)
+    assert values["ntr"] == pytest.approx(math.log(0.125 * 1.7 / 0.3) / math.log((0.3 + f2) / (1.7 + f2)))
     assert values["p1c"] == pytest.approx(1e9)
     assert values["p2c"] == pytest.approx(8e8)
     assert values["idd"] == pytest.approx(4.5e-3)
     assert values["vsat"] == pytest.approx(3.5, rel=0.02)
     assert blocks[0.7] == pytest.approx(law_db(1.3, 0.6, 0.7, 0.2)[-1] + law_db(1.1, 0.6, 0.5, 0.1)[-1] + 19.0)
+
+
+def test_trim_law_known_answers():
+    # a fixed reference: xtr = XTR_FIXED, the steps' ratio is the diode share's alone
+    xtr, ntr = model.trim_law({"itr_a": 30e-6, "step_v": 1e-3}, {"itr_a": 30e-6, "step_v": 2e-3}, 0.2)
+    assert xtr == model.XTR_FIXED
+    assert ntr == pytest.approx(math.log(0.5) / math.log(0.5 / 1.9))
+    # half of it from Ib(1+x) at x = +0.7: itr = 0.5 (1 + x)/1.7 + 0.5, r = 0.5882, xtr = 1.7
+    r = 0.5 * 0.3 / 1.7 + 0.5
+    xtr, ntr = model.trim_law({"itr_a": r * 30e-6, "step_v": r * 1e-3}, {"itr_a": 30e-6, "step_v": 1e-3}, 0.2)
+    assert xtr == pytest.approx(1.7)
+    assert ntr == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [
+    ({"itr_a": 40e-6, "step_v": 1e-3}, {"itr_a": 30e-6, "step_v": 2e-3}),   # swapped: rises to x = -0.7
+    ({"itr_a": 0.0, "step_v": 1e-3}, {"itr_a": 30e-6, "step_v": 2e-3}),     # no current at x = -0.7
+    ({"itr_a": 1e-6, "step_v": 1e-3}, {"itr_a": 30e-6, "step_v": 2e-3}),    # step falls less than its current: ntr < 0
+    ({"itr_a": 10e-6, "step_v": 3e-3}, {"itr_a": 30e-6, "step_v": 2e-3}),   # step rises: ntr < 0
+])
+def test_trim_law_refuses(low, high):
+    with pytest.raises(BadInput):
+        model.trim_law(low, high, 0.2)
+
+
+def test_fit_fails_without_the_trim_current():
+    core, out = block_text()
+    core = core.replace(" itr_a=", " itr_b=")
+    with pytest.raises(BadInput):
+        model.fit(core, out)
 
 
 def test_fit_fails_on_a_negative_trim_step():

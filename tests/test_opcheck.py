@@ -30,6 +30,10 @@ def design(stage, x, iref=20.0):
     return 150.0 * iref / 20.0 * (1 - x + F[stage])
 
 
+def itr(x):
+    return 0.375 * 50.0 * (1 + x)
+
+
 def log(diode=None, extra=None, iref=20.0, drop=None, split=None, thd=THD):
     """diode: {(x, code): (s1p, s1m, s2p, s2m) in uA}; extra: {(x, code): [rows that replace
     BASE's]}; split: {name: [(share, sign, vds - vdsat offset)]}, a device as fingers, each
@@ -37,7 +41,7 @@ def log(diode=None, extra=None, iref=20.0, drop=None, split=None, thd=THD):
     diode, extra, split = diode or {}, extra or {}, split or {}
     out, counts = [], []
     for x, code in SETTINGS:
-        out.append(f"opset x={x} code={code} iref_ua={iref}")
+        out.append(f"opset x={x} code={code} iref_ua={iref} itr_ua={itr(x)}")
         s1, s2 = design("s1", x, iref), design("s2", x, iref)
         currents = diode.get((x, code), (s1, s1, s2, s2))
         rows = {row[0]: row for row in BASE + OTHER}
@@ -66,6 +70,8 @@ def test_known_margin_and_exact_diodes():
     assert result["s1_p07_ua"] == pytest.approx(design("s1", 0.7))
     assert result["gmid_s2"] == pytest.approx(11.5)
     assert result["m_s2"] == pytest.approx(0.23)
+    # itr read at each x, not swapped: 31.875 uA at +0.7, 5.625 uA at -0.7
+    assert (result["itr_p07_ua"], result["itr_m07_ua"]) == (pytest.approx(31.875), pytest.approx(5.625))
 
 
 @pytest.mark.parametrize("x", [-0.7, 0.7])
@@ -155,6 +161,8 @@ def test_design_current_follows_iref():
     log().replace("opset x=0.8 code=0", "opset x=0.9 code=0"),
     log().replace("opdev x=0.7 code=63", "opdev x=0.6 code=63"),
     log().replace("iref_ua=20.0", "iref_ua=abc", 1),
+    log().replace(" itr_ua=", " itr_xx=", 1),
+    log().replace(f"itr_ua={itr(0.7)}", "itr_ua=", 1),
     log().replace(" vdsat=", " vdsxx=", 1),
     log().replace(" id=", " id=nan", 1),
     log().replace("opdevs n=", "opdevs m=", 1),

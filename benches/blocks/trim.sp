@@ -1,10 +1,12 @@
 * badge_trim block bench: differential current at codes 0, 31, 32, 63, span, DNL, common-mode current
-* itr: an ideal 20 uA sink (the core's). tp and tm: 1 kohm each to 0.85 V (stand-in
+* itr: an ideal 20 uA sink, a stand-in for the core's (17.5 uA + 0.1875 Ib(1+x):
+* 33.4 uA at x = +0.7 and 20.8 uA at -0.7 in the IP at tt, op bench's opset line,
+* signoff sim signoff/badge.toml op --corner tt). tp and tm: 1 kohm each to 0.85 V (stand-in
 * for S2's outputs), through 0 V sources that measure the current the DAC puts into each.
 * The code is one swept voltage decoded into the six bits by ideal sources in the bench
 * (t5 the MSB); the block buffers them with its own inverters.
 * The sweep is repeated with tp/tm at 0.75 V and 0.95 V (S2's output CM range).
-* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = itr/64 = 0.3125 uA.
+* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = 0.86 itr/64 = 0.269 uA here.
 .include ../../netlist/badge_trim.spice
 
 Vdd vdd 0 {vdd}

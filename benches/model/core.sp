@@ -78,7 +78,8 @@ foreach xv -0.7 0.7
   op
   let step = (v(o2p) - v(o2m) - $v0s)/63
   let idd = -i(vdd)
-  echo "mtrim x=$xv step_v=$&step cm_v=$cms idd_a=$&idd"
+  let itr = @m.xtrim.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
+  echo "mtrim x=$xv step_v=$&step cm_v=$cms idd_a=$&idd itr_a=$&itr"
 end
 .endc
 .end

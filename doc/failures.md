@@ -402,3 +402,63 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     the span is about 2.9 sigma of the pre-trim offset, under review R8's
     3.5 sigma (a second, smaller DAC at o1 would add span; mismatch_op caps
     its share at about 0.4).
+71. **Offset at x = 0 and -0.7 after calibration, attempt 1: itr from
+    Ib(1+x) alone, S2's diodes at twice the area (dropped).** Analysis first
+    (benches/blocks/offset.sp, operating points: offset at five x, the DC
+    gains to o1, o2 and out, the trim's step; `signoff sim
+    signoff/badge.toml offset --corner tt --samples 10`, design of acccf12):
+    of the offset before trim, RMS over the 10 samples, S1's part (o1 times
+    S2's and OUT's gains) is 77 mV at x = +0.7 and 8.6 mV at -0.7, S2's own
+    77 and 47 mV, OUT's own 16 and 16 mV. S2's own at -0.7 is its diodes'
+    threshold mismatch (nfet_01v8_lvt 10/0.3, the kit's 5.46 mV um: 4.5 mV at
+    o2, 45 mV out), which does not move with x; the fixed trim's step falls
+    only to 0.70 of its +0.7 value there. Even the best single trim ratio at
+    each x (least squares over the samples) leaves 58 mV at x = 0 and 66 mV
+    at -0.7: no law of the trim current alone meets 25 mV. Change: XMtr as
+    2 copies of 3.15/0.5 on gnp (itr 34.8, 19.9, 5.8 uA at x = +0.7, 0, -0.7,
+    op bench tt) and S2's diodes 14/0.42. Cal bench, tt, 10 samples:
+    offset_x0 at most 58.9 mV, offset_xm07 66.6 mV (the offset bench's ideal
+    calibration on the same draws: 59.0, 65.1). Costs: sat_margin 42.8 mV at
+    ss_cold (OUT's tail xmtp, x = +0.7, code 0: CM2 fell with the longer
+    diode), mismatch_op 25.8 uA (ss_cold sample 2), startup: nref at
+    x = -0.7 not at its level 1 us after en at ss_hot (5.8 uA into about
+    9 pF), bandwidth 161.4 MHz at ss_hot. Dropped.
+72. **Offset at low gain, attempt 2: a fixed part in itr (dropped).** S2's
+    diodes back at 10/0.3; itr = 12.5 uA (5 units of ibc) + 0.25 Ib(1+x)
+    (2 x 2/0.5 on gnp). Offset bench, tt, 10 samples, ideal calibration:
+    at most 48.5 mV at x = 0, 62.2 mV at -0.7 (the fixed law on the same
+    draws 62.7, 69.5); op rows met at ss_cold (sat_margin 60.46 mV,
+    mismatch_op 34.0 uA). Startup 659.8 ns at ss_hot (nref at x = -0.7, itr
+    14 uA there). Dropped.
+73. **Offset at low gain, attempt 3 (kept, rows unmet).** itr = 17.5 uA
+    (7 units of ibc) + 0.1875 Ib(1+x) (2 x 1.5/0.5 on gnp): 33.4, 26.8,
+    20.8 uA at x = +0.7, 0, -0.7 (offset bench, tt, mean of 10 samples), so
+    the trim's step falls to 0.62 of its +0.7 value at -0.7 from the
+    current alone; nref's diode at 2 itr (128 units) so that it slews at
+    x = -0.7: startup 576 ns at ss_hot. Offset bench, tt, 10 samples, ideal
+    calibration: at most 86.0 mV at x = 0 and 103.2 mV at -0.7 on its draws,
+    against 100.3 and 113.9 mV for the fixed law on the same draws. Cal
+    bench (`signoff sim signoff/badge.toml cal --corner tt --samples 10 --at
+    fclk=20e6 --at vcal=5e-3`): offset_x0 0.4-92.1 mV, offset_xm07
+    2.1-107.0 mV (sample 8), offset 1.6-11.3 mV, cal_time 1.576 us; span
+    309.3 mV at ss_cold, 323.4 mV at ff_cold; thd_end_codes 0.90 % at
+    ff_cold; stability 71.1 deg at ff_cold; bandwidth 163.6 MHz at ss_hot;
+    model_agreement 0.20 dB at tt. mismatch_op 25.1 uA at ss_cold (sample
+    10, S1's diode: note 74). Cause of the miss: the
+    offsets that do not follow the gain (S2's diodes and OUT, about 50 mV RMS
+    at the output) cannot be told apart from those that do by one
+    calibration at x = +0.7; 25 mV in all 40 samples needs them near 8 mV,
+    about 30 times S2's diode area (its 2x cost 2 MHz at ss_hot and 18 mV of
+    OUT's tail margin, note 71) and 5 times OUT's pair's. Next: a second
+    calibration code held for low gain, or less gain in OUT and more in S1
+    and S2.
+74. **Mismatch samples compared across layouts.** The fixed seeds give
+    each sample the same draws in netlist order, but Magic's extraction
+    orders the core's devices by the drawing: any drawn change deals the
+    draws out anew (S1's part of the offset before trim went from 77 to
+    108 mV RMS over the same 10 seeds for a change in S2's diodes alone).
+    Fix: a design is judged against another on the same draws only by
+    evaluating both laws on one run (the offset bench's step at each x), and
+    a row with samples that moves after a drawn change is first checked
+    for a new draw (mismatch_op 25.8 uA in note 71 came with S1's diode,
+    which was not changed).

@@ -25,7 +25,7 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 | ibo | badge_bias (PMOS drain) | badge_out (NMOS diode to vss) | 20 uA sourced into OUT |
 | v12 | badge_bias | badge_core (CTL's 2:1 dividers) | 1.2 V +-50 mV at every corner while sourcing a constant 7.5 uA (the dividers are 40 k + 40 k a pin and the control CM is 0.9 V, so their current does not depend on x) |
 | v10 | badge_bias | badge_insw | 1.0 V +-50 mV, gate load only |
-| itr | badge_core (NMOS drain, sinks) | badge_trim (PMOS diode from vdd) | reference of the trim units, about 20 uA, scaled from the core's I0 |
+| itr | badge_core (NMOS drain, sinks) | badge_trim (PMOS diode from vdd) | reference of the trim units: 17.5 uA fixed (ibc) plus 0.1875 Ib(1+x) from CTL's gnp (S1's tail master), so the trim's step falls with the gain (review G2): 33.4 uA at x = +0.7, 26.8 uA at 0, 20.8 uA at -0.7 (op bench's opset line, `signoff sim signoff/badge.toml op --corner tt`) |
 | bias_ok | badge_bias | logic | 1.8 V CMOS, driven by an inverter; 1 once the mirrored reference current flows |
 
 ## Digital (1.8 V CMOS; every block buffers each digital input with its own inverter)
@@ -66,7 +66,8 @@ with no ideal element inside the IP.
 badge_trim: code c gives a current (2c - 63)*Iu into tp and the same out of tm
 (63 unit pairs in six binary groups, each group one device with m = 2^k, each a
 matched source and sink steered to one side or the other), so it carries no
-common-mode current. tp goes to o2p, tm to o2m. Iu = itr/64 nominally.
+common-mode current. tp goes to o2p, tm to o2m. Iu = 0.86 itr/64 (0.45 uA at
+x = +0.7, tt).
 
 Polarity: every block is non-inverting from its p input to its p output:
 o2p - o2m = +A_core (gp - gm); outp - outm = +A_out (inp - inm) for badge_out
