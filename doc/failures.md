@@ -441,7 +441,9 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     bench (`signoff sim signoff/badge.toml cal --corner tt --samples 10 --at
     fclk=20e6 --at vcal=5e-3`): offset_x0 0.4-92.1 mV, offset_xm07
     2.1-107.0 mV (sample 8), offset 1.6-11.3 mV, cal_time 1.576 us; span
-    309.3 mV at ss_cold, 323.4 mV at ff_cold; thd_end_codes 0.90 % at
+    332.1 mV at tt, 309.3 at ss_cold, 314.6 at ss_hot, 323.4 at ff_cold
+    (trim_dnl at most 0.106 LSB); startup 576 ns ss_hot, 498 ns ss_cold;
+    thd_end_codes 0.90 % at
     ff_cold; stability 71.1 deg at ff_cold; bandwidth 163.6 MHz at ss_hot;
     model_agreement 0.20 dB at tt. mismatch_op 25.1 uA at ss_cold (sample
     10, S1's diode: note 74). Cause of the miss: the
