@@ -267,3 +267,5 @@ Open items (signoff/pending of the tree that generated this document): rows not 
 - `badge:spec:offset_xm07`: open: at most 25 mV asked; 113.7 mV at tt, 159.3 at ss_cold, 91.5 at ss_hot, 115.3 at ff_cold, 7-8 of 10 samples over at each corner (CI run of 6cc7453); the same cause as offset_x0; three attempts, failure notes 71-73 (best 103.2 mV at tt against 113.9 mV on the same draws, note 73)
 - `mismatch_draws`: open: the fixed seeds deal the draws in the extracted netlist's device order, so any change to the drawn core deals new draws (failure note 74); with such new draws mismatch_op fell to 25.1 uA (trim reference change, note 73) and 22.1 uA (CTL followers, note 81) at ss_cold against 30 uA, and the diode current error with mismatch to 47.6 %: mismatch_op is met on one set of 10 draws, not with margin over the spread; not mended yet
 - `crossings:spec:gain_law`: open: the gain law misses at the crossing ff_hot_lowv (ff devices, low poly, 125 C, 1.7 V): 1.82 dB against 1.5 dB (ac bench, `make crossings` on commit 8437635, whose netlists and benches it ran unchanged; doc/crossings.md); 1.01-1.16 dB at the other three crossings and 1.02-1.16 dB at the four corners; the crossings run outside CI; no attempt yet
+- `op_gmin_stepping`: open: tool: the start-up file that signoff writes sets ngbehavior=hsa, under which every operating point of the whole IP, even from a converged solution, falls back to gmin stepping (the main cost of the op, trim, model and ac benches; noopiter and itl2 of 3 or 5 hung in scratch runs); a scratch run without the setting converged directly but moved the trim bench's code-0 offset from -338.798 to -340.181 mV; left as signoff sets it (failure note 90)
+- `stab_v12_reading`: open: the stab bench reads v12's overshoot against a final value that is still rising between 200 and 300 ns (3.8 mV of its 19.9 mV step at tt), so that loose bound is looser still; its replica-loop probe reads the extracted core's net name xs2_rt, so a --schematic run of stab fails; not mended yet

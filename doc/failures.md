@@ -434,7 +434,8 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     mismatch_op 34.0 uA). Startup 659.8 ns at ss_hot (nref at x = -0.7, itr
     14 uA there). Dropped.
 73. **Offset at low gain, attempt 3 (rows unmet; built on branch trimlaw,
-    not merged).** itr = 17.5 uA
+    commit 4031fc1, kept in the main history by a merge that takes none of
+    its changes; not merged).** itr = 17.5 uA
     (7 units of ibc) + 0.1875 Ib(1+x) (2 x 1.5/0.5 on gnp): 33.4, 26.8,
     20.8 uA at x = +0.7, 0, -0.7 (offset bench, tt, mean of 10 samples), so
     the trim's step falls to 0.62 of its +0.7 value at -0.7 from the
