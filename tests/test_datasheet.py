@@ -293,30 +293,26 @@ def test_a_figure_printed_with_two_values_fails_only_when_asked_for():
 OTHER = "fedcba9876543210fedcba9876543210fedcba98"
 
 
-def test_curves_of_a_dirty_tree_are_refused(tmp_path, capsys):
+def edited_case(tmp_path, name, pattern, replacement):
+    """A copy of the case with one source file (curves/RUN or run/SOURCE) edited."""
     case = copy_case(tmp_path)
-    path = case / "curves" / "RUN"
-    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
+    path = case / name
+    path.write_text(re.sub(pattern, replacement, path.read_text()))
+    return case
+
+
+@pytest.mark.parametrize("name, pattern, replacement, message", [
+    ("curves/RUN", "tree=clean", "tree=dirty", "curves run was made on a dirty tree"),
+    ("curves/RUN", r"commit=\w+", f"commit={OTHER}",
+     "the curves run is of commit fedcba9, the sign-off run of commit 0123456"),
+    ("run/SOURCE", "tree=clean", "tree=dirty", "sign-off run was made on a dirty tree"),
+])
+def test_sources_not_of_one_clean_commit_are_refused(tmp_path, capsys, name, pattern, replacement, message):
+    case = edited_case(tmp_path, name, pattern, replacement)
     assert datasheet.main(args(tmp_path, case)) == 1
     err = capsys.readouterr().err
-    assert "refused" in err and "curves run was made on a dirty tree" in err
+    assert "refused" in err and message in err
     assert not (tmp_path / "doc" / "datasheet.md").exists()
-
-
-def test_curves_of_another_commit_are_refused(tmp_path, capsys):
-    case = copy_case(tmp_path)
-    path = case / "curves" / "RUN"
-    path.write_text(re.sub(r"commit=\w+", f"commit={OTHER}", path.read_text()))
-    assert datasheet.main(args(tmp_path, case)) == 1
-    assert "the curves run is of commit fedcba9, the sign-off run of commit 0123456" in capsys.readouterr().err
-
-
-def test_a_run_of_a_dirty_tree_is_refused(tmp_path, capsys):
-    case = copy_case(tmp_path)
-    path = case / "run" / "SOURCE"
-    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
-    assert datasheet.main(args(tmp_path, case)) == 1
-    assert "sign-off run was made on a dirty tree" in capsys.readouterr().err
 
 
 def test_a_run_name_of_another_commit_is_refused(tmp_path, capsys):
@@ -344,8 +340,6 @@ def test_a_missing_or_garbled_source_fails(tmp_path, capsys, text):
 
 
 def test_a_draft_of_a_dirty_tree_is_written_and_says_so(tmp_path, capsys):
-    case = copy_case(tmp_path)
-    path = case / "curves" / "RUN"
-    path.write_text(path.read_text().replace("tree=clean", "tree=dirty"))
+    case = edited_case(tmp_path, "curves/RUN", "tree=clean", "tree=dirty")
     assert datasheet.main(args(tmp_path, case, draft=True)) == 0
     assert "DRAFT: not from one clean commit" in capsys.readouterr().err

@@ -95,7 +95,26 @@ def test_net_names_agree():
 
 # ---- the DC sweep over the settings: its sources and its raw file ----
 
-RAW = (CASES / "op_sweep_small.raw").read_text()
+# A raw file of two points and two saved quantities, in the layout of ngspice's
+# ASCII raw files (set filetype=ascii, write), written here for these tests.
+RAW = """\
+Title: * op bench: operating points
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\ti(@m.xdut.xip.xout.xm1.msky130_fd_pr__nfet_01v8_lvt[id])\tcurrent
+\t2\ti(vrsense)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.250000000000000e-03
+\t-2.000000000000000e-05
+ 1\t1.000000000000000e+00
+\t-7.500000000000000e-04
+\t-1.900000000000000e-05
+"""
 
 
 def test_raw_file_read_by_name_and_point():
