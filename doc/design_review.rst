@@ -403,7 +403,7 @@ of the drawn and modelled IP".
      - tests/test_datasheet.py (seven cases of refusal and one of the same
        commit)
      - Datasheet, plots and records regenerated from the CI run of commit
-       6cc7453 and curves of the same clean commit: done.
+       d1aebdc and curves of the same clean commit: done.
    * - G6
      - CI cost too much for a smaller or slower machine: 671 CPU-minutes on
        another machine of this kind.
@@ -416,9 +416,10 @@ of the drawn and modelled IP".
        steps; .ci/run prints each bench's summed simulation time and the total
        (scripts/sim_time.py, tests).
      - .ci/run's printed total (scripts/sim_time.py on the run folders)
-     - 10119.6 s summed in the CI run of commit 6cc7453 against 17101 s for the
-       sign-off run of 2c0448b on the same machine: 59 %, against the 18 %
-       asked: missed, pending (ci_time).
+     - 7983.6 s summed in the CI run of d1aebdc (8934.0 and 10119.6 s in
+       those of d2f47bb and 6cc7453) against 17101 s for the sign-off run of
+       2c0448b on the same machine: 47-59 %, against the 18 % asked: missed,
+       pending (ci_time).
    * - G7
      - The budgets left open stayed open with no attempt: trim span against 3.5
        sigma, saturation margin with mismatch, diode current error with

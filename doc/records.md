@@ -9,9 +9,9 @@ recorded as they came.
 
 ## Gain against x in 0.01 steps (model)
 
-- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
-- status: ran, 1.3 s
+- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
+- status: ran, 1.0 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
@@ -23,9 +23,9 @@ recorded as they came.
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
-- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
-- status: ran, 8.5 s
+- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
+- status: ran, 8.0 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,9 @@ recorded as they came.
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
-- command: `scripts/records.py /tmp/ci/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci/main/build/signoff/badge`; commit 6cc7453, 2026-12-23 22:53 UTC
-- status: ran, 134.2 s
+- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
+- status: ran, 108.6 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
