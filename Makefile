@@ -23,7 +23,7 @@ all: ac
 include rtl/logic.mk
 include model/model.mk
 
-ac: logic
+ac: logic model layout
 	$(SIGNOFF) sim signoff/badge.toml ac --corner tt
 	@grep -h '^acpt' build/signoff/badge.sim.ac/spec/ac/tt/run.log | sed 's/^acpt /  /'
 
@@ -40,7 +40,7 @@ test: logic model pytest logic-bench
 pytest: gmid
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic model
+signoff: logic model layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
