@@ -114,8 +114,8 @@ NOT_COVERED = [
     "recovery and the settling of a gain step are not measured.",
     "The model is judged against the transistors on gain against x alone (model_agreement); no row judges its "
     "poles, limiting or offset terms.",
-    "Crossings outside the four corners (ff at 125 C and 1.7 V, poly opposite to the transistors) are run outside "
-    "CI by make crossings and are not in this document.",
+    "Crossings outside the five corners (poly opposite to the transistors: ss with low poly, ff with high) are run "
+    "outside CI by make crossings and are not in this document.",
     "No ESD protection, pads or package are part of the IP; area is the drawn core's bounding box alone.",
     "A second output range (a long-range radar mode) is not built.",
 ]

@@ -39,7 +39,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import law  # noqa: E402
 from postlib import BadInput  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 OSDI = ROOT / "build" / "model" / "badge_vga.osdi"
 DECKS = ROOT / "benches" / "records"
 F_TONE = 20e6
