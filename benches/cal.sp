@@ -34,6 +34,10 @@
 * 0.05 ns of the same runs of the former deck (sign-off run of 2c0448b on
 * this machine), every code alike; 20 ns against 5 ns, within 0.012 mV over
 * the 10 samples at tt (the second review's cases too), 13 % less time.
+* The comparator is clocked on the search's 6 decision edges alone (the
+* logic's cmpen, review H4): 2472 time points a run at tt against 3435 (means
+* of the 10 samples), and 596 s of one core against 945 s for the 30 runs at
+* tt (failure note 94).
 .include ../netlist/badge.spice
 .include ../rtl/badge_cal_logic.spice
 .include include/fixture.sp
@@ -66,7 +70,7 @@ Ren fx_en en 50
 * the logic, driving the IP's digital inputs through 200 ohm
 * recalibration and a forced code are not used here: recal, force_en and the
 * forced code tied low; the read port (lc0..lc5) is left open
-Xlogic clk en bias_ok cmp 0 0 0 0 0 0 0 0 lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done
+Xlogic clk en bias_ok cmp 0 0 0 0 0 0 0 0 lt0 lt1 lt2 lt3 lt4 lt5 lcal lcmpen cal_done
 + lc0 lc1 lc2 lc3 lc4 lc5 badge_cal_logic
 Rt0 lt0 t0 200
 Rt1 lt1 t1 200
@@ -75,8 +79,9 @@ Rt3 lt3 t3 200
 Rt4 lt4 t4 200
 Rt5 lt5 t5 200
 Rcal lcal cal 200
+Rcmpen lcmpen cmpen 200
 Cdone cal_done 0 10f
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 save v(fx_fclk) v(outp) v(outm) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

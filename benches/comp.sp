@@ -1,5 +1,5 @@
 BADGE comp bench: badge_comp offset and decision delay
-* badge_comp alone, cal = 1, clk 20 MHz with 0.2 ns edges through 50 ohm.
+* badge_comp alone, cmpen = 1 (clocked on every edge), clk 20 MHz with 0.2 ns edges through 50 ohm.
 * Each input comes from a source through 500 ohm (about badge_out's output
 * resistance) with the 0.4 pF pin load, CM 0.9 V.
 * Run 1: a differential ramp from -10 mV to +10 mV over 40 clock cycles
@@ -25,11 +25,11 @@ BADGE comp bench: badge_comp offset and decision delay
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* clock and cal through 50 ohm, 0.2 ns edges
+* clock and cmpen through 50 ohm, 0.2 ns edges
 Vclk clks 0 PULSE(0 {vdd} {tdel} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 Rclk clks clk 50
-Vcal cals 0 {vdd}
-Rcal cals cal 50
+Vcmpen cmpens 0 {vdd}
+Rcmpen cmpens cmpen 50
 
 * differential drive: run 1 ramps, run 2 toggles about the found offset.
 * d1 starts at -10 mV for 4 cycles, then ramps to +10 mV over 40 cycles,
@@ -43,7 +43,7 @@ Rsm sm inm 500
 Clp inp 0 0.4p
 Clm inm 0 0.4p
 
-Xdut vdd vss inp inm clk cal cmp badge_comp
+Xdut vdd vss inp inm clk cmpen cmp badge_comp
 * the logic's input and wiring
 Ccmp cmp 0 20f
 

@@ -42,7 +42,12 @@ Case kinds (times in ns after en rises; en rises at 110 ns; bias_ok rises
            the release, with a right code.
 Every case also counts as a failure any digital output of the logic that
 stays at the bridges' unknown level (vdd/2) for more than 0.5 ns after en
-first rises. A row's `at` (wait, search or done) says in which state its
+first rises. cmpen, the comparator's clock enable, gates badge_comp's clock
+(the model's comparator is continuous and does not use it), so it is judged
+by its timing: it rises and falls only while clk is low (a fall when en drops
+excepted), is high at a rising clk edge only with cal high, and in each
+calibration is high at exactly the 6 decision edges, the 11th, 9th, ..., 1st
+before cal_done's edge. A row's `at` (wait, search or done) says in which state its
 event must land; a row whose events land elsewhere, or within 2 ns of a
 rising clk edge, is an error of the table, not a failure.
 
@@ -74,7 +79,7 @@ MID = 32
 BUDGET_NS = 2000.0      # cal_done within 2 us of en (and of a recal request)
 DV = 1e-5               # V, the small vos of the scale sweep
 RUN_TIMEOUT_S = 120     # a missing .vvp makes ngspice hang
-DIGITAL = ["cal", "cal_done"] + [f"t{k}" for k in range(6)] + [f"c{k}" for k in range(6)]
+DIGITAL = ["cal", "cmpen", "cal_done"] + [f"t{k}" for k in range(6)] + [f"c{k}" for k in range(6)]
 
 KINDS = {
     "search": set(),
@@ -321,7 +326,7 @@ def tran_deck(case, vos, ev, exp, subckt):
     for k in range(6):
         lines.append(f"Vf{k} f{k} 0 {pwl(code_bit_events(ev['force_code'], k))}")
     lines += [
-        "Xlogic clk en bias_ok cmp recal force_en f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5 cal cal_done",
+        "Xlogic clk en bias_ok cmp recal force_en f0 f1 f2 f3 f4 f5 t0 t1 t2 t3 t4 t5 cal cmpen cal_done",
         "+ c0 c1 c2 c3 c4 c5 badge_cal_logic",
         "N1 inp inm outp outm vocm ctlp ctln cal t5 t4 t3 t2 t1 t0 cmp vdd 0 vgamod",
         f".model vgamod badge_vga vos={vos:.9e}",
@@ -566,7 +571,30 @@ def check_calibration(res, w, exp, nul, t_from, t_trigger, n_edges, t_limit_from
                   f"limit {BUDGET_NS / 1e3:.1f} us")
     code = w.code("t", t_done + 2.0)
     res.check(abs(code - nul) <= 1, f"{label}: code {code}, the model's null code {nul}")
+    # the comparator clocked on the search's 6 decision edges alone
+    after = [e for e in edges if t_trigger < e <= t_done]
+    clocked = [k + 1 for k, e in enumerate(after) if w.bit("cmpen", e)]
+    want = [n_edges - 11 + 2 * i for i in range(6)]
+    res.check(clocked == want, f"{label}: cmpen high at edges {clocked} after the trigger, "
+              f"want {want}")
     return t_done, code
+
+
+def check_cmpen(res, w, exp):
+    """cmpen changes only while clk is low (a fall within 3 ns of en's drop
+    excepted) and is high at a rising clk edge only while cal is high."""
+    drops = [exp["drop"]] if "drop" in exp else []
+    bad = []
+    for rising in (True, False):
+        for t in w.crossings("cmpen", rising):
+            if not rising and any(0.0 <= t - d <= 3.0 for d in drops):
+                continue
+            if w.bit("clk", t):
+                bad.append(f"cmpen {'rises' if rising else 'falls'} at {t:.1f} ns with clk high")
+    for e in exp["edges"]:
+        if e < exp["stop"] and w.bit("cmpen", e) and not w.bit("cal", e):
+            bad.append(f"cmpen high with cal low at the clk edge at {e:.1f} ns")
+    res.check(not bad, bad[0] if bad else "")
 
 
 def check_unknown(res, w, after):
@@ -584,6 +612,7 @@ def judge(case, exp, w, dc, lsb_out):
     stop = exp["stop"]
     en = exp["en"][0]
     check_unknown(res, w, en + 1.0)
+    check_cmpen(res, w, exp)
     # cal rises at the 3rd edge after en.
     cal_rises = [t for t in w.crossings("cal") if t > en]
     if res.check(bool(cal_rises), "cal never rises"):
@@ -601,6 +630,8 @@ def judge(case, exp, w, dc, lsb_out):
                or (t > t_cal and not w.bit("cal", t))]
         res.check(not bad, f"without bias_ok: trim {w.code('t', bad[0])}, read port "
                   f"{w.code('c', bad[0])} or cal low at {bad[0]:.1f} ns" if bad else "")
+        rises = w.crossings("cmpen")
+        res.check(not rises, f"without bias_ok: cmpen rose at {rises[0]:.1f} ns" if rises else "")
         return res
 
     bias = exp["bias"][0]

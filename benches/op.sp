@@ -26,5 +26,5 @@ Rt2 fx_t2 t2 50
 Rt3 fx_t3 t3 50
 Rt4 fx_t4 t4 50
 Rt5 fx_t5 t5 50
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .end

@@ -16,7 +16,7 @@ Ven fx_en 0 pwl(0 0 150n 0 150.2n {vdd})
 Ren fx_en en 50
 .include include/idle.sp
 .include include/trim_mid.sp
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 save i(vdd) v(vdd) v(outp) v(outm)

@@ -56,7 +56,7 @@ Vf3 f3 0 pwl(0 0 3400n 0 3400.2n {vdd})
 Vf4 f4 0 pwl(0 0 3400n 0 3400.2n {vdd} 3660n {vdd} 3660.2n 0)
 Vf5 f5 0 pwl(0 0 3660n 0 3660.2n {vdd})
 * the logic, driving the IP's digital inputs through 200 ohm; read port lc0..lc5
-Xlogic clk en bias_ok cmp recal force_en f0 f1 f2 f3 f4 f5 lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done
+Xlogic clk en bias_ok cmp recal force_en f0 f1 f2 f3 f4 f5 lt0 lt1 lt2 lt3 lt4 lt5 lcal lcmpen cal_done
 + lc0 lc1 lc2 lc3 lc4 lc5 badge_cal_logic
 Rt0 lt0 t0 200
 Rt1 lt1 t1 200
@@ -65,8 +65,9 @@ Rt3 lt3 t3 200
 Rt4 lt4 t4 200
 Rt5 lt5 t5 200
 Rcal lcal cal 200
+Rcmpen lcmpen cmpen 200
 Cdone cal_done 0 10f
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 save v(outp) v(outm) v(cal_done) v(recal) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5)

@@ -68,7 +68,7 @@ Clm1 outm1 0 0.4p
 Vinj1 pg1 cmo1 dc 0 ac 1
 * S2's replica loop: current step into gpt (a net of the extracted core)
 Igpt1 0 x1.xcore.gpt pwl(0 0 200n 0 200.2n 1.7u)
-X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln1 iref1 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp1 ok1 cmo1 pg1 badge_loops
+X1 vdd 0 inp1 inm1 outp1 outm1 vocm1 ctlp1 ctln1 iref1 en clk cal cmpen fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp1 ok1 cmo1 pg1 badge_loops
 
 * copy 2: shunt current injection into cmo, the break closed by a 0 V source
 Fref2 0 iref2 Vrsense 1
@@ -80,7 +80,7 @@ Clp2 outp2 0 0.4p
 Clm2 outm2 0 0.4p
 Vinj2 pg2 cmo2 dc 0
 Iinj2 0 cmo2 dc 0 ac 1
-X2 vdd 0 inp2 inm2 outp2 outm2 vocm2 ctlp2 ctln2 iref2 en clk cal fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp2 ok2 cmo2 pg2 badge_loops
+X2 vdd 0 inp2 inm2 outp2 outm2 vocm2 ctlp2 ctln2 iref2 en clk cal cmpen fx_lo fx_lo fx_lo fx_lo fx_lo fx_hi cmp2 ok2 cmo2 pg2 badge_loops
 
 .control
 set noaskquit

@@ -35,7 +35,7 @@ Ven fx_en 0 dc {vdd} pwl(0 0 200n 0 200.2n {vdd} 1200n {vdd} 1200.2n 0 1400n 0 1
 Ren fx_en en 50
 .include include/idle.sp
 .include include/trim_mid.sp
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 set wr_singlescale

@@ -19,9 +19,12 @@ set async_in [get_ports {en bias_ok recal force_en force_code[*]}]
 set_max_delay $period -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 
-# Outputs drive badge's input inverters (trim, cal) or the chip's logic
-# (cal_done, the read port code); they settle well within a cycle.
-set outs [get_ports {trim[*] cal cal_done code[*]}]
+# Outputs drive badge's input inverters (trim, cal, cmpen) or the chip's logic
+# (cal_done, the read port code); they settle well within a cycle. cmpen comes
+# from a falling-edge flop and gates badge_comp's clock: timed against the next
+# rising edge with these delays, it settles a quarter period before that edge,
+# while clk is still low.
+set outs [get_ports {trim[*] cal cmpen cal_done code[*]}]
 set_output_delay -clock clk -max [expr {0.25 * $period}] $outs
 set_output_delay -clock clk -min 0.0 $outs
 

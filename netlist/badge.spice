@@ -1,6 +1,8 @@
 * badge: the analog top of BADGE, a self-calibrating variable-gain amplifier.
-* Ports as the architecture's port table; t0..t5, cal, cmp and bias_ok go to
-* the calibration logic (rtl/badge_cal.sv). Each block buffers its own digital
+* Ports as the architecture's port table; t0..t5, cal, cmpen, cmp and bias_ok
+* go to the calibration logic (rtl/badge_cal.sv). cal opens the inputs for the
+* whole calibration; cmpen, the comparator's clock enable, is high over each
+* search step's decision edge alone. Each block buffers its own digital
 * inputs. outp - outm = +A(x) (inp - inm).
 .include badge_bias.spice
 .include badge_insw.spice
@@ -8,14 +10,14 @@
 .include badge_trim.spice
 .include badge_out.spice
 .include badge_comp.spice
-.subckt badge vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+.subckt badge vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok
 * OUT's common-mode loop closes here, on one net (cmo): badge_loops keeps its
 * two ends apart so that the stab bench can open it with no element inside.
-Xip vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok cmo cmo badge_loops
+Xip vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok cmo cmo badge_loops
 .ends badge
 
 * Every block of badge, with OUT's CMFB output (cmo) and load gates (pg) apart.
-.subckt badge_loops vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok cmo pg
+.subckt badge_loops vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok cmo pg
 * bias: iref mirror, en, the 1.2 V and 1.0 V levels, bias_ok
 Xbias vdd vss iref en bias_ok ibc ibo v12 v10 badge_bias
 * input switches: series gates open and S1's gates tied to v10 during cal
@@ -26,6 +28,6 @@ Xcore vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm badge_core
 Xtrim vdd vss itr t0 t1 t2 t3 t4 t5 o2p o2m badge_trim
 * fixed-gain output stage; its CMFB output cmo drives the load gates pg
 Xout vdd vss o2p o2m outp outm vocm ibo cmo pg badge_out
-* RC prefilter, StrongARM and SR latch, used during cal only
-Xcomp vdd vss outp outm clk cal cmp badge_comp
+* RC prefilter, StrongARM and SR latch, clocked on the search's decision edges only
+Xcomp vdd vss outp outm clk cmpen cmp badge_comp
 .ends badge_loops

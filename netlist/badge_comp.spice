@@ -3,15 +3,19 @@
 * inp/inm (outp/outm of badge_out, CM 0.9 V, 0.4 pF each) -> RC low-pass of
 * about 15 MHz a side -> StrongARM latch -> inverters -> NOR SR latch ->
 * inverter -> cmp.
-* The latch evaluates while ck = clk AND cal is high and resets while it is
-* low; with cal = 0 it is held in reset and draws no current (no static path:
-* the tail is off and every reset device only charges nodes to vdd).
+* The latch evaluates while ck = clk AND cmpen is high and resets while it is
+* low. cmpen, the logic's comparator clock enable, is high over a search
+* step's decision edge alone (6 evaluations a calibration, none in the wait or
+* in signal mode) and changes only while clk is low, so ck is whole clock
+* phases. With cmpen = 0 the latch is held in reset and draws no current (no
+* static path: the tail is off and every reset device only charges nodes to
+* vdd).
 * cmp = 1 when the filtered inp > inm; it changes only on a decision and holds
 * through the reset phase (the SR latch sees 0/0 then).
 * Polarity: M1 (gate fp, filtered inp) discharges node pn, which pulls xm down
 * first; xm = 0 sets the SR latch (q = 1) and cmp = q.
 *
-.subckt badge_comp vdd vss inp inm clk cal cmp
+.subckt badge_comp vdd vss inp inm clk cmpen cmp
 *
 * --- Input low-pass: R = 40 kohm a side; C = 85 fF MIM to vss + 30 fF MIM
 * to ck + the pair's gate (about 60 fF in reset, 240 fF while it evaluates):
@@ -31,18 +35,18 @@ XCfm fm vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 XCkp fp ck sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 XCkm fm ck sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 *
-* --- Clock gating: clk and cal each buffered by an own inverter (the pins see
-* one small gate), ck = NOR(clkb, calb) = clk AND cal, then two inverters to
+* --- Clock gating: clk and cmpen each buffered by an own inverter (the pins
+* see one small gate), ck = NOR(clkb, enb) = clk AND cmpen, then two inverters to
 * drive the tail, the four reset gates and the two 30 fF kickback
 * cancellation capacitors (about 100 fF).
 XMic1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMic1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMic2n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMic2p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMic2n enb cmpen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMic2p enb cmpen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * NOR2: parallel NMOS, series PMOS (2x wider to match the pull-up).
 XMnor1 ck1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnor2 ck1 calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnor3 nor_s calb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMnor2 ck1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnor3 nor_s enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMnor4 ck1 clkb nor_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMcb1n ck2 ck1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcb1p ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,7 +7,7 @@
 //                    cal = 0, cal_done = 0, every synchroniser cleared); the
 //                    logic leaves reset only once en has passed a two-flop
 //                    synchroniser (synchronous release).
-//   en synchronised: cal = 1 (inputs opened, comparator clocked).
+//   en synchronised: cal = 1 (inputs opened; the comparator stays in reset).
 //   wait           : bias_ok (two-flop synchroniser) high, then 16 cycles
 //                    with it high; a low bias_ok restarts the count.
 //   SAR            : 6 steps, MSB first, 2 cycles a step. At a step's first
@@ -16,6 +16,9 @@
 //                    is read: cmp = 1 (output still positive with the trial)
 //                    clears the bit, cmp = 0 keeps it. A low bias_ok here
 //                    restarts the wait from mid-scale.
+//                    cmpen, the comparator's clock enable, is high over the
+//                    decision edge alone (see below): badge_comp evaluates
+//                    while clk AND cmpen, 6 times a search.
 //   done           : cal = 0, cal_done = 1, code held until en falls or a
 //                    recalibration is requested.
 // cal_done is only reached through the SAR, which only starts after bias_ok
@@ -48,6 +51,23 @@
 // already measures the present offset, and its code is fresh. recal held high
 // requests one calibration, not one after another; it must fall and rise again.
 //
+// Comparator clock enable, cmpen: badge_comp's StrongARM evaluates while
+// clk AND cmpen is high and is held in reset (no current) while it is low, so
+// it is clocked on the 6 decision edges of a search alone, not on the wait's
+// 16 cycles or the steps' first edges, whose decisions were never read
+// (review H4: most of the cal bench's time points were those). cmpen is
+// decide copied on the falling clk edge: high from the falling edge before a
+// step's decision edge to the falling edge after it. It changes only while clk
+// is low, so clk AND cmpen is one whole high phase and never a runt pulse; en
+// low clears it at once (that can only cut a phase short). Before each
+// decision the latch has been in reset since the previous one (at least the
+// step's first cycle, more than the 25 ns its 20 fF nodes need), and the RC
+// prefilter has had the whole cycle from the trial code (set at the step's
+// first edge) to the decision edge, as before, now with no decision at that
+// first edge: the latch's gates no longer load the filter there (tau 14 ns
+// while it evaluates, 7 ns in reset), so it settles closer to the trial
+// code's output (failure note 94).
+//
 // Time from en at 20 MHz, bias_ok 300 ns after en: about 0.3 us + 2 cycles of
 // synchroniser + 16 + 12 cycles = about 1.8 us (limit 2 us). From a rising
 // recal in the done state: 3 cycles (synchroniser and edge) + 16 + 12 =
@@ -65,6 +85,7 @@ module badge_cal (
     input  logic [5:0] force_code,  // forced trim code, quasi-static; asynchronous
     output logic [5:0] trim,        // t5 (MSB) .. t0; a higher code raises outp - outm
     output logic       cal,         // 1 while calibrating
+    output logic       cmpen,       // comparator clock enable: high over a decision edge
     output logic       cal_done,    // 1 once the code is held
     output logic [5:0] code         // read port: the searched, then held, code
 );
@@ -122,7 +143,7 @@ module badge_cal (
     logic [1:0] state;
     logic [3:0] wait_cnt;   // cycles of synchronised bias_ok
     logic [5:0] trial;      // one-hot: the bit under trial
-    logic       decide;     // 1 during the comparator's cycle of a step
+    logic       decide;     // 1 in the cycle before a step's decision edge
 
     // Code after reading the comparator on the current trial bit.
     logic [5:0] resolved;
@@ -193,6 +214,15 @@ module badge_cal (
                 end
             endcase
         end
+    end
+
+    // The comparator's clock enable (see the header): decide, one half cycle
+    // later, so that it rises and falls only while clk is low.
+    always_ff @(negedge clk or negedge en) begin
+        if (!en)
+            cmpen <= 1'b0;
+        else
+            cmpen <= decide;
     end
 
 endmodule

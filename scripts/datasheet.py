@@ -92,7 +92,7 @@ PINS = [
     ("force_en, force_code[5:0]", "in", "1.8 V CMOS", "test: while force_en is high the trim takes force_code; released, the held code returns"),
     ("code[5:0]", "out", "1.8 V CMOS", "read port: the trim code held (searched code during a search; the held code while forced)"),
 ]
-INTERNAL = ["t0", "t1", "t2", "t3", "t4", "t5", "cal", "cmp", "bias_ok"]
+INTERNAL = ["t0", "t1", "t2", "t3", "t4", "t5", "cal", "cmpen", "cmp", "bias_ok"]
 LOGIC_PINS = ["cal_done", "recal", "force_en", "force_code[5:0]", "code[5:0]"]
 
 DIAGRAM = """\
@@ -923,7 +923,7 @@ def build(args):
             out.append([f"{x:+.1f}" if x else "0", fmt(ac_figures[f"gain_{tag}_db"]), fmt(f["in_nv"], 3), fmt(f["in_uv"], 3),
                         fmt(f["out_nv"], 3), fmt(f["out_uv"], 3)])
         text = ("**An estimate**: ngspice has no periodic noise analysis and its devices are silent in transient, "
-                "so these are .noise figures of signal mode (cal = 0, the comparator's clock gated off) about the "
+                "so these are .noise figures of signal mode (cal = 0 and cmpen = 0, the comparator held in reset) about the "
                 "operating point, at tt, on the whole IP (transistors, extracted core). The source's 100 ohm a side "
                 "are made noiseless, so the figures are the IP's own noise; the 200 ohm would add 1.8 nV/rtHz. "
                 f"Band {NOISE_BAND} (the specification's smallest bandwidth); density at {NOISE_SPOT}. "

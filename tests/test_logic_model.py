@@ -228,6 +228,39 @@ def test_judge_catches_swapped_bits(real_run):
     assert any("read port" in f for f in res.fails)
 
 
+def shifted(data, name, delay_s):
+    """A copy of data with signal name delayed by delay_s."""
+    out = copy.deepcopy(data)
+    w = lm.Wave(data)
+    out[name] = [w.value(name, max(0.0, (x - delay_s) * 1e9)) for x in data["time"]]
+    return out
+
+
+def test_judge_real_run_clocks_six_decisions(real_run):
+    case, exp, data, dc_pos, dc_neg, lsb_out = real_run
+    w = lm.Wave(data)
+    # cmpen rises 6 times, each about 0.8 ns after a falling clk edge
+    rises = w.crossings("cmpen")
+    assert len(rises) == 6
+    assert all(not w.bit("clk", t) and w.bit("clk", t - 2.0) for t in rises)
+
+
+def test_judge_catches_cmpen_a_period_late(real_run):
+    case, exp, data, dc_pos, dc_neg, lsb_out = real_run
+    late = shifted(data, "cmpen", 1e-6 / case["fclk"])
+    res = lm.judge(case, exp, lm.Wave(late), dc_pos, lsb_out)
+    assert any("cmpen high at edges [20, 22, 24, 26, 28, 30]" in f for f in res.fails)
+
+
+def test_judge_catches_cmpen_changing_with_clk_high(real_run):
+    # cmpen half a period late (decide itself, from the rising edge): the
+    # gated clock would be cut into runt pulses
+    case, exp, data, dc_pos, dc_neg, lsb_out = real_run
+    half = shifted(data, "cmpen", 0.5e-6 / case["fclk"])
+    res = lm.judge(case, exp, lm.Wave(half), dc_pos, lsb_out)
+    assert any("with clk high" in f for f in res.fails)
+
+
 def test_judge_catches_an_unknown_output(real_run):
     case, exp, data, dc_pos, dc_neg, lsb_out = real_run
     bad = copy.deepcopy(data)

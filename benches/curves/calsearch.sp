@@ -28,7 +28,7 @@ Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
 Rclk fx_clk clk 50
 Ven fx_en 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren fx_en en 50
-Xlogic clk en bias_ok cmp 0 0 0 0 0 0 0 0 lt0 lt1 lt2 lt3 lt4 lt5 lcal cal_done
+Xlogic clk en bias_ok cmp 0 0 0 0 0 0 0 0 lt0 lt1 lt2 lt3 lt4 lt5 lcal lcmpen cal_done
 + lc0 lc1 lc2 lc3 lc4 lc5 badge_cal_logic
 Rt0 lt0 t0 200
 Rt1 lt1 t1 200
@@ -37,8 +37,9 @@ Rt3 lt3 t3 200
 Rt4 lt4 t4 200
 Rt5 lt5 t5 200
 Rcal lcal cal 200
+Rcmpen lcmpen cmpen 200
 Cdone cal_done 0 10f
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 set wr_singlescale

@@ -2,7 +2,7 @@
 * and +0.7, from .noise (not a sign-off bench: no row reads it; make
 * datasheet-curves runs it at tt). An estimate: ngspice has no periodic noise
 * analysis and its devices are silent in transient, so this is the small-signal
-* noise of signal mode (cal = 0, the comparator's clock gated off), about the
+* noise of signal mode (cal = 0 and cmpen = 0, the comparator held in reset), about the
 * operating point. Circuit and surroundings as the ac bench's, except that the
 * source is one AC source split by two ideal halves (bench parts, outside the
 * IP) and its 100 ohm a side are made noiseless (noisy=0): the figures are the
@@ -33,7 +33,7 @@ Rim fx_im inm 100 noisy=0
 .include ../include/ctl.sp
 .include ../include/drive_static.sp
 .include ../include/trim_mid.sp
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 * the poly check: res_high_po from pk to ground, fed from Vpk through 1 Tohm
 * with no noise, so v(pk) carries the resistor's own noise alone
 Vpk fx_pk 0 dc 0 ac 1

@@ -23,7 +23,7 @@ Rim fx_im inm 100
 .include ../include/ctl.sp
 .include ../include/drive_static.sp
 .include ../include/trim_mid.sp
-Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok badge
+Xdut vdd 0 inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok badge
 .control
 set noaskquit
 save outp outm fx_ip fx_im

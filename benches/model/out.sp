@@ -1,5 +1,5 @@
 * model bench, OUT block: badge_out loaded by 0.4 pF a side and by badge_comp
-* (idle, cal = 0: its RC prefilter on the outputs), as in the IP.
+* (idle, cmpen = 0: its RC prefilter on the outputs), as in the IP.
 * Input CM {vin_cm} (S2's output CM, from the core block), driven through
 * 1 kohm and 60 fF a side (S2's output, about 1/gm of its diode); the gain and
 * pole are read at OUT's own pins, out over in. ibo follows 1/R of the kit's
@@ -33,10 +33,10 @@ CLp outp 0 0.4p
 CLm outm 0 0.4p
 Vclk fx_clk 0 0
 Rclk fx_clk clk 50
-Vcal fx_cal 0 0
-Rcal fx_cal cal 50
+Vcmpen fx_cmpen 0 0
+Rcmpen fx_cmpen cmpen 50
 Xout vdd 0 inp inm outp outm vocm ibo cmo pg badge_out
-Xcomp vdd 0 outp outm clk cal cmp badge_comp
+Xcomp vdd 0 outp outm clk cmpen cmp badge_comp
 Ccmp cmp 0 10f
 .control
 set noaskquit

@@ -6,7 +6,7 @@
 // clock position of en, bias_ok, recal and force_en around a plant.
 //
 // Plant (behavioural, in this bench only): the VGA's output at maximum gain
-// is (off_lsb + trim - 32) LSB; the comparator is clocked by clk AND cal,
+// is (off_lsb + trim - 32) LSB; the comparator is clocked by clk AND cmpen,
 // decides on the code held just before the edge, and its output changes 2 ns
 // after the edge. The right answer is the largest code whose output is not
 // above zero: floor(32 - off_lsb), clamped to 0..63.
@@ -38,9 +38,13 @@
 //              forced (cal high, no cal_done) and cal_done comes at the 30th
 //              edge after the release, with the right code.
 //   read port  code = trim whenever no code is forced.
+//   cmpen      the comparator's clock enable changes only while clk is low
+//              (a fall when en drops excepted), is high at a rising edge only
+//              with cal high, and in each calibration of the sweep at exactly
+//              the 19th, 21st, ..., 29th edges after bias_ok (the decisions).
 //   reset      inputs unknown at the start, then en low, then high: from the
 //              first clk edge after en fell, any unknown (X or Z) output (trim,
-//              cal, cal_done, code), at any edge or output change for the rest
+//              cal, cmpen, cal_done, code), at any edge or output change for the rest
 //              of the run, counts in x_outputs. cmp stays unknown until the
 //              comparator's first decision; recal, force_en and force_code are
 //              unknown until en has been low.
@@ -58,6 +62,7 @@ module tb_badge_cal;
     logic [5:0] force_code;
     logic [5:0] trim;
     logic       cal;
+    logic       cmpen;
     logic       cal_done;
     logic [5:0] code;
 
@@ -71,6 +76,7 @@ module tb_badge_cal;
         .force_code(force_code),
         .trim      (trim),
         .cal       (cal),
+        .cmpen     (cmpen),
         .cal_done  (cal_done),
         .code      (code)
     );
@@ -82,7 +88,7 @@ module tb_badge_cal;
     // ---- plant ---------------------------------------------------------------
     real off_lsb = 0.0;
     always @(posedge clk) begin
-        if (cal === 1'b1)
+        if (cmpen === 1'b1)
             cmp <= #2 ((off_lsb + $itor(trim) - 32.0) > 0.0);
     end
 
@@ -102,14 +108,23 @@ module tb_badge_cal;
 
     // Reset test: any unknown output once watching has begun. (Icarus 13's
     // $isunknown is wrong on a concatenation: use the XOR reduction.)
-    always @(clk or trim or cal or cal_done or code) begin
-        if (x_watch && ((^{trim, cal, cal_done, code}) === 1'bx)) begin
+    always @(clk or trim or cal or cmpen or cal_done or code) begin
+        if (x_watch && ((^{trim, cal, cmpen, cal_done, code}) === 1'bx)) begin
             x_outputs++;
             if (x_outputs <= 5)
-                $display("X at %0.1f ns: trim=%b cal=%b cal_done=%b code=%b", $realtime, trim,
-                         cal, cal_done, code);
+                $display("X at %0.1f ns: trim=%b cal=%b cmpen=%b cal_done=%b code=%b", $realtime,
+                         trim, cal, cmpen, cal_done, code);
         end
     end
+
+    // cmpen gates the comparator's clock: it may change only while clk is low
+    // (a fall at en's drop excepted), and is high at an edge only with cal.
+    always @(posedge cmpen)
+        if (x_watch) check(clk === 1'b0, "cmpen rose with clk high");
+    always @(negedge cmpen)
+        if (x_watch && en === 1'b1) check(clk === 1'b0, "cmpen fell with clk high");
+    always @(posedge clk)
+        if (x_watch && cmpen === 1'b1) check(cal === 1'b1, "comparator clocked with cal low");
 
     // Read port: equal to trim whenever no code is forced (sampled 1 ns after
     // each edge, once the reset test has begun).
@@ -122,14 +137,16 @@ module tb_badge_cal;
     // Edge counts since en and bias_ok last rose; the R12 monitor.
     int edges_en = 0;       // rising clk edges since en rose
     int edges_bias = 0;     // rising clk edges since bias_ok last rose
+    int clocked[$];         // edges_bias of each edge with cmpen high
     int bias_high = 0;      // rising clk edges with bias_ok high since en rose
     always @(posedge clk) begin
         edges_en++;
         edges_bias++;
         if (bias_ok === 1'b1) bias_high++;
+        if (cmpen === 1'b1) clocked.push_back(edges_bias);
     end
     always @(posedge en) begin edges_en = 0; bias_high = 0; end
-    always @(posedge bias_ok) edges_bias = 0;
+    always @(posedge bias_ok) begin edges_bias = 0; clocked.delete(); end
     always @(posedge cal_done)
         check(bias_high >= 18, $sformatf("cal_done rose after only %0d edges of bias_ok", bias_high));
 
@@ -176,6 +193,8 @@ module tb_badge_cal;
         real t_en, t_done;
         int  want;
         string tag;
+        bit    clocked_ok;
+        string clocked_list;
         tag = $sformatf("per %0.0f ns off %0.2f LSB", per, off);
         want = expected_code(off);
         en = 1'b0;
@@ -208,6 +227,14 @@ module tb_badge_cal;
         t_done = $realtime;
         check(cal_done === 1'b1, $sformatf("%s: no cal_done", tag));
         check(edges_bias == 30, $sformatf("%s: cal_done %0d edges after bias_ok, not 30", tag, edges_bias));
+        clocked_ok = clocked.size() == 6;
+        clocked_list = "";
+        foreach (clocked[i]) begin
+            clocked_list = {clocked_list, $sformatf(" %0d", clocked[i])};
+            if (clocked[i] != 19 + 2 * i) clocked_ok = 1'b0;
+        end
+        check(clocked_ok, $sformatf("%s: comparator clocked at edges%s after bias_ok, want 19 21 ... 29",
+                                    tag, clocked_list));
         if (check_time)
             check(t_done - t_en <= 2000.0, $sformatf("%s: done after %0.1f ns", tag, t_done - t_en));
         #1;

@@ -599,3 +599,56 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     StrongARM decides and resets: the clocked 1.5 us, not the settling,
     sets the cost. Kept: the deck's reltol 2e-3 and a largest step of 20 ns
     (README, review G6).
+94. **The comparator clocked on the search's decision edges alone (kept).**
+    Cause: badge_comp evaluated on every clock edge while cal was high, the
+    wait's 16 cycles and each step's first edge too, whose decisions the
+    logic never reads; in cal tt sample 1 46 % of the run's time points fell
+    in the wait (review H4). Change: the logic gives a comparator clock
+    enable, cmpen, high from the falling clk edge before each step's
+    decision edge to the falling edge after it (a falling-edge copy of
+    `decide`, so it changes only while clk is low and clk AND cmpen is one
+    whole phase), a new internal port of badge to badge_comp's own input
+    inverter in place of cal; cal still opens the input switches for the
+    whole calibration. What it gave (`signoff sim signoff/badge.toml cal
+    --corner tt -j 2`, schematic leaf blocks and extracted core, 10 samples
+    of each of the three cases, before on the branch's start and after):
+    summed time 945 s to 596 s for the 30 runs (scripts/sim_time.py),
+    time points a run 3435 to 2472 (main case, mean of 10), 3570 to 2595
+    (25 MHz), 3156 to 2193 (-5 mV); at ss_cold (same command, --corner
+    ss_cold) 1239 s to 678 s, 3427 to 2475 points. done_us equal to
+    1e-5 us in every run; offset_raw_mv moved by 0.005-0.06 mV at tt and up
+    to 0.08 mV at ss_cold (the wait's output no longer carries the
+    kickback of a decision a cycle); where the code is the same, offset_mv,
+    offset_x0_mv and offset_xm07_mv are equal to their printed digits and
+    offset_in_mv within 0.005 mV at tt, 0.012 mV at ss_cold. Four samples took a code one LSB apart, each a decision
+    within 3.4 mV of its trip point: tt 25 MHz sample 4 (40 to 41, offset
+    13.56 to 1.83 mV, now the same code as its 20 MHz run); ss_cold 25 MHz
+    sample 3 (15 to 16, 18.60 to 8.13 mV, as its 20 MHz run); ss_cold sample
+    6 (9 to 10, 10.23 to 0.56 mV) and sample 9 (48 to 47, 3.34 to 7.37 mV),
+    both the same in their -5 mV runs. Cause of the moves: the comparator's
+    gates load the RC prefilter (tau 7 ns in reset, 14 ns while it
+    evaluates), so a decision at the step's first edge slowed the filter's
+    settling on the new trial code and left part of the previous code's
+    output at the decision edge; in a scratch copy of the tt 25 MHz sample
+    4 deck with the filter's nodes saved, the filtered difference less the
+    output at the LSB decision was 0.43 mV before and 0.15 mV after, and
+    sample 9 at ss_cold now clears a bit whose output is +3.34 mV, as the
+    search's rule asks. Rows at tt: offset 13.436 mV (equal),
+    offset_25mhz 13.556 to 13.436 mV, offset_negative_dc 13.436 (equal),
+    cal_time 1.57582 us (equal); at ss_cold offset 10.231 to 8.127 mV,
+    offset_25mhz 18.598 to 10.231 mV, offset_negative_dc 10.231 to
+    8.127 mV. recal at tt and ss_hot (`signoff sim signoff/badge.toml
+    recal --corner tt,ss_hot`, before and after): the same codes, every
+    offset within 1e-4 mV (recal_offset 5.40804 to 5.40795 mV at tt),
+    force_steps 0.0558871 to 0.0559003 LSB, 92.7 s to 76.4 s for the 2
+    runs; comp at tt: its 11 figures equal (comp_offset_sigma 1.286684 mV,
+    comp_delay 0.8912 ns); logic bench: 0 failures and 0 unknown outputs
+    (42 cases around the model, 50995 checks in Icarus, both now judging
+    cmpen), and the planted logic_decision_inverted fault, regenerated on
+    the new RTL, gives 4899 failures there; flow (`signoff sim
+    signoff/badge.toml flow`): no violation, slack 0.158 ns (0.157 ns in
+    the README's run; the least slack is a fast-corner hold path that
+    cmpen does not touch). Costs: one falling-edge flop (sky130_fd_sc_hd__dfrtn_1 in the
+    flow), one port more on badge and the logic, and a comparator that
+    cannot be clocked free-running from the IP (the comp bench ties cmpen
+    high). Kept.

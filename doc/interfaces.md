@@ -34,9 +34,10 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 |---|---|---|---|
 | en | pin | badge_bias, logic | 0 = power-down: every bias off (gate pull-downs), logic reset |
 | clk | pin (50 ohm, 0.2 ns edges) | badge_comp, logic | 20-25 MHz calibration clock |
-| cal | logic | badge_insw, badge_comp | 1 during calibration: inputs opened and S1's gates tied to v10; comparator clocked (clk AND cal) |
+| cal | logic | badge_insw | 1 during calibration (the wait and the search): inputs opened and S1's gates tied to v10 |
+| cmpen | logic | badge_comp | comparator clock enable: high from the falling clk edge before each search step's decision edge to the falling edge after it (6 times a calibration, only while cal = 1); badge_comp evaluates while clk AND cmpen and is held in reset otherwise; it changes only while clk is low |
 | t0..t5 | logic | badge_trim | trim code, t5 the MSB; a higher code makes v(outp) - v(outm) more positive |
-| cmp | badge_comp | logic | 1 when the filtered v(outp) > v(outm); valid from 2 ns after a rising clk edge (while cal = 1) until the next rising edge |
+| cmp | badge_comp | logic | 1 when the filtered v(outp) > v(outm); valid from 2 ns after a decision edge (a rising clk edge with cmpen = 1) until the comparator's next decision |
 | cal_done | logic | pin (the chip's AGC) | 1 once the trim code is held |
 | recal | pin (the chip) | logic | a rising edge while cal_done = 1 calibrates again without dropping en (cal_done falls at the 3rd clk edge, rises again at the 31st); ignored during a calibration; two-flop synchroniser |
 | force_en, force_code[5:0] | pins (the chip's test controller) | logic | while force_en = 1, t0..t5 = force_code (from the 2nd clk edge); in the done state cal, cal_done and the read port stay as they are; during a calibration the logic waits until force_en falls, then searches anew; two-flop synchronisers, force_code set one period before force_en |
@@ -50,10 +51,10 @@ and clears it when cmp = 1.
     .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm
     .subckt badge_out   vdd vss inp inm outp outm vocm ibo cmo pg
     .subckt badge_trim  vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
-    .subckt badge_comp  vdd vss inp inm clk cal cmp
+    .subckt badge_comp  vdd vss inp inm clk cmpen cmp
     .subckt badge_insw  vdd vss inp inm gp gm v10 cal
     .subckt badge_bias  vdd vss iref en bias_ok ibc ibo v12 v10
-    .subckt badge       vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+    .subckt badge       vdd vss inp inm outp outm vocm ctlp ctln iref en clk cal cmpen t0 t1 t2 t3 t4 t5 cmp bias_ok
 
 badge_core's o1p, o1m (S1's outputs) and gnp, gnm (CTL's NMOS mirror gates)
 are ports only so that benches can probe them at the cell's edge, where the
