@@ -652,3 +652,15 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     flow), one port more on badge and the logic, and a comparator that
     cannot be clocked free-running from the IP (the comp bench ties cmpen
     high). Kept.
+95. **The recal bench's largest step from 5 ns to 20 ns, as the cal
+    bench's (dropped).** With the comparator clocked on decision edges
+    alone (note 94), `tran 2n 4.05u 0 20n` in place of `tran 1n 4.05u 0
+    5n` (`signoff sim signoff/badge.toml recal --corner tt,ss_hot`, against
+    the same command with 5 ns): time points 4484 to 4188 at tt and 4106 to
+    3891 at ss_hot (5-7 % fewer), every code and row alike, offsets within
+    2e-4 mV (recal_offset 5.40795 to 5.40785 mV at tt, force_steps 0.0559003
+    to 0.0558996 LSB), but the summed time was 87.8 s for the two runs
+    against 76.4 s with 5 ns: no gain that the shared machine's spread
+    does not hide. Cause: most of the run's points sit at the clock's edges
+    and the decisions, where ngspice takes its own short steps whatever the
+    limit. Dropped: the deck keeps 5 ns.
