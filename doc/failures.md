@@ -664,3 +664,21 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     does not hide. Cause: most of the run's points sit at the clock's edges
     and the decisions, where ngspice takes its own short steps whatever the
     limit. Dropped: the deck keeps 5 ns.
+97. **The kit's compatibility mode off, for the operating points' cost
+    (dropped).** The fourth review (H2) allows `unset ngbehavior` and
+    `set wnflag=1` in the configuration's spice.init only if every bench at tt
+    gives the same figures both ways. Test: every bench that a row reads (ac,
+    thd, cal, power, stab, startup, trim, comp, op, model, recal, bias) at tt
+    with two mismatch samples, once as configured and once from a scratch
+    configuration that includes signoff/badge.toml and adds the two lines
+    (`signoff sim ... --corner tt --samples 2 -j 1`, both at once, on
+    commit a3f2d14). Every nominal
+    figure came out equal to its printed digits, but the mismatch samples did
+    not: without hsa the same seeds deal other draws (cal tt sample 2:
+    offset_raw_signed_mv 90.58 mV against -38.42 mV; sample 1's code 17
+    against 3 at 25 MHz; recal sample 2 out24_mv 2.11 against -128.1 mV).
+    The rows with samples would then be judged on new draws, which the
+    review's condition excludes, and the summed time of the twelve benches was
+    not less under the same load (4776 s against 3643 s, scripts/sim_time.py
+    on the two folders; the runs shared the machine with three helpers'
+    runs). Dropped: signoff's start-up file stays as the kit's.
