@@ -672,9 +672,11 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     with two mismatch samples, once as configured and once from a scratch
     configuration that includes signoff/badge.toml and adds the two lines
     (`signoff sim ... --corner tt --samples 2 -j 1`, both at once, on
-    commit a3f2d14). Every nominal
-    figure came out equal to its printed digits, but the mismatch samples did
-    not: without hsa the same seeds deal other draws (cal tt sample 2:
+    commit a3f2d14). Of the 151 figures that the nominal runs print as
+    name = number, those of ac, op, trim, power and recal came out equal to
+    their digits; startup's settle times moved by up to 1.1 ns (settle_ns
+    389.785 to 389.943 ns), THD by 5e-5 of itself, stab and model by under
+    2e-6. The mismatch samples did not agree at all: without hsa the same seeds deal other draws (cal tt sample 2:
     offset_raw_signed_mv 90.58 mV against -38.42 mV; sample 1's code 17
     against 3 at 25 MHz; recal sample 2 out24_mv 2.11 against -128.1 mV).
     The rows with samples would then be judged on new draws, which the
