@@ -29,9 +29,12 @@
 * poly, so it holds over the corners. The tracking costs 0.2 mW.
 XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=7.4 mult=1
 * Input pair: lvt so the tail keeps >= 0.2 V at 0.95 V input CM, ss_cold;
-* W*L = 20 um2 a device for sigma(Vos) about 1 mV; gm/ID 12..19 over x.
-XM1 outm inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
-XM2 outp inm tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
+* W*L = 80 um2 a device (sigma(Vt) 0.61 mV, the kit's 5.46 mV um), W/L as
+* 40/0.5 had, so gm/ID (12..19 over x) and the gain law stay; at 40/0.5 its
+* current mismatch was a third of the output offset before trim (failure
+* note 75).
+XM1 outm inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=11.6 pd=92 ps=92
+XM2 outp inm tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=11.6 pd=92 ps=92
 * Tail 2*I0(1+x) = 6 * Ib(1+x): 24 units of CTL's gnp master (6x of its 4
 * units). Its Vds (0.22 V at x = +0.7, 0.3 V at -0.7) is near the master's
 * (0.21-0.5 V), closest at x = +0.7, where the diode current is a small

@@ -477,6 +477,44 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     trim law of the main tree stays the fixed one, and offset_x0 and
     offset_xm07 stand unmet on it in signoff/pending with these attempts.
 
+75. **Offset before trim (trim_span_sigma), attempt 1: S1's pair at four
+    times its area (kept, schematic only, not drawn).** Cause: the row asks
+    the sigma of the signed offset before trim at x = +0.7 under 85.7 mV
+    (300 mV / 3.5); CI has 126.0 mV at tt and 156.4 at ss_cold. A larger
+    trim span cannot move it: its limit is the span's row over 3.5, not the
+    span. Analysis (each device's vth0 mismatch in the kit's combined models,
+    A = 5.46 mV um for nfet_01v8_lvt, 10.9 for pfet_01v8_lvt, 5.86 for
+    pfet_01v8, 3.36 x about 1.15 for nfet_01v8, times gm of the device over
+    its node's conductance from an operating point at tt, x = +0.7, then the
+    stages' gains; the node conductances from the offset bench's gains):
+    sigma at the output from S1's steering sources XMcp/XMcm 66 mV, S1's
+    pair 67, S2's pair 43, S2's diodes 37, S1's diodes 30, S2's sinks 23,
+    OUT 16, S1's sinks 12, the rest under 9: 119 mV in all. The offset bench
+    (benches/blocks/offset.sp, `signoff sim signoff/badge.toml offset
+    --corner tt --schematic --samples 10`, seeds 1 and 2, schematic) splits
+    it as S1's part 77 mV RMS over the 20 samples, S2's own 70, OUT's 17,
+    near the estimate; raw_x07_mv sigma 67.4 and 104.6 mV at tt, 79.9 and
+    136.6 at ss_cold (seeds 1 and 2): ten samples move the sigma by +-25 %,
+    so the parts' RMS over both seeds is the figure to design by.
+    Change: XM1/XM2 of badge_gcn 40/0.5 to 80/1 (nf = 8, same W/L, so gm/ID
+    and the law stay; sigma(Vt) 1.22 to 0.61 mV). Same draws (the instance
+    list is unchanged), schematic: raw_x07_mv sigma 67.4 to 63.4 and 104.6
+    to 103.3 mV at tt, 79.9 to 75.8 and 136.6 to 134.6 at ss_cold (seeds 1,
+    2); S1's part RMS 72.4 to 56.1 and 81.8 to 64.1 mV at tt, 88.9 to 69.8
+    and 108.4 to 88.7 at ss_cold, as estimated (67 to 34 mV of the 119);
+    the sigma of ten samples hardly moves, as S2's own part, unchanged,
+    carries the largest samples. Costs (schematic, against the same
+    command on the unchanged tree): ac at ss_hot bw_min_mhz 181.9 to 175.4
+    (pole_s1 434.8 to 416.3 MHz: the pair's Cgd doubles under Miller),
+    range 33.09 to 32.92 dB, law 1.016 to 1.007 dB; on the extracted core
+    (160.3 MHz in CI) that is about 154 MHz against 150. op at ss_cold,
+    10 samples: sat_margin 60.70 mV (unchanged), sat_margin_mismatch
+    36.63 mV (36.64 before, the same miss of this draw: OUT's xm2 at
+    x = -0.7, code 0, sample 2), mismatch_op 32.87 to 35.66 uA,
+    diode_error_mismatch 30.65 to 26.00 %. Kept on the branch for the lead
+    to draw or not: it alone does not meet the row; S1's steering sources,
+    the largest part left with the pair halved, are another change's.
+
 80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
     wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
     runs of acccf12 and the baseline run of 2c0448b, ss_cold sample 10):
