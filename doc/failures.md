@@ -515,6 +515,27 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     to draw or not: it alone does not meet the row; S1's steering sources,
     the largest part left with the pair halved, are another change's.
 
+76. **Offset before trim, attempt 2: S2's steering sinks at four times
+    their area (dropped, schematic only).** Cause: after note 75, S2's own
+    part is the largest left within this work (70 mV RMS over the 20
+    samples at tt); of it, by the same estimate, S2's pair 43 mV, its diodes
+    37, its sinks XMcp/XMcm 23 (4/0.5 x 9, each carrying 280 uA against the
+    diode's 118 uA at x = +0.7), floors and sources under 9. Change, on
+    note 75: the sinks and their master XMns in units of 8/1 (same W/L,
+    four times the area). Same draws, schematic (`signoff sim
+    signoff/badge.toml offset --corner tt --schematic --samples 10`, seeds
+    1 and 2, then ss_cold): raw_x07_mv sigma 63.4 to 60.2 and 103.3 to
+    98.7 mV at tt, 75.8 to 71.9 and 134.6 to 129.5 at ss_cold; S2's own RMS
+    59.6 to 58.7 and 78.9 to 72.8 mV at tt. Costs: ac at ss_hot
+    (schematic) pole_s2 470.6 to 434.8 MHz (the sinks' drains on OUT's
+    input doubled) and bw_min_mhz 175.4 to 172.4; op at ss_cold, 10
+    samples: sat_margin 60.70 mV, sat_margin_mismatch 36.66 mV (the same
+    miss as before), mismatch_op 35.66 uA, diode_current_error 9.51 to
+    11.46 % (S2's copies' Vds against their master's moved). Dropped: 4 mV
+    of S2's own part for 3 MHz of bandwidth, which the extracted core
+    (160.3 MHz in CI, about 154 with note 75) cannot spare; note 77 takes
+    the sinks' area from their length alone.
+
 80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
     wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
     runs of acccf12 and the baseline run of 2c0448b, ss_cold sample 10):
