@@ -77,12 +77,9 @@ XMgm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=4
 XMdp outp outp ls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMdm outm outm ls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * Steering sinks I0(1+x) to ls: 9 units of the master XMns, which stands on
-* ls itself (review R1). Units of 8/1: four times the area of 4/0.5 at the
-* same W/L (Vgs about 30 mV lower, gm/ID the same); at x = +0.7 each sink
-* carries 280 uA against the diode's 118 uA, and at 4/0.5 its current
-* mismatch was a third of S2's own offset (failure note 76).
-XMcp outp gns ls vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
-XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=9 mult=9
+* ls itself (review R1).
+XMcp outp gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
+XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 * Master: 3 units fed Ib(1+x) by 3 units of gpt (XMpf). Its drain sits
 * Ib(1+x)*Rns under its gate, so its Vds is its Vgs less that drop, near the
 * copies' Vds (CM2 - ls) at x = +0.7, where the diode current is a small
@@ -91,7 +88,7 @@ XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.
 * the tail err alike and cancel in the diode. The complement Ib(1-x) (3 units
 * of gpm) and 7.5 uA (3 units of gpf) also flow into ls, so ls's current stays
 * constant.
-XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 mult=3
+XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
 XMpf gnsf gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=6.83 mult=1
