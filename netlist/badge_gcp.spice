@@ -19,17 +19,20 @@
 .subckt badge_gcp vdd vss inp inm outp outm gpt gpm gpf
 * Level shift: R_LS from ls to vss carries the diodes, steering sinks and
 * master currents, 2*(2+f2)*I0 + 2*Ib + 7.5 uA = 840 uA at tt, x-independent;
-* 165 ohm (four res_high_po in parallel, each 5.73 x 10.6 um, 660 ohm,
-* heads 9 %) gives Voff2 = 0.15 V: CM2 (OUT's input) = Voff2 + Vgs(diode)
+* 203 ohm (four res_high_po in parallel, each 5.73 x 13.3 um, 812 ohm,
+* heads 7 %) gives Voff2 = 0.18 V: CM2 (OUT's input) = Voff2 + Vgs(diode)
 * is 0.87-0.89 V at x = +0.7 (OUT's tails keep 58 mV over Vdsat at ss_cold,
 * code 0) and 1.0 V at x = -0.7, where S2's pair keeps its Vsd (tail - CM2:
 * 65 mV over Vdsat at ss_hot, code 0; review R5). Voff2 follows iref * R of
-* the same poly, so it holds over the corners. Voff2 = 0.24 V left S2's
+* the same poly, so it holds over the corners. 165 ohm served the former
+* 10/0.3 diode, whose Vgs is 26-42 mV above the 16.7/0.5's over the
+* corners and x (gm/ID tables); 203 ohm puts CM2 back within -10..+6 mV
+* (failure note 77). Voff2 = 0.24 V left S2's
 * pair in triode at x = -0.7 once the diode moved to strong inversion.
-XRls1 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls2 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls3 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
+XRls1 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=13.3 mult=1
+XRls2 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=13.3 mult=1
+XRls3 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=13.3 mult=1
+XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=13.3 mult=1
 * Input pair: lvt PMOS (review R5), W = 80: gm/ID about 10 at x = 0, Vsg
 * 0.35-0.55 V over x; its Cgg is half of S1's output node.
 XM1 outm inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
@@ -74,24 +77,34 @@ XMgm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=4
 * at x = +0.7 (1.4 mS at tt) is above the former's, so S2's pole holds. Vgs
 * 0.72-0.85 V over 120-360 uA. W = 6 (m 0.23-0.28) lifted CM2 by 0.1 V more
 * at x = -0.7, and W = 9 left S2's pair 44 mV over Vdsat there (ss_hot).
-XMdp outp outp ls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMdm outm outm ls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* At 10/0.3 (3 um2, sigma(Vt) 3.15 mV) the diodes' Vt mismatch was half of
+* S2's own offset before trim (failure note 77): 16.7/0.5 keeps the W/L,
+* and so gm at 118-360 uA within +1..+7 %, at 2.8 times the area; its Vgs is
+* 26-42 mV lower, which R_LS's 203 ohm gives back.
+XMdp outp outp ls vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.5 nf=2 ad=2.42 as=4.84 pd=17.86 ps=35.72
+XMdm outm outm ls vss sky130_fd_pr__nfet_01v8_lvt w=16.7 l=0.5 nf=2 ad=2.42 as=4.84 pd=17.86 ps=35.72
 * Steering sinks I0(1+x) to ls: 9 units of the master XMns, which stands on
-* ls itself (review R1).
-XMcp outp gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
-XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
+* ls itself (review R1). Units of 4/1: twice the area of 4/0.5 and gm/ID
+* 0.73 times, so about half the current mismatch, with the same drains on
+* OUT's input (8/1 doubled them and cost 36 MHz of S2's pole: failure notes
+* 76, 77); Vgs 42 mV higher, Vds (CM2 - ls, about 0.7 V) still 0.3 V over
+* Vdsat.
+XMcp outp gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
+XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 * Master: 3 units fed Ib(1+x) by 3 units of gpt (XMpf). Its drain sits
 * Ib(1+x)*Rns under its gate, so its Vds is its Vgs less that drop, near the
 * copies' Vds (CM2 - ls) at x = +0.7, where the diode current is a small
-* difference (1.6 k: 0.12 V at 73 uA). XMpf's drain sits Ib(1+x)*Rpf above
-* gns, near the tail node at x = +0.7 (3.75 k: 0.29 V at 77 uA), so XMpf and
-* the tail err alike and cancel in the diode. The complement Ib(1-x) (3 units
+* difference (2.1 k: 0.18 V at 85 uA; 1.6 k served 4/0.5 units, whose Vgs
+* is 42 mV lower). XMpf's drain sits Ib(1+x)*Rpf above gns, near the tail
+* node at x = +0.7 (3.2 k: 0.25 V at 77 uA, as gns is 42 mV higher with 4/1
+* units than the 3.75 k that served 4/0.5), so XMpf and the tail err alike
+* and cancel in the diode. The complement Ib(1-x) (3 units
 * of gpm) and 7.5 uA (3 units of gpf) also flow into ls, so ls's current stays
 * constant.
-XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
-XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
+XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=3.38 mult=1
 XMpf gnsf gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
-XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=6.83 mult=1
+XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=5.75 mult=1
 XMpg ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XMph ls gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its

@@ -536,6 +536,51 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     (160.3 MHz in CI, about 154 with note 75) cannot spare; note 77 takes
     the sinks' area from their length alone.
 
+77. **Offset before trim, attempt 3: S2's diodes at 2.8 times their area,
+    its sinks at twice theirs by length (kept with note 75, schematic only,
+    not drawn; the row is still missed).** Cause: S2's own part, 70 mV RMS
+    at tt over the 20 samples, is half its diodes (10/0.3, sigma(Vt)
+    3.15 mV) and a third its pair; the pair's area loads S1's node (pole_s1
+    416 MHz at ss_hot with note 75). Change, on note 75 on purpose: diodes
+    16.7/0.5 (same W/L, so gm within +1..+7 % and the trim's step nearly
+    kept; 2.8 times the area), R_LS2 165 to 203 ohm (four 5.73 x 13.3 um)
+    for the 26-42 mV that their Vgs lost (gm/ID tables), sinks and their
+    master 4/1 (twice the area, gm/ID 0.73 times, drains unchanged, so the
+    36 MHz of S2's pole that note 76 spent stays), Rns 1.6 to 2.1 k and Rpf
+    3.75 to 3.2 k so that the master and XMpf keep their Vds against the
+    sinks' 42 mV more Vgs. Same draws, schematic, seeds 1 and 2 (`signoff
+    sim signoff/badge.toml offset --corner tt --schematic --samples 10
+    [--seed 2]`, then ss_cold): raw_x07_mv sigma 63.4 to 51.9 and 103.3 to
+    86.2 mV at tt, 75.8 to 63.0 and 134.6 to 115.4 at ss_cold (from the
+    unchanged tree: 67.4 and 104.6 at tt, 79.9 and 136.6 at ss_cold);
+    over the 20 samples 91.3 to 71.5 mV at tt and 115.9 to 93.3 at
+    ss_cold, with S1's part 77.3 to 59.1 and S2's own 69.9 to 53.7 mV RMS
+    at tt. Costs (schematic, one corner each, against note 75 or the
+    unchanged tree as named): ac at ss_hot bw_min_mhz 175.4 to 174.2
+    (181.9 unchanged tree), pole_s2 470.6 to 454.3 MHz, range 32.99 dB,
+    law 1.016 dB; op at ss_cold, 10 samples: sat_margin 60.70 mV (CTL's,
+    unchanged), sat_margin_mismatch 36.63 to 39.31 mV (OUT's xm2 at
+    x = -0.7, code 0, sample 2: CM2 there is a little lower), mismatch_op
+    35.66 uA, diode_current_error 9.51 to 8.34 %, diode_error_mismatch
+    26.0 %, m_s2 0.262 to 0.267; thd at ff_cold thd_end_codes 0.851 to
+    0.874 % and thd 0.076 to 0.089 % (unchanged tree to this one);
+    trim at ff_cold span_mv 330.0 to 324.4 (dnl 0.015 LSB); op without
+    samples, unchanged tree to this one: at ss_hot sat_margin 65.93 to
+    66.51 mV (S2's pair's side, x = -0.7, code 0) and diode_current_error
+    13.06 to 14.03 % (S2's diode at x = +0.7 gets 2.7 % more: the 4/1
+    sinks' copy ratio), at ff_cold 14.04 to 12.11 %.
+    What is left (same estimate, tt, after notes 75 and 77): S1's steering
+    sources 66 mV, S2's pair 42, S1's pair 34, S1's diodes 30, S2's diodes
+    22, OUT 16, sinks 12 each: about 96 mV for the whole population
+    against 119 before, so about 102 mV at tt and 126 at ss_cold on CI's
+    extracted draws (126.0, 156.4 now): the row stays missed at every
+    corner. Meeting it needs S1's steering sources (another change's; four
+    times their area would bring their 66 to about 45 mV and the whole to
+    about 85 mV at tt) and then S2's pair or less gain after S1, each paid
+    in bandwidth at ss_hot. Kept with note 75 for the lead to draw or not:
+    every row checked holds on the schematic, and the two take the
+    population sigma about a fifth lower.
+
 80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
     wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
     runs of acccf12 and the baseline run of 2c0448b, ss_cold sample 10):
