@@ -566,7 +566,7 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     0.874 % and thd 0.076 to 0.089 % (unchanged tree to this one);
     trim at ff_cold span_mv 330.0 to 324.4 (dnl 0.015 LSB); op without
     samples, unchanged tree to this one: at ss_hot sat_margin 65.93 to
-    66.51 mV (S2's pair's side, x = -0.7, code 0) and diode_current_error
+    66.51 mV (OUT's pair xm2, x = -0.7, code 0) and diode_current_error
     13.06 to 14.03 % (S2's diode at x = +0.7 gets 2.7 % more: the 4/1
     sinks' copy ratio), at ff_cold 14.04 to 12.11 %.
     What is left (same estimate, tt, after notes 75 and 77): S1's steering
