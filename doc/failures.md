@@ -477,6 +477,110 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     trim law of the main tree stays the fixed one, and offset_x0 and
     offset_xm07 stand unmet on it in signoff/pending with these attempts.
 
+75. **Offset before trim (trim_span_sigma), attempt 1: S1's pair at four
+    times its area (kept, schematic only, not drawn).** Cause: the row asks
+    the sigma of the signed offset before trim at x = +0.7 under 85.7 mV
+    (300 mV / 3.5); CI has 126.0 mV at tt and 156.4 at ss_cold. A larger
+    trim span cannot move it: its limit is the span's row over 3.5, not the
+    span. Analysis (each device's vth0 mismatch in the kit's combined models,
+    A = 5.46 mV um for nfet_01v8_lvt, 10.9 for pfet_01v8_lvt, 5.86 for
+    pfet_01v8, 3.36 x about 1.15 for nfet_01v8, times gm of the device over
+    its node's conductance from an operating point at tt, x = +0.7, then the
+    stages' gains; the node conductances from the offset bench's gains):
+    sigma at the output from S1's steering sources XMcp/XMcm 66 mV, S1's
+    pair 67, S2's pair 43, S2's diodes 37, S1's diodes 30, S2's sinks 23,
+    OUT 16, S1's sinks 12, the rest under 9: 119 mV in all. The offset bench
+    (benches/blocks/offset.sp, `signoff sim signoff/badge.toml offset
+    --corner tt --schematic --samples 10`, seeds 1 and 2, schematic) splits
+    it as S1's part 77 mV RMS over the 20 samples, S2's own 70, OUT's 17,
+    near the estimate; raw_x07_mv sigma 67.4 and 104.6 mV at tt, 79.9 and
+    136.6 at ss_cold (seeds 1 and 2): ten samples move the sigma by +-25 %,
+    so the parts' RMS over both seeds is the figure to design by.
+    Change: XM1/XM2 of badge_gcn 40/0.5 to 80/1 (nf = 8, same W/L, so gm/ID
+    and the law stay; sigma(Vt) 1.22 to 0.61 mV). Same draws (the instance
+    list is unchanged), schematic: raw_x07_mv sigma 67.4 to 63.4 and 104.6
+    to 103.3 mV at tt, 79.9 to 75.8 and 136.6 to 134.6 at ss_cold (seeds 1,
+    2); S1's part RMS 72.4 to 56.1 and 81.8 to 64.1 mV at tt, 88.9 to 69.8
+    and 108.4 to 88.7 at ss_cold, as estimated (67 to 34 mV of the 119);
+    the sigma of ten samples hardly moves, as S2's own part, unchanged,
+    carries the largest samples. Costs (schematic, against the same
+    command on the unchanged tree): ac at ss_hot bw_min_mhz 181.9 to 175.4
+    (pole_s1 434.8 to 416.3 MHz: the pair's Cgd doubles under Miller),
+    range 33.09 to 32.92 dB, law 1.016 to 1.007 dB; on the extracted core
+    (160.3 MHz in CI) that is about 154 MHz against 150. op at ss_cold,
+    10 samples: sat_margin 60.70 mV (unchanged), sat_margin_mismatch
+    36.63 mV (36.64 before, the same miss of this draw: OUT's xm2 at
+    x = -0.7, code 0, sample 2), mismatch_op 32.87 to 35.66 uA,
+    diode_error_mismatch 30.65 to 26.00 %. Kept on the branch for the lead
+    to draw or not: it alone does not meet the row; S1's steering sources,
+    the largest part left with the pair halved, are another change's.
+
+76. **Offset before trim, attempt 2: S2's steering sinks at four times
+    their area (dropped, schematic only).** Cause: after note 75, S2's own
+    part is the largest left within this work (70 mV RMS over the 20
+    samples at tt); of it, by the same estimate, S2's pair 43 mV, its diodes
+    37, its sinks XMcp/XMcm 23 (4/0.5 x 9, each carrying 280 uA against the
+    diode's 118 uA at x = +0.7), floors and sources under 9. Change, on
+    note 75: the sinks and their master XMns in units of 8/1 (same W/L,
+    four times the area). Same draws, schematic (`signoff sim
+    signoff/badge.toml offset --corner tt --schematic --samples 10`, seeds
+    1 and 2, then ss_cold): raw_x07_mv sigma 63.4 to 60.2 and 103.3 to
+    98.7 mV at tt, 75.8 to 71.9 and 134.6 to 129.5 at ss_cold; S2's own RMS
+    59.6 to 58.7 and 78.9 to 72.8 mV at tt. Costs: ac at ss_hot
+    (schematic) pole_s2 470.6 to 434.8 MHz (the sinks' drains on OUT's
+    input doubled) and bw_min_mhz 175.4 to 172.4; op at ss_cold, 10
+    samples: sat_margin 60.70 mV, sat_margin_mismatch 36.66 mV (the same
+    miss as before), mismatch_op 35.66 uA, diode_current_error 9.51 to
+    11.46 % (S2's copies' Vds against their master's moved). Dropped: 4 mV
+    of S2's own part for 3 MHz of bandwidth, which the extracted core
+    (160.3 MHz in CI, about 154 with note 75) cannot spare; note 77 takes
+    the sinks' area from their length alone.
+
+77. **Offset before trim, attempt 3: S2's diodes at 2.8 times their area,
+    its sinks at twice theirs by length (kept with note 75, schematic only,
+    not drawn; the row is still missed).** Cause: S2's own part, 70 mV RMS
+    at tt over the 20 samples, is half its diodes (10/0.3, sigma(Vt)
+    3.15 mV) and a third its pair; the pair's area loads S1's node (pole_s1
+    416 MHz at ss_hot with note 75). Change, on note 75 on purpose: diodes
+    16.7/0.5 (same W/L, so gm within +1..+7 % and the trim's step nearly
+    kept; 2.8 times the area), R_LS2 165 to 203 ohm (four 5.73 x 13.3 um)
+    for the 26-42 mV that their Vgs lost (gm/ID tables), sinks and their
+    master 4/1 (twice the area, gm/ID 0.73 times, drains unchanged, so the
+    36 MHz of S2's pole that note 76 spent stays), Rns 1.6 to 2.1 k and Rpf
+    3.75 to 3.2 k so that the master and XMpf keep their Vds against the
+    sinks' 42 mV more Vgs. Same draws, schematic, seeds 1 and 2 (`signoff
+    sim signoff/badge.toml offset --corner tt --schematic --samples 10
+    [--seed 2]`, then ss_cold): raw_x07_mv sigma 63.4 to 51.9 and 103.3 to
+    86.2 mV at tt, 75.8 to 63.0 and 134.6 to 115.4 at ss_cold (from the
+    unchanged tree: 67.4 and 104.6 at tt, 79.9 and 136.6 at ss_cold);
+    over the 20 samples 91.3 to 71.5 mV at tt and 115.9 to 93.3 at
+    ss_cold, with S1's part 77.3 to 59.1 and S2's own 69.9 to 53.7 mV RMS
+    at tt. Costs (schematic, one corner each, against note 75 or the
+    unchanged tree as named): ac at ss_hot bw_min_mhz 175.4 to 174.2
+    (181.9 unchanged tree), pole_s2 470.6 to 454.3 MHz, range 32.99 dB,
+    law 1.016 dB; op at ss_cold, 10 samples: sat_margin 60.70 mV (CTL's,
+    unchanged), sat_margin_mismatch 36.63 to 39.31 mV (OUT's xm2 at
+    x = -0.7, code 0, sample 2: CM2 there is a little lower), mismatch_op
+    35.66 uA, diode_current_error 9.51 to 8.34 %, diode_error_mismatch
+    26.0 %, m_s2 0.262 to 0.267; thd at ff_cold thd_end_codes 0.851 to
+    0.874 % and thd 0.076 to 0.089 % (unchanged tree to this one);
+    trim at ff_cold span_mv 330.0 to 324.4 (dnl 0.015 LSB); op without
+    samples, unchanged tree to this one: at ss_hot sat_margin 65.93 to
+    66.51 mV (OUT's pair xm2, x = -0.7, code 0) and diode_current_error
+    13.06 to 14.03 % (S2's diode at x = +0.7 gets 2.7 % more: the 4/1
+    sinks' copy ratio), at ff_cold 14.04 to 12.11 %.
+    What is left (same estimate, tt, after notes 75 and 77): S1's steering
+    sources 66 mV, S2's pair 42, S1's pair 34, S1's diodes 30, S2's diodes
+    22, OUT 16, sinks 12 each: about 96 mV for the whole population
+    against 119 before, so about 102 mV at tt and 126 at ss_cold on CI's
+    extracted draws (126.0, 156.4 now): the row stays missed at every
+    corner. Meeting it needs S1's steering sources (another change's; four
+    times their area would bring their 66 to about 45 mV and the whole to
+    about 85 mV at tt) and then S2's pair or less gain after S1, each paid
+    in bandwidth at ss_hot. Kept with note 75 for the lead to draw or not:
+    every row checked holds on the schematic, and the two take the
+    population sigma about a fifth lower.
+
 80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
     wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
     runs of acccf12 and the baseline run of 2c0448b, ss_cold sample 10):
