@@ -478,7 +478,8 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     offset_xm07 stand unmet on it in signoff/pending with these attempts.
 
 75. **Offset before trim (trim_span_sigma), attempt 1: S1's pair at four
-    times its area (kept, schematic only, not drawn).** Cause: the row asks
+    times its area (schematic only, not drawn; on branch trimsig, not
+    merged).** Cause: the row asks
     the sigma of the signed offset before trim at x = +0.7 under 85.7 mV
     (300 mV / 3.5); CI has 126.0 mV at tt and 156.4 at ss_cold. A larger
     trim span cannot move it: its limit is the span's row over 3.5, not the
@@ -511,9 +512,11 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     10 samples: sat_margin 60.70 mV (unchanged), sat_margin_mismatch
     36.63 mV (36.64 before, the same miss of this draw: OUT's xm2 at
     x = -0.7, code 0, sample 2), mismatch_op 32.87 to 35.66 uA,
-    diode_error_mismatch 30.65 to 26.00 %. Kept on the branch for the lead
-    to draw or not: it alone does not meet the row; S1's steering sources,
-    the largest part left with the pair halved, are another change's.
+    diode_error_mismatch 30.65 to 26.00 %. Kept on branch trimsig (commit
+    1949004), not merged: it alone does not meet the row, and it is not
+    drawn (the main tree's drawn core must match its schematic); S1's
+    steering sources, the largest part left with the pair halved, are
+    another change's.
 
 76. **Offset before trim, attempt 2: S2's steering sinks at four times
     their area (dropped, schematic only).** Cause: after note 75, S2's own
@@ -537,8 +540,8 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     the sinks' area from their length alone.
 
 77. **Offset before trim, attempt 3: S2's diodes at 2.8 times their area,
-    its sinks at twice theirs by length (kept with note 75, schematic only,
-    not drawn; the row is still missed).** Cause: S2's own part, 70 mV RMS
+    its sinks at twice theirs by length (with note 75, schematic only, not
+    drawn; on branch trimsig, not merged; the row is still missed).** Cause: S2's own part, 70 mV RMS
     at tt over the 20 samples, is half its diodes (10/0.3, sigma(Vt)
     3.15 mV) and a third its pair; the pair's area loads S1's node (pole_s1
     416 MHz at ss_hot with note 75). Change, on note 75 on purpose: diodes
@@ -577,9 +580,12 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     corner. Meeting it needs S1's steering sources (another change's; four
     times their area would bring their 66 to about 45 mV and the whole to
     about 85 mV at tt) and then S2's pair or less gain after S1, each paid
-    in bandwidth at ss_hot. Kept with note 75 for the lead to draw or not:
-    every row checked holds on the schematic, and the two take the
-    population sigma about a fifth lower.
+    in bandwidth at ss_hot. Kept with note 75 on branch trimsig (commit
+    e30f7cc), not merged in this step: every row checked holds on the
+    schematic and the two take the population sigma about a fifth lower,
+    but neither is drawn, the row stays missed with them, and the extracted
+    core's bandwidth at ss_hot (160.3 MHz in CI) would fall to about
+    153 MHz against 150 (estimate from the schematic's 7.7 MHz).
 
 80. **Saturation margin with mismatch, attempt 1: OUT's pair and tails
     wider** (sat_margin_mismatch, kept with note 82). Cause (op bench, CI
