@@ -477,9 +477,9 @@ DEVICES = {
     's1.Mfm': (NF, 2, 1, 9, 'o1m', 'ibc', 'vss'),
     's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'ls1'),
     's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'ls1'),
-    's1.Mcp': (PL, 10, 0.5, 9, 'o1p', 'gps', 'ls1'),
-    's1.Mcm': (PL, 10, 0.5, 9, 'o1m', 'gps', 'ls1'),
-    's1.Mps': (PL, 10, 0.5, 3, 'gpsd', 'gps', 'ls1'),
+    's1.Mcp': (PL, 20, 0.5, 12, 'o1p', 'gps', 'ls1'),
+    's1.Mcm': (PL, 20, 0.5, 12, 'o1m', 'gps', 'ls1'),
+    's1.Mps': (PL, 20, 0.5, 4, 'gpsd', 'gps', 'ls1'),
     's1.Mfc': (NF, 4, 0.5, 4, 'gpsf', 'gnp', 'vss'),
     's1.Mfd': (NF, 4, 0.5, 12, 'ls1', 'gnp', 'vss'),
     's1.Mfe': (NF, 2, 1, 3, 'ls1', 'ibc', 'vss'),
@@ -527,8 +527,8 @@ DEVICES = {
 # name: (w, l, net a, net b); the row decides which end is up
 RESISTORS = {
     's1.Rls': (5.73, 7.4, 'vdd', 'ls1'),
-    's1.Rps': (0.69, 4.93, 'gpsd', 'gps'),
-    's1.Rfc': (0.69, 2.28, 'gps', 'gpsf'),
+    's1.Rps': (0.69, 2.0, 'gpsd', 'gps'),
+    's1.Rfc': (0.69, 4.2, 'gps', 'gpsf'),
     's2.Rls1': (5.73, 10.6, 'ls2', 'vss'),
     's2.Rls2': (5.73, 10.6, 'ls2', 'vss'),
     's2.Rls3': (5.73, 10.6, 'ls2', 'vss'),
@@ -672,8 +672,10 @@ def core(out):
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
             seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1))
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
+    # (12 + 12 copies and 4 master fingers of 20/0.5: P and M in pairs with a
+    # master finger between every four, the right half the left mirrored)
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
-            seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM', 'PSM'))
+            seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM S PP MM'))
     # PMOS lvt on tail2: S2's pair ABBA (A = M1 on o1p); its tail master's
     # replica pair on rt (P on o1p, M on o1m)
     y = row(y, seg(dict(A='s2.M1', B='s2.M2'), '. AABBBBAA'),

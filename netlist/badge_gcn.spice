@@ -50,25 +50,36 @@ XMfm outm gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 * (review R5), with gm/ID 10-17 over x; its Cgs is a third of the node.
 XMdp outp outp ls vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
 XMdm outm outm ls vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
-* Steering sources I0(1+x) from ls: 9 units of the master XMps, which stands
+* Steering sources I0(1+x) from ls: 3 times the master XMps, which stands
 * on ls itself, so master and copy see the same source potential (review R1;
-* a separate replica node missed by 20 mV moved the copies 20%).
-XMcp outp gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9
-XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=9 mult=9
-* Master: 3 units fed Ib(1+x) by 4 units of gnp (XMfc). Its drain sits
-* Ib(1+x)*Rps above its gate, so its Vsd is its Vsg less that drop: the
-* copies' Vsd is the diode's Vsg (ls - CM1), 0.2 V under the master's Vsg at
-* x = +0.7 and equal at x = -0.7, as the drop is (2.85 k: 0.22 V at 77 uA,
-* 0.03 V at 12 uA). Without it the copies gave 10 % less than 3x at x = +0.7,
-* ss_cold. XMfd (12 units of gnp, 3*Ib(1+x)) and XMfe (3 units of gnf) also
-* hang on ls, so that Voff1 tracks x (see R_LS above).
-XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
-XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=4.93 mult=1
-* XMfc's drain sits Ib(1+x)*Rfc under gps, so at x = +0.7 it runs at the
-* tail's Vds (0.22 V, not 0.35 V, which gave 4 % more than the tail's share):
-* the tail and its opposing steering current then err alike and cancel in
-* the diode (1.6 k: 0.12 V at 77 uA).
-XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
+* a separate replica node missed by 20 mV moved the copies 20%). Their Vsd is
+* only the diode's Vsg, 0.24 V at ff, 1.7 V, 125 C and x = +0.7, where 9 x
+* 10/0.5 had a Vdsat of 0.315 V and left saturation (review H5: the law
+* 1.82 dB there). 12 x 20/0.5 a side, 2.67 times the width at the same
+* current: Vdsat 0.21 V there, 32 mV under their Vsd (op bench, extracted
+* core), and the law 1.37 dB. Four times the width (18 x 20/0.5) kept 62 mV
+* but its drains took the bandwidth to 147 MHz at ss_hot on the extracted
+* core; these take it to 153 MHz (failure notes 85, 86).
+XMcp outp gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
+XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
+* Master: 4 units of 20/0.5 fed Ib(1+x) by 4 units of gnp (XMfc). Its drain
+* sits Ib(1+x)*Rps above its gate, so its Vsd is its Vsg less that drop, near
+* the copies' Vsd (the diode's Vsg, ls - CM1) at x = +0.7. The wider master's
+* Vsg is lower, so the drop is less than the 2.85 k of the 3 x 10/0.5 master:
+* about 1.5 k (0.12 V at 77 uA). Chosen with Rfc below from sweeps of both
+* (op bench, schematic, tt, ss_cold, ff_hot): a larger Rps moves S1's diode
+* error at x = +0.7 down at every corner, and it is centred between tt and
+* ss_cold (negative) and ff_hot (positive), where the copies' Vsd is least.
+* XMfd (12 units of gnp, 3*Ib(1+x)) and XMfe (3 units of gnf) also hang on
+* ls, so that Voff1 tracks x (see R_LS above).
+XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
+XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
+* XMfc's drain sits Ib(1+x)*Rfc under gps, so at x = +0.7 it runs nearer the
+* tail's Vds (0.22 V): the tail and its opposing steering current then err
+* alike and cancel in the diode. The wider master's lower Vsg lifts gps, so
+* the drop grows from 1.6 k to about 2.5 k (0.19 V at 77 uA; XMfc keeps
+* 115 mV over Vdsat at ss_cold, x = +0.7).
+XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=4.2 mult=1
 XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3

@@ -24,7 +24,7 @@ DEVICES = {
     "S1 pair (gcn XM1/XM2)": ("nfet_01v8_lvt", 0.5, 40, lambda x: I0 * (1 + x), "pair"),
     "S1 diode (gcn XMdp/XMdm)": ("pfet_01v8_lvt", 0.35, 96, lambda x: I0 * (1 - x + F), "diode"),
     "S1 tail (gcn XMt)": ("nfet_01v8", 0.5, 96, lambda x: 2 * I0 * (1 + x), "source"),
-    "S1 steering (gcn XMcp/XMcm)": ("pfet_01v8_lvt", 0.5, 90, lambda x: I0 * (1 + x), "source"),
+    "S1 steering (gcn XMcp/XMcm)": ("pfet_01v8_lvt", 0.5, 240, lambda x: I0 * (1 + x), "source"),
     "S2 pair (gcp XM1/XM2)": ("pfet_01v8_lvt", 0.35, 80, lambda x: I0 * (1 + x), "pair"),
     "S2 diode (gcp XMdp/XMdm)": ("nfet_01v8_lvt", 0.15, 8, lambda x: I0 * (1 - x + F), "diode"),
     "S2 tail (gcp XMt)": ("pfet_01v8", 0.5, 360, lambda x: 2 * I0 * (1 + x), "source"),

@@ -554,6 +554,106 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     copies at several times their area, or a diode current that is not a
     small difference at x = +0.7; neither is drawn. Dropped: 0.5 mW more for
     under 1 % of error. Not reached: a third attempt.
+85. **Diode current error with mismatch, attempt 3, and the law at ff_hot:
+    S1's steering sources at four times their width (drawn, dropped).**
+    Cause: at ff, 1.7 V, 125 C (corner ff_hot) S1's copies XMcp/XMcm
+    (9 x 10/0.5 lvt a side) stand at the lvt diode's Vsg, 0.244 V, against a
+    Vdsat of 0.315 V at x = +0.7: -70.5 mV of margin, S1's diode error
+    +23.9 % there and the law 1.82 dB (`signoff sim signoff/badge.toml op
+    --corner ff_hot --samples 0` and `ac --corner ff_hot`, extracted core of
+    the branch's start, f2bc4ad); with mismatch the row misses at 29.15 %
+    (ss_cold sample 8, seed 1). Change: copies 18 x 20/0.5 a side, master
+    XMps 6 x 20/0.5 (four times the width at the same currents), Rps 4.93 to
+    1.0 um and Rfc 2.28 to 4.2 um (0.69 wide), chosen by sweeping both on the
+    op bench (schematic, `--samples 0 --at` on tt, ss_cold, ff_hot). On the
+    schematic (`--schematic`): copies' margin at ff_hot 62.2 mV, S1's diode
+    error at x = +0.7 -1.7 % tt, -4.8 % ss_cold, +10.0 % ff_hot (-7.6, -11.3,
+    +23.4 before); law at ff_hot 1.82 to 1.36 dB (ac, ff_hot, ss_hot, tt);
+    op with samples (tt, ss_cold, seed 1, same draws as before on the
+    schematic): diode_error_mismatch 30.65 to 27.90 % (ss_cold sample 10, now
+    S2's m side; S1's worst 30.65 to 20.73 %), mismatch_op 32.87 to
+    39.66 uA. But pole_s1 at ss_hot fell from 434.8 to 331.6 MHz on the
+    schematic, and on the drawn and extracted core (`ac --corner ss_hot`)
+    the bandwidth was 147.46 MHz at ss_hot (at least 150; 160.34 before),
+    pole_s1 271.2 MHz (344.7). Cost: the copies' drains, 360 um of p+
+    diffusion a side against 90. Dropped for the bandwidth row; not
+    committed (note 86 is the sizing kept).
+86. **Attempt 3, second sizing: the copies at 2.67 times their width
+    (kept).** Same cause as note 85. Change: XMcp/XMcm 12 x 20/0.5 a side,
+    XMps 4 x 20/0.5, Rps 2.0 um (about 1.5 k) and Rfc 4.2 um (about 2.5 k,
+    both 0.69 wide), drawn (layout/badge_core.py: the copies interleaved
+    around their master, `. PP MM S PP MM S PP MM` and its mirror image);
+    the planted fault layout_rls_folded regenerated on the new script (same
+    slip). Figures, before (f2bc4ad, in a copy of the tree) and after, each
+    the same command on both:
+    - ac, extracted, five corners (`signoff sim signoff/badge.toml ac
+      --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`): law_err_db at ff_hot
+      1.820 to 1.374 dB (limit 1.5; 1.027 to 1.053 tt, 1.158 to 1.183
+      ss_cold, 1.016 to 1.029 ss_hot, 1.013 to 1.046 ff_cold); range_db
+      28.12 to 29.23 at ff_hot, 34.08 to 33.55 tt, 33.11 to 32.95 ss_hot;
+      bw_min_mhz at ss_hot 160.34 to 153.48 (limit 150), 202.1 to 196.5 tt,
+      227.1 to 211.4 ff_hot; pole_s1 at ss_hot 344.7 to 301.9 MHz;
+      gd_spread at ss_hot 0.349 to 0.377 ns. On the schematic (`--schematic`,
+      ff_hot, ss_hot, tt): law at ff_hot 1.819 to 1.373 dB, bandwidth at
+      ss_hot 181.9 to 173.8 MHz, pole_s1 434.8 to 370.8 MHz.
+    - op nominal, extracted, five corners (`op --corner
+      tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`): at ff_hot
+      min_sat_margin_mv -70.5 to 26.0 (the copies now keep 32.0 mV at
+      x = +0.7, Vdsat 0.206 V; what binds is S2's pair xm1 at x = -0.7,
+      code 0, 26.0 mV, 24.6 mV before, hidden under the copies' -70.5 mV
+      and the master's -26.3 mV), diode_err_pct 23.86 to 15.13 % (now
+      S2's p side at x = +0.7; it was 15.29 % before as well,
+      under S1's 23.86), diode_min_ua 80.5 to 71.9; S1's diode error at
+      x = +0.7 -7.67 to -2.89 % tt, -11.56 to -4.90 % ss_cold, +23.86 to
+      +12.94 % ff_hot; the four other corners keep min_sat_margin 60.46 mV
+      (ss_cold, both) and diode_err_pct 11.18-13.83 to 9.57-13.05 %.
+    - op with samples, extracted (`op --corner tt,ss_cold`, seed 1 and
+      `--seed 2`): seed 1 diode_error_mismatch 29.15 to 35.43 % (ss_cold
+      sample 5, S2's p side -35.4 %), mismatch_op 32.99 to 32.54 uA,
+      sat_margin_mismatch 49.88 to 41.18 mV (OUT's tail xmtm, ss_cold
+      sample 10); seed 2 diode_error_mismatch 39.44 to 36.10 %, mismatch_op
+      31.06 to 33.80 uA, sat_margin_mismatch 49.55 to 28.81 mV (OUT's pair
+      xm2, ss_cold, x = -0.7, code 0). The drawing has 7 more fingers, so
+      every sample is dealt new draws (note 74) and these are not the same
+      parts; on the schematic, whose draws stay the same, the change moves
+      diode_error_mismatch from 30.65 to 27.80 % (S2's m side, ss_cold sample
+      10; S1's worst 30.65 to 22.16 %), sat_margin_mismatch from 36.64 to
+      36.62 mV and mismatch_op from 32.87 to 39.00 uA (`op --corner
+      tt,ss_cold --schematic`).
+    - thd, extracted (`thd --corner ff_hot,ss_hot`): thd_pct 0.758 to
+      0.743 % at ff_hot and 0.264 to 0.266 % at ss_hot; thd_end_pct 0.970
+      to 0.935 % at ff_hot and 0.482 to 0.536 % at ss_hot (limit 1).
+    - model, extracted (`model --corner ff_hot`): err_db 0.235 to
+      0.279 dB (limit 0.5), the model's own law 1.87 to 1.39 dB.
+    - offset design bench, extracted (`offset --corner tt --samples 10`):
+      the sigma of raw_x07_mv (the offset before trim at x = +0.7) 126 mV
+      before, 82.4 mV after; the drawing deals new draws, so the two sigmas
+      are of different parts and do not measure the change.
+    - `signoff run signoff/core.toml`: SIGNOFF PASS (DRC, LVS,
+      core_gain_range 34.34 dB at ss_hot against 34.50 in the CI run of
+      d1aebdc, the fault layout_rls_folded caught at 22.72 dB, ss_cold);
+      core_area 41743 to 43225 um2 (the row of S1's diodes and sources
+      10 um taller).
+    - startup (`startup --corner ss_hot,ss_cold`): settle_ns 492.7 ns
+      at ss_hot and 419.2 ns at ss_cold (493.5 and 418.3 ns before, same
+      command); power (`power --corner tt`) 7.9586 mW (7.958 in the CI
+      run of d1aebdc).
+    Costs: bandwidth at ss_hot 160.34 to 153.48 MHz, pole_s1 344.7 to
+    301.9 MHz, 1482 um2; the currents are those of before. Not met by the
+    change: diode_error_mismatch. S1's own worst on the extracted core went
+    from 29.15 to 30.73 % (seed 1) and from 31.65 to 25.96 % (seed 2), S2's
+    from 29.05 to 35.43 % and from 39.44 to 36.10 %; on the schematic's
+    unchanged draws S1's worst fell from 30.65 to 22.16 %, mostly because
+    its nominal error at x = +0.7 moved (-11.3 to -4.7 % at ss_cold). Its
+    spread hardly narrowed: in those samples the copies' deviations are
+    mostly common to both sides (from the master XMps and its feed XMfc, as
+    note 83 found) and about as large as the tail's share (XMt and the
+    pair's offset). Also not met: sat_margin at ff_hot (S2's pair, 26.0 mV)
+    and diode_current_error at ff_hot (S2, 15.13 %). The
+    copies at ff_hot keep 32.0 mV, under the 50 mV of row sat_margin: more
+    width costs the bandwidth (note 85). Decision: kept, as the law holds at
+    ff_hot and every row that was met stays met on the runs above; the cal,
+    recal, trim, stab and comp benches and the crossings were not run on it.
 ## The benches' cost (review G6)
 
 90. **The trim bench as one dc sweep gained 3 %, not the factor hoped
