@@ -8,8 +8,9 @@ as well. This file records that run.
 
 ## What was run
 
-`make crossings` at commit 8437635 (its netlists and benches unchanged; the
-README's text was being edited), on 2026-12-23: `signoff run
+`make crossings` on the tree of commit f443ffb with one uncommitted change
+(signoff/pending without its crossings row, which the run's first pass found
+to have nothing failing under it), on 2026-12-24: `signoff run
 crossings/crossings.toml`, whose configuration (crossings/crossings.toml,
 outside signoff/ so that CI does not run it) holds these corners:
 
@@ -20,17 +21,19 @@ outside signoff/ so that CI does not run it) holds these corners:
 | ss_polylow | ss | 1.8 V | 27 C | low |
 | ff_polyhigh | ff | 1.8 V | 27 C | high |
 
-and these benches, with nominal devices (no mismatch): each block alone, bias
-(benches/blocks/bias.sp), insw (benches/blocks/insw.sp), core_range
-(benches/core_range.sp, the drawn core's extraction), trimblk
-(benches/blocks/trim.sp, now fed the trim reference's 33.6 uA of the op bench
-at tt in place of 20 uA), out (benches/blocks/out.sp) and comp
-(benches/comp.sp); and the whole circuit, badge_core extracted and every other
-block a schematic: ac (benches/ac.sp: gain range, law, bandwidth) and thd
-(benches/thd.sp: mid-code 32 and the end codes 0 and 63, each with the input
-offset that such a part has). Verdict: **SIGNOFF FAIL**: one row with a limit
-missed (the gain law at ff_hot_lowv); 983.9 s of summed simulation time
-(scripts/sim_time.py on the run's folders).
+ss_cold_x and ff_hot_lowv are now also sign-off corners (ss_cold, and the
+fifth corner ff_hot that the specification's limits added); the crossings
+that stay outside the sign-off are the two with poly opposite to the
+transistors. The benches, with nominal devices (no mismatch): each block
+alone, bias (benches/blocks/bias.sp), insw (benches/blocks/insw.sp),
+core_range (benches/core_range.sp, the drawn core's extraction), trimblk
+(benches/blocks/trim.sp, fed the trim reference's 33.6 uA of the op bench at
+tt), out (benches/blocks/out.sp) and comp (benches/comp.sp, the comparator
+clocked through its cmpen input); and the whole circuit, badge_core extracted
+and every other block a schematic: ac (benches/ac.sp: gain range, law,
+bandwidth) and thd (benches/thd.sp: mid-code 32 and the end codes 0 and 63,
+each with the input offset that such a part has). Verdict: **SIGNOFF PASS**;
+655.0 s of summed simulation time (scripts/sim_time.py on the run's folders).
 
 ## Figures
 
@@ -49,8 +52,8 @@ is simulated).
 | Series gate's on-resistance, largest of both sides at 0.95 V and 1.05 V (reported) | no limit | 92.168 | ohm | ss_cold_x | 37.524 | 92.168 | measured on the schematic (stretch) |
 | Shunt gate's on-resistance to v10 during calibration (reported) | no limit | 90.172 | ohm | ss_cold_x | 44.198 | 90.172 | measured on the schematic (stretch) |
 | gp - gm during calibration with 5 mV of input difference (reported) | no limit | 9.4369e-09 | uV | ss_cold_x | 8.5487e-09 | 1.2998e-05 | measured on the schematic (stretch) |
-| Gain range of the core alone, gp/gm to o2p/o2m, x from -0.7 to +0.7, OUT's input as its load | at least 24 | 29.032 | dB | ff_hot_lowv | 29.032 | 39.518 | met |
-| The core's gain at x = +0.7 (reported) | no limit | 12.678 | dB | ss_cold_x | 6.5991 | 12.678 | measured (stretch) |
+| Gain range of the core alone, gp/gm to o2p/o2m, x from -0.7 to +0.7, OUT's input as its load | at least 24 | 30.184 | dB | ff_hot_lowv | 30.184 | 38.831 | met |
+| The core's gain at x = +0.7 (reported) | no limit | 12.011 | dB | ss_cold_x | 7.7937 | 12.011 | measured (stretch) |
 | Trim DAC's DNL, block bench (architecture: 0.25 LSB) | at most 0.25 | 0.094064 | LSB | ff_hot_lowv | 0.022976 | 0.094064 | met on the schematic |
 | Trim DAC's differential current span from mid-code, block bench (reported) | no limit | 56.423 | uA | ss_cold_x | 56.423 | 56.811 | measured on the schematic (stretch) |
 | Trim DAC's largest common-mode output current over the codes (reported; review R9 wants none) | no limit | 0.38564 | uA | ss_cold_x | 0.040447 | 0.38564 | measured on the schematic (stretch) |
@@ -60,27 +63,23 @@ is simulated).
 | OUT's THD at 0.8 Vppd, 20 MHz (plan: its share 0.3 %; reported) | at most 0.3 | 0.82652 | % | ff_hot_lowv | 0.31071 | 0.82652 | missed on the schematic (stretch) |
 | Comparator offset without mismatch (reported) | no limit | -0.106 | mV | ss_cold_x | -0.106 | -0.106 | measured on the schematic (stretch) |
 | Comparator decision delay, clk edge to cmp, 1.5-2.5 mV of overdrive (the logic's port: cmp valid 2 ns after a rising clk edge) | at most 2 | 1.1482 | ns | ss_cold_x | 0.7608 | 1.1482 | met on the schematic |
-| Gain range of the whole circuit, x from -0.7 to +0.7 (the specification's row, at the crossing) | at least 24 | 28.119 | dB | ff_hot_lowv | 28.119 | 38.751 | met on the schematic |
-| Largest deviation of gain in dB from a line fitted over the central 20 dB (the specification's row, at the crossing) | at most 1.5 | 1.8203 | dB | ff_hot_lowv | 1.0124 | 1.8203 | missed on the schematic |
-| Smallest -3 dB bandwidth over every gain setting (the specification's row, at the crossing) | at least 150 | 192.21 | MHz | ff_polyhigh | 192.21 | 227.09 | met on the schematic |
-| THD at 0.8 Vppd output, 20 MHz, maximum gain, mid-code (the specification's row, at the crossing) | at most 1 | 0.75804 | % | ff_hot_lowv | 0.11178 | 0.75804 | met on the schematic |
-| THD at 0.8 Vppd output, 20 MHz, maximum gain, trim at code 0 or 63 with the input offset such a part has (project row, at the crossing) | at most 1 | 0.96996 | % | ff_hot_lowv | 0.48444 | 0.96996 | met on the schematic |
+| Gain range of the whole circuit, x from -0.7 to +0.7 (the specification's row, at the crossing) | at least 24 | 29.229 | dB | ff_hot_lowv | 29.229 | 38.078 | met on the schematic |
+| Largest deviation of gain in dB from a line fitted over the central 20 dB (the specification's row, at the crossing) | at most 1.5 | 1.3742 | dB | ff_hot_lowv | 1.0371 | 1.3742 | met on the schematic |
+| Smallest -3 dB bandwidth over every gain setting (the specification's row, at the crossing) | at least 150 | 186.44 | MHz | ff_polyhigh | 186.44 | 214.34 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, mid-code (the specification's row, at the crossing) | at most 1 | 0.74299 | % | ff_hot_lowv | 0.11539 | 0.74299 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, trim at code 0 or 63 with the input offset such a part has (project row, at the crossing) | at most 1 | 0.93472 | % | ff_hot_lowv | 0.54325 | 0.93472 | met on the schematic |
 
 ## Verdicts
 
-- The specification's gain law misses at ff_hot_lowv (ff devices, low poly,
-  125 C, 1.7 V): 1.82 dB against 1.5 dB, with a slope of 19.9 dB per unit of
-  x and a range of 28.1 dB (the least of the four crossings; the law is
-  1.01-1.16 dB at the other three). It is listed in signoff/pending as crossings:spec:gain_law,
-  with no attempt yet. Range, bandwidth (192-227 MHz) and THD hold at every
-  crossing.
-- THD at mid-code is 0.76 % and at the trim's end codes 0.97 % at
-  ff_hot_lowv, both under 1 % but with less margin than at the four corners
-  (the README's table). The former record's 1.06 % at the end
-  codes there (a run by hand before badge_trim and badge_out were reworked)
-  no longer stands.
+- The specification's gain law holds at every crossing: 1.374 dB at
+  ff_hot_lowv (1.82 dB in the former run, on commit 8437635), after S1's
+  steering sources were made 2.67 times wider so that they keep their
+  saturation there (failure note 86); 1.04-1.37 dB over the four crossings.
+  Range (29.2-38.1 dB) and bandwidth (186-214 MHz) hold at every crossing.
+- THD at mid-code is 0.74 % and at the trim's end codes 0.93 % at
+  ff_hot_lowv, under 1 % but with less margin than at the other crossings.
 - OUT alone still exceeds its planned THD share (0.3 %) at every crossing
   (0.31-0.83 %, a stretch row): the whole circuit meets the thd row with it.
-- Every block works at every crossing; every other row with a limit is met.
+- Every block works at every crossing; every row with a limit is met.
 - Not run at the crossings: the whole-circuit benches other than ac and thd
   (cal, stab, startup, power, trim, op, recal, model) and any mismatch sample.
