@@ -370,9 +370,13 @@ of the drawn and modelled IP".
        100 to 86 mV at x = 0 on the same draws but was not merged (startup
        margin, a new draw missing mismatch_op).
      - cal bench (rows offset_x0, offset_xm07); offset bench
-     - offset_x0 115.4 (ss_cold; 60.1-85.1 elsewhere) mV and offset_xm07 159.3
-       (ss_cold; 91.5-115.3 elsewhere) mV worst, CI: missed, pending with three
-       attempts; offset at maximum gain 13.4 mV, CI: met.
+     - offset_x0 81.0 (ss_cold; 59.1-73.4 elsewhere) mV and offset_xm07 94.6
+       (ss_cold; 72.4-89.0 elsewhere) mV worst, CI run of fd099e4 (on the draws of the
+       core as redrawn for the fifth corner; 115.4 and 159.3 mV in the CI run
+       of d1aebdc): missed, out of reach (the rows name their three attempts'
+       records, as the fourth review's issue gives them; review H1 replaces
+       the single calibration with one at the gain in use); offset at maximum
+       gain 15.6 mV worst over the five corners: met.
    * - G3
      - The model's only limiting is OUT's; one input-referred offset cannot
        show G2's sign change over x; two fit values were labelled as floor
@@ -388,10 +392,11 @@ of the drawn and modelled IP".
        ac and thd benches at each crossing (thd at codes 32, 0 and 63) as rows
        of crossings/crossings.toml; doc/crossings.md names its commit.
      - make crossings (doc/crossings.md)
-     - Gain law 1.82 dB at ff_hot_lowv against 1.5 dB: missed, pending
-       (crossings:spec:gain_law, no attempt yet); THD 0.76 % at mid-code and
-       0.97 % at the end codes there: met; range and bandwidth met at every
-       crossing.
+     - make crossings on the tree with S1's wider steering sources (failure
+       note 86), SIGNOFF PASS: gain law 1.374 dB at ff_hot_lowv (1.82 dB
+       before), 1.04-1.37 dB over the four crossings; THD 0.74 % at mid-code
+       and 0.93 % at the end codes there; range and bandwidth met at every
+       crossing: met.
    * - G5
      - The datasheet's curves and noise came from a tree no one could rebuild
        (a dirty tree, another commit).
@@ -414,12 +419,17 @@ of the drawn and modelled IP".
        2.35 us; thd transients one period after settling; op as one DC sweep
        saved to a raw file; trim as one dc sweep; bias and startup at coarser
        steps; .ci/run prints each bench's summed simulation time and the total
-       (scripts/sim_time.py, tests).
+       (scripts/sim_time.py, tests). Then the comparator clocked on the
+       search's six decision edges alone (the logic's cmpen, failure note 94:
+       the cal bench 37-45 % cheaper at tt and ss_cold); the kit's
+       compatibility mode off was tried and dropped (note 97: it deals other
+       mismatch draws).
      - .ci/run's printed total (scripts/sim_time.py on the run folders)
-     - 7983.6 s summed in the CI run of d1aebdc (8934.0 and 10119.6 s in
-       those of d2f47bb and 6cc7453) against 17101 s for the sign-off run of
-       2c0448b on the same machine: 47-59 %, against the 18 % asked: missed,
-       pending (ci_time).
+     - 7076.0 s summed at five corners in the CI run of fd099e4 (6823.0 s in
+       that of 4345204, the same figures; 7983.6 s at four corners in that of
+       d1aebdc) against 17101 s for the sign-off run of 2c0448b on the same
+       kind of machine: 40-41 %, against the 18 % asked: missed, pending
+       (ci_time); 1.97 CPU-hours, within CI's 2 on this machine.
    * - G7
      - The budgets left open stayed open with no attempt: trim span against 3.5
        sigma, saturation margin with mismatch, diode current error with
@@ -430,13 +440,19 @@ of the drawn and modelled IP".
        sat_margin_mismatch and diode_error_mismatch (op bench, the runs of
        mismatch_op). OUT's pair, tails and cascode bias resized (failure notes
        80 and 82); CTL's followers and the steering masters tried and dropped
-       (81, 83, 84). A find: a drawn change deals new mismatch draws (note 74),
-       and mismatch_op fell to 22-25 uA under such new draws.
+       (81, 83, 84); S1's steering sources at 2.67 times their width, drawn
+       (85, 86: the third attempt on the diode error, kept for the law at the
+       fifth corner); S1's pair, S2's sinks and S2's diodes at larger area on
+       the schematic (75-77: three attempts on the span's sigma, not drawn).
+       A find: a drawn change deals new mismatch draws (note 74), and
+       mismatch_op fell to 22-25 uA under such new draws.
      - cal and op benches with samples
-     - trim_span_sigma 156.4 (ss_cold; 108.1-130.4 elsewhere) mV worst sigma,
-       sat_margin_mismatch 49.88 mV, diode_error_mismatch 29.15 %, CI: each
-       missed and pending (three attempts for the margin, two for the diode
-       error, none yet for the span).
+     - CI run of fd099e4: trim_span_sigma 98.8 mV at ss_cold (missed; 71.8-84.9 mV at the
+       other three corners, met), sat_margin_mismatch 41.18 mV, and
+       diode_error_mismatch 35.43 % (S2's side), each on the new draws of the
+       redrawn core; each missed and pending with three attempts (best on
+       the schematic's same draws: the span's sigma 93.3 mV at ss_cold and
+       71.5 mV at tt over 20 samples; the diode error 27.80 %).
    * - G8
      - The stab bench did not cover S2's tail-replica loop; the trim reference
        current read 30, 32.5 and about 20 uA in three files.

@@ -889,18 +889,27 @@ def build(args):
         for name in names:
             if not badge_values.get(name):
                 raise Missing(f"row {name} has no values in the run's values.csv")
+        # A row runs at the corners it lists (all of them where it lists none):
+        # a corner it leaves out is printed as not run; a listed corner with no
+        # sample is a missing input.
+        row_corners = {row["name"]: row.get("corners", corners) for row in rows}
         out = []
         for corner in corners:
             cells = [corner]
+            counts = []
             for name in names:
                 entries = [entry for entry in badge_values[name]
                            if corner_of(entry[0], corners) == corner and "sample" in entry[0]
                            and len(entry[0].split()) == 3]
                 if not entries:
-                    raise Missing(f"row {name} has no mismatch sample at {corner}")
+                    if corner in row_corners.get(name, corners):
+                        raise Missing(f"row {name} has no mismatch sample at {corner}")
+                    cells.append("not run at this corner")
+                    continue
                 vals = [entry[1] for entry in entries]
+                counts.append(len(vals))
                 cells.append(f"{fmt(min(vals), 3)} / {fmt(statistics.median(vals), 3)} / {fmt(max(vals), 3)}")
-            cells.append(str(len(vals)))
+            cells.append(str(max(counts)) if counts else "0")
             out.append(cells)
         row_limit = next((row for row in rows if row["name"] == "offset"), {})
         text = ("Magnitude of the output offset, outp - outm, in mV: least / median / greatest over the fixed-seed "

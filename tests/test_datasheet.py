@@ -343,3 +343,28 @@ def test_a_draft_of_a_dirty_tree_is_written_and_says_so(tmp_path, capsys):
     case = edited_case(tmp_path, "curves/RUN", "tree=clean", "tree=dirty")
     assert datasheet.main(args(tmp_path, case, draft=True)) == 0
     assert "DRAFT: not from one clean commit" in capsys.readouterr().err
+
+
+def test_a_corner_that_a_row_leaves_out_is_printed_as_not_run(tmp_path):
+    case = copy_case(tmp_path)
+    config = case / "config.toml"
+    config.write_text(config.read_text().replace(
+        'figure = "cal.offset_x0_mv"\n', 'figure = "cal.offset_x0_mv"\ncorners = ["tt"]\n'))
+    path = case / "run" / "badge" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("offset_x0,ss_hot")))
+    command = args(tmp_path, case)
+    command[command.index("--config") + 1] = str(config)
+    assert datasheet.main(command) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| tt | 30 / 60 / 100 | 1 / 2 / 3 | 11 / 12 / 13 | 31 / 32 / 33 | 3 |" in text
+    assert "| ss_hot | 90 / 150 / 200 | 5 / 7 / 9 | not run at this corner | 41 / 42 / 43 | 3 |" in text
+
+
+def test_a_listed_corner_without_samples_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "run" / "badge" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("offset_x0,ss_hot")))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "row offset_x0 has no mismatch sample at ss_hot" in capsys.readouterr().err

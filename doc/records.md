@@ -9,41 +9,43 @@ recorded as they came.
 
 ## Gain against x in 0.01 steps (model)
 
-- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
-- status: ran, 1.0 s
+- command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
+- status: ran, 1.5 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
-| tt | 34.07 | 1.248 | 21.54 | 0.5029 | 1 | 31.87 |
-| ss_cold | 38.42 | 1.271 | 25 | 0.6032 | 1 | 33.48 |
-| ss_hot | 33.08 | 1.279 | 21.32 | 0.4907 | 1 | 29.84 |
-| ff_cold | 33.89 | 1.222 | 21.3 | 0.4944 | 1 | 32.41 |
+| tt | 33.54 | 1.341 | 21.45 | 0.5042 | 1 | 31.36 |
+| ss_cold | 37.76 | 1.369 | 24.91 | 0.6057 | 1 | 32.83 |
+| ss_hot | 32.91 | 1.357 | 21.34 | 0.4918 | 1 | 29.7 |
+| ff_cold | 33.2 | 1.409 | 21.17 | 0.4984 | 1 | 31.7 |
+| ff_hot | 29 | 1.864 | 19.55 | 0.4706 | 1 | 25.48 |
 
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
-- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
-- status: ran, 8.0 s
+- command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
+- status: ran, 10.0 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
-| tt | 0.3681 | 70.32 | 48.71 | 48.71 | 0.7886 | 0.0102 |
-| ss_cold | 0.3357 | 71.35 | 49.51 | 49.51 | 0.7894 | 0.00847 |
-| ss_hot | 0.5031 | 67.96 | 45.99 | 45.99 | 0.7839 | 0.01288 |
-| ff_cold | 0.3332 | 71.54 | 49.57 | 49.57 | 0.7905 | 0.009579 |
+| tt | 0.368 | 70.32 | 48.71 | 48.71 | 0.7885 | 0.01082 |
+| ss_cold | 0.3356 | 71.33 | 49.51 | 49.51 | 0.7893 | 0.009137 |
+| ss_hot | 0.5026 | 67.97 | 46 | 46 | 0.7835 | 0.01309 |
+| ff_cold | 0.3331 | 71.52 | 49.58 | 49.58 | 0.7904 | 0.0104 |
+| ff_hot | 0.817 | 64.57 | 41.78 | 41.78 | 0.7783 | 0.02129 |
 
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
-- command: `scripts/records.py /tmp/ci3/main/build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `/tmp/ci3/main/build/signoff/badge`; commit d1aebdc, 2026-12-23 23:49 UTC
-- status: ran, 108.6 s
+- command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
+- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
+- status: ran, 121.8 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 990 | 10.76 | 6.173 | 0 | 63 | 0 | 1.766 |
+| tt | 1000 | 1000 | 10.74 | 6.107 | 7 | 55 | 0 | 1.766 |
 
-- offsets drawn from sigma 125.8 mV at the output (RMS of the 40 offset_before_trim values of the run), 11.15 mV a code on the typical card: sigma 11.29 LSB, seed 20261223
+- offsets drawn from sigma 82.5 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.14 mV a code on the typical card: sigma 7.40 LSB, seed 20261223
 - the logic runs around the model's defaults (the typical card); residual_max_mv and residual_rms_mv are over the offsets within the trim span
