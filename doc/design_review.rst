@@ -425,11 +425,12 @@ of the drawn and modelled IP".
        compatibility mode off was tried and dropped (note 97: it deals other
        mismatch draws).
      - .ci/run's printed total (scripts/sim_time.py on the run folders)
-     - 7076.0 s summed at five corners in the CI run of fd099e4 (6823.0 s in
-       that of 4345204, the same figures; 7983.6 s at four corners in that of
-       d1aebdc) against 17101 s for the sign-off run of 2c0448b on the same
-       kind of machine: 40-41 %, against the 18 % asked: missed, pending
-       (ci_time); 1.97 CPU-hours, within CI's 2 on this machine.
+     - 7076.0 s summed at five corners in the CI run of fd099e4 (6823.0 and
+       7166.9 s in those of 4345204 and fa48f90, the same figures; 7983.6 s
+       at four corners in that of d1aebdc) against 17101 s for the sign-off
+       run of 2c0448b on the same kind of machine: 40-42 %, against the 18 %
+       asked: missed, pending (ci_time); 1.90-1.99 CPU-hours, at the edge of
+       CI's 2 on this machine.
    * - G7
      - The budgets left open stayed open with no attempt: trim span against 3.5
        sigma, saturation margin with mismatch, diode current error with

@@ -264,7 +264,7 @@ Open items (signoff/pending of the tree that generated this document): rows not 
 - `badge:spec:trim_span_sigma`: open: the sigma of the signed output offset before trim at x = +0.7 (cal bench, 10 samples a corner) is 98.8 mV at ss_cold against 85.7 mV, and 82.4 at tt, 71.8 at ss_hot, 84.9 at ff_cold (met there; the CI run of fd099e4; 126.0, 156.4, 108.1 and 130.4 mV in the CI run of d1aebdc, before S1's steering sources were widened and redrawn, failure note 86, which also dealt new draws); the limit is the trim span's row of 300 mV over the architecture's 3.5, so a larger span does not move it; three attempts, schematic only (failure notes 75-77, offset design bench, seeds 1 and 2, same draws): S1's pair at four times its area, S2's steering sinks at four times theirs (dropped), S2's diodes at 2.8 times and its sinks at twice theirs; best, notes 75 and 77 together: 71.5 mV at tt and 93.3 mV at ss_cold over 20 schematic samples against 91.3 and 115.9 mV for the former drawn design on the same draws, not drawn and not merged (branch trimsig; about 7.7 MHz of bandwidth at ss_hot, where the extracted core now has 3.5 MHz of margin)
 - `badge:spec:sat_margin`: open: 25.99 mV (at least 50) at the fifth corner ff_hot, S2's pair xm1 at x = -0.7, trim code 0 (the CI run of fd099e4; 24.6 mV before failure note 86, hidden then under S1's steering sources at -70.5 mV); S1's steering sources keep 32.0 mV there at x = +0.7 after note 86 (2.67 times their width; four times, note 85, cost the bandwidth row); 60.46 mV or more at the other four corners (met); no attempt on S2's pair at ff_hot yet
 - `badge:spec:diode_current_error`: open: 15.13 % (at most 15) at the fifth corner ff_hot, S2's p side at x = +0.7 (the CI run of fd099e4; 15.29 % before failure note 86, hidden then under S1's 23.86 %); 9.57-13.05 % at the other four corners (met); no attempt on S2 at ff_hot yet
-- `ci_time`: open: the summed simulation time of signoff run on both configurations is 7076.0 s in the CI run of fd099e4 (6823.0 s in that of 4345204, the same benches and figures: the machine's spread), with the fifth corner ff_hot (CI wall time 1064 s on 8 cores), against 7983.6 s at four corners in the CI run of d1aebdc and 17101.2 s for the sign-off run of 2c0448b on the same kind of machine: 40-41 % of the latter, against the 18 % asked, and 1.90-1.97 CPU-hours against CI's budget of 2; its largest parts in the CI run of fd099e4: cal 2813 s (110 whole-IP transients, about 26 s each after the comparator was clocked on the decision cycles alone, failure note 94; about 40 s before), op 684 s, thd 556 s, stab 409 s and its planted fault's rerun 330 s, model 407 s and its fault's rerun 352 s, trim 406 s, comp 351 s; on a machine 2.3 times slower with 2 cores CI would take about 2.3 hours of wall time, over its 120 minutes; changes so far: failure notes 90-95 (and 97, dropped)
+- `ci_time`: open: the summed simulation time of signoff run on both configurations is 7076.0 s in the CI run of fd099e4 (6823.0 s in that of 4345204 and 7166.9 s in that of fa48f90, the same benches and figures: the machine's spread), with the fifth corner ff_hot (CI wall time 1064 s on 8 cores), against 7983.6 s at four corners in the CI run of d1aebdc and 17101.2 s for the sign-off run of 2c0448b on the same kind of machine: 40-42 % of the latter, against the 18 % asked, and 1.90-1.99 CPU-hours against CI's budget of 2, so the budget is at its edge on this machine; its largest parts in the CI run of fd099e4: cal 2813 s (110 whole-IP transients, about 26 s each after the comparator was clocked on the decision cycles alone, failure note 94; about 40 s before), op 684 s, thd 556 s, stab 409 s and its planted fault's rerun 330 s, model 407 s and its fault's rerun 352 s, trim 406 s, comp 351 s; on a machine 2.3 times slower with 2 cores CI would take about 2.3 hours of wall time, over its 120 minutes; changes so far: failure notes 90-95 (and 97, dropped)
 - `badge:spec:sat_margin_mismatch`: 41.18 mV (at least 50) at ss_cold sample 10, OUT's tail xmtm (the CI run of fd099e4), and 28.81 mV on seed 2, OUT's pair xm2 at x = -0.7, code 0 (`signoff sim signoff/badge.toml op --corner tt,ss_cold --seed 2` on commit be3a9e9); these are the new draws of failure note 86's drawing (49.88 and 49.55 mV on the draws of the drawing before, CTL's XMbm); three attempts (notes 80-82): OUT's pair and tails wider, CTL's followers wider (dropped), OUT's cascode bias resistors; the row moves with each drawing's draws by more than its margin (mismatch_draws)
 - `badge:spec:diode_error_mismatch`: 35.43 % (at most 15) at ss_cold sample 5, S2's p side (the CI run of fd099e4), and 36.10 % on seed 2 (`signoff sim signoff/badge.toml op --corner tt,ss_cold --seed 2` on commit be3a9e9); the drawing of failure note 86 dealt new draws; at x = +0.7 each diode carries a small difference of currents near 255 uA, so each 1 % of a copy ratio is about 4 % of the diode; three attempts: S1's and S2's shared steering masters at four times their area (notes 83, 84, schematic, dropped) and S1's steering sources at 2.67 times their width (notes 85, 86, drawn and kept for the law at ff_hot): on the schematic's unchanged draws the row went 30.65 to 27.80 % (S1's own worst 30.65 to 22.16 %), and S2 now binds; what is left is each side's own copies, the shared masters' common error and the tail's share of the pair's offset
 - `badge:spec:offset_x0`: open, out of reach (the row's out_of_reach names its three attempts' records, as the fourth review's issue gives them): at most 25 mV asked; 69.6 mV at tt, 81.0 at ss_cold, 59.1 at ss_hot, 73.4 at ff_cold, 3-4 of 10 samples over at each corner (the CI run of fd099e4; 115.4 mV worst in the CI run of d1aebdc, on other draws): the offsets that do not follow the gain (S2's diodes and OUT's pair) cannot be told from those that do by one calibration at x = +0.7; three attempts, failure notes 71-73 (best: 86.0 mV at tt on the offset bench's ideal calibration against 100.3 mV for the present law on the same draws, note 73, not merged)
