@@ -36,7 +36,8 @@ Itm fx_tm 0 0.98m
 Rs fx_tp fx_tm 40
 Cwp o2p 0 60f
 Cwm o2m 0 60f
-Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm badge_core
+* gpt and gptg, the two sides of S2's tail-replica loop, joined as badge joins them
+Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt badge_core
 .control
 set noaskquit
 alterparam xc = -0.7

@@ -2,8 +2,11 @@
 """Post script of the stab bench: phase margins of the loops shown by a closed-loop step.
 
 Reads $SIGNOFF_DIR/stab_step.txt (wrdata with wr_singlescale and wr_vecnames:
-'time name ...'; the step is applied at t_step = 100 ns) and the AC probe's
-pm_cmfb_deg from $SIGNOFF_DIR/run.log. For each stepped loop output, the
+'time name ...'; the step is applied at t_step = 100 ns) and, from
+$SIGNOFF_DIR/run.log, the margins of the loops that the deck probes in AC
+(AC_LOOPS: pm_cmfb_deg, OUT's common-mode loop opened between cmo and pg, and
+pm_gpt_deg, S2's tail-replica loop opened between gpt and gptg; the first
+such line of each). For each stepped loop output, the
 overshoot OS = (peak excursion - final step) / final step, with the initial
 value the mean over 20 ns before the step and the final one the mean over the
 last 20 ns, gives the damping of a second-order loop,
@@ -12,8 +15,9 @@ and its phase margin
     PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 With no overshoot (zeta >= 1) the margin is at least 76.3 deg, and that bound is
 printed. Prints pm_<name>_deg for each, pm_min_deg over them and the probed
-CMFB loop, and a line naming each method. Exits non-zero on a missing or
-garbled file, a missing pm_cmfb_deg, or a step smaller than 10 uV.
+loops, and a line naming each method. Exits non-zero on a missing or garbled
+file, a probed loop's margin missing, not a number or not finite, or a step
+smaller than 10 uV.
 
 A signal stepped at another time, or judged before a later step of its own
 copy, is named in run.log by a line 'step_window NAME T_STEP T_END' (seconds):
@@ -31,6 +35,9 @@ import sys
 from postlib import BadInput, emit
 
 T_STEP = 100e-9
+# loops probed in AC by the deck (Tian's double injection at a port pair):
+# name in pm_<name>_deg, and where the loop is opened
+AC_LOOPS = {"cmfb": "between cmo and pg", "gpt": "between gpt and gptg"}
 
 
 def read_waves(text):
@@ -99,27 +106,36 @@ def phase_margin(os_ratio):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
+def probed_margins(log_text):
+    """{loop: degrees} for every loop of AC_LOOPS, from its pm_<loop>_deg line."""
+    margins = {}
+    for loop in AC_LOOPS:
+        match = re.search(rf"^pm_{loop}_deg[ \t]*=[ \t]*(\S+)", log_text, re.M)
+        if not match:
+            raise BadInput(f"run.log has no pm_{loop}_deg")
+        try:
+            margins[loop] = float(match[1])
+        except ValueError:
+            raise BadInput(f"pm_{loop}_deg is not a number: {match[1]}") from None
+        if not math.isfinite(margins[loop]):
+            raise BadInput(f"pm_{loop}_deg is not finite")
+    return margins
+
+
 def figures(step_text, log_text):
-    match = re.search(r"^pm_cmfb_deg\s*=\s*(\S+)", log_text, re.M)
-    if not match:
-        raise BadInput("run.log has no pm_cmfb_deg")
-    try:
-        cmfb = float(match[1])
-    except ValueError:
-        raise BadInput(f"pm_cmfb_deg is not a number: {match[1]}") from None
-    if not math.isfinite(cmfb):
-        raise BadInput("pm_cmfb_deg is not finite")
+    probed = probed_margins(log_text)
     names, data = read_waves(step_text)
     times = [row[0] for row in data]
     windows = step_windows(log_text, names)
-    result, lines = {}, ["method: cmfb by Middlebrook/Tian probe between cmo and pg (AC)"]
+    result = {}
+    lines = [f"method: {loop} by Middlebrook/Tian probe {where} (AC)" for loop, where in AC_LOOPS.items()]
     for index, name in enumerate(names, 1):
         t_step, t_end = windows.get(name, (T_STEP, None))
         os_ratio = overshoot(times, [row[index] for row in data], t_step, t_end=t_end)
         result[f"os_{name}_pct"] = 100 * os_ratio
         result[f"pm_{name}_deg"] = phase_margin(os_ratio)
         lines.append(f"method: {name} by closed-loop step, overshoot {100 * os_ratio:.2f} %, second-order fit")
-    result["pm_min_deg"] = min([cmfb] + [value for key, value in result.items() if key.startswith("pm_")])
+    result["pm_min_deg"] = min(list(probed.values()) + [value for key, value in result.items() if key.startswith("pm_")])
     return result, lines
 
 

@@ -486,14 +486,14 @@ DEVICES = {
     # S2 (badge_gcp): inp/inm = o1p/o1m, outp/outm = o2p/o2m
     's2.M1': (PL, 10, 0.35, 8, 'o2m', 'o1p', 'tail2'),
     's2.M2': (PL, 10, 0.35, 8, 'o2p', 'o1m', 'tail2'),
-    's2.Mt': (PF, 20, 0.5, 18, 'tail2', 'gpt', 'vdd'),
-    's2.Mpt': (PF, 20, 0.5, 3, 'rt', 'gpt', 'vdd'),
+    's2.Mt': (PF, 20, 0.5, 18, 'tail2', 'gptg', 'vdd'),
+    's2.Mpt': (PF, 20, 0.5, 3, 'rt', 'gptg', 'vdd'),
     's2.Mrp': (PL, 13.33, 0.35, 1, 'gpt', 'o1p', 'rt'),
     's2.Mrm': (PL, 13.33, 0.35, 1, 'gpt', 'o1m', 'rt'),
     's2.Msp': (PF, 20, 0.5, 9, 'o2p', 'gpm', 'vdd'),
     's2.Msm': (PF, 20, 0.5, 9, 'o2m', 'gpm', 'vdd'),
-    's2.Mfp': (PF, 20, 0.5, 2, 'o2p', 'gpt', 'vdd'),
-    's2.Mfm': (PF, 20, 0.5, 2, 'o2m', 'gpt', 'vdd'),
+    's2.Mfp': (PF, 20, 0.5, 2, 'o2p', 'gptg', 'vdd'),
+    's2.Mfm': (PF, 20, 0.5, 2, 'o2m', 'gptg', 'vdd'),
     's2.Mgp': (PF, 20, 0.5, 2, 'o2p', 'gpm', 'vdd'),
     's2.Mgm': (PF, 20, 0.5, 2, 'o2m', 'gpm', 'vdd'),
     's2.Mdp': (NL, 5, 0.3, 2, 'o2p', 'o2p', 'ls2'),
@@ -501,7 +501,7 @@ DEVICES = {
     's2.Mcp': (NF, 4, 0.5, 9, 'o2p', 'gns', 'ls2'),
     's2.Mcm': (NF, 4, 0.5, 9, 'o2m', 'gns', 'ls2'),
     's2.Mns': (NF, 4, 0.5, 3, 'gnsd', 'gns', 'ls2'),
-    's2.Mpf': (PF, 20, 0.5, 3, 'gnsf', 'gpt', 'vdd'),
+    's2.Mpf': (PF, 20, 0.5, 3, 'gnsf', 'gptg', 'vdd'),
     's2.Mpg': (PF, 20, 0.5, 3, 'ls2', 'gpm', 'vdd'),
     's2.Mph': (PF, 4, 1, 3, 'ls2', 'gpf', 'vdd'),
     # CTL (badge_ctl); M1p and M1m stand in their own p-wells, bulk on source
@@ -555,10 +555,13 @@ RESISTORS = {
 }
 MIMS = {'c.Ccp': ('dp', 'vss', 17, 17), 'c.Ccm': ('dm', 'vss', 17, 17)}
 
+# gpt and gptg: the drain and gate sides of S2's tail-replica loop, each a
+# port on its own bus (labelled there), joined outside the core (badge) so
+# that the stab bench can open the loop between them (review H6)
 PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', 'itr',
-         'o1p', 'o1m', 'gnp', 'gnm']
+         'o1p', 'o1m', 'gnp', 'gnm', 'gpt', 'gptg']
 # bus and track order: p and m nets side by side
-ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gpm', 'gpmd',
+ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gptg', 'gpm', 'gpmd',
          'gp', 'gm', 'tail1', 'o1p', 'ls1', 'o1m', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
          'o2p', 'ls2', 'o2m', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
          'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm']
@@ -689,7 +692,7 @@ def core(out):
             seg(n, '. PM .', half=1), seg(n, '. MP .', half=1))
     y += 1.0
     # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
-    # floors F/f (gpt) and G/g (gpm), the steering master's feed K, the
+    # floors F/f (gptg) and G/g (gpm), the steering master's feed K, the
     # level-shift feed L, CTL's master B (gpm)
     n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', F='s2.Mfp', f='s2.Mfm', G='s2.Mgp',
              g='s2.Mgm', K='s2.Mpf', L='s2.Mpg', B='c.Mpm')

@@ -4,11 +4,16 @@
 * o1p, o1m (S1's outputs) and gnp, gnm (CTL's NMOS mirror gates) are ports so
 * that the benches probe them at the cell's edge, where the extracted netlist
 * keeps them (review F5); badge leaves them otherwise unconnected.
+* gpt and gptg are the two sides of S2's tail-replica loop (badge_gcp): gpt
+* the replica pair's drains and CTL's sink, gptg the gates of the master and
+* its copies. badge joins them outside the core, and badge_loops brings both
+* out, so that the stab bench opens the loop there with nothing inside the
+* drawn core (review H6).
 .include badge_gcn.spice
 .include badge_gcp.spice
 .include badge_ctl.spice
-.subckt badge_core vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm
+.subckt badge_core vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gptg
 Xctl vdd vss ctlp ctln v12 ibc itr gnp gnm gpt gpm gpf badge_ctl
 Xs1 vdd vss gp gm o1p o1m gnp gnm ibc badge_gcn
-Xs2 vdd vss o1p o1m o2p o2m gpt gpm gpf badge_gcp
+Xs2 vdd vss o1p o1m o2p o2m gpt gptg gpm gpf badge_gcp
 .ends badge_core

@@ -15,7 +15,9 @@
 * Outputs (gates of masters; copies in badge_gcn and badge_gcp):
 *   gnp  NMOS, Ib(1+x) per 4 units of 4/0.5     gnm  NMOS, Ib(1-x) per 4 units
 *   ibc  NMOS, 2.5 uA per unit of 2/1 (fixed)    gpf  PMOS, 2.5 uA per unit of 4/1
-*   gpt  PMOS on vdd, Ib(1+x) per 3 units of 20/0.5
+*   gpt  Ib(1+x) sunk (XMfa) from the drain side of S2's tail-replica loop,
+*        whose gate side (gptg, in badge_gcp; joined to gpt in badge) is the
+*        PMOS gate on vdd, Ib(1+x) per 3 units of 20/0.5
 *   gpm  PMOS on vdd, Ib(1-x) per 3 units of 20/0.5
 * The masters of the copies that stand on LS1 and LS2 stand on those nodes
 * themselves, in badge_gcn and badge_gcp (review R1).

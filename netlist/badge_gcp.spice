@@ -3,8 +3,13 @@
 *
 * Gain A = gm(pair at I0(1+x)) / gm(diode at I0(1-x+f2)); I0 = 150 uA, f2 = 4/9.
 * Currents come from CTL's masters (badge_ctl):
-*   gpt  PMOS gate on vdd, Ib(1+x) per 3 units of 20/0.5  (Ib = 50 uA = I0/3);
-*        CTL sinks Ib(1+x) from it, the master XMpt stands here (see the tail)
+*   gpt  the tail-replica loop's drain side: the replica pair's drains, which
+*        CTL sinks by Ib(1+x) (badge_ctl's XMfa)
+*   gptg its gate side: PMOS gate on vdd, Ib(1+x) per 3 units of 20/0.5
+*        (Ib = 50 uA = I0/3), the master XMpt and every copy of it (see the
+*        tail). gpt and gptg are one net in use: badge joins them outside the
+*        core, so that the stab bench can open the loop between them (review
+*        H6) with no element inside the drawn core.
 *   gpm  PMOS gate on vdd, Ib(1-x) per 3 units of 20/0.5
 *   gpf  PMOS gate on vdd, 2.5 uA per 4/1 unit (fixed, from iref)
 *   (the steering sinks' master stands on LS2 itself, in this cell)
@@ -16,7 +21,7 @@
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
-.subckt badge_gcp vdd vss inp inm outp outm gpt gpm gpf
+.subckt badge_gcp vdd vss inp inm outp outm gpt gptg gpm gpf
 * Level shift: R_LS from ls to vss carries the diodes, steering sinks and
 * master currents, 2*(2+f2)*I0 + 2*Ib + 7.5 uA = 840 uA at tt, x-independent;
 * 165 ohm (four res_high_po in parallel, each 5.73 x 10.6 um, 660 ohm,
@@ -34,7 +39,7 @@ XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
 * 0.35-0.55 V over x; its Cgg is half of S1's output node.
 XM1 outm inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
 XM2 outp inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
-* Tail 2*I0(1+x) = 6 * Ib(1+x): 18 units of the gpt master XMpt (3 units).
+* Tail 2*I0(1+x) = 6 * Ib(1+x): 18 units of the gptg master XMpt (3 units).
 * Its Vsd is only 0.28-0.47 V (the tail node is CM1 + Vsg of the pair), so the
 * master stands on a replica of the tail node (rt): its drain feeds a replica
 * pair, a sixth of a pair device each (80/6 um) at the pair's current density,
@@ -45,24 +50,27 @@ XM2 outp inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11
 * on vdd ran at 1.2 V and the tail gave 10 % less than 6x at ss_cold, which
 * came out of the diodes. The replica's signal currents cancel in its
 * joined drains; it adds a sixth of the pair's gate capacitance at S1's
-* outputs. The loop (gpt, about 2 pF of gates, against rt at 1/gm) is a
-* diode with a fast cascode: its second pole is near 2 GHz.
-XMt tail gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18 mult=18
-XMpt rt gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
+* outputs. The loop (gptg, about 2 pF of gates, against rt at 1/gm) is a
+* diode with a fast cascode: its second pole is near 2 GHz. Its gate side
+* (gptg: the 28 gate fingers of XMt, XMpt, XMfp, XMfm, XMpf) and its drain
+* side (gpt: XMrp, XMrm and CTL's sink) are separate ports, joined in badge,
+* so that the stab bench probes the loop between them.
+XMt tail gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18 mult=18
+XMpt rt gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XMrp gpt inp rt vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=0.35 nf=1 ad=3.87 as=3.87 pd=27.2 ps=27.2
 XMrm gpt inm rt vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=0.35 nf=1 ad=3.87 as=3.87 pd=27.2 ps=27.2
 * Sources I0(1-x) into each output: 9 units of gpm; one instance a side.
 XMsp outp gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
 XMsm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
-* Floor f2*I0 into each output, f2 = 4/9 (66.7 uA at tt): 2 units of gpt and
+* Floor f2*I0 into each output, f2 = 4/9 (66.7 uA at tt): 2 units of gptg and
 * 2 of gpm, 2/3*(Ib(1+x) + Ib(1-x)) = 4/3*Ib whatever x is. S2's floor is
 * three times S1's, so that its diode carries 0.74*I0 at x = +0.7 and sits in
 * strong inversion (THD, review F1), and so that full-scale trim (+-30 uA)
 * leaves it at least 0.2*I0 at x = +0.8 (review F3). Four 20 um units put
-* less drain on the node than 27 units of gpf would. The gpt units stand at
+* less drain on the node than 27 units of gpf would. The gptg units stand at
 * 0.7 V against their master's 0.3 V, about 5 % over: 2.5 uA of the floor.
-XMfp outp gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-XMfm outm gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
+XMfp outp gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
+XMfm outm gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 XMgp outp gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 XMgm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
 * Diode loads: lvt NMOS on ls, W = 10, L = 0.3, in strong inversion where
@@ -80,7 +88,7 @@ XMdm outm outm ls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=1.45 as=2.9
 * ls itself (review R1).
 XMcp outp gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
-* Master: 3 units fed Ib(1+x) by 3 units of gpt (XMpf). Its drain sits
+* Master: 3 units fed Ib(1+x) by 3 units of gptg (XMpf). Its drain sits
 * Ib(1+x)*Rns under its gate, so its Vds is its Vgs less that drop, near the
 * copies' Vds (CM2 - ls) at x = +0.7, where the diode current is a small
 * difference (1.6 k: 0.12 V at 73 uA). XMpf's drain sits Ib(1+x)*Rpf above
@@ -90,7 +98,7 @@ XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * constant.
 XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
-XMpf gnsf gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
+XMpf gnsf gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=6.83 mult=1
 XMpg ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XMph ls gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import stab_step  # noqa: E402
 
-LOG = "noise\npm_cmfb_deg = 75.0\n"
+LOG = "noise\npm_cmfb_deg = 75.0\nugf_gpt_mhz = 120\npm_gpt_deg = 85.0\n"
 
 
 def second_order(zeta, wn=2 * math.pi * 100e6, start=0.5, size=0.02, t0=100e-9):
@@ -57,8 +57,23 @@ def test_worst_loop_in_either_order(order):
 
 
 def test_cmfb_margin_counts_when_smallest():
-    result, _ = stab_step.figures(table({"g": second_order(0.6)}), "pm_cmfb_deg = 40\n")
+    result, _ = stab_step.figures(table({"g": second_order(0.6)}), "pm_cmfb_deg = 40\npm_gpt_deg = 85\n")
     assert result["pm_min_deg"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("cmfb,gpt", [(40.0, 50.0), (50.0, 40.0)])
+def test_probed_loops_worst_in_either_order(cmfb, gpt):
+    # both AC-probed loops below the stepped one (zeta 0.6, 59.2 deg): the least wins
+    result, lines = stab_step.figures(table({"g": second_order(0.6)}), f"pm_gpt_deg = {gpt}\npm_cmfb_deg = {cmfb}\n")
+    assert result["pm_min_deg"] == pytest.approx(40.0)
+    assert any("gpt by Middlebrook/Tian probe between gpt and gptg" in line for line in lines)
+
+
+def test_probed_replica_loop_counts_when_smallest():
+    result, _ = stab_step.figures(table({"g": second_order(0.6)}), "pm_cmfb_deg = 75\npm_gpt_deg = -12.5\n")
+    assert result["pm_min_deg"] == pytest.approx(-12.5)
+    # the probed margins are read, not printed again (the deck prints them)
+    assert "pm_gpt_deg" not in result and "pm_cmfb_deg" not in result
 
 
 def test_no_overshoot_gives_the_bound():
@@ -69,7 +84,14 @@ def test_no_overshoot_gives_the_bound():
 @pytest.mark.parametrize("step_text,log_text", [
     ("", LOG),
     (table({"g": second_order(0.5)}), "no margin here\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = abc\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = abc\npm_gpt_deg = 85\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\n"),
+    (table({"g": second_order(0.5)}), "pm_gpt_deg = 85\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = abc\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = nan\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = inf\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg =\n"),
+    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg =\n85\n"),
     (table({"g": lambda t: 0.5}), LOG),
     (table({"g": second_order(0.5)}).replace("time", "tiem", 1), LOG),
     (table({"g": second_order(0.5)}) + "\n1e-6 nan", LOG),
@@ -86,8 +108,8 @@ def test_missing_file_exits_non_zero(tmp_path):
 
 
 def two_steps(zeta_first, zeta_second, t_second=200e-9):
-    """A step at 100 ns, then a second one of its own at t_second (as rt or
-    gnp see in copy 1 of the deck)."""
+    """A step at 100 ns, then a second one of its own at t_second (a signal
+    judged in its own window, as gnm and gnp are in the deck)."""
     first = second_order(zeta_first)
     later = second_order(zeta_second, start=0.0, size=-0.01, t0=t_second)
     return lambda t: first(t) + later(t)
