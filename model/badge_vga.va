@@ -6,7 +6,8 @@
 //
 // Signal path (differential voltages, V):
 //   x     = (ctlp - ctln) / vfs                     gain control, held to +-xlim
-//   vin   = (1 - cal) (inp - inm) + vos             INSW: the input short during cal
+//   vin   = (1 - cal) (inp - inm) + vos             INSW: the input short during cal;
+//                                                   vos the input-referred offset
 //   A1(x) = k1 (1 + x)^np1 / (1 - x + f1)^nd1       S1: pair's gm over diode's gm
 //   A2(x) = k2 (1 + x)^np2 / (1 - x + f2)^nd2       S2: the same law, flipped
 //   p1(x) = p1c ((1 - x + f1) / (0.3 + f1))^nd1     S1's pole follows its diode's gm
@@ -14,13 +15,23 @@
 //   v1    = A1 vin, through p1
 //   vtrim = (code - cmid) lsbc ((0.3 + f2) / (1 - x + f2))^ntr
 //                                                   TRIM's current into S2's diodes
-//   v2    = A2 v1 + vtrim, through p2
-//   v3    = aout v2, through pout                   OUT's fixed gain and pole
+//   v2    = A2 (v1 + vos1) + vtrim, through p2      vos1: offset referred to S1's output
+//   v3    = aout v2 + voso, through pout            OUT's fixed gain and pole; voso: offset
+//                                                   that does not follow x, at the output
 //   vod   = vsat tanh(v3 / vsat)                    OUT's compression at its working swing
 //   outp, outm = vocm + vcmo +- vod / 2, through rout a side
 //   vc    = vod through pcmp                        COMP's RC prefilter
 //   cmp   = vdd (1 + tanh((vc - voscmp) / vres)) / 2
 //   vdd draws idd
+// The output offset with the input shorted and zero trim current is thus
+//   vsat tanh((aout (A2(x) (A1(x) vos + vos1)) + voso) / vsat)
+// three terms with different laws in x (design review H1): vos scaled by the
+// whole gain A1 A2 aout (S1's pair), vos1 by A2 aout alone (S2's pair), voso
+// by nothing that moves with x (OUT's pair); the review fitted each mismatch
+// sample's offset against x (the offset bench, 10 samples) by these three
+// laws within 0.7 mV.
+// Each is a sample's, 0 by default, so that the model bench's nominal card
+// is what it was.
 // The (1 - x + f)^nd law is what moderate inversion does to gm = dI/dVgs
 // between square law (exponent 1/2) and weak inversion (exponent 1); np and nd
 // are fitted separately because the pair and the diode sit at different
@@ -78,6 +89,8 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vres = 0.5e-3 from (0:inf);    // V, decision width
     // the part
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
+    parameter real vos1 = 0.0;                    // V, offset referred to S1's output (a sample's)
+    parameter real voso = 0.0;                    // V, offset at the output, independent of x (a sample's)
     parameter real idd = 0.004581 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
@@ -109,8 +122,8 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
 
         // each stage: unit conductance and a capacitance 1/w to ground
         I(n1) <+ V(n1) - a1 * vin + ddt(V(n1)) / w1;
-        I(n2) <+ V(n2) - (a2 * V(n1) + vtrim) + ddt(V(n2)) / w2;
-        I(n3) <+ V(n3) - aout * V(n2) + ddt(V(n3)) / (2 * `M_PI * pout);
+        I(n2) <+ V(n2) - (a2 * (V(n1) + vos1) + vtrim) + ddt(V(n2)) / w2;
+        I(n3) <+ V(n3) - (aout * V(n2) + voso) + ddt(V(n3)) / (2 * `M_PI * pout);
         vod = vsat * tanh(V(n3) / vsat);
         I(nc) <+ V(nc) - vod + ddt(V(nc)) / (2 * `M_PI * pcmp);
 
