@@ -129,7 +129,11 @@ echo "gpt_t0_db = $&t0g_db"
 echo "ugf_gpt_mhz = $&ugf_gpt_mhz"
 echo "pm_gpt_deg = $&pm_gpt_deg"
 save v(x1.gnm) v(x1.gnp) v(x2.v12)
-tran 0.02n 300n 50n 0.05n
+* steps of at most 0.2 ns (0.05 ns before): ngspice's truncation error still
+* takes short steps on the 0.2 ns edges and the loops' ringing; every margin
+* within 0.08 deg of the 0.05 ns runs at the five corners (ff_cold's gnp the
+* most: overshoot 0.759 to 0.790 %), in a third of the time (failure note 107)
+tran 0.02n 300n 50n 0.2n
 let gnm = v(x1.gnm)
 let gnp = v(x1.gnp)
 let v12 = v(x2.v12)

@@ -894,3 +894,18 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     not less under the same load (4776 s against 3643 s, scripts/sim_time.py
     on the two folders; the runs shared the machine with three helpers'
     runs). Dropped: signoff's start-up file stays as the kit's.
+107. **The stab bench's transient at steps of at most 0.2 ns (kept).** Once
+    S2's tail-replica loop was probed in AC through its port pair (review H6),
+    the stab bench's transient only carries CTL's steps and v12's, and it was
+    still 90 % of the bench's time at a largest step of 0.05 ns (81 s of 90 s,
+    tt). Change: a largest step of 0.2 ns; ngspice's truncation error still
+    takes short steps at the 0.2 ns edges and on any ringing. Runs:
+    `signoff sim signoff/badge.toml stab --corner tt,ss_cold` on commit
+    0e099ea with each step (scratch branch), and ss_hot, ff_cold and ff_hot at
+    0.2 ns against the helper's runs of the same tree at 0.05 ns. Every
+    margin within 0.08 deg (the most, ff_cold's gnp: overshoot 0.759 to
+    0.790 %, 71.466 to 71.391 deg; tt and ss_cold within 0.003 deg); the AC
+    margins are not touched (pm_min_deg 65.819 deg at ss_cold, CMFB, both
+    ways). Time: 204.9 s to 65.4 s for the two runs at tt and ss_cold
+    (scripts/sim_time.py). Decision: kept; the planted fault out_cmfb_cap
+    is judged on the AC loop and reruns this bench, so it gains alike.
