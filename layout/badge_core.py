@@ -475,13 +475,13 @@ DEVICES = {
     's1.Msm': (NF, 4, 0.5, 12, 'o1m', 'gnm', 'vss'),
     's1.Mfp': (NF, 2, 1, 9, 'o1p', 'ibc', 'vss'),
     's1.Mfm': (NF, 2, 1, 9, 'o1m', 'ibc', 'vss'),
-    's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'ls1'),
-    's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'ls1'),
+    's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'lsd1'),
+    's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'lsd1'),
     's1.Mcp': (PL, 20, 0.5, 12, 'o1p', 'gps', 'ls1'),
     's1.Mcm': (PL, 20, 0.5, 12, 'o1m', 'gps', 'ls1'),
     's1.Mps': (PL, 20, 0.5, 4, 'gpsd', 'gps', 'ls1'),
     's1.Mfc': (NF, 4, 0.5, 4, 'gpsf', 'gnp', 'vss'),
-    's1.Mfd': (NF, 4, 0.5, 12, 'ls1', 'gnp', 'vss'),
+    's1.Mfd': (NF, 4, 0.5, 38, 'ls1', 'gnp', 'vss'),
     's1.Mfe': (NF, 2, 1, 3, 'ls1', 'ibc', 'vss'),
     # S2 (badge_gcp): inp/inm = o1p/o1m, outp/outm = o2p/o2m
     's2.M1': (PL, 10, 0.35, 8, 'o2m', 'o1p', 'tail2'),
@@ -502,7 +502,6 @@ DEVICES = {
     's2.Mcm': (NF, 4, 0.5, 9, 'o2m', 'gns', 'ls2'),
     's2.Mns': (NF, 4, 0.5, 3, 'gnsd', 'gns', 'ls2'),
     's2.Mpf': (PF, 20, 0.5, 3, 'gnsf', 'gpt', 'vdd'),
-    's2.Mpg': (PF, 20, 0.5, 3, 'ls2', 'gpm', 'vdd'),
     's2.Mph': (PF, 4, 1, 3, 'ls2', 'gpf', 'vdd'),
     # CTL (badge_ctl); M1p and M1m stand in their own p-wells, bulk on source
     'c.Mnr': (NF, 2, 1, 8, 'ibc', 'ibc', 'vss'),
@@ -526,14 +525,15 @@ DEVICES = {
 # res_high_po, one piece each as the schematics write them:
 # name: (w, l, net a, net b); the row decides which end is up
 RESISTORS = {
-    's1.Rls': (5.73, 7.4, 'vdd', 'ls1'),
+    's1.Rls': (5.73, 4.39, 'vdd', 'ls1'),
+    's1.Rd': (5.73, 1.6, 'ls1', 'lsd1'),
     's1.Rps': (0.69, 2.0, 'gpsd', 'gps'),
     's1.Rfc': (0.69, 4.2, 'gps', 'gpsf'),
-    's2.Rls1': (5.73, 10.6, 'ls2', 'vss'),
-    's2.Rls2': (5.73, 10.6, 'ls2', 'vss'),
-    's2.Rls3': (5.73, 10.6, 'ls2', 'vss'),
-    's2.Rls4': (5.73, 10.6, 'ls2', 'vss'),
-    's2.Rns': (0.69, 2.28, 'gns', 'gnsd'),
+    's2.Rls1': (5.73, 10.82, 'ls2', 'vss'),
+    's2.Rls2': (5.73, 10.82, 'ls2', 'vss'),
+    's2.Rls3': (5.73, 10.82, 'ls2', 'vss'),
+    's2.Rls4': (5.73, 10.82, 'ls2', 'vss'),
+    's2.Rns': (0.69, 4.4, 'gns', 'gnsd'),
     's2.Rpf': (0.69, 6.83, 'gnsf', 'gns'),
     'c.Rpr1': (0.69, 28.03, 'gpfd', 'gpfm'),
     'c.Rpr2': (0.69, 28.03, 'gpfm', 'gpf'),
@@ -551,7 +551,7 @@ RESISTORS = {
     'c.Rbm3': (0.69, 27.15, 'bm2', 'v12'),
     'c.Rdeg1': (1.41, 19.12, 'sp', 'sd'),
     'c.Rdeg2': (1.41, 19.12, 'sd', 'sm'),
-    'c.Rpm': (0.69, 12.24, 'gpmd', 'gpm'),
+    'c.Rpm': (0.69, 6.95, 'gpmd', 'gpm'),
 }
 MIMS = {'c.Ccp': ('dp', 'vss', 17, 17), 'c.Ccm': ('dm', 'vss', 17, 17)}
 
@@ -559,7 +559,7 @@ PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', '
          'o1p', 'o1m', 'gnp', 'gnm']
 # bus and track order: p and m nets side by side
 ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gpm', 'gpmd',
-         'gp', 'gm', 'tail1', 'o1p', 'ls1', 'o1m', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
+         'gp', 'gm', 'tail1', 'o1p', 'ls1', 'lsd1', 'o1m', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
          'o2p', 'ls2', 'o2m', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
          'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm']
 
@@ -629,9 +629,9 @@ def core(out):
               'Rpr', 'Rap', 'Rbp', 'Rbm', 'Ram']
     items = [pieces[n].pop(0) + (3.1,) for n in places]
     assert not any(pieces.values())
-    # the short ones on either side: S1's level shift and its masters' drain
-    # resistors left, S2's four in parallel and its masters' right
-    left = chain(['s1.Rls'], 'top') + chain(['s1.Rps', 's1.Rfc'])
+    # the short ones on either side: S1's level shift, its diodes' Rd and its
+    # masters' drain resistors left, S2's four in parallel and its masters' right
+    left = chain(['s1.Rls', 's1.Rd'], 'top') + chain(['s1.Rps', 's1.Rfc'])
     right = (chain(['s2.Rns']) + chain(['s2.Rpf'], 'top') + chain(['s2.Rls1'], 'top')
              + chain(['s2.Rls2'], 'top') + chain(['s2.Rls3'], 'top') + chain(['s2.Rls4'], 'top'))
     items = left + items + right
@@ -662,15 +662,18 @@ def core(out):
     # feeds F/G between; S1's floors (2/1) at the centre
     n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', D='s1.Mfd', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
-    left = '. TT DD TT CC TT DD FF TT GG TT DD TT PP MM BB PP MM AA PP MM'
+    left = '. TT DD TT CC DD TT DD FF TT GG TT DD TT PP MM BB PP MM AA PP MM'
     y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
             seg(n, left, half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
     # followers Mfp/Mfm (P/M) PMMP MPPM
     # (two islands, PMMP and MPPM, so that gnm and gnp get a dummy pair each)
     n = dict(P='c.Mfp', M='c.Mfm')
-    y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
-            seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1))
+    # S1's further level-shift feeds D (XMfd, 22 of its 38 fingers: the rest
+    # are in the NMOS row below) at both ends, where the row has room
+    d_ = dict(D='s1.Mfd')
+    y = row(y, seg(d_, '. DDDDDDDDDDD', half=1), seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
+            seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1), seg(d_, '. DDDDDDDDDDD', half=2))
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     # (12 + 12 copies and 4 master fingers of 20/0.5: P and M in pairs with a
     # master finger between every four, the right half the left mirrored)
@@ -689,11 +692,11 @@ def core(out):
             seg(n, '. PM .', half=1), seg(n, '. MP .', half=1))
     y += 1.0
     # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
-    # floors F/f (gpt) and G/g (gpm), the steering master's feed K, the
-    # level-shift feed L, CTL's master B (gpm)
+    # floors F/f (gpt) and G/g (gpm), the steering master's feed K, CTL's
+    # master B (gpm)
     n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', F='s2.Mfp', f='s2.Mfm', G='s2.Mgp',
-             g='s2.Mgm', K='s2.Mpf', L='s2.Mpg', B='c.Mpm')
-    y = row(y, seg(n, '. TT PP TT MM F f TT PP G g TT MM T A K L B', 'PAKBLM'))
+             g='s2.Mgm', K='s2.Mpf', B='c.Mpm')
+    y = row(y, seg(n, '. TT PP TT MM F f TT PP G g TT MM T A K B', 'PAKBM'))
     # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's
     # level-shift floor H
     n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', H='s2.Mph')
@@ -732,7 +735,7 @@ def schematic_devices(root='netlist'):
     for f in ('badge_core', 'badge_gcn', 'badge_gcp', 'badge_ctl'):
         subs.update(read(os.path.join(root, f + '.spice')))
     prefix = {'badge_gcn': 's1', 'badge_gcp': 's2', 'badge_ctl': 'c'}
-    local = {'s1': {'ls': 'ls1', 'tail': 'tail1'}, 's2': {'ls': 'ls2', 'tail': 'tail2'}, 'c': {}}
+    local = {'s1': {'ls': 'ls1', 'lsd': 'lsd1', 'tail': 'tail1'}, 's2': {'ls': 'ls2', 'tail': 'tail2'}, 'c': {}}
     out = {}
     for t in subs['badge_core']['lines']:
         sub = t[-1]

@@ -83,7 +83,7 @@ XMfp vdd dp gnm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 
 XMfm vdd dm gnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
 * Follower bias 40 uA (16 units) on gnm, 60 uA (24 units) on gnp: its 1/gm
 * against every copy's gate on the node is the loop's second pole. gnp
-* carries 48 units (S1's tail and steering feed, XMfd, XMfa, M2m) against
+* carries 74 units (S1's tail and steering feed, XMfd, XMfa, M2m) against
 * gnm's 32, and at 40 uA its loop had 42 degrees at ff_cold (stab bench).
 XMfbp gnm ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 XMfbm gnp ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
@@ -106,13 +106,17 @@ XCcm dm vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 mult=1
 * XMfa sinks Ib(1+x) from gpt; the master it feeds (XMpt) stands in badge_gcp
 * on a replica of S2's tail node (review F1).
 XMfa gpt gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-* XMpm: master of S2's sources I0(1-x), whose Vsd is vdd - CM2 (0.63-0.71 V at
-* ss_cold) against the master's Vsg (1.1-1.2 V). Its drain sits Ib(1-x)*Rpm
-* above its gate (6.3 k: 0.5 V at 79 uA, x = -0.7, where the sources carry
-* most of the diode's current); without it they gave 5.5 % less than 3x.
+* XMpm: master of S2's sources I0(1-x), whose Vsd is vdd - CM2 (0.72-0.82 V
+* at x = -0.7 over the corners) against the master's Vsg (0.9-1.2 V). Its
+* drain sits Ib(1-x)*Rpm above its gate (3.8 k, 0.69 x 6.95 um: 0.3 V at
+* 79 uA, x = -0.7, where the sources carry most of the diode's current):
+* its Vsd is then 0.59 V at ff_hot, 0.76 V at tt and 0.89 V at ss_cold, and
+* the sources' error at -0.7 spans those corners instead of lying at
+* ff_hot, where 6.3 k (0.36 V) gave S2's diode +14.8 % there (failure note
+* 99). On vdd without the drop they gave 5.5 % less than 3x at ss_cold.
 XMfb gpm gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 XMpm gpmd gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
-XRpm gpmd gpm vss sky130_fd_pr__res_high_po w=0.69 l=12.24 mult=1
+XRpm gpmd gpm vss sky130_fd_pr__res_high_po w=0.69 l=6.95 mult=1
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
 * extracted netlist carries the real wiring wherever the core is simulated.
 .ends badge_ctl

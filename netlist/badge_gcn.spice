@@ -8,8 +8,10 @@
 *   gnf  NMOS gate, 2.5 uA per 2/1 unit (fixed, from iref)
 *   (the steering sources' master stands on LS1 itself, in this cell)
 * KCL at each output: diode + steer I0(1+x) = pair I0(1+x) + sink I0(1-x)
-* + floor f*I0, so diode = I0(1-x+f); LS1 carries (4+2f)*I0 plus 4*Ib(1+x)
-* and 7.5 uA, so R_LS sets Voff1 = vdd - LS1, rising with x.
+* + floor f*I0, so diode = I0(1-x+f); LS1 carries (4+2f)*I0 plus
+* 10.5*Ib(1+x) and 7.5 uA, so R_LS sets Voff1 = vdd - LS1, rising with x.
+* The diodes stand on lsd, Rd below LS1, where the steering sources and
+* their master stand.
 * Polarity: the device gated by inp drains into outm, so
 * outp - outm = +A (inp - inm).
 *
@@ -17,17 +19,30 @@
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
 .subckt badge_gcn vdd vss inp inm outp outm gnp gnm gnf
 * Level shift: R_LS from vdd to ls carries 4.3*I0 + 7.5 uA + Ib(1+x) of the
-* steering master and 3*Ib(1+x) of XMfd, 650 uA + 4*Ib(1+x) (0.85 mA at x = 0,
-* tt). The 4*Ib(1+x) makes Voff1 track x (the architecture's provision): 433
-* ohm (res_high_po 5.73 x 7.4 um, heads 14 %) gives Voff1 = 0.38 V at
-* x = -0.7 and 0.52 V at +0.7 (tt; 0.35-0.49 V at ss_cold, op bench), so
-* CM1 = vdd - Voff1 - Vsg(diode)
+* steering master and 9.5*Ib(1+x) of XMfd, 650 uA + 10.5*Ib(1+x) (1.18 mA
+* at x = 0, tt). The 10.5*Ib(1+x) makes Voff1 track x (the architecture's
+* provision): about 300 ohm (res_high_po 5.73 x 4.39 um) gives Voff1 =
+* 0.28 V at x = -0.7 and 0.54 V at +0.7 (tt; 0.26-0.52 V at ss_cold,
+* 0.29-0.54 V at ff_hot, op bench), so CM1 = vdd - Voff1 - Rd*I(diodes) -
+* Vsg(diode)
 * rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair, and
 * falls at +0.7, where S2's tail needs its Vsd (review R5). A fixed Voff1 of
 * 0.30 V (400 ohm, with a complement Ib(1-x) for XMfd) left S2's tail 27 mV
-* over Vdsat at x = +0.7, ss_hot. Voff1 follows iref * R of the same
-* poly, so it holds over the corners. The tracking costs 0.2 mW.
-XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=7.4 mult=1
+* over Vdsat at x = +0.7, ss_hot. With 3*Ib(1+x) in XMfd (433 ohm, 7.4 um)
+* S2's pair kept only 26 mV over Vdsat at ff_hot, x = -0.7, trim code 0;
+* Rd below (its 95 mV at x = -0.7) needs the stronger tracking to keep CM1
+* there (failure notes 99, 100). Voff1 follows iref * R of the same poly,
+* so it holds over the corners. The tracking costs about 0.85 mW at tt
+* (0.53 mW more than with 3*Ib(1+x), power bench).
+* Rd (res_high_po 5.73 x 1.6 um, about 160 ohm) carries the diodes' current
+* 2*I0(1-x+f): the steering sources' Vsd is the diode's Vsg plus that drop,
+* 20-22 mV at x = +0.7, where fast devices at 125 C leave the diode's Vsg
+* (0.24 V) under the sources' Vdsat + 50 mV (0.21 + 0.05 V); their margin
+* at ff_hot goes from 32 to 54 mV (op bench) without more width, which
+* costs S1's pole (failure notes 85, 100). It carries no differential
+* current, so the gain is unchanged.
+XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=4.39 mult=1
+XRd ls lsd vss sky130_fd_pr__res_high_po w=5.73 l=1.6 mult=1
 * Input pair: lvt so the tail keeps >= 0.2 V at 0.95 V input CM, ss_cold;
 * W*L = 20 um2 a device for sigma(Vos) about 1 mV; gm/ID 12..19 over x.
 XM1 outm inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
@@ -45,11 +60,12 @@ XMsm outm gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 * starves at x = +0.7 or an overshoot to +0.8 (review R2).
 XMfp outp gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
 XMfm outm gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-* Diode loads: lvt PMOS from ls; 67-277 uA over x. W = 96 keeps Vsg at
-* 277 uA (x = -0.7) near 0.55 V at tt, so that CM1 leaves S2's pair its Vsd
+* Diode loads: lvt PMOS from lsd (Rd below ls); 67-277 uA over x. W = 96
+* keeps Vsg at 277 uA (x = -0.7) near 0.55 V at tt, so that CM1 leaves S2's
+* pair its Vsd
 * (review R5), with gm/ID 10-17 over x; its Cgs is a third of the node.
-XMdp outp outp ls vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
-XMdm outm outm ls vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
+XMdp outp outp lsd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
+XMdm outm outm lsd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=13.9 pd=110 ps=110
 * Steering sources I0(1+x) from ls: 3 times the master XMps, which stands
 * on ls itself, so master and copy see the same source potential (review R1;
 * a separate replica node missed by 20 mV moved the copies 20%). Their Vsd is
@@ -70,7 +86,7 @@ XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 p
 * (op bench, schematic, tt, ss_cold, ff_hot): a larger Rps moves S1's diode
 * error at x = +0.7 down at every corner, and it is centred between tt and
 * ss_cold (negative) and ff_hot (positive), where the copies' Vsd is least.
-* XMfd (12 units of gnp, 3*Ib(1+x)) and XMfe (3 units of gnf) also hang on
+* XMfd (38 units of gnp, 9.5*Ib(1+x)) and XMfe (3 units of gnf) also hang on
 * ls, so that Voff1 tracks x (see R_LS above).
 XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
@@ -81,7 +97,7 @@ XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
 * 115 mV over Vdsat at ss_cold, x = +0.7).
 XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=4.2 mult=1
 XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
+XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=38 mult=38
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
 * extracted netlist carries the real wiring wherever the core is simulated.

@@ -10,7 +10,7 @@
 *   (the steering sinks' master stands on LS2 itself, in this cell)
 * KCL at each output: diode = pair I0(1+x) + source I0(1-x) + floor f2*I0
 * - steering sink I0(1+x) = I0(1-x+f2); LS2 carries (4+2*f2)*I0 plus the
-* master's 2*Ib + 7.5 uA whatever x is.
+* master's Ib(1+x) + 7.5 uA, so Voff2 rises a little with x.
 * Polarity: the device gated by inp drains into outm, so
 * outp - outm = +A (inp - inm).
 *
@@ -18,18 +18,22 @@
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
 .subckt badge_gcp vdd vss inp inm outp outm gpt gpm gpf
 * Level shift: R_LS from ls to vss carries the diodes, steering sinks and
-* master currents, 2*(2+f2)*I0 + 2*Ib + 7.5 uA = 840 uA at tt, x-independent;
-* 165 ohm (four res_high_po in parallel, each 5.73 x 10.6 um, 660 ohm,
-* heads 9 %) gives Voff2 = 0.15 V: CM2 (OUT's input) = Voff2 + Vgs(diode)
-* is 0.87-0.89 V at x = +0.7 (OUT's tails keep 58 mV over Vdsat at ss_cold,
-* code 0) and 1.0 V at x = -0.7, where S2's pair keeps its Vsd (tail - CM2:
-* 65 mV over Vdsat at ss_hot, code 0; review R5). Voff2 follows iref * R of
+* master currents, 2*(2+f2)*I0 + Ib(1+x) + 7.5 uA = 740-810 uA at tt over
+* x; 168 ohm (four res_high_po in parallel, each 5.73 x 10.82 um, 673 ohm,
+* heads 9 %) gives Voff2 = 0.14-0.15 V: CM2 (OUT's input) = Voff2 +
+* Vgs(diode) is 0.87-0.89 V at x = +0.7 (OUT's tails keep 75 mV over Vdsat
+* at ss_cold, code 0) and 1.0 V at x = -0.7, where S2's pair keeps its Vsd
+* (tail - CM2: 73 mV over Vdsat at ff_hot, 115 mV at ss_hot, code 0; review
+* R5). Until failure note 99 a complement Ib(1-x) (3 units of gpm) held
+* LS2's current constant; it lifted Voff2 at x = -0.7, where S2's pair has
+* the least Vsd (26 mV over Vdsat at ff_hot, code 0), so it went, and the
+* pieces grew from 10.6 um to keep CM2 at +0.7. Voff2 follows iref * R of
 * the same poly, so it holds over the corners. Voff2 = 0.24 V left S2's
 * pair in triode at x = -0.7 once the diode moved to strong inversion.
-XRls1 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls2 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls3 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
-XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.6 mult=1
+XRls1 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.82 mult=1
+XRls2 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.82 mult=1
+XRls3 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.82 mult=1
+XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.82 mult=1
 * Input pair: lvt PMOS (review R5), W = 80: gm/ID about 10 at x = 0, Vsg
 * 0.35-0.55 V over x; its Cgg is half of S1's output node.
 XM1 outm inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
@@ -83,16 +87,18 @@ XMcm outm gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * Master: 3 units fed Ib(1+x) by 3 units of gpt (XMpf). Its drain sits
 * Ib(1+x)*Rns under its gate, so its Vds is its Vgs less that drop, near the
 * copies' Vds (CM2 - ls) at x = +0.7, where the diode current is a small
-* difference (1.6 k: 0.12 V at 73 uA). XMpf's drain sits Ib(1+x)*Rpf above
-* gns, near the tail node at x = +0.7 (3.75 k: 0.29 V at 77 uA), so XMpf and
-* the tail err alike and cancel in the diode. The complement Ib(1-x) (3 units
-* of gpm) and 7.5 uA (3 units of gpf) also flow into ls, so ls's current stays
-* constant.
+* difference. Rns 2.6 k (0.69 x 4.4 um; 0.2 V at 77 uA) puts the master
+* 0.13 V under its copies at x = +0.7 (0.58 against 0.71 V at tt, 0.54
+* against 0.68 V at ff_hot), so the copies sink about 2 % more than 3x and
+* S2's diode current at x = +0.7 is centred between ss_cold (-11.8 %) and
+* ff_hot (+11.9 %); at 1.6 k it read -9.5 and +15.1 % (failure note 99).
+* XMpf's drain sits Ib(1+x)*Rpf above gns, near the tail node at x = +0.7
+* (3.75 k: 0.29 V at 77 uA), so XMpf and the tail err alike and cancel in
+* the diode. 7.5 uA (3 units of gpf) also flows into ls.
 XMns gnsd gns ls vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
-XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=2.28 mult=1
+XRns gns gnsd vss sky130_fd_pr__res_high_po w=0.69 l=4.4 mult=1
 XMpf gnsf gpt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XRpf gnsf gns vss sky130_fd_pr__res_high_po w=0.69 l=6.83 mult=1
-XMpg ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3 mult=3
 XMph ls gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
 * extracted netlist carries the real wiring wherever the core is simulated.

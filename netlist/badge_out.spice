@@ -95,16 +95,18 @@ XMPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 p
 XMRP vcas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=14.58 ps=29.16 m=1
 * cascode replica diode, 1/50 of a cascode at the same density: its Vgs cancels the cascodes'
 XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-* 19.9 kohm to each tail (fitted width 0.69 x 41.1 um, heads 2 %; 10 uA each,
-* the same into both sides): 10 uA x 19.9 k (23.4 k left the cascodes 43 mV over
+* 20.4 kohm to each tail (fitted width 0.69 x 42.2 um, heads 2 %; 10 uA each,
+* the same into both sides; 19.9 k left the pair 48 mV over Vdsat at ff_hot,
+* x = -0.7, code 0, where the cascodes keep 56 mV with 20.4 k, failure note
+* 100): 10 uA x 20.4 k (23.4 k left the cascodes 43 mV over
 * Vdsat at ss_hot, x = -0.7, trim code 0; 21.4 k with the wider pair left a
 * cascode 40.8 mV in a mismatch sample at tt, x = +0.7, code 63, as the
 * cascodes' sources ride up with the tails; the pair keeps 65.7 mV at ss_hot,
 * x = -0.7, code 0),
 * about 0.23 V = Vds of the pair (Vdsat about 0.11-0.17 V); the rest of the stack
 * below the lowest output (0.7 V) goes to the cascode
-XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=41.1
-XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=41.1
+XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=42.2
+XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=42.2
 
 * --- PMOS loads: pfet_01v8_lvt L = 0.5, 0.98 mA at gm/ID about 6 ---
 * lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;
