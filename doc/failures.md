@@ -764,6 +764,167 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     width costs the bandwidth (note 85). Decision: kept, as the law holds at
     ff_hot and every row that was met stays met on the runs above; the cal,
     recal, trim, stab and comp benches and the crossings were not run on it.
+98. **sat_margin and diode_current_error at ff_hot, attempt 1: badge_bias's
+    ibc copy at its diode's Vsd (dropped, schematic only).** Cause, from
+    the op bench's devices (`signoff sim signoff/badge.toml op --corner
+    ff_hot --samples 0`, extracted core of 7a65fa0, and the same with
+    `--schematic`, which agrees within 0.3 mV and 0.05 %): sat_margin
+    25.99 mV is S2's pair XM1 at x = -0.7, code 0 (Vsd 0.172 V, Vdsat
+    0.146 V): at x = -0.7 S2's diodes carry 432 uA at code 0 and CM2 stands
+    highest, while CM1 sits at vdd - Voff1 - Vsg of S1's diode at 1.85 I0.
+    Under it, hidden, the row also misses at S1's steering sources XMcp/XMcm
+    (32.5 mV at x = +0.7, note 86), OUT's pair (40.2 mV) and cascode
+    (48.6 mV) at x = -0.7, codes 0 and 63: an S2 change alone cannot meet
+    the row. diode_current_error 15.13 % is S2's p side at x = +0.7
+    (+15.1 %; +14.8 % at -0.7): the bias chain gives Ib 5.2 % above
+    2.5 iref (ibc/iref 1.032, XMpbc at about 1.08 V of Vsd against its
+    diode's 0.6 V; CTL's gpf chain 1.019), x reaches only 0.682 at
+    Vd = 0.7 V (x = Vd/(Ib Rdeg)), and S2's own copies stand at other Vds
+    than their masters (floor units at 0.86 V against XMpt's 0.40 V, +5.6 %;
+    sources at 0.70 V against XMpm's 0.36 V at -0.7, +4.8 %). Ib/nominal over
+    the corners: 0.947 ss_cold to 1.052 ff_hot, so S2's error at +0.7 spans
+    -9.5 % (ss_cold) to +15.1 % (ff_hot). Change: XMpbc's drain through
+    20 kohm (two 1 x 29.6 um res_high_po, the chain's own unit) to ibc, so
+    that the copy stands near its diode's Vsd (outside the drawn core). Same
+    command on the schematic at the five corners (`--corner
+    tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --schematic`): ibc/iref
+    0.987-1.018 (1.008-1.032 before); diode_current_error at ff_hot 15.08 to
+    13.69 %, but at ss_cold 9.53 to 13.64 % (S2's m side at x = +0.7,
+    Ib 0.928 of nominal, x 0.768), and CTL's working half at x = +1.0 at
+    ff_hot kept 33.8 mV (M1p; 53.7 before): a lower Ib moves every current
+    and x at every corner. sat_margin at ff_hot 25.76 to 30.16 mV (S1's
+    sources). Dropped: it moves the whole IP's bias for 1.4 % at one corner
+    and loses 20 mV of CTL's margin.
+99. **sat_margin and diode_current_error at ff_hot, attempt 2: S2's
+    level shift, S1's tracking and S2's two masters (drawn; kept, as part of
+    note 100).** Cause as in note 98. Change, all in the drawn core:
+    (a) for S2's pair, XMpg (3 units of gpm, Ib(1-x) into LS2) removed,
+    since it lifted Voff2 at x = -0.7, where S2's pair has the least Vsd, and
+    R_LS2's pieces 10.6 to 10.82 um to keep CM2 at +0.7; XMfd 12 to 16 units
+    of gnp and R_LS1 7.4 to 6.68 um, so Voff1 keeps its level at +0.7 and
+    falls at -0.7 (CM1 up about 25 mV there); power unchanged at tt (one
+    Ib(1+x) more through XMfd, one Ib(1-x) less through XMpg);
+    (b) for S2's diode error, Rns 1.6 to 2.6 k (2.28 to 4.4 um), so that
+    XMns stands 0.13 V under its copies at x = +0.7 and they sink about 2 %
+    more than 3x, and CTL's Rpm 6.3 to 3.8 k (12.24 to 6.95 um), so that
+    XMpm's Vsd at x = -0.7 (0.59 V at ff_hot) nears its copies' (0.73 V).
+    A drain resistor on S2's floors (4.5 k, schematic) took the error to
+    13.97 % but cost 2.5 MHz of bandwidth at ss_hot (`ac --corner ss_hot
+    --schematic`, 173.77 to 171.31 MHz; 172.26 at 2.6 k): any cut of S2's
+    diode current at x = +0.7 at the hot corners lowers S2's pole, so the
+    two masters' drops were preferred (173.26 MHz on the schematic).
+    Figures on the extracted core (before: extracted 7a65fa0, or note 86
+    where named):
+    - op nominal (`op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples
+      0`): sat_margin at ff_hot 25.99 to 32.02 mV (S2's pair 26.0 to
+      73.3 mV; what binds now is S1's sources, 32.0 mV, then OUT's pair
+      48.2 mV and cascode 61.5 mV at x = -0.7, code 0), 60.46 (ss_cold, CTL,
+      unchanged), 72.08 ss_hot, 80.29 tt, 87.80 ff_cold; diode_current_error
+      15.13 to 12.94 % at ff_hot (S1's +0.7 now), 8.62 tt, 11.80 ss_cold,
+      10.03 ss_hot, 9.76 ff_cold (9.57-13.05 before).
+    - ac (`ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`): bw_min at ss_hot
+      153.48 to 152.93 MHz; law at ff_hot 1.374 to 1.327 dB; range at ff_hot
+      29.23 to 28.75 dB, 33.54 tt, 38.07 ss_cold, 32.75 ss_hot, 33.30
+      ff_cold; law 1.052 tt, 1.187 ss_cold, 1.015 ss_hot, 1.046 ff_cold.
+    - thd (`thd --corner ff_hot,ss_hot`): thd_pct 0.743 to 0.721 % at
+      ff_hot, 0.266 to 0.261 % at ss_hot; thd_end_pct 0.935 to 0.913 % and
+      0.536 to 0.530 %. trim (`trim --corner ff_hot`): span 303.0 to
+      307.1 mV, dnl 0.115 LSB. stab (`stab --corner ff_hot,ss_cold`):
+      64.6 and 59.7 deg. startup (same corners): 378.9 and 418.7 ns.
+    - op with samples, seed 1 (`op --corner ff_hot,tt,ss_cold`):
+      mismatch_op 44.40 uA (ss_cold sample 1), sat_margin_mismatch 35.44 mV
+      at ss_cold (S1's XMfc, sample 9) and 7.38 mV at ff_hot (OUT's
+      cascode xm3, sample 4, x = -0.7, code 63), diode_error_mismatch
+      31.40 % (ss_cold sample 4) and 31.28 % at ff_hot; before, on 7a65fa0's
+      draws, 32.54 uA, 41.18 mV and 35.43 % at tt and ss_cold (note 86) and
+      61.72 uA, 2.10 mV (S2's pair, sample 7) and 29.88 % at ff_hot (`op
+      --corner ff_hot`). The drawing changed, so these are new draws (note
+      74).
+    - `signoff run signoff/core.toml`: SIGNOFF PASS, core_gain_range
+      34.23 dB at ss_hot, the fault layout_rls_folded (regenerated on the
+      new script, same slip) caught at 19.29 dB (ss_cold), core_area 43225
+      to 43507 um2.
+    The row sat_margin stays missed at ff_hot on S1's sources; note 100
+    takes it. Not run on this step alone: model (its run overlapped the next
+    step's edit, so its figure is void), cal, power, seed 2.
+100. **sat_margin at ff_hot, attempt 3: S1's diodes on a resistor under
+    their steering sources, stronger tracking of Voff1, OUT's cascode bias
+    resistors 20.4 k (drawn; kept).** Cause, after note 99 (`op --corner
+    ff_hot --samples 0`, extracted): S1's steering sources XMcp/XMcm keep
+    32.0 mV at x = +0.7, their Vsd the lvt diode's Vsg (0.237 V) against a
+    Vdsat of 0.21 V; more width costs S1's pole (notes 85, 86), and 0.35 um
+    copies (schematic) left them at -8.8 mV (the master at -32.9 mV). Then
+    OUT's pair, 48.2 mV at x = -0.7, code 0. Change, on note 99:
+    (a) S1's diodes stand on lsd, Rd below ls (res_high_po 5.73 x 1.6 um,
+    about 160 ohm), which carries only their current 2 I0(1-x+f): the
+    sources' Vsd gains 20-22 mV at x = +0.7 and 95 mV at -0.7, and no
+    differential current flows in Rd. Rd alone (schematic) took the sources
+    to 50.7 mV but S2's pair to -8.1 mV at -0.7, as CM1 falls by Rd's drop
+    there; so (b) XMfd 16 to 38 units of gnp (9.5 Ib(1+x)) and R_LS1 6.68 to
+    4.39 um (about 300 ohm): Voff1 0.29 V at -0.7 and 0.54 V at +0.7 at
+    ff_hot (0.36 and 0.52 before), CM1 kept at -0.7; (c) OUT's RSHP/RSHM
+    41.1 to 42.2 um (19.9 to 20.4 k, schematic block), 5 mV more Vds for
+    OUT's pair and 5 mV less for its cascodes (a 60 um cascode instead cost
+    3.5 mV of the pair and 0.65 MHz at ss_hot, schematic). Layout: Rd beside
+    R_LS1, 22 of XMfd's fingers at the ends of the S1-pair row, where the
+    row had room. Figures on the extracted core, each command on this tree;
+    before: extracted 7a65fa0 (runs of the same command in a copy), or CI
+    of fd099e4 and note 86 where named:
+    - op nominal (`signoff sim signoff/badge.toml op --corner
+      tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`): sat_margin 25.99 to
+      52.39 mV at ff_hot (OUT's pair xm2, x = -0.7, code 0; S1's sources
+      54.3 mV, OUT's cascodes 56.5 mV, S2's pair 57.0 mV),
+      60.46 mV at ss_cold (CTL's XMbm at x = +1.0, unchanged), 73.13 ss_hot,
+      80.29 tt, 87.80 ff_cold; diode_current_error 15.13 to 12.85 % at
+      ff_hot (S2's p side at +0.7), 8.65 tt, 10.65 ss_cold, 10.06 ss_hot,
+      9.40 ff_cold (9.57-13.05 before); diode_floor 45.69 uA (ss_hot; 46.94
+      in CI); m_s2 0.263 (ss_cold; 0.262).
+    - ac (`ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`): bw_min 153.48
+      to 152.22 MHz at ss_hot (pole_s1 301.9 to 295.0 MHz), 196.5 to 194.9
+      tt, 211.4 to 206.1 ff_hot; law 1.374 to 1.314 dB at ff_hot, 1.064 tt,
+      1.107 ss_cold, 1.028 ss_hot, 1.056 ff_cold; range 29.23 to 29.24 dB
+      at ff_hot, 33.52 tt, 37.52 ss_cold, 32.72 ss_hot, 33.30 ff_cold;
+      gd_spread 0.382 ns at ss_hot (0.377).
+    - thd (`thd --corner ff_hot,ss_hot`): thd_pct 0.743 to 0.676 % at
+      ff_hot, 0.266 to 0.254 % at ss_hot; thd_end_pct 0.935 to 0.751 % and
+      0.536 to 0.572 %.
+    - trim (`trim --corner ff_hot`): span 303.0 to 303.75 mV, dnl 0.116 LSB.
+    - stab (`stab --corner ff_hot,ss_cold,ff_cold`): 64.66 to 63.93 deg at
+      ff_hot, 59.77 to 58.40 at ss_cold, 58.06 at ff_cold (59.39 in CI);
+      CTL's gnp loop, with 22 more gates, 72.3 to 66.4 deg at ff_hot.
+    - startup (`startup --corner ff_hot,ss_cold,ss_hot`): 379.3 to
+      379.3 ns, 419.1 to 418.9 ns, 493.2 ns at ss_hot (492.7 in CI).
+    - power (`power --corner tt`): 7.959 to 8.489 mW (limit 9; the plan's
+      ceiling of 8 mW is passed): XMfd's 5.5 Ib(1+x) more.
+    - model (`model --corner ff_hot`): err_db 0.279 to 0.168 dB.
+    - cal (`cal --corner tt`, 10 samples): offset 0.23-10.36 mV (0.94-15.59
+      in CI), cal_time 1.576 us, trim_span_sigma 51.2 mV at tt (82.4 in
+      CI; new draws).
+    - `signoff run signoff/core.toml`: SIGNOFF PASS (DRC, LVS,
+      core_gain_range 34.22 dB at ss_hot, the fault layout_rls_folded,
+      regenerated on the new script with the same slip, caught at
+      -0.43 dB at ss_cold); core_area 43225 to 44405 um2.
+    - op with samples (`op --corner ff_hot,tt,ss_cold`, seed 1 and
+      `--seed 2`; before: note 86 for tt and ss_cold, the same command in a
+      copy of 7a65fa0 for ff_hot): mismatch_op 35.72 uA (tt sample 2) and
+      41.00 uA (seed 2), against 32.54 and 33.80; at ff_hot 55.32 and
+      59.83 uA (61.72 and 65.02). sat_margin_mismatch at tt and ss_cold
+      49.19 mV (CTL's XMbm at x = +1.0, ss_cold sample 1) and 26.77 mV
+      (seed 2: S1's XMfc at x = +0.7, code 0, ss_cold sample 4), against
+      41.18 and 28.81; at ff_hot 25.85 mV (CTL's M1p at x = +1.0, sample 3)
+      and 17.99 mV (OUT's cascode xm4 at x = -0.7, code 0, sample 8),
+      against 2.10 and -23.30 mV (S2's pair). diode_error_mismatch at tt and
+      ss_cold 31.20 % (ss_cold sample 2) and 29.53 % (seed 2), against
+      35.43 and 36.10; at ff_hot 28.45 and 31.22 %, against 29.88 and
+      32.20. The drawing changed, so each set is a new draw (note 74); the
+      two rows stay missed. Against the former draws two figures are worse:
+      sat_margin_mismatch on seed 2 at tt and ss_cold by 2 mV (S1's XMfc,
+      a device this change left alone) and mismatch_op at ff_hot by 5-6 uA
+      (still 25 uA over its row).
+    Costs: 0.53 mW at tt, 1.3 MHz at ss_hot (152.22 against 150), 1180 um2,
+    1.3 deg of the least phase margin (59.39 to 58.06 deg, ff_cold). Decision: kept: both rows are met at
+    the five corners, and every row that was met on the runs above stays
+    met; the rows with samples are new draws and stay missed.
 ## The benches' cost (review G6)
 
 90. **The trim bench as one dc sweep gained 3 %, not the factor hoped
