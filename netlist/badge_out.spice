@@ -27,8 +27,8 @@
 * 0.98 mA at tt at the tails' low Vds; 1.05 mA with 64.5 x, 0.45 mW more than the
 * 8 mW design ceiling allowed), the error amplifier's tail a half. The cascode
 * gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
-* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 19.9 kohm
-* resistors, one to each tail, so the pair keeps Vds = 10 uA x 19.9 kohm, about
+* MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 20.4 kohm
+* resistors, one to each tail, so the pair keeps Vds = 10 uA x 20.4 kohm, about
 * 0.2 V, whatever the input common mode; ibo follows 1/R of the same poly, so
 * I R holds over corners.
 * Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
