@@ -24,9 +24,15 @@
 *                    recalibration that did not start or end leaves its
 *                    measure failed, and the run fails with it
 * Cost: one run a sample, 5.13 us, two recalibrations after the power-up one;
-* rows offset_recal_x0 and offset_recal_xm07 read the same run. Step control as
-* cal.sp (relative tolerance 2e-3, largest step 20 ns: the clock's edges and
-* the comparator's decisions take their own short steps).
+* rows offset_recal_x0 and offset_recal_xm07 read the same run: about 5150
+* time points and 45 s of one core a run (tt sample 2 and ss_cold sample 7,
+* scratch copies of their sign-off decks run two at once), 20 runs for the two
+* rows. Step control as cal.sp (relative tolerance 2e-3, largest step 20 ns:
+* the clock's edges and the comparator's decisions take their own short
+* steps); the clock runs throughout, as recal needs it. Each reading starts
+* 54 ns after cal_done: the two halves of a window (one clock period each)
+* differed by 0.012 and 0.021 mV at tt sample 2 and 0.006 and 0.026 mV at
+* ss_cold sample 7 (the same scratch runs).
 .include ../netlist/badge.spice
 .include ../rtl/badge_cal_logic.spice
 .include include/fixture.sp

@@ -47,6 +47,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fourier  # noqa: E402
 import law  # noqa: E402
 from postlib import BadInput  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import recal_sweep  # noqa: E402
 
 PLOT_LIMIT_BYTES = 100_000
 CURVE_BENCHES = {"ac": "curve_ac", "thd": "curve_thd", "noise": "curve_noise", "cal": "curve_cal"}
@@ -71,6 +73,7 @@ SOURCES = {
     "model": "model against transistors (extracted core)",
     "logic": "RTL in Icarus, and through d_cosim around the model",
     "recal": "transistors, extracted core, logic in d_cosim",
+    "recalx": "transistors, extracted core, logic in d_cosim",
     "flow": "gates, the kit's OpenROAD flow",
     "core_range": "extracted core alone",
     "badge_core": "drawn layout",
@@ -109,7 +112,8 @@ NOT_COVERED = [
     "Every block other than badge_core (S1, S2 and CTL) is simulated on its schematic, with junction areas and "
     "estimated wire loads: only badge_core is drawn and extracted (capacitance only, no resistance or inductance).",
     "Mismatch is {samples} fixed-seed samples a corner, in the rows that run samples: a spread, not a yield.",
-    "The curves (AC responses, THD against amplitude, noise, the calibration search) are at tt only, without mismatch.",
+    "The curves (AC responses, THD against amplitude, noise, the calibration search) are at tt only, without mismatch; "
+    "the recalibration sweep is at tt only, with mismatch.",
     "Supply power is judged at tt only. Power-supply and common-mode rejection, input impedance, overload "
     "recovery and the settling of a gain step are not measured.",
     "The model is judged against the transistors on gain against x alone (model_agreement); no row judges its "
@@ -679,6 +683,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default="netlist/badge.spice")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--core-png", default="doc/badge_core.png")
+    parser.add_argument("--recal-sweep", default="doc/recal_sweep.csv",
+                        help="the recalibration sweep's summary (scripts/recal_sweep.py; doc/recal_sweep.md)")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--draft", action="store_true", help="write missing sections as marked gaps")
@@ -920,6 +926,94 @@ def build(args):
         text += table(["corner"] + list(names.values()) + ["samples"], out)
         return text
     doc.section("Offset before and after calibration", offset)
+
+    # -- the offset held at the gain in use
+    def recalibration():
+        badge_values, _, _, _ = values()
+        names = {"offset_recal_x0": "after a recalibration at x = 0",
+                 "offset_recal_xm07": "after a recalibration at x = -0.7"}
+        row_corners = {row["name"]: row.get("corners", corners) for row in rows}
+        for name in names:
+            if name not in row_corners:
+                raise Missing(f"row {name} is not in {args.config}")
+            if not badge_values.get(name):
+                raise Missing(f"row {name} has no values in the run's values.csv")
+        out = []
+        for corner in corners:
+            cells = [corner]
+            for name in names:
+                vals = [entry[1] for entry in badge_values[name]
+                        if corner_of(entry[0], corners) == corner and "sample" in entry[0]]
+                if not vals:
+                    if corner in row_corners[name]:
+                        raise Missing(f"row {name} has no mismatch sample at {corner}")
+                    cells.append("not run at this corner")
+                    continue
+                cells.append(f"{fmt(min(vals), 3)} / {fmt(statistics.median(vals), 3)} / {fmt(max(vals), 3)} "
+                             f"({len(vals)})")
+            out.append(cells)
+        worst_fixed = {}
+        for name in ("offset_x0", "offset_xm07"):
+            if badge_values.get(name):
+                worst_fixed[name] = fmt(max(entry[1] for entry in badge_values[name]), 3)
+        try:
+            sweep_run, sweep_samples, sweep = recal_sweep.read_csv(args.recal_sweep)
+        except recal_sweep.BadInput as error:
+            raise Missing(str(error)) from None
+        recal_time = ""
+        if badge_values.get("recal_time"):
+            recal_time = (f"; {fmt(max(entry[1] for entry in badge_values['recal_time']), 4)} us at 20 MHz in this "
+                          "run (row recal_time, worst over its corners)")
+        text = (
+            "The output offset against x has three parts with different laws: one referred to the input (it follows "
+            "the whole gain), one referred to S1's output (it follows S2's and OUT's gain) and one that does not "
+            "follow x. The code that a calibration finds cancels their sum at one gain only")
+        if len(worst_fixed) == 2:
+            text += (f": with the power-up code (made at x = +0.7) the offset reaches {worst_fixed['offset_x0']} mV "
+                     f"at x = 0 and {worst_fixed['offset_xm07']} mV at x = -0.7 in this run (rows offset_x0 and "
+                     "offset_xm07, recorded out of reach)")
+        text += (
+            ". The chip therefore holds the offset at the gain in use, in one of two ways.\n\n"
+            "**Recalibration after an AGC step.** Once the AGC has set x (between chirps), the chip raises recal "
+            "with en kept high. Its rising edge passes a two-flop synchroniser; the logic then drops cal_done, raises "
+            "cal (the IP opens inp and inm and ties S1's gates to its own 1.0 V level: the signal path is "
+            "interrupted), waits 16 clock cycles for the output to settle at the new gain, runs the 6-step search "
+            "at that gain and raises cal_done with the new code: about 31 clock cycles from recal by the logic's "
+            "count (1.55 us at 20 MHz, 1.24 us at 25 MHz)" + recal_time + ". A rising edge during a calibration is "
+            "ignored; recal must fall "
+            "and rise again for the next one. Output offset (mV, magnitude) after a recalibration at the gain where "
+            "it is read, least / median / greatest over the fixed-seed mismatch samples (their number in brackets) "
+            "at each corner that the rows run (bench recalx: the power-up calibration at x = +0.7, then x = 0 and a "
+            "recalibration, then x = -0.7 and another; transistors, extracted core, logic in d_cosim; limit 25 mV; "
+            f"sign-off run **{run}**):\n\n")
+        text += table(["corner"] + list(names.values()), out)
+        text += (
+            "\n**Codes kept per gain band.** The read port code[5:0] gives the held code while cal_done is high. "
+            "A chip that recalibrates once at the centre of each gain band can store the codes and drive the one of "
+            "the band in use through force_en and force_code[5:0] (set force_code a clock period before force_en "
+            "rises; the trim takes it two clock edges later; released, the held code returns at once). No search "
+            "runs and the input is never opened, but the offset then grows as x leaves the gain where the code was "
+            "made. Worst |offset| (mV) over the mismatch samples with each code held as x moves, and the span of x "
+            f"around the calibration's gain where it stays within {recal_sweep.LIMIT_MV:g} mV (bench curve_recal, "
+            f"benches/curves/recal_sweep.sp, {sweep_samples} samples at tt, outside CI; run: {sweep_run}; record "
+            "doc/recal_sweep.md):\n\n")
+        header = ["x"] + [f"code made at x = {home:+.1f}" if home else "code made at x = 0" for _, home, _ in
+                          recal_sweep.CALS]
+        sweep_rows = [[f"{x:+.1f}" if x else "0"] + [fmt(sweep[cal][x][0], 3) for cal, _, _ in recal_sweep.CALS]
+                      for x in sorted(sweep[recal_sweep.CALS[0][0]], reverse=True)]
+        spans = []
+        for cal, home, _ in recal_sweep.CALS:
+            span = recal_sweep.band(sweep[cal], home)
+            made = f"x = {home:+.1f}" if home else "x = 0"
+            spans.append(f"{made}: " + (f"x from {span[0]:+.1f} to {span[1]:+.1f}" if span else "no setting of x"))
+        sweep_rows.append([f"within {recal_sweep.LIMIT_MV:g} mV"] + [s.split(": ", 1)[1] for s in spans])
+        text += table(header, sweep_rows)
+        sizes["recal_sweep.png"] = recal_sweep.plot(sweep, plots / "recal_sweep.png", f"curve_recal: {sweep_run}")
+        text += (f"\n![offset with a code held]({link(plots / 'recal_sweep.png')})\n\n*Worst |offset| over the "
+                 f"samples against x with each calibration's code held. Source: curve_recal at tt, "
+                 f"{sweep_samples} samples; {sweep_run}.*\n")
+        return text
+    doc.section("Holding the offset at the gain in use", recalibration)
 
     # -- noise
     def noise():

@@ -219,6 +219,7 @@ def args(tmp_path, case=CASE, draft=False):
         "--run-name", "test case", "--badge", str(case / "run" / "badge"), "--core", str(case / "run" / "core"),
         "--curves", str(case / "curves"), "--config", str(CASE / "config.toml"),
         "--core-config", str(CASE / "core.toml"), "--pending", str(CASE / "pending"),
+        "--recal-sweep", str(case / "recal_sweep.csv"),
         "--out", str(tmp_path / "doc" / "datasheet.md"), "--plots", str(tmp_path / "doc" / "plots")]
     return out + (["--draft"] if draft else [])
 
@@ -235,7 +236,16 @@ def test_whole_document_from_the_case(tmp_path):
     assert f"| k1 | 2.5 | 2.25 | {datasheet.fmt(k1)} |" in text
     assert "| +0.7 | 32 | 7.5 | 90 | 290 | 3100 |" in text
     assert "NOT GENERATED" not in text
-    for name in ("gain_vs_x", "group_delay", "ac_responses", "thd_amplitude", "cal_search"):
+    # the offset held at the gain in use: the recalibration rows and the sweep's summary
+    assert "## Holding the offset at the gain in use" in text
+    assert "reaches 23 mV at x = 0 and 43 mV at x = -0.7" in text
+    assert "| tt | 2 / 4 / 6 (3) | 3 / 7 / 9 (3) |" in text
+    assert "| ss_hot | 1 / 5 / 8 (3) | not run at this corner |" in text
+    assert "| +0.3 | 40 | 30 | 100 |" in text
+    assert "| within 25 mV | x from +0.5 to +0.7 | x from -0.2 to +0.2 | x from -0.7 to -0.5 |" in text
+    assert "signoff sim of curve_recal on commit 0123456 (test case)" in text
+    assert "| offset_recal_x0: Output offset at x = 0 after a recalibration there | 1 | 4 | 8 | <= 25 | mV |" in text
+    for name in ("gain_vs_x", "group_delay", "ac_responses", "thd_amplitude", "cal_search", "recal_sweep"):
         png = tmp_path / "doc" / "plots" / f"{name}.png"
         assert 0 < png.stat().st_size < 100_000
         assert f"(plots/{name}.png)" in text
@@ -368,3 +378,39 @@ def test_a_listed_corner_without_samples_fails(tmp_path, capsys):
                             if not line.startswith("offset_x0,ss_hot")))
     assert datasheet.main(args(tmp_path, case)) == 1
     assert "row offset_x0 has no mismatch sample at ss_hot" in capsys.readouterr().err
+
+
+# ---- the offset held at the gain in use ------------------------------------------------
+
+def test_missing_recal_sweep_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    (case / "recal_sweep.csv").unlink()
+    assert datasheet.main(args(tmp_path, case)) == 1
+    err = capsys.readouterr().err
+    assert "section 'Holding the offset at the gain in use'" in err and "recal_sweep.csv is missing" in err
+
+
+def test_garbled_recal_sweep_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "recal_sweep.csv"
+    path.write_text(path.read_text().replace("+0.3,40.000", "+0.3,forty"))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_a_recal_row_without_values_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "run" / "badge" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("offset_recal_xm07,")))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "offset_recal_xm07 has no values" in capsys.readouterr().err
+
+
+def test_a_recal_row_missing_a_listed_corner_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "run" / "badge" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("offset_recal_x0,ss_hot")))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "row offset_recal_x0 has no mismatch sample at ss_hot" in capsys.readouterr().err

@@ -19,6 +19,24 @@ stretch = true
 samples = 3
 
 [[spec]]
+name = "offset_recal_x0"
+about = "Output offset at x = 0 after a recalibration there"
+figure = "recalx.offset_x0_mv"
+max = 25
+unit = "mV"
+samples = 3
+
+[[spec]]
+name = "offset_recal_xm07"
+about = "Output offset at x = -0.7 after a recalibration there"
+figure = "recalx.offset_xm07_mv"
+max = 25
+unit = "mV"
+samples = 3
+corners = ["tt"]
+reason = "test case: a row that leaves a corner out"
+
+[[spec]]
 name = "comp_offset_sigma"
 about = "Comparator offset, sigma"
 figure = "comp.offset_mv"

@@ -9,4 +9,6 @@
 | Area of the drawn core | no limit | 1 | um2 | tt | 1 | 1 | measured (stretch) |
 | Output offset at x = 0 after calibration | no limit | 1 | mV | tt | 1 | 1 | measured on the schematic (stretch) |
 | Output offset at x = -0.7 after calibration | no limit | 1 | mV | tt | 1 | 1 | measured on the schematic (stretch) |
+| Output offset at x = 0 after a recalibration there | at most 25 | 1 | mV | tt | 1 | 1 | met on the schematic |
+| Output offset at x = -0.7 after a recalibration there | at most 25 | 1 | mV | tt | 1 | 1 | met on the schematic |
 | Comparator offset, sigma | at most 2 | 1 | mV | tt | 1 | 1 | met on the schematic |
