@@ -10,6 +10,7 @@
 #   make crossings  each block's shortest bench at the crossings, outside CI
 #   make datasheet-curves  the datasheet's curve benches at tt
 #   make datasheet RUN=... RUN_NAME="..."  doc/datasheet.md and its plots
+#   make recal-sweep  the recalibration sweep at tt, outside CI (doc/recal_sweep.md)
 #   make records RUN=...  records too long for CI, on the model (doc/records.md)
 PYTHON ?= python3
 SIGNOFF ?= signoff

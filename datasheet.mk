@@ -11,6 +11,12 @@
 #                           run in $(RUN)/badge and $(RUN)/core and the curves in
 #                           $(CURVES); fails, naming the input, when a section's
 #                           input is missing
+#   make recal-sweep        the recalibration sweep (bench curve_recal, 10 samples
+#                           at tt, outside CI) into $(SWEEP), and its summary
+#                           doc/recal_sweep.csv and doc/plots/recal_sweep.png
+#                           (scripts/recal_sweep.py; doc/recal_sweep.md records
+#                           the run and what it found; about 11 minutes of one
+#                           core)
 #   make datasheet-draft RUN=... RUN_NAME=...
 #                           the same into build/datasheet-draft/, with missing
 #                           sections marked as gaps (never into doc/)
@@ -23,7 +29,15 @@ CURVES_CONFIG ?= signoff/badge.toml
 CURVE_BENCHES := curve_ac curve_thd curve_noise curve_cal
 DATASHEET_ARGS = --run-name "$(RUN_NAME)" --badge $(RUN)/badge --core $(RUN)/core --curves $(CURVES)
 
-.PHONY: datasheet datasheet-curves datasheet-draft
+SWEEP ?= build/signoff/sweep
+
+.PHONY: datasheet datasheet-curves datasheet-draft recal-sweep
+
+recal-sweep: logic layout
+	$(SIGNOFF) sim $(CURVES_CONFIG) curve_recal --corner tt --samples 10 -j 2 --out $(SWEEP)
+	$(PYTHON) scripts/recal_sweep.py $(SWEEP)/spec/curve_recal \
+		--run "signoff sim signoff/badge.toml curve_recal --corner tt --samples 10 -j 2 (seed 1, extracted core) on commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" \
+		--csv doc/recal_sweep.csv --png doc/plots/recal_sweep.png
 
 datasheet-curves: logic layout
 	$(SIGNOFF) sim $(CURVES_CONFIG) $(CURVE_BENCHES) --corner tt -j 2 --out $(CURVES)

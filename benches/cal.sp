@@ -37,7 +37,11 @@
 * The comparator is clocked on the search's 6 decision edges alone (the
 * logic's cmpen, review H4): 2472 time points a run at tt against 3435 (means
 * of the 10 samples), and 596 s of one core against 945 s for the 30 runs at
-* tt (failure note 94).
+* tt (failure note 94). Each idle clock cycle (the wait, and every cycle after
+* cal_done) still cost about 34 time points, 16 at each edge: ngspice cuts its
+* step to a tenth of the 0.2 ns ramp at each of the ramp's corners and doubles
+* it back to 20 ns. The clock therefore stops at 2.05 us, once calibrated and
+* the source's tone is gone (failure note 105).
 .include ../netlist/badge.spice
 .include ../rtl/badge_cal_logic.spice
 .include include/fixture.sp
@@ -62,8 +66,14 @@ Vcp fx_cp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.55u 0.9 2.56u 0.55)
 Vcn fx_cn 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.55u 0.9 2.56u 1.25)
 Rcp fx_cp ctlp 1k
 Rcn fx_cn ctln 1k
-* clock: 0.2 ns edges through 50 ohm; en at 100 ns
-Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+* clock: 0.2 ns edges through 50 ohm (the clk pin is one small inverter's
+* gate, a few fF: it sees the source's edges); en at 100 ns. The clock stops,
+* low, after its last falling edge before 2.05 us ({nclk} pulses: 41 at 20 MHz,
+* 51 at 25 MHz), once calibrated (cal_done at 1.676 and 1.381 us), as a chip
+* may gate its calibration clock; the source's difference and tone run to
+* 2.05 us with the clock (failure note 105)
+.param nclk={floor(2.05e-6*fclk + 0.5)}
+Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk} {nclk})
 Rclk fx_clk clk 50
 Ven fx_en 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren fx_en en 50

@@ -894,3 +894,84 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     not less under the same load (4776 s against 3643 s, scripts/sim_time.py
     on the two folders; the runs shared the machine with three helpers'
     runs). Dropped: signoff's start-up file stays as the kit's.
+103. **The cal bench's cost, third round: chgtol 1e-13 and shorter windows
+    (dropped).** Cause: the new rows offset_recal_x0 and offset_recal_xm07
+    (bench recalx, 20 whole-IP runs of 5.13 us) had to be paid for out of the
+    cal bench. Scratch copies of the cal deck of tt sample 1 (the sign-off
+    run of 7a65fa0, one core each; 2457 time points as it stands): ngspice
+    forces trtol to 1 whenever the deck has XSPICE A devices (its log says
+    "Reducing trtol to 1 for xspice 'A' devices"; that is why trtol=20 changed
+    nothing in note 93), and `set xtrtol=7` undoes that: 1887 points, but the
+    code went 26 to 27, offset_mv 8.214 to 3.824 mV and done_us 0.02 ns later;
+    `.options bypass=1`: 2604 points and offset_raw_mv 64.635 to 64.592 mV;
+    chgtol 3e-14, 5e-14 and 1e-13 (default 1e-14): 2223, 1987 and 1895
+    points, every figure within 1e-4 mV but offset_in_mv 186.144, 186.365 and
+    185.913 against 186.042 mV. Change tried on the whole bench: chgtol 1e-13,
+    the main case's reading windows halved (2.15-2.25, 2.35-2.45 and
+    2.55-2.65 us, to 2.65 us), and in the second review's cases the source's
+    difference removed at 1.75 us (0.1 us + 33 clock periods, 1.42 us at
+    25 MHz, in a first run) so that they end 0.3 us later. What it gave
+    (`signoff sim signoff/badge.toml cal --corner tt`, then `--corner
+    ss_cold`, against the CI run of 7a65fa0): at tt every code alike,
+    done_us within 0.02 ns, offset_x0_mv and offset_xm07_mv within 1.6e-4 mV,
+    offset_mv within 0.0101 mV (-5 mV case, sample 3: the reading 74 ns after
+    cal_done lies on a settling tail; at 1.42 us the 25 MHz case moved 0.0148
+    and 0.0121 mV, samples 2 and 5), offset_in_mv by up to 0.437 mV; at
+    ss_cold 19 of the 20 runs took another code, one or two LSB apart, and row
+    offset read 30.58 mV at sample 10 against 5.78 mV (limit 25): the looser
+    charge tolerance lets the StrongARM's latch, whose nodes hold a few fC,
+    decide on a coarser time grid. Costs: none met. Decision: dropped, every
+    part of it; the clock stopped once calibrated (note 105) took its place.
+104. **The clock source's edges (dropped).** Cause: each idle clock cycle
+    cost about 34 time points (the wait and every cycle after cal_done; in
+    cal tt sample 1, 782 and 792 of the 2457 points lay within 1 ns after a
+    rising and a falling edge), because ngspice cuts its step at each corner
+    of the pulse's 0.2 ns ramp to a tenth of the ramp or of the last step and
+    doubles it back to 20 ns. What the IP's clk pin sees: the source's edge
+    as it is, since the pin is the gate of badge_comp's input inverter
+    (0.42/0.15 and 0.84/0.15 um, about 2 fF) behind 50 ohm, a time constant
+    near 0.1 ps. Change (scratch copies of the deck of cal tt sample 1, the
+    pulse's start moved so that its 50 % crossings stay where they were):
+    0.5 ns edges gave 2392 points, 1 ns edges 2307 (3 and 6 % fewer), every
+    figure within 1e-4 mV but offset_in_mv (186.118 and 185.979 against
+    186.042), done_us 0.02 ns later with 1 ns; a clock with no corners (a
+    B-source, tanh of a sine, 0.16 ns from 10 to 90 %) gave 1071 points, but
+    the logic's Icarus shim reported time reversals (ngspice rejected steps
+    after the input bridge had passed an edge to Icarus), done_us came 4.75 ns
+    late, and the code was 29 against 26. Decision: dropped; the architecture's
+    port table keeps 0.2 ns edges through 50 ohm, and the logic needs its edges
+    at breakpoints.
+105. **The clock stopped once calibrated (kept).** Cause: as note 104. After
+    cal_done the cal deck read only offsets, but its clock ran to the end
+    (2.75 us, 2.35 us in the second review's cases): 14 idle cycles at 20 MHz
+    after the source's tone was gone at 2.05 us. Change: the clock source
+    (a pulse, as before) gives 41 pulses at 20 MHz, 51 at 25 MHz, then rests
+    low from its last falling edge before 2.05 us, once cal_done has risen
+    (1.676 and 1.381 us) and the tone that offset_in_mv reads has ended, as a
+    chip may gate its calibration clock once calibrated; nothing else of the
+    deck changed. Stopping it at cal_done and two cycles was tried first
+    (tt sample 1): 1919 points, every offset within 5e-4 mV, but offset_in_mv
+    185.03 against 186.042 mV, since the tone's 3 MHz response then sat on
+    20 ns steps alone. What it gave (`signoff sim signoff/badge.toml cal
+    --corner tt`, and `--corner ss_cold`, against the CI run of 7a65fa0):
+    every code alike, done_us and offset_in_mv equal to their digits,
+    offset_raw_mv equal, offset_mv within 1e-4 mV, offset_x0_mv and
+    offset_xm07_mv within 0.0018 mV (ss_cold sample 5), over the 30 runs at tt
+    and the 20 at ss_cold that the CI run holds; the 10 runs at 25 MHz at
+    ss_cold, which that run does not hold, against the present deck run beside
+    them (scratch copies of the same decks): codes alike, figures within
+    0.00015 mV. Time, each of the 30 tt decks run at once with the present
+    deck, one core each (user CPU seconds, scratch copies, same draws): 611.1 s
+    to 552.7 s (-9.5 %); main case 211.8 to 180.5 s, time points 2468 to 2084
+    a run (means of 10); 25 MHz 210.4 to 200.3 s, 2572 to 2353 points; -5 mV
+    188.8 to 171.9 s, 2195 to 2040 points; the 10 ss_cold runs at 25 MHz 214.1
+    to 200.0 s. The signoff sim runs themselves summed 661.6 s (tt) and
+    710.5 s (ss_cold) on a machine shared with three other helpers' runs, so
+    they do not compare with the CI run's 629.2 s at tt. On the CI run of
+    7a65fa0, whose cal bench summed 2421.5 s, about 9-11 % is 230-270 s; the
+    recalx bench's 20 runs of about 45 s (its header) add about 900 s, so the
+    new rows are not paid for by this alone (about +650 s). The idle clock does not
+    reach the output (the comparator rests while cmpen is low), so the offsets
+    read after 2.05 us are those of a running clock; the recal and recalx
+    benches keep the clock running throughout. Costs: none found.
+    Decision: kept.

@@ -29,6 +29,9 @@ scripts/datasheet.py reads) and doc/plots/recal_sweep.png from the run folders:
     python3 scripts/recal_sweep.py build/signoff/sweep/spec/curve_recal --run "..." \
         --csv doc/recal_sweep.csv --png doc/plots/recal_sweep.png
 
+`make recal-sweep` runs both steps again (the bench, then the summary, naming
+the commit it ran on).
+
 ## Figures
 
 Worst |outp - outm| over the 10 samples (mV), and the sample that gave it,
