@@ -68,7 +68,7 @@ Rcp fx_cp ctlp 1k
 Rcn fx_cn ctln 1k
 * clock: 0.2 ns edges through 50 ohm (the clk pin is one small inverter's
 * gate, a few fF: it sees the source's edges); en at 100 ns. The clock stops,
-* low, after its last falling edge before 2.05 us ({nclk} pulses: 41 at 20 MHz,
+* low, after its last falling edge at or before 2.05 us ({nclk} pulses: 41 at 20 MHz,
 * 51 at 25 MHz), once calibrated (cal_done at 1.676 and 1.381 us), as a chip
 * may gate its calibration clock; the source's difference and tone run to
 * 2.05 us with the clock (failure note 105)

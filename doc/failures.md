@@ -946,7 +946,7 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     (2.75 us, 2.35 us in the second review's cases): 14 idle cycles at 20 MHz
     after the source's tone was gone at 2.05 us. Change: the clock source
     (a pulse, as before) gives 41 pulses at 20 MHz, 51 at 25 MHz, then rests
-    low from its last falling edge before 2.05 us, once cal_done has risen
+    low from its last falling edge at or before 2.05 us, once cal_done has risen
     (1.676 and 1.381 us) and the tone that offset_in_mv reads has ended, as a
     chip may gate its calibration clock once calibrated; nothing else of the
     deck changed. Stopping it at cal_done and two cycles was tried first
