@@ -910,14 +910,14 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     the main case's reading windows halved (2.15-2.25, 2.35-2.45 and
     2.55-2.65 us, to 2.65 us), and in the second review's cases the source's
     difference removed at 1.75 us (0.1 us + 33 clock periods, 1.42 us at
-    25 MHz, in a first run) so that they end 0.3 us later. What it gave
+    25 MHz, in a first run) so that they end 0.3 us after it. What it gave
     (`signoff sim signoff/badge.toml cal --corner tt`, then `--corner
     ss_cold`, against the CI run of 7a65fa0): at tt every code alike,
     done_us within 0.02 ns, offset_x0_mv and offset_xm07_mv within 1.6e-4 mV,
     offset_mv within 0.0101 mV (-5 mV case, sample 3: the reading 74 ns after
     cal_done lies on a settling tail; at 1.42 us the 25 MHz case moved 0.0148
     and 0.0121 mV, samples 2 and 5), offset_in_mv by up to 0.437 mV; at
-    ss_cold 19 of the 20 runs took another code, one or two LSB apart, and row
+    ss_cold each of the 20 runs took another code, one or two LSB apart, and row
     offset read 30.58 mV at sample 10 against 5.78 mV (limit 25): the looser
     charge tolerance lets the StrongARM's latch, whose nodes hold a few fC,
     decide on a coarser time grid. Costs: none met. Decision: dropped, every
@@ -970,8 +970,9 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     they do not compare with the CI run's 629.2 s at tt. On the CI run of
     7a65fa0, whose cal bench summed 2421.5 s, about 9-11 % is 230-270 s; the
     recalx bench's 20 runs of about 45 s (its header) add about 900 s, so the
-    new rows are not paid for by this alone (about +650 s). The idle clock does not
-    reach the output (the comparator rests while cmpen is low), so the offsets
-    read after 2.05 us are those of a running clock; the recal and recalx
+    new rows are not paid for by this alone (about +650 s). The idle clock
+    does not reach the output (the comparator rests while cmpen is low): the
+    offsets read after 2.05 us are within 0.0018 mV of those read with it
+    running, and the recal and recalx
     benches keep the clock running throughout. Costs: none found.
     Decision: kept.
