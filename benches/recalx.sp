@@ -25,9 +25,9 @@
 *                    measure failed, and the run fails with it
 * Cost: one run a sample, 5.13 us, two recalibrations after the power-up one;
 * rows offset_recal_x0 and offset_recal_xm07 read the same run: about 5150
-* time points and 45 s of one core a run (tt sample 2 and ss_cold sample 7,
-* scratch copies of their sign-off decks run two at once), 20 runs for the two
-* rows. Step control as cal.sp (relative tolerance 2e-3, largest step 20 ns:
+* time points a run (tt sample 2, ss_cold sample 7), 20 runs for the two rows,
+* 800.2 s of one core in all (`signoff sim signoff/badge.toml recalx --corner
+* tt,ss_cold -j 2`, scripts/sim_time.py; 35-45 s a run). Step control as cal.sp (relative tolerance 2e-3, largest step 20 ns:
 * the clock's edges and the comparator's decisions take their own short
 * steps); the clock runs throughout, as recal needs it. Each reading starts
 * 54 ns after cal_done: the two halves of a window (one clock period each)

@@ -969,8 +969,9 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     710.5 s (ss_cold) on a machine shared with three other helpers' runs, so
     they do not compare with the CI run's 629.2 s at tt. On the CI run of
     7a65fa0, whose cal bench summed 2421.5 s, about 9-11 % is 230-270 s; the
-    recalx bench's 20 runs of about 45 s (its header) add about 900 s, so the
-    new rows are not paid for by this alone (about +650 s). The idle clock
+    recalx bench's 20 runs add 800.2 s (`signoff sim signoff/badge.toml recalx
+    --corner tt,ss_cold -j 2`, scripts/sim_time.py), so the new rows are not
+    paid for by this alone (about +550 s). The idle clock
     does not reach the output (the comparator rests while cmpen is low): the
     offsets read after 2.05 us are within 0.0018 mV of those read with it
     running, and the recal and recalx
