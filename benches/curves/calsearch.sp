@@ -24,7 +24,10 @@ Vcp fx_cp 0 pwl(0 1.25 2.35u 1.25 2.36u 0.9 2.65u 0.9 2.66u 0.55)
 Vcn fx_cn 0 pwl(0 0.55 2.35u 0.55 2.36u 0.9 2.65u 0.9 2.66u 1.25)
 Rcp fx_cp ctlp 1k
 Rcn fx_cn ctln 1k
-Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+* the clock stops, low, after its last falling edge before 2.05 us, once
+* calibrated, as in the cal bench (failure note 105)
+.param nclk={floor(2.05e-6*fclk + 0.5)}
+Vclk fx_clk 0 pulse(0 {vdd} {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk} {nclk})
 Rclk fx_clk clk 50
 Ven fx_en 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren fx_en en 50

@@ -925,6 +925,33 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     1.3 deg of the least phase margin (59.39 to 58.06 deg, ff_cold). Decision: kept: both rows are met at
     the five corners, and every row that was met on the runs above stays
     met; the rows with samples are new draws and stay missed.
+
+106. **mismatch_op_3sigma, attempt 1: S1's floor f from 0.15 to 0.2
+    (dropped).** Cause: the diode floor with mismatch is S1's (s1_p08, x =
+    +0.8) in every sample, about I0(0.2 + f) less the spread of a small
+    difference of large copies; with the row with statistic "3sigma" (fourth
+    review, H3) the CI run of 7a65fa0's samples gave a mean less 3 sigma of
+    25.65 uA at ss_cold (43.07 +- 5.81 uA) against 30. Change: S1's floor
+    sinks XMfp/XMfm 9 to 12 units of gnf (30 uA a side), drawn as a row of
+    12 + 12 fingers in common centroid; opcheck.py's f for S1 with it. On
+    the schematic before the fifth-corner repairs (`op --corner ss_cold,tt
+    --schematic`, same draws): 29.35 to 35.48 uA at ss_cold, 32.34 to 38.53
+    at tt; diode_error_mismatch 27.80 to 32.74 %; `ac --schematic` at tt,
+    ss_hot, ff_hot: range 29.26 to 29.23 dB, law 1.373 to 1.382 dB, bandwidth
+    173.8 to 176.6 MHz. Drawn on the tree of notes 98-100 and the gpt port
+    pair (commit c897263 with the change, extracted, new draws): `op` at
+    five corners: sat_margin at ff_hot 52.39 to 47.60 mV (S2's pair at x =
+    -0.7, code 0: the larger diode and level-shift currents lower CM1 by
+    about 7 mV); the floor's mean less 3 sigma (`op` with samples at five
+    corners, each tree on its own draws) 32.90, 26.59, 32.12, 33.73 and
+    54.47 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot with it, against
+    29.22, 29.94, 29.07, 29.16 and 50.77 uA without: the least fell, as the
+    new draws widened the spread at ss_cold (9.54 against 6.56 uA); `ac` at five
+    corners: law 1.314 to 1.395 dB (ff_cold), bandwidth 152.2 to 155.1 MHz at
+    ss_hot; core area 44,647 to 45,470 um2. Decision: dropped: it costs the
+    nominal sat_margin row at ff_hot, which notes 98-100 had just met, and
+    0.08 dB of law margin, and on the drawn core's new draws its least
+    3-sigma floor came out lower, not higher.
 ## The benches' cost (review G6)
 
 90. **The trim bench as one dc sweep gained 3 %, not the factor hoped
