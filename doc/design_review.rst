@@ -3,7 +3,7 @@ BADGE design review table
 
 One table for every review of BADGE: the review of the plan (R1-R14), the
 second review of the plan (cases 1 and 2) and the review of the first cut
-(F1-F7), plus any find made since. Each row gives the finding's failing case,
+(F1-F7), plus any find made since, and the reviews since (G1-G8, H1-H6 and N1). Each row gives the finding's failing case,
 its severity, the fix (or the reason for none), the run or test that shows
 it, its figure and its status. The findings' full texts are in the project's
 design review (sections "Design review of the plan" and "Review of the first
@@ -458,10 +458,118 @@ of the drawn and modelled IP".
      - The stab bench did not cover S2's tail-replica loop; the trim reference
        current read 30, 32.5 and about 20 uA in three files.
      - medium
-     - The stab bench steps 1.7 uA into gpt and reads the replica loop's
-       overshoot as a second-order loop (said plainly in the bench), into
-       pm_min_deg; the op bench prints itr (opset line), and one figure, 33.6
-       uA at tt, stands in every file that states it.
+     - The stab bench stepped 1.7 uA into gpt and read the replica loop's
+       overshoot as a second-order loop; since review H6 it opens the loop
+       between the core's ports gpt and gptg and probes it in AC (row H6).
+       The op bench prints itr (opset line), and one figure, 33.6 uA at tt,
+       stands in every file that states it.
      - stab bench; op bench
-     - Replica loop 59.1-62.9 deg over the corners (sim), stability 59.1 deg
-       worst, CI: met; itr 33.6 uA at tt (sim).
+     - The step read 59.1-62.9 deg over the corners (superseded by H6's
+       probe); itr 33.6 uA at tt (sim).
+
+Review of the offset, cost and budget work (H1-H6, N1)
+------------------------------------------------------
+
+The review's findings are in the project's design review, section "Review
+of the offset, cost and budget work"; the plan's answer is in the
+architecture, section "Revisions after the review of the offset, cost and
+budget work".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 20 20
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix in the design
+     - shown by
+     - figure and status
+   * - H1
+     - One calibration at maximum gain cannot hold the offset at every gain:
+       the offset against x has three parts with different laws
+       (input-referred, referred to S1's output, independent of x).
+     - high
+     - offset_x0 and offset_xm07 carry the three attempts' records (failure
+       notes 71-73) as out_of_reach and stay measured. The offset is held at
+       the gain in use: the chip's AGC sets x and requests a recalibration
+       (recal, en kept high, about 1.53 us); new rows offset_recal_x0 and
+       offset_recal_xm07 (bench recalx: the power-up calibration at +0.7,
+       then a recalibration at x = 0 and one at -0.7 in one run, 10 samples
+       at tt and ss_cold). The datasheet says how to use it, with a sweep
+       outside CI of how far the offset moves from a code as x leaves the
+       gain where it was made (doc/recal_sweep.md). The model's offset has
+       the three terms (vos, vos1, voso; tests/test_model_offset.py).
+     - recalx bench (rows offset_recal_x0, offset_recal_xm07); curve_recal
+       (doc/recal_sweep.md)
+     - {H1}
+   * - H2
+     - The pending row on gmin stepping blamed the sign-off tool for the
+       kit's own mode (hsa, set by the kit's start-up file).
+     - low
+     - The row's reason lost 'tool:' and says what the mode costs. Both
+       ways tested on every bench at tt with two samples (failure note 97):
+       the nominal figures agree, but without hsa the same seeds deal other
+       mismatch draws, so the review's condition is not met and the mode
+       stays.
+     - every bench at tt both ways (failure note 97)
+     - Open, pending (op_gmin_stepping), with its cost.
+   * - H3
+     - Rows with samples held on one set of draws with 1.4-2.1 sigma of
+       margin.
+     - medium
+     - Rows with statistic "3sigma" beside the every-sample rows:
+       mismatch_op_3sigma and sat_margin_3sigma (the op bench's runs);
+       trim_span_sigma stays for the trim's coverage. The op bench's rows
+       with samples now run at all five corners (a worst of the diode error
+       fell at ff_cold). A drawn change checked on a second seed (failure
+       note 100; seed 2 runs of the merged tree). One attempt on the floor
+       (failure note 106: S1's floor at f = 0.2, dropped).
+     - op bench with samples, seeds 1 and 2
+     - {H3}
+   * - H4
+     - Half of CI's cost was the cal bench, most of it while nothing is
+       decided.
+     - high
+     - The comparator clocked on the search's decision edges alone (cmpen,
+       failure note 94); the cal bench's clock stopped once calibrated
+       (note 105); the stab bench's transient at 0.2 ns steps once S2's
+       replica loop is probed in AC (note 107). Dropped: chgtol and shorter
+       windows (103), slower clock edges (104), the kit's mode off (97).
+     - .ci/run's printed total (scripts/sim_time.py)
+     - {H4}
+   * - H5
+     - At 125 C and 1.7 V with fast devices S1's PMOS steering sources left
+       saturation and the gain law missed.
+     - high
+     - A fifth corner ff_hot in the limits. S1's steering sources at 2.67
+       times their width (note 86); then S1's diodes on a resistor under
+       their sources, Voff1 tracking x more strongly, S2's level shift
+       without its complement current and its master's drain resistor
+       retuned, CTL's PMOS master resistor, OUT's cascode bias resistors
+       (notes 98-100), drawn and extracted. The op rows with samples, the
+       offset rows, trim_span_sigma and v12_level run at ff_hot too;
+       make crossings run again.
+     - every row at ff_hot (CI); make crossings
+     - {H5}
+   * - H6
+     - The stab bench's step on S2's tail-replica loop did not measure that
+       loop.
+     - medium
+     - The core's gpt net split into its drain side (gpt) and gate side
+       (gptg), both ports, joined by badge outside the core; the stab bench
+       opens the loop between them with the same double injection as the
+       CMFB loop (a second AC analysis) and prints pm_gpt_deg into
+       pm_min_deg. The extracted netlist's device order did not change (same
+       draws). The stab bench now also runs with --schematic.
+     - stab bench (tests/test_stab_step.py)
+     - {H6}
+   * - N1
+     - The README's main job failed on a fresh clone: `make` did not build
+       the model and the layout that the ac bench needs.
+     - low
+     - The main job's target depends on logic, model and layout; .ci/run
+       runs `make` first, as a new user would, and counts its ac run in the
+       summed simulation time.
+     - `make` on a fresh clone (.ci/run)
+     - {N1}
