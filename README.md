@@ -205,8 +205,10 @@ pending list; it is not a sign-off).
     make records RUN=build/signoff   # records too long for CI, on the model, into doc/records.md
     make datasheet-curves            # the datasheet's curve benches at tt
     make datasheet RUN=build/signoff RUN_NAME="..."   # doc/datasheet.md and doc/plots/ from a named run
+    make recal-sweep                 # the offset against x with each recalibration's code held, outside CI (doc/recal_sweep.md)
 
-`bash .ci/run` installs what it uses, runs `make test` and `make layout`,
+`bash .ci/run` installs what it uses, runs `make` (the main job, as a new
+user runs it on a fresh clone), `make test` and `make layout`,
 writes build/signoff/SOURCE (the commit it runs on and whether the tree is
 clean), then `signoff run` on every configuration, prints signoff/pending,
 each bench's summed simulation time and the total (scripts/sim_time.py, read
@@ -230,4 +232,4 @@ refuses any other with an error that says why.
 | tests/ | tests of every measurement the project writes, the logic's bench and co-simulation test; tests/cases/ holds inputs written here, tests/faults/ the planted faults (patches that signoff applies to a copy) |
 | model/ | the Verilog-A model of the IP (OpenVAF) and its Makefile fragment |
 | scripts/ | the README's results table, the datasheet's generator and the records |
-| doc/ | the datasheet (generated) and its plots, records (generated), interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7, the third step's finds, G1-G8), design failures (doc/failures.md), the records of the attempts on rows recorded out of reach (doc/out_of_reach/) |
+| doc/ | the datasheet (generated) and its plots, records (generated), interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7, the third step's finds, G1-G8), design failures (doc/failures.md), the records of the attempts on rows recorded out of reach (doc/out_of_reach/), the recalibration sweep (doc/recal_sweep.md) |
