@@ -370,13 +370,13 @@ of the drawn and modelled IP".
        100 to 86 mV at x = 0 on the same draws but was not merged (startup
        margin, a new draw missing mismatch_op).
      - cal bench (rows offset_x0, offset_xm07); offset bench
-     - offset_x0 81.0 (ss_cold; 59.1-73.4 elsewhere) mV and offset_xm07 94.6
-       (ss_cold; 72.4-89.0 elsewhere) mV worst, CI run of fd099e4 (on the draws of the
-       core as redrawn for the fifth corner; 115.4 and 159.3 mV in the CI run
-       of d1aebdc): missed, out of reach (the rows name their three attempts'
-       records, as the fourth review's issue gives them; review H1 replaces
-       the single calibration with one at the gain in use); offset at maximum
-       gain 15.6 mV worst over the five corners: met.
+     - offset_x0 68.4 mV (ss_cold; 40.6-65.8 elsewhere) and offset_xm07
+       72.8 mV (ss_cold; 49.0-67.7 elsewhere) worst, CI run of 14b0bdb (the
+       draws of failure notes 98-100's drawing; 81.0 and 94.6 mV in the CI
+       run of fd099e4): missed, out of reach (the rows name their three
+       attempts' records); review H1 holds the offset at the gain in use
+       instead (offset_recal rows, met); offset at maximum gain 13.7 mV
+       worst over the five corners: met.
    * - G3
      - The model's only limiting is OUT's; one input-referred offset cannot
        show G2's sign change over x; two fit values were labelled as floor
@@ -392,11 +392,11 @@ of the drawn and modelled IP".
        ac and thd benches at each crossing (thd at codes 32, 0 and 63) as rows
        of crossings/crossings.toml; doc/crossings.md names its commit.
      - make crossings (doc/crossings.md)
-     - make crossings on the tree with S1's wider steering sources (failure
-       note 86), SIGNOFF PASS: gain law 1.374 dB at ff_hot_lowv (1.82 dB
-       before), 1.04-1.37 dB over the four crossings; THD 0.74 % at mid-code
-       and 0.93 % at the end codes there; range and bandwidth met at every
-       crossing: met.
+     - make crossings on a clean clone of 14b0bdb (the drawing of failure
+       notes 98-100), SIGNOFF PASS: gain law 0.98-1.41 dB over the four
+       crossings (1.82 dB at ff_hot_lowv before note 86); THD 0.68 % at
+       mid-code and 0.75 % at the end codes at ff_hot_lowv; range and
+       bandwidth met at every crossing: met.
    * - G5
      - The datasheet's curves and noise came from a tree no one could rebuild
        (a dirty tree, another commit).
@@ -425,12 +425,11 @@ of the drawn and modelled IP".
        compatibility mode off was tried and dropped (note 97: it deals other
        mismatch draws).
      - .ci/run's printed total (scripts/sim_time.py on the run folders)
-     - 7076.0 s summed at five corners in the CI run of fd099e4 (6823.0 and
-       7166.9 s in those of 4345204 and fa48f90, the same figures; 7983.6 s
-       at four corners in that of d1aebdc) against 17101 s for the sign-off
-       run of 2c0448b on the same kind of machine: 40-42 %, against the 18 %
-       asked: missed, pending (ci_time); 1.90-1.99 CPU-hours, at the edge of
-       CI's 2 on this machine.
+     - 6753.3 s summed in the CI run of 14b0bdb (five corners, the new
+       rows of H1 and H3; 7076.0 s in that of fd099e4) against 17101 s for
+       the sign-off run of 2c0448b on the same kind of machine: 39 %,
+       against the 18 % asked: missed, pending (ci_time); 1.88 CPU-hours,
+       within CI's 2 on this machine (review H4).
    * - G7
      - The budgets left open stayed open with no attempt: trim span against 3.5
        sigma, saturation margin with mismatch, diode current error with
@@ -448,12 +447,12 @@ of the drawn and modelled IP".
        A find: a drawn change deals new mismatch draws (note 74), and
        mismatch_op fell to 22-25 uA under such new draws.
      - cal and op benches with samples
-     - CI run of fd099e4: trim_span_sigma 98.8 mV at ss_cold (missed; 71.8-84.9 mV at the
-       other three corners, met), sat_margin_mismatch 41.18 mV, and
-       diode_error_mismatch 35.43 % (S2's side), each on the new draws of the
-       redrawn core; each missed and pending with three attempts (best on
-       the schematic's same draws: the span's sigma 93.3 mV at ss_cold and
-       71.5 mV at tt over 20 samples; the diode error 27.80 %).
+     - CI run of 14b0bdb (the draws of failure notes 98-100's drawing):
+       trim_span_sigma 59.7 mV at ss_cold, met at the five corners (98.8 mV
+       in the CI run of fd099e4; 148.8 mV on seed 2: pending under
+       mismatch_draws); sat_margin_mismatch 25.85 mV (ff_hot) and
+       diode_error_mismatch 35.7 % (ff_cold), now at all five corners:
+       missed, pending with three attempts each.
    * - G8
      - The stab bench did not cover S2's tail-replica loop; the trim reference
        current read 30, 32.5 and about 20 uA in three files.
@@ -502,7 +501,12 @@ budget work".
        the three terms (vos, vos1, voso; tests/test_model_offset.py).
      - recalx bench (rows offset_recal_x0, offset_recal_xm07); curve_recal
        (doc/recal_sweep.md)
-     - {H1}
+     - offset_recal_x0 9.99 mV (ss_cold) and offset_recal_xm07 6.94 mV (tt)
+       worst, CI run of 14b0bdb; 11.80 and 7.75 mV on seed 2 (sim, tt and ss_cold): met.
+       offset_x0 68.4 and offset_xm07 72.8 mV (ss_cold) after the single
+       calibration: out of reach, pending with their records. The sweep
+       (doc/recal_sweep.md): a code holds 25 mV over about 0.2-0.3 of x
+       from where it was made.
    * - H2
      - The pending row on gmin stepping blamed the sign-off tool for the
        kit's own mode (hsa, set by the kit's start-up file).
@@ -526,7 +530,9 @@ budget work".
        note 100; seed 2 runs of the merged tree). One attempt on the floor
        (failure note 106: S1's floor at f = 0.2, dropped).
      - op bench with samples, seeds 1 and 2
-     - {H3}
+     - mismatch_op_3sigma 29.07 uA (ss_hot) and sat_margin_3sigma 11.93 mV
+       (ff_hot), CI run of 14b0bdb; 26.62 uA and 3.25 mV on seed 2: missed, pending;
+       every-sample mismatch_op 33.96 uA (seed 2: 38.55): met.
    * - H4
      - Half of CI's cost was the cal bench, most of it while nothing is
        decided.
@@ -537,7 +543,10 @@ budget work".
        replica loop is probed in AC (note 107). Dropped: chgtol and shorter
        windows (103), slower clock edges (104), the kit's mode off (97).
      - .ci/run's printed total (scripts/sim_time.py)
-     - {H4}
+     - 6753.3 s summed, CI run of 14b0bdb (1.88 CPU-hours), against 7241 s in the
+       review's clean CI run of f579a9c and 7983.6 s in that of d1aebdc:
+       paid for; 39 % of 17101 s against the 18 % asked: pending
+       (ci_time).
    * - H5
      - At 125 C and 1.7 V with fast devices S1's PMOS steering sources left
        saturation and the gain law missed.
@@ -551,7 +560,14 @@ budget work".
        offset rows, trim_span_sigma and v12_level run at ff_hot too;
        make crossings run again.
      - every row at ff_hot (CI); make crossings
-     - {H5}
+     - Every row of the specification met at ff_hot, CI run of 14b0bdb: law
+       1.314 dB, range 29.24 dB, THD 0.676 %, trim span 303.75 mV (thin),
+       bandwidth 152.22 MHz at ss_hot (thin); sat_margin 52.39 mV and
+       diode_current_error 12.85 % at ff_hot: met. Power 8.49 mW at tt
+       (limit 9; the architecture's ceiling of 8 mW exceeded, row
+       power_ceiling). make crossings on a clean clone of 14b0bdb:
+       SIGNOFF PASS, law 1.409 dB at most (ss_polylow), THD 0.68 % and
+       0.75 % at the end codes at ff_hot_lowv (doc/crossings.md).
    * - H6
      - The stab bench's step on S2's tail-replica loop did not measure that
        loop.
@@ -563,7 +579,9 @@ budget work".
        pm_min_deg. The extracted netlist's device order did not change (same
        draws). The stab bench now also runs with --schematic.
      - stab bench (tests/test_stab_step.py)
-     - {H6}
+     - pm_gpt_deg 84.1-86.4 deg over the five corners (the step read
+       59.1-62.9), stability 65.6 deg worst (ff_cold, the CMFB loop), CI run of 14b0bdb:
+       met.
    * - N1
      - The README's main job failed on a fresh clone: `make` did not build
        the model and the layout that the ac bench needs.
@@ -572,4 +590,5 @@ budget work".
        runs `make` first, as a new user would, and counts its ac run in the
        summed simulation time.
      - `make` on a fresh clone (.ci/run)
-     - {N1}
+     - `make` on a fresh clone printed the gain table (x = +0.7: 31.55 dB,
+       194.9 MHz), in .ci/run of the CI run of 14b0bdb: met.

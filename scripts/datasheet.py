@@ -92,7 +92,7 @@ PINS = [
     ("clk", "in", "10-25 MHz, 1.8 V CMOS", "calibration clock (20 MHz nominal)"),
     ("cal_done", "out", "1.8 V CMOS", "1 once the trim code is held; releases the chip's AGC"),
     ("recal", "in", "1.8 V CMOS", "a rising edge once calibrated starts a new calibration without dropping en"),
-    ("force_en, force_code[5:0]", "in", "1.8 V CMOS", "test: while force_en is high the trim takes force_code; released, the held code returns"),
+    ("force_en, force_code[5:0]", "in", "1.8 V CMOS", "test, or a code kept a gain band: while force_en is high the trim takes force_code; released, the held code returns"),
     ("code[5:0]", "out", "1.8 V CMOS", "read port: the trim code held (searched code during a search; the held code while forced)"),
 ]
 INTERNAL = ["t0", "t1", "t2", "t3", "t4", "t5", "cal", "cmpen", "cmp", "bias_ok"]

@@ -8,9 +8,9 @@ as well. This file records that run.
 
 ## What was run
 
-`make crossings` on the tree of commit f443ffb with one uncommitted change
-(signoff/pending without its crossings row, which the run's first pass found
-to have nothing failing under it), on 2026-12-24: `signoff run
+`make crossings` on a clean clone of commit 14b0bdb (the commit whose CI run
+the README's table names: the drawing of failure notes 98-100 and the gpt
+port pair of review H6), on 2026-12-24: `signoff run
 crossings/crossings.toml`, whose configuration (crossings/crossings.toml,
 outside signoff/ so that CI does not run it) holds these corners:
 
@@ -33,7 +33,7 @@ clocked through its cmpen input); and the whole circuit, badge_core extracted
 and every other block a schematic: ac (benches/ac.sp: gain range, law,
 bandwidth) and thd (benches/thd.sp: mid-code 32 and the end codes 0 and 63,
 each with the input offset that such a part has). Verdict: **SIGNOFF PASS**;
-655.0 s of summed simulation time (scripts/sim_time.py on the run's folders).
+683.2 s of summed simulation time (scripts/sim_time.py on the run's folders).
 
 ## Figures
 
@@ -52,32 +52,32 @@ is simulated).
 | Series gate's on-resistance, largest of both sides at 0.95 V and 1.05 V (reported) | no limit | 92.168 | ohm | ss_cold_x | 37.524 | 92.168 | measured on the schematic (stretch) |
 | Shunt gate's on-resistance to v10 during calibration (reported) | no limit | 90.172 | ohm | ss_cold_x | 44.198 | 90.172 | measured on the schematic (stretch) |
 | gp - gm during calibration with 5 mV of input difference (reported) | no limit | 9.4369e-09 | uV | ss_cold_x | 8.5487e-09 | 1.2998e-05 | measured on the schematic (stretch) |
-| Gain range of the core alone, gp/gm to o2p/o2m, x from -0.7 to +0.7, OUT's input as its load | at least 24 | 30.184 | dB | ff_hot_lowv | 30.184 | 38.831 | met |
-| The core's gain at x = +0.7 (reported) | no limit | 12.011 | dB | ss_cold_x | 7.7937 | 12.011 | measured (stretch) |
+| Gain range of the core alone, gp/gm to o2p/o2m, x from -0.7 to +0.7, OUT's input as its load | at least 24 | 30.471 | dB | ff_hot_lowv | 30.471 | 38.306 | met |
+| The core's gain at x = +0.7 (reported) | no limit | 11.646 | dB | ss_cold_x | 8.4739 | 11.665 | measured (stretch) |
 | Trim DAC's DNL, block bench (architecture: 0.25 LSB) | at most 0.25 | 0.094064 | LSB | ff_hot_lowv | 0.022976 | 0.094064 | met on the schematic |
 | Trim DAC's differential current span from mid-code, block bench (reported) | no limit | 56.423 | uA | ss_cold_x | 56.423 | 56.811 | measured on the schematic (stretch) |
 | Trim DAC's largest common-mode output current over the codes (reported; review R9 wants none) | no limit | 0.38564 | uA | ss_cold_x | 0.040447 | 0.38564 | measured on the schematic (stretch) |
 | OUT's output common mode against vocm = 0.9 V (+- 20 mV, as the startup bench's window) | at least 0.88, at most 0.92 | 0.89731 | V | ff_hot_lowv | 0.89731 | 0.89931 | met on the schematic |
-| OUT's fixed gain (plan: 18-20 dB; reported) | no limit | 20.914 | dB | ss_cold_x | 17.893 | 20.914 | measured on the schematic (stretch) |
-| OUT's -3 dB bandwidth with its block bench's source (reported) | no limit | 272.79 | MHz | ss_cold_x | 269.31 | 309.59 | measured on the schematic (stretch) |
-| OUT's THD at 0.8 Vppd, 20 MHz (plan: its share 0.3 %; reported) | at most 0.3 | 0.82652 | % | ff_hot_lowv | 0.31071 | 0.82652 | missed on the schematic (stretch) |
+| OUT's fixed gain (plan: 18-20 dB; reported) | no limit | 20.924 | dB | ss_cold_x | 17.919 | 20.924 | measured on the schematic (stretch) |
+| OUT's -3 dB bandwidth with its block bench's source (reported) | no limit | 272.83 | MHz | ss_cold_x | 269.37 | 309.65 | measured on the schematic (stretch) |
+| OUT's THD at 0.8 Vppd, 20 MHz (plan: its share 0.3 %; reported) | at most 0.3 | 0.82682 | % | ff_hot_lowv | 0.30887 | 0.82682 | missed on the schematic (stretch) |
 | Comparator offset without mismatch (reported) | no limit | -0.106 | mV | ss_cold_x | -0.106 | -0.106 | measured on the schematic (stretch) |
 | Comparator decision delay, clk edge to cmp, 1.5-2.5 mV of overdrive (the logic's port: cmp valid 2 ns after a rising clk edge) | at most 2 | 1.1482 | ns | ss_cold_x | 0.7608 | 1.1482 | met on the schematic |
-| Gain range of the whole circuit, x from -0.7 to +0.7 (the specification's row, at the crossing) | at least 24 | 29.229 | dB | ff_hot_lowv | 29.229 | 38.078 | met on the schematic |
-| Largest deviation of gain in dB from a line fitted over the central 20 dB (the specification's row, at the crossing) | at most 1.5 | 1.3742 | dB | ff_hot_lowv | 1.0371 | 1.3742 | met on the schematic |
-| Smallest -3 dB bandwidth over every gain setting (the specification's row, at the crossing) | at least 150 | 186.44 | MHz | ff_polyhigh | 186.44 | 214.34 | met on the schematic |
-| THD at 0.8 Vppd output, 20 MHz, maximum gain, mid-code (the specification's row, at the crossing) | at most 1 | 0.74299 | % | ff_hot_lowv | 0.11539 | 0.74299 | met on the schematic |
-| THD at 0.8 Vppd output, 20 MHz, maximum gain, trim at code 0 or 63 with the input offset such a part has (project row, at the crossing) | at most 1 | 0.93472 | % | ff_hot_lowv | 0.54325 | 0.93472 | met on the schematic |
+| Gain range of the whole circuit, x from -0.7 to +0.7 (the specification's row, at the crossing) | at least 24 | 29.236 | dB | ff_hot_lowv | 29.236 | 37.521 | met on the schematic |
+| Largest deviation of gain in dB from a line fitted over the central 20 dB (the specification's row, at the crossing) | at most 1.5 | 1.4094 | dB | ss_polylow | 0.9763 | 1.4094 | met on the schematic |
+| Smallest -3 dB bandwidth over every gain setting (the specification's row, at the crossing) | at least 150 | 184.16 | MHz | ff_polyhigh | 184.16 | 213.7 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, mid-code (the specification's row, at the crossing) | at most 1 | 0.67586 | % | ff_hot_lowv | 0.11296 | 0.67586 | met on the schematic |
+| THD at 0.8 Vppd output, 20 MHz, maximum gain, trim at code 0 or 63 with the input offset such a part has (project row, at the crossing) | at most 1 | 0.75147 | % | ff_hot_lowv | 0.59937 | 0.75147 | met on the schematic |
 
 ## Verdicts
 
-- The specification's gain law holds at every crossing: 1.374 dB at
-  ff_hot_lowv (1.82 dB in the former run, on commit 8437635), after S1's
-  steering sources were made 2.67 times wider so that they keep their
-  saturation there (failure note 86); 1.04-1.37 dB over the four crossings.
-  Range (29.2-38.1 dB) and bandwidth (186-214 MHz) hold at every crossing.
-- THD at mid-code is 0.74 % and at the trim's end codes 0.93 % at
-  ff_hot_lowv, under 1 % but with less margin than at the other crossings.
+- The specification's gain law holds at every crossing: 1.409 dB at
+  ss_polylow at most (0.98-1.41 dB over the four crossings; 1.374 dB at
+  ff_hot_lowv in the former run, on commit 4345204, before failure notes
+  98-100), with 0.09 dB of margin. Range (29.2-37.5 dB) and bandwidth
+  (184-214 MHz) hold at every crossing.
+- THD at mid-code is 0.68 % and at the trim's end codes 0.75 % at
+  ff_hot_lowv (0.74 and 0.93 % in the former run), under 1 %.
 - OUT alone still exceeds its planned THD share (0.3 %) at every crossing
   (0.31-0.83 %, a stretch row): the whole circuit meets the thd row with it.
 - Every block works at every crossing; every row with a limit is met.

@@ -10,42 +10,42 @@ recorded as they came.
 ## Gain against x in 0.01 steps (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
-- status: ran, 1.5 s
+- cards from the sign-off run in `build/signoff/badge`; commit 14b0bdb, 2026-12-24 07:47 UTC
+- status: ran, 1.1 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
-| tt | 33.54 | 1.341 | 21.45 | 0.5042 | 1 | 31.36 |
-| ss_cold | 37.76 | 1.369 | 24.91 | 0.6057 | 1 | 32.83 |
-| ss_hot | 32.91 | 1.357 | 21.34 | 0.4918 | 1 | 29.7 |
-| ff_cold | 33.2 | 1.409 | 21.17 | 0.4984 | 1 | 31.7 |
-| ff_hot | 29 | 1.864 | 19.55 | 0.4706 | 1 | 25.48 |
+| tt | 33.52 | 1.338 | 21.57 | 0.5063 | 1 | 31.54 |
+| ss_cold | 37.25 | 1.42 | 25.29 | 0.6093 | 1 | 32.49 |
+| ss_hot | 32.73 | 1.36 | 21.29 | 0.4906 | 1 | 29.85 |
+| ff_cold | 33.2 | 1.405 | 21.3 | 0.5007 | 1 | 31.9 |
+| ff_hot | 29.16 | 1.724 | 19.52 | 0.4643 | 1 | 26.15 |
 
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
-- status: ran, 10.0 s
+- cards from the sign-off run in `build/signoff/badge`; commit 14b0bdb, 2026-12-24 07:47 UTC
+- status: ran, 7.8 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
-| tt | 0.368 | 70.32 | 48.71 | 48.71 | 0.7885 | 0.01082 |
-| ss_cold | 0.3356 | 71.33 | 49.51 | 49.51 | 0.7893 | 0.009137 |
-| ss_hot | 0.5026 | 67.97 | 46 | 46 | 0.7835 | 0.01309 |
-| ff_cold | 0.3331 | 71.52 | 49.58 | 49.58 | 0.7904 | 0.0104 |
-| ff_hot | 0.817 | 64.57 | 41.78 | 41.78 | 0.7783 | 0.02129 |
+| tt | 0.3641 | 70.37 | 48.81 | 48.81 | 0.7885 | 0.0106 |
+| ss_cold | 0.3323 | 71.47 | 49.6 | 49.6 | 0.7894 | 0.009498 |
+| ss_hot | 0.4964 | 68.08 | 46.11 | 46.11 | 0.7836 | 0.01288 |
+| ff_cold | 0.3365 | 71.36 | 49.49 | 49.49 | 0.7903 | 0.01016 |
+| ff_hot | 0.8043 | 64.66 | 41.92 | 41.92 | 0.7785 | 0.01971 |
 
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit fd099e4, 2026-12-24 04:19 UTC
-- status: ran, 121.8 s
+- cards from the sign-off run in `build/signoff/badge`; commit 14b0bdb, 2026-12-24 07:47 UTC
+- status: ran, 114.1 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 10.74 | 6.107 | 7 | 55 | 0 | 1.766 |
+| tt | 1000 | 1000 | 10.75 | 6.123 | 17 | 45 | 0 | 1.766 |
 
-- offsets drawn from sigma 82.5 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.14 mV a code on the typical card: sigma 7.40 LSB, seed 20261223
+- offsets drawn from sigma 47.8 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.18 mV a code on the typical card: sigma 4.28 LSB, seed 20261223
 - the logic runs around the model's defaults (the typical card); residual_max_mv and residual_rms_mv are over the offsets within the trim span
