@@ -887,6 +887,26 @@ def build(args):
         return text
     doc.section("Model", model)
 
+    def sample_spreads(badge_values, names):
+        """[(corner, [the mismatch samples' values of each row, or None where
+        the row leaves the corner out])] over the run's corners. A row runs at
+        the corners it lists (all of them where it lists none); a listed corner
+        with no sample is a missing input. Cases with parameters of their own
+        ("tt fclk=... sample 1") are not the row's samples."""
+        row_corners = {row["name"]: row.get("corners", corners) for row in rows}
+        out = []
+        for corner in corners:
+            spreads = []
+            for name in names:
+                vals = [entry[1] for entry in badge_values[name]
+                        if corner_of(entry[0], corners) == corner and "sample" in entry[0]
+                        and len(entry[0].split()) == 3]
+                if not vals and corner in row_corners.get(name, corners):
+                    raise Missing(f"row {name} has no mismatch sample at {corner}")
+                spreads.append(vals or None)
+            out.append((corner, spreads))
+        return out
+
     # -- offset
     def offset():
         badge_values, _, _, _ = values()
@@ -898,21 +918,14 @@ def build(args):
         # A row runs at the corners it lists (all of them where it lists none):
         # a corner it leaves out is printed as not run; a listed corner with no
         # sample is a missing input.
-        row_corners = {row["name"]: row.get("corners", corners) for row in rows}
         out = []
-        for corner in corners:
+        for corner, spreads in sample_spreads(badge_values, names):
             cells = [corner]
             counts = []
-            for name in names:
-                entries = [entry for entry in badge_values[name]
-                           if corner_of(entry[0], corners) == corner and "sample" in entry[0]
-                           and len(entry[0].split()) == 3]
-                if not entries:
-                    if corner in row_corners.get(name, corners):
-                        raise Missing(f"row {name} has no mismatch sample at {corner}")
+            for vals in spreads:
+                if vals is None:
                     cells.append("not run at this corner")
                     continue
-                vals = [entry[1] for entry in entries]
                 counts.append(len(vals))
                 cells.append(f"{fmt(min(vals), 3)} / {fmt(statistics.median(vals), 3)} / {fmt(max(vals), 3)}")
             cells.append(str(max(counts)) if counts else "0")
@@ -932,46 +945,33 @@ def build(args):
         badge_values, _, _, _ = values()
         names = {"offset_recal_x0": "after a recalibration at x = 0",
                  "offset_recal_xm07": "after a recalibration at x = -0.7"}
-        row_corners = {row["name"]: row.get("corners", corners) for row in rows}
+        configured = {row["name"] for row in rows}
         for name in names:
-            if name not in row_corners:
+            if name not in configured:
                 raise Missing(f"row {name} is not in {args.config}")
+        for name in list(names) + ["offset_x0", "offset_xm07", "recal_time"]:
             if not badge_values.get(name):
                 raise Missing(f"row {name} has no values in the run's values.csv")
         out = []
-        for corner in corners:
-            cells = [corner]
-            for name in names:
-                vals = [entry[1] for entry in badge_values[name]
-                        if corner_of(entry[0], corners) == corner and "sample" in entry[0]]
-                if not vals:
-                    if corner in row_corners[name]:
-                        raise Missing(f"row {name} has no mismatch sample at {corner}")
-                    cells.append("not run at this corner")
-                    continue
-                cells.append(f"{fmt(min(vals), 3)} / {fmt(statistics.median(vals), 3)} / {fmt(max(vals), 3)} "
-                             f"({len(vals)})")
-            out.append(cells)
-        worst_fixed = {}
-        for name in ("offset_x0", "offset_xm07"):
-            if badge_values.get(name):
-                worst_fixed[name] = fmt(max(entry[1] for entry in badge_values[name]), 3)
+        for corner, spreads in sample_spreads(badge_values, names):
+            out.append([corner] + ["not run at this corner" if vals is None else
+                                   f"{fmt(min(vals), 3)} / {fmt(statistics.median(vals), 3)} / {fmt(max(vals), 3)} "
+                                   f"({len(vals)})" for vals in spreads])
+        worst_fixed = {name: fmt(max(entry[1] for entry in badge_values[name]), 3)
+                       for name in ("offset_x0", "offset_xm07")}
         try:
             sweep_run, sweep_samples, sweep = recal_sweep.read_csv(args.recal_sweep)
         except recal_sweep.BadInput as error:
             raise Missing(str(error)) from None
-        recal_time = ""
-        if badge_values.get("recal_time"):
-            recal_time = (f"; {fmt(max(entry[1] for entry in badge_values['recal_time']), 4)} us at 20 MHz in this "
-                          "run (row recal_time, worst over its corners)")
+        recal_time = (f"; {fmt(max(entry[1] for entry in badge_values['recal_time']), 4)} us at 20 MHz in this "
+                      "run (row recal_time, worst over its corners)")
         text = (
             "The output offset against x has three parts with different laws: one referred to the input (it follows "
             "the whole gain), one referred to S1's output (it follows S2's and OUT's gain) and one that does not "
             "follow x. The code that a calibration finds cancels their sum at one gain only")
-        if len(worst_fixed) == 2:
-            text += (f": with the power-up code (made at x = +0.7) the offset reaches {worst_fixed['offset_x0']} mV "
-                     f"at x = 0 and {worst_fixed['offset_xm07']} mV at x = -0.7 in this run (rows offset_x0 and "
-                     "offset_xm07, recorded out of reach)")
+        text += (f": with the power-up code (made at x = +0.7) the offset reaches {worst_fixed['offset_x0']} mV "
+                 f"at x = 0 and {worst_fixed['offset_xm07']} mV at x = -0.7 in this run (rows offset_x0 and "
+                 "offset_xm07, recorded out of reach)")
         text += (
             ". The chip therefore holds the offset at the gain in use, in one of two ways.\n\n"
             "**Recalibration after an AGC step.** Once the AGC has set x (between chirps), the chip raises recal "

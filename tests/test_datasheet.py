@@ -414,3 +414,23 @@ def test_a_recal_row_missing_a_listed_corner_fails(tmp_path, capsys):
                             if not line.startswith("offset_recal_x0,ss_hot")))
     assert datasheet.main(args(tmp_path, case)) == 1
     assert "row offset_recal_x0 has no mismatch sample at ss_hot" in capsys.readouterr().err
+
+
+def test_recal_time_is_the_worst_over_its_corners_in_either_order(tmp_path):
+    for tt, ss_hot, worst in (("1.5", "1.6", "1.6"), ("1.7", "1.2", "1.7")):
+        case = copy_case(tmp_path / worst)
+        path = case / "run" / "badge" / "spec" / "values.csv"
+        text = path.read_text().replace("recal_time,tt,1.5,", f"recal_time,tt,{tt},")
+        path.write_text(text.replace("recal_time,ss_hot,1.6,", f"recal_time,ss_hot,{ss_hot},"))
+        assert datasheet.main(args(tmp_path / worst, case)) == 0
+        doc = (tmp_path / worst / "doc" / "datasheet.md").read_text()
+        assert f"; {worst} us at 20 MHz in this run (row recal_time" in doc
+
+
+def test_the_recal_section_without_recal_time_fails(tmp_path, capsys):
+    case = copy_case(tmp_path)
+    path = case / "run" / "badge" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("recal_time,")))
+    assert datasheet.main(args(tmp_path, case)) == 1
+    assert "row recal_time has no values" in capsys.readouterr().err

@@ -37,6 +37,13 @@ corners = ["tt"]
 reason = "test case: a row that leaves a corner out"
 
 [[spec]]
+name = "recal_time"
+about = "Recalibration requested without dropping en: recal rising to cal_done rising"
+figure = "recal.recal_us"
+max = 2
+unit = "us"
+
+[[spec]]
 name = "comp_offset_sigma"
 about = "Comparator offset, sigma"
 figure = "comp.offset_mv"

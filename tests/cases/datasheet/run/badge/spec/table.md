@@ -11,4 +11,5 @@
 | Output offset at x = -0.7 after calibration | no limit | 1 | mV | tt | 1 | 1 | measured on the schematic (stretch) |
 | Output offset at x = 0 after a recalibration there | at most 25 | 1 | mV | tt | 1 | 1 | met on the schematic |
 | Output offset at x = -0.7 after a recalibration there | at most 25 | 1 | mV | tt | 1 | 1 | met on the schematic |
+| Recalibration requested without dropping en: recal rising to cal_done rising | at most 2 | 1.6 | us | ss_hot | 1.5 | 1.6 | met on the schematic |
 | Comparator offset, sigma | at most 2 | 1 | mV | tt | 1 | 1 | met on the schematic |
