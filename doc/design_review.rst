@@ -425,11 +425,12 @@ of the drawn and modelled IP".
        compatibility mode off was tried and dropped (note 97: it deals other
        mismatch draws).
      - .ci/run's printed total (scripts/sim_time.py on the run folders)
-     - 6753.3 s summed in the CI run of 14b0bdb (five corners, the new
-       rows of H1 and H3; 7076.0 s in that of fd099e4) against 17101 s for
-       the sign-off run of 2c0448b on the same kind of machine: 39 %,
-       against the 18 % asked: missed, pending (ci_time); 1.88 CPU-hours,
-       within CI's 2 on this machine (review H4).
+     - 6753.3, 6995.7 and 7798.5 s summed in the clean CI runs of 14b0bdb,
+       4992234 and 6069360 (five corners, the new rows of H1 and H3; the same
+       benches and figures; 7076.0 s in that of fd099e4) against 17101 s for
+       the sign-off run of 2c0448b on the same kind of machine: 39-46 %,
+       against the 18 % asked: missed, pending (ci_time); 1.88-2.17
+       CPU-hours, at the edge of CI's 2 on this machine (review H4).
    * - G7
      - The budgets left open stayed open with no attempt: trim span against 3.5
        sigma, saturation margin with mismatch, diode current error with
@@ -543,9 +544,11 @@ budget work".
        replica loop is probed in AC (note 107). Dropped: chgtol and shorter
        windows (103), slower clock edges (104), the kit's mode off (97).
      - .ci/run's printed total (scripts/sim_time.py)
-     - 6753.3 s summed, CI run of 14b0bdb (1.88 CPU-hours), against 7241 s in the
-       review's clean CI run of f579a9c and 7983.6 s in that of d1aebdc:
-       paid for; 39 % of 17101 s against the 18 % asked: pending
+     - 6753.3, 6995.7 and 7798.5 s summed in the clean CI runs of 14b0bdb,
+       4992234 and 6069360 (1.88-2.17 CPU-hours: the machine's spread over
+       the same benches and figures), against 7241 s in the review's clean
+       CI run of f579a9c and 7983.6 s in that of d1aebdc: paid for in two
+       runs of three; 39-46 % of 17101 s against the 18 % asked: pending
        (ci_time).
    * - H5
      - At 125 C and 1.7 V with fast devices S1's PMOS steering sources left
