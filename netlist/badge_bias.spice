@@ -126,7 +126,7 @@ XCv10 v10 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 1/0.15 on o1 turns the output device off when en = 0; o1 then follows
 * vdd, and the Miller capacitor lifts a floating v12 with it (a supply ramp
 * with en = 0 takes v12 to about 0.8 V; it decays through its load, as
-* CTL's dividers take it to the control CM in power-down).
+* CTL's dividers take it to the control CM while en = 0).
 XMoa od v12 otail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.2
 XMob o1 vr12 otail vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.2
 XMoc od od vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2

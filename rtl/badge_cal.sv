@@ -77,7 +77,7 @@
 
 module badge_cal (
     input  logic       clk,         // calibration clock, 20-25 MHz
-    input  logic       en,          // 0 = power-down: asynchronous reset
+    input  logic       en,          // 0 = asynchronous reset of the logic (the core is not powered down)
     input  logic       bias_ok,     // from badge_bias, asynchronous to clk
     input  logic       cmp,         // from badge_comp, valid 2 ns after a rising clk edge
     input  logic       recal,       // a rising edge in the done state calibrates again; asynchronous

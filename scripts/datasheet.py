@@ -88,8 +88,11 @@ PINS = [
     ("vocm", "in", "0.9 V", "output common-mode reference (benches: through 1 kohm); no DC load"),
     ("ctlp, ctln", "in", "CM 0.9 V, +-0.7 V differential", "gain control, x = (ctlp - ctln) / 1.0 V; x = +0.7 is the highest gain (benches: 1 kohm a pin)"),
     ("iref", "in", "20 uA into the pin", "bias reference, a bandgap voltage over a res_high_po resistor (follows 1/R of the kit's poly)"),
-    ("en", "in", "1.8 V CMOS", "0 = power-down (bias off, logic reset); a rising edge starts bias and calibration"),
-    ("clk", "in", "10-25 MHz, 1.8 V CMOS", "calibration clock (20 MHz nominal)"),
+    ("en", "in", "1.8 V CMOS", "0 = logic reset and bias block off; the core's current is not cut (at cold corners it "
+     "stays near its running value), so en = 0 is not a low-power state; a rising edge starts bias and calibration. "
+     "Hold en low while the supply comes up, and raise it only once vdd is within 1.7-1.9 V and iref has settled. "
+     "A calibration made while either is still rising does not hold the offset."),
+    ("clk", "in", "20-25 MHz, 1.8 V CMOS", "calibration clock (20 MHz nominal)"),
     ("cal_done", "out", "1.8 V CMOS", "1 once the trim code is held; releases the chip's AGC"),
     ("recal", "in", "1.8 V CMOS", "a rising edge once calibrated starts a new calibration without dropping en"),
     ("force_en, force_code[5:0]", "in", "1.8 V CMOS", "test, or a code kept a gain band: while force_en is high the trim takes force_code; released, the held code returns"),
@@ -934,7 +937,10 @@ def build(args):
         text = ("Magnitude of the output offset, outp - outm, in mV: least / median / greatest over the fixed-seed "
                 "mismatch samples at each corner (cal bench: the whole IP from enable, with the calibration logic "
                 "in d_cosim; transistors, extracted core). Calibration runs at x = +0.7 with the inputs shorted; "
-                "the code it leaves is held at x = 0 and -0.7. The limit after calibration is "
+                "the code it leaves is held at x = 0 and -0.7. The code cancels the offset at the temperature and "
+                "supply where the calibration ran. It does not hold the offset within 25 mV while either moves "
+                "afterwards, so the chip requests a recalibration (recal) after such a change, as after an AGC "
+                "step. The limit after calibration is "
                 f"{limit_text(row_limit)} mV at x = +0.7. Sign-off run **{run}**.\n\n")
         text += table(["corner"] + list(names.values()) + ["samples"], out)
         return text

@@ -15,7 +15,7 @@ BADGE bias bench: badge_bias levels, currents and start-up
 *   value at 2 us. idd_ua: mean supply current over 1.9-2 us (it includes
 *   the 40 uA delivered to ibc and ibo; iref itself is not from vdd).
 *   ioff_ua (ibc + ibo) and idd_off_ua: means over 150-190 ns, supply up and
-*   en = 0 (power-down).
+*   en = 0 (bias block off).
 
 .include ../../netlist/badge_bias.spice
 

@@ -32,7 +32,7 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 
 | net | from | to | meaning |
 |---|---|---|---|
-| en | pin | badge_bias, logic | 0 = power-down: every bias off (gate pull-downs), logic reset |
+| en | pin | badge_bias, logic | 0 = logic reset and bias block off; the core's current is not cut (at cold corners it stays near its running value), so en = 0 is not a low-power state; a rising edge starts bias and calibration. Hold en low while the supply comes up, and raise it only once vdd is within 1.7-1.9 V and iref has settled; a calibration made while either is still rising does not hold the offset |
 | clk | pin (50 ohm, 0.2 ns edges) | badge_comp, logic | 20-25 MHz calibration clock |
 | cal | logic | badge_insw | 1 during calibration (the wait and the search): inputs opened and S1's gates tied to v10 |
 | cmpen | logic | badge_comp | comparator clock enable: high from the falling clk edge before each search step's decision edge to the falling edge after it (6 times a calibration, only while cal = 1); badge_comp evaluates while clk AND cmpen and is held in reset otherwise; it changes only while clk is low |
