@@ -8,8 +8,11 @@ path given as the first argument) and prints:
     range_db      gain at the largest x less gain at the smallest x (signed, so a
                   swapped control polarity shows as a negative range)
     law_err_db    largest distance, in dB, of the gain from a straight line in x
-                  fitted by least squares over the central 20 dB of the range
-                  (the settings whose gain lies within 10 dB of the range's middle)
+                  fitted by least squares over the central 20 dB of the range:
+                  the settings whose gain lies within 10 dB of the range's
+                  middle and the two ends of that window, interpolated onto the
+                  curve between the settings that straddle them (fitted and
+                  judged alike), so the whole window is judged
     bw_min_mhz    smallest -3 dB bandwidth over every setting
     gd_spread_ns  largest less smallest group delay at 50 MHz over every setting
     gain_max_db, gain_min_db
@@ -99,9 +102,24 @@ def fit_line(xs, ys):
     return slope, my - slope * mx
 
 
+def window_ends(xs, gains, low, high):
+    """The points of the curve, straight between neighbouring settings, where
+    the gain crosses low or high: [(x, gain)], so that the window's ends are
+    judged even where they fall between settings. A setting that lies exactly
+    on an end is one of the settings already, and gives no extra point."""
+    ends = []
+    for (x0, g0), (x1, g1) in zip(zip(xs, gains), zip(xs[1:], gains[1:])):
+        for level in (low, high):
+            if (g0 - level) * (g1 - level) < 0:
+                ends.append((x0 + (level - g0) * (x1 - x0) / (g1 - g0), level))
+    return ends
+
+
 def central_fit(xs, gains, span_db=20.0):
-    """The settings within span_db/2 of the range's middle, as [(x, gain)], and the
-    least-squares line (slope, offset) through them (the datasheet draws it)."""
+    """The points of the central span_db of the range, as [(x, gain)]: the
+    settings within span_db/2 of the range's middle and the curve's crossings
+    of the window's two ends (window_ends), and the least-squares line (slope,
+    offset) through them (the datasheet draws it)."""
     top, bottom = max(gains), min(gains)
     if top - bottom < span_db:
         raise BadInput(f"the range is {top - bottom:.2f} dB, under the {span_db:g} dB over which the law is judged")
@@ -109,12 +127,13 @@ def central_fit(xs, gains, span_db=20.0):
     chosen = [(x, g) for x, g in zip(xs, gains) if abs(g - middle) <= span_db / 2]
     if len(chosen) < 3:
         raise BadInput(f"only {len(chosen)} settings lie in the central {span_db:g} dB")
+    chosen = sorted(chosen + window_ends(xs, gains, middle - span_db / 2, middle + span_db / 2))
     cx, cg = zip(*chosen)
     return chosen, fit_line(cx, cg)
 
 
 def law_error(xs, gains, span_db=20.0):
-    """Largest |gain - line| over the settings within span_db/2 of the range's middle."""
+    """Largest |gain - line| over the central span_db (central_fit's points)."""
     chosen, (slope, offset) = central_fit(xs, gains, span_db)
     return max(abs(g - (slope * x + offset)) for x, g in chosen), slope
 

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,6 +44,59 @@ def test_only_the_central_20_db_is_judged():
     # 3 dB off at x = +0.7, which lies 14 dB above the middle: outside the central 20 dB.
     points = [(x, g + (3.0 if x == 0.7 else 0.0), b, d) for x, g, b, d in points]
     assert law.figures(law.read_points(lines(points)))["law_err_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_window_ends_between_settings_are_on_the_curve():
+    # 24 dB per unit x from -0.7 to +0.7: range -6.8..26.8 dB, middle 10 dB, so
+    # the window's ends (0 and 20 dB) fall at x = -/+10/24 = -/+0.41667, between
+    # the settings -0.45/-0.40 and 0.40/0.45: both are judged, on the line.
+    xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
+    chosen, (slope, _) = law.central_fit(xs, [24.0 * x + 10.0 for x in xs])
+    ends = [(x, g) for x, g in chosen if x not in xs]
+    assert [round(x, 5) for x, _ in ends] == [-0.41667, 0.41667]
+    assert [g for _, g in ends] == [0.0, 20.0]
+    assert slope == pytest.approx(24.0, rel=1e-9)
+
+
+def end_dip_case(at_low_end):
+    """A line of 24 dB per unit x whose setting just outside one window end is
+    3 dB off (down below the low end, up above the high end): the settings
+    inside lie on the line, and only the interpolated end leaves it."""
+    xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
+    gains = [24.0 * x + 10.0 for x in xs]
+    where = xs.index(-0.45) if at_low_end else xs.index(0.45)
+    gains[where] += -3.0 if at_low_end else 3.0
+    return xs, gains
+
+
+@pytest.mark.parametrize("at_low_end", [True, False])
+def test_a_bend_outside_the_settings_of_the_window_is_judged_at_its_end(at_low_end):
+    xs, gains = end_dip_case(at_low_end)
+    # By hand: at the low end the segment runs from (-0.45, -3.8) to (-0.40, 0.4),
+    # so gain 0 lies at x = -0.45 + 3.8/4.2 * 0.05 = -0.40476, where the line
+    # gives 0.286 dB; the other end (20 dB at x = 10/24) lies on the line. The
+    # high end mirrors it. The line is fitted through the 17 settings from -0.40
+    # to +0.40 and the two ends.
+    inside = [x for x in xs if -0.401 < x < 0.401]
+    cut = -0.45 + 3.8 / 4.2 * 0.05
+    ends = [(cut, 0.0), (10.0 / 24, 20.0)] if at_low_end else [(-10.0 / 24, 0.0), (-cut, 20.0)]
+    px = inside + [x for x, _ in ends]
+    py = [24.0 * x + 10.0 for x in inside] + [g for _, g in ends]
+    slope, offset = numpy.polyfit(px, py, 1)
+    expected = max(abs(y - (slope * x + offset)) for x, y in zip(px, py))
+    err, _ = law.law_error(xs, gains)
+    assert err == pytest.approx(expected, rel=1e-9)
+    # the bent end is 0.286 dB off the line it came from and the fit takes a
+    # little of that; the settings alone lie on the line and would judge 0 dB
+    assert 0.2 < err < 0.286
+    settings_only = [(x, g) for x, g in zip(xs, gains) if abs(g - 10.0) <= 10.0]
+    assert all(abs(g - (24.0 * x + 10.0)) < 1e-9 for x, g in settings_only)
+
+
+def test_a_bend_gives_the_same_error_at_either_end():
+    low = law.law_error(*end_dip_case(True))[0]
+    high = law.law_error(*end_dip_case(False))[0]
+    assert low == pytest.approx(high, rel=1e-9)
 
 
 def test_swapped_control_sign_gives_negative_range():
