@@ -345,6 +345,16 @@ def read_model(badge, corners, known):
     return model
 
 
+POWER_FIGURES = ("power_xm07_mw", "power_x0_mw", "power_x07_mw", "power_worst_x")
+
+
+def read_power(badge):
+    """{figure: value} of the power bench at tt (its post script's log): the
+    power at x = -0.7, 0 and +0.7 and the x of the worst, which the row holds."""
+    log = Path(badge, "spec", "power", "tt", "post.log")
+    return need(read_figures(read_text(log, "the power bench's post script at tt"), log), POWER_FIGURES, log)
+
+
 def read_dat(path, columns):
     """{column: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
     text = read_text(path, "a curve bench's data")
@@ -841,6 +851,11 @@ def build(args):
                  "runs; typ is the value at tt. signoff's status says \"on the schematic\" for every badge row "
                  "because the blocks other than badge_core are schematics; the core in those benches is the "
                  "extracted one.\n")
+        power = read_power(args.badge)
+        text += (f"\nSupply power (row power) is the worst of three gain settings at tt: "
+                 f"{fmt(power['power_xm07_mw'], 4)} mW at x = -0.7, {fmt(power['power_x0_mw'], 4)} mW at x = 0 and "
+                 f"{fmt(power['power_x07_mw'], 4)} mW at x = +0.7 (power bench); the worst lies at "
+                 f"x = {power['power_worst_x']:+.1f}.\n")
         grouped = {}
         for name, how in notes:
             grouped.setdefault(how, []).append(name)

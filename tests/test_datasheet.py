@@ -245,6 +245,9 @@ def test_whole_document_from_the_case(tmp_path):
     assert "| within 25 mV | x from +0.5 to +0.7 | x from -0.2 to +0.2 | x from -0.7 to -0.5 |" in text
     assert "signoff sim of curve_recal on commit 0123456 (test case)" in text
     assert "| offset_recal_x0: Output offset at x = 0 after a recalibration there | 1 | 4 | 8 | <= 25 | mV |" in text
+    # the power row's worst setting, from the power bench's post script at tt
+    assert ("6.25 mW at x = -0.7, 7 mW at x = 0 and 7.5 mW at x = +0.7 (power bench); "
+            "the worst lies at x = +0.7.") in text
     for name in ("gain_vs_x", "group_delay", "ac_responses", "thd_amplitude", "cal_search", "recal_sweep"):
         png = tmp_path / "doc" / "plots" / f"{name}.png"
         assert 0 < png.stat().st_size < 100_000
@@ -255,6 +258,19 @@ def copy_case(tmp_path):
     case = tmp_path / "case"
     shutil.copytree(CASE, case)
     return case
+
+
+@pytest.mark.parametrize("text", [None, "power_mw = 7.5\npower_x0_mw = 7\n",
+                                  "power_xm07_mw = 6.25\npower_x0_mw = 7\npower_x07_mw = 7.5\npower_worst_x = x\n"])
+def test_a_missing_or_garbled_power_log_fails(tmp_path, capsys, text):
+    case = copy_case(tmp_path)
+    log = case / "run" / "badge" / "spec" / "power" / "tt" / "post.log"
+    if text is None:
+        log.unlink()
+    else:
+        log.write_text(text)
+    assert datasheet.main(args(tmp_path, case)) != 0
+    assert "power" in capsys.readouterr().err
 
 
 def test_missing_model_fails_and_a_draft_marks_it(tmp_path, capsys):

@@ -5,7 +5,7 @@
 * The code is one swept voltage decoded into the six bits by ideal sources in the bench
 * (t5 the MSB); the block buffers them with its own inverters.
 * The sweep is repeated with tp/tm at 0.75 V and 0.95 V (S2's output CM range).
-* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = 0.86 itr/64 = 0.4515 uA.
+* idiff = I(tp) - I(tm), ideally 2 (2c - 63) Iu with Iu = 0.90 itr/64 = 0.4725 uA.
 .include ../../netlist/badge_trim.spice
 
 Vdd vdd 0 {vdd}

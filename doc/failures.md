@@ -1180,3 +1180,31 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     ways). Time: 204.9 s to 65.4 s for the two runs at tt and ss_cold
     (scripts/sim_time.py). Decision: kept; the planted fault out_cmfb_cap
     is judged on the AC loop and reruns this bench, so it gains alike.
+
+## The law's window, CTL's follower loops, power over x and the trim at a crossing
+
+108. **The trim's span at ff, 1.7 V, 125 C with high poly (kept, second
+    try).** Cause: the span follows iref, a bandgap over the same poly, and
+    the LSB at the output falls with it (S2's diode gm and OUT's gain do not
+    fall as far), so with fast devices at heat and high poly the smaller side
+    from code 32 was 290.9 mV against the 300 mV row (`signoff sim
+    crossings/crossings.toml trim --corner ff_hot_polyhigh`, the crossing
+    that make crossings now holds; 303.75 mV at ff_hot with low poly, CI run
+    of 6069360). First try, dropped: the DAC's units at 0.92 of the
+    reference (0.5/8.7 sources, 0.5/17.4 sinks): 310.6 mV at the crossing,
+    323.9-369.9 mV at the five corners, DNL 0.132 LSB at most, thd_end_codes
+    0.854 % at ff_cold; but at the end codes with x = -0.7 the output
+    stands a full span off, and OUT's pair and cascodes lost margin at
+    ff_hot: sat_margin 50.12 mV (52.39 before), sat_margin_mismatch 21.59 mV
+    against 25.85 and sat_margin_3sigma 10.19 mV against 11.93 (`signoff sim
+    signoff/badge.toml op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, same
+    draws: the trim is a schematic), misses on the pending list worsened by
+    more than a tenth. Second try, kept: 0.90 of the reference (0.5/8.89,
+    0.5/17.78): 304.1 mV at the crossing, 317.2-362.0 mV at the five
+    corners (ff_hot the least), DNL 0.127 LSB at most (ff_hot),
+    thd_end_codes 0.836 % at ff_cold, THD at mid-code unchanged; at ff_hot
+    sat_margin 50.87 mV, sat_margin_mismatch 23.40 mV (9.5 % under 25.85)
+    and sat_margin_3sigma 11.27 mV (5.6 % under 11.93) (`signoff sim
+    signoff/badge.toml trim thd --corner` the five, `op --corner ff_hot`,
+    on the tree of this note). Cost: the crossing is met with 4 mV to
+    spare, and OUT's end-code margin at ff_hot is thinner by 1.5 mV.

@@ -70,7 +70,7 @@ in badge and brought out apart by badge_loops for the stab bench (review H6).
 badge_trim: code c gives a current (2c - 63)*Iu into tp and the same out of tm
 (63 unit pairs in six binary groups, each group one device with m = 2^k, each a
 matched source and sink steered to one side or the other), so it carries no
-common-mode current. tp goes to o2p, tm to o2m. Iu = itr/64 nominally.
+common-mode current. tp goes to o2p, tm to o2m. Iu = 0.90 itr/64.
 
 Polarity: every block is non-inverting from its p input to its p output:
 o2p - o2m = +A_core (gp - gm); outp - outm = +A_out (inp - inm) for badge_out
