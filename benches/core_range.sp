@@ -36,8 +36,9 @@ Itm fx_tm 0 0.98m
 Rs fx_tp fx_tm 40
 Cwp o2p 0 60f
 Cwm o2m 0 60f
-* gpt and gptg, the two sides of S2's tail-replica loop, joined as badge joins them
-Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt badge_core
+* gpt/gptg, dp/dpg and dm/dmg, the two sides of S2's tail-replica loop and of
+* CTL's follower loops, joined as badge joins them
+Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt dp dp dm dm badge_core
 .control
 set noaskquit
 alterparam xc = -0.7

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Post script of the stab bench: phase margins of the loops shown by a closed-loop step.
+"""Post script of the stab bench: the least phase margin over every loop of the IP.
 
-Reads $SIGNOFF_DIR/stab_step.txt (wrdata with wr_singlescale and wr_vecnames:
-'time name ...'; the step is applied at t_step = 100 ns) and, from
-$SIGNOFF_DIR/run.log, the margins of the loops that the deck probes in AC
-(AC_LOOPS: pm_cmfb_deg, OUT's common-mode loop opened between cmo and pg, and
-pm_gpt_deg, S2's tail-replica loop opened between gpt and gptg; the first
-such line of each). For each stepped loop output, the
+Reads, from $SIGNOFF_DIR/run.log, the margins of the loops that the deck
+probes in AC by double injection at a port pair (AC_LOOPS: the first
+pm_<loop>_deg line of each), and $SIGNOFF_DIR/stab_step.txt (wrdata with
+wr_singlescale and wr_vecnames: 'time name ...'; the step is applied at
+t_step = 100 ns), the closed-loop steps of the loops that no port opens (v12's
+buffer inside badge_bias). For each stepped loop output, the
 overshoot OS = (peak excursion - final step) / final step, with the initial
 value the mean over 20 ns before the step and the final one the mean over the
 last 20 ns, gives the damping of a second-order loop,
@@ -14,10 +14,11 @@ last 20 ns, gives the damping of a second-order loop,
 and its phase margin
     PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)).
 With no overshoot (zeta >= 1) the margin is at least 76.3 deg, and that bound is
-printed. Prints pm_<name>_deg for each, pm_min_deg over them and the probed
-loops, and a line naming each method. Exits non-zero on a missing or garbled
-file, a probed loop's margin missing, not a number or not finite, or a step
-smaller than 10 uV.
+printed. Prints os_<name>_pct and pm_<name>_deg for each stepped signal,
+pm_min_deg over them and every probed loop, a line naming each method and a
+line naming the loop with the least margin. Exits non-zero on a missing or
+garbled file, a probed loop's margin missing, not a number or not finite, or
+a step smaller than 10 uV.
 
 A signal stepped at another time, or judged before a later step of its own
 copy, is named in run.log by a line 'step_window NAME T_STEP T_END' (seconds):
@@ -37,7 +38,16 @@ from postlib import BadInput, emit
 T_STEP = 100e-9
 # loops probed in AC by the deck (Tian's double injection at a port pair):
 # name in pm_<name>_deg, and where the loop is opened
-AC_LOOPS = {"cmfb": "between cmo and pg", "gpt": "between gpt and gptg"}
+AC_LOOPS = {
+    "cmfb": "between cmo and pg, x = +0.7",
+    "gpt": "between gpt and gptg, x = +0.7",
+    "dm_xp07": "between dm and dmg, x = +0.7",
+    "dp_xp07": "between dp and dpg, x = +0.7",
+    "dm_x0": "between dm and dmg, x = 0",
+    "dp_x0": "between dp and dpg, x = 0",
+    "dm_xm07": "between dm and dmg, x = -0.7",
+    "dp_xm07": "between dp and dpg, x = -0.7",
+}
 
 
 def read_waves(text):
@@ -130,12 +140,19 @@ def figures(step_text, log_text):
     result = {}
     lines = [f"method: {loop} by Middlebrook/Tian probe {where} (AC)" for loop, where in AC_LOOPS.items()]
     for index, name in enumerate(names, 1):
+        if name in AC_LOOPS:
+            raise BadInput(f"the step file's signal {name} is also a loop probed in AC")
         t_step, t_end = windows.get(name, (T_STEP, None))
         os_ratio = overshoot(times, [row[index] for row in data], t_step, t_end=t_end)
         result[f"os_{name}_pct"] = 100 * os_ratio
         result[f"pm_{name}_deg"] = phase_margin(os_ratio)
         lines.append(f"method: {name} by closed-loop step, overshoot {100 * os_ratio:.2f} %, second-order fit")
-    result["pm_min_deg"] = min(list(probed.values()) + [value for key, value in result.items() if key.startswith("pm_")])
+    every = dict(probed)
+    every.update({key[3:-4]: value for key, value in result.items() if key.startswith("pm_")})
+    worst = min(every, key=every.get)
+    result["pm_min_deg"] = every[worst]
+    where = AC_LOOPS.get(worst, "closed-loop step")
+    lines.append(f"worst: {worst} ({where}), {every[worst]:.2f} deg")
     return result, lines
 
 

@@ -512,8 +512,8 @@ DEVICES = {
     'c.M1m': (NL, 10, 0.5, 2, 'dm', 'am', 'sm'),
     'c.Mbp': (PF, 4, 1, 20, 'dp', 'gpf', 'vdd'),
     'c.Mbm': (PF, 4, 1, 20, 'dm', 'gpf', 'vdd'),
-    'c.Mfp': (NL, 16, 0.5, 4, 'vdd', 'dp', 'gnm'),
-    'c.Mfm': (NL, 16, 0.5, 4, 'vdd', 'dm', 'gnp'),
+    'c.Mfp': (NL, 16, 0.5, 4, 'vdd', 'dpg', 'gnm'),
+    'c.Mfm': (NL, 16, 0.5, 4, 'vdd', 'dmg', 'gnp'),
     'c.Mfbp': (NF, 2, 1, 16, 'gnm', 'ibc', 'vss'),
     'c.Mfbm': (NF, 2, 1, 24, 'gnp', 'ibc', 'vss'),
     'c.M2p': (NF, 4, 0.5, 4, 'sp', 'gnm', 'vss'),
@@ -557,14 +557,16 @@ MIMS = {'c.Ccp': ('dp', 'vss', 17, 17), 'c.Ccm': ('dm', 'vss', 17, 17)}
 
 # gpt and gptg: the drain and gate sides of S2's tail-replica loop, each a
 # port on its own bus (labelled there), joined outside the core (badge) so
-# that the stab bench can open the loop between them (review H6)
+# that the stab bench can open the loop between them (review H6); dp/dpg and
+# dm/dmg likewise for CTL's follower loops (M1's drain and Cc; the gates of
+# the level-shifting follower)
 PORTS = ['vdd', 'vss', 'gp', 'gm', 'o2p', 'o2m', 'ctlp', 'ctln', 'v12', 'ibc', 'itr',
-         'o1p', 'o1m', 'gnp', 'gnm', 'gpt', 'gptg']
+         'o1p', 'o1m', 'gnp', 'gnm', 'gpt', 'gptg', 'dp', 'dpg', 'dm', 'dmg']
 # bus and track order: p and m nets side by side
 ORDER = ['vss', 'vdd', 'ibc', 'itr', 'gpf', 'gpfd', 'gpfm', 'gnp', 'gnm', 'gpt', 'gptg', 'gpm', 'gpmd',
          'gp', 'gm', 'tail1', 'o1p', 'ls1', 'lsd1', 'o1m', 'gps', 'gpsd', 'gpsf', 'tail2', 'rt',
          'o2p', 'ls2', 'o2m', 'gns', 'gnsd', 'gnsf', 'ctlp', 'ctln', 'ap', 'am', 'ap1', 'am1',
-         'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm']
+         'ap2', 'am2', 'bp1', 'bm1', 'bp2', 'bm2', 'v12', 'sp', 'sm', 'sd', 'dp', 'dm', 'dpg', 'dmg']
 
 
 def mirror(left, centre=''):

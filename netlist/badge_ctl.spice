@@ -19,6 +19,11 @@
 *        whose gate side (gptg, in badge_gcp; joined to gpt in badge) is the
 *        PMOS gate on vdd, Ib(1+x) per 3 units of 20/0.5
 *   gpm  PMOS on vdd, Ib(1-x) per 3 units of 20/0.5
+*   dp, dm    the followers' loops' drain sides: M1's drain, its Ib source
+*        and its capacitor Cc; dpg, dmg their gate sides, the gates of the
+*        level-shifting followers Mfp and Mfm. Each pair is one net in use:
+*        badge joins them outside the core, and badge_loops brings both out,
+*        so that the stab bench opens each loop at its follower's gate.
 * The masters of the copies that stand on LS1 and LS2 stand on those nodes
 * themselves, in badge_gcn and badge_gcp (review R1).
 * itr sinks 13 units of ibc's 2.5 uA for the trim DAC's reference:
@@ -26,7 +31,7 @@
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
-.subckt badge_ctl vdd vss ctlp ctln v12 ibc itr gnp gnm gpt gpm gpf
+.subckt badge_ctl vdd vss ctlp ctln v12 ibc itr gnp gnm gpt gpm gpf dp dpg dm dmg
 * ---- fixed bias from ibc (20 uA sourced in by badge_bias)
 * (ibc is also the fixed NMOS gate, gnf of the cells' comments)
 XMnr ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
@@ -81,8 +86,8 @@ XMbm dm gpf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 * (64/0.5, 0.6 uA/um, weak inversion) so that its Vgs, with body effect, is
 * 0.69 V at ss_cold, not the 0.75 V of a 16 um device, which left the Ib
 * source XMbm 0.146 V (33 mV over Vdsat) at x = +0.7 (review F2).
-XMfp vdd dp gnm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
-XMfm vdd dm gnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
+XMfp vdd dpg gnm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
+XMfm vdd dmg gnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
 * Follower bias 40 uA (16 units) on gnm, 60 uA (24 units) on gnp: its 1/gm
 * against every copy's gate on the node is the loop's second pole. gnp
 * carries 74 units (S1's tail and steering feed, XMfd, XMfa, M2m) against

@@ -10,7 +10,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import stab_step  # noqa: E402
 
-LOG = "noise\npm_cmfb_deg = 75.0\nugf_gpt_mhz = 120\npm_gpt_deg = 85.0\n"
+# every loop the deck probes in AC, each above the stepped signals' margins
+# of these tests (zeta 0.6 reads 59.2 deg)
+MARGINS = {"cmfb": 75.0, "gpt": 85.0, "dm_xp07": 70.0, "dp_xp07": 78.0, "dm_x0": 64.0,
+           "dp_x0": 66.0, "dm_xm07": 77.0, "dp_xm07": 71.0}
+
+
+def margins_log(margins=MARGINS, reverse=False):
+    items = list(margins.items())
+    if reverse:
+        items.reverse()
+    return "noise\n" + "".join(f"ugf_{k}_mhz = 120\npm_{k}_deg = {v}\n" for k, v in items)
+
+
+LOG = margins_log()
 
 
 def second_order(zeta, wn=2 * math.pi * 100e6, start=0.5, size=0.02, t0=100e-9):
@@ -56,24 +69,53 @@ def test_worst_loop_in_either_order(order):
     assert result["pm_min_deg"] == pytest.approx(33.27, abs=0.5)
 
 
-def test_cmfb_margin_counts_when_smallest():
-    result, _ = stab_step.figures(table({"g": second_order(0.6)}), "pm_cmfb_deg = 40\npm_gpt_deg = 85\n")
-    assert result["pm_min_deg"] == pytest.approx(40.0)
+def test_the_deck_probes_every_follower_loop_at_three_x():
+    assert set(stab_step.AC_LOOPS) == {"cmfb", "gpt"} | {f"{side}_{x}" for side in ("dm", "dp")
+                                                       for x in ("xp07", "x0", "xm07")}
 
 
-@pytest.mark.parametrize("cmfb,gpt", [(40.0, 50.0), (50.0, 40.0)])
-def test_probed_loops_worst_in_either_order(cmfb, gpt):
-    # both AC-probed loops below the stepped one (zeta 0.6, 59.2 deg): the least wins
-    result, lines = stab_step.figures(table({"g": second_order(0.6)}), f"pm_gpt_deg = {gpt}\npm_cmfb_deg = {cmfb}\n")
-    assert result["pm_min_deg"] == pytest.approx(40.0)
-    assert any("gpt by Middlebrook/Tian probe between gpt and gptg" in line for line in lines)
-
-
-def test_probed_replica_loop_counts_when_smallest():
-    result, _ = stab_step.figures(table({"g": second_order(0.6)}), "pm_cmfb_deg = 75\npm_gpt_deg = -12.5\n")
-    assert result["pm_min_deg"] == pytest.approx(-12.5)
+@pytest.mark.parametrize("loop", list(MARGINS))
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_probed_loop_counts_when_smallest(loop, reverse):
+    # one loop at 40.7 deg, another at 44.1, the rest and the step (59.2 deg) above
+    margins = dict(MARGINS, **{loop: 40.7})
+    other = next(k for k in MARGINS if k != loop)
+    margins[other] = 44.1
+    result, lines = stab_step.figures(table({"g": second_order(0.6)}), margins_log(margins, reverse))
+    assert result["pm_min_deg"] == pytest.approx(40.7)
+    assert lines[-1] == f"worst: {loop} ({stab_step.AC_LOOPS[loop]}), 40.70 deg"
     # the probed margins are read, not printed again (the deck prints them)
-    assert "pm_gpt_deg" not in result and "pm_cmfb_deg" not in result
+    assert not any(f"pm_{k}_deg" in result for k in MARGINS)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_follower_loops_worst_in_either_order(reverse):
+    # the m side's follower loop at x = +0.7 below its p-side twin at -0.7
+    margins = dict(MARGINS, dm_xp07=40.7, dp_xm07=46.8)
+    result, lines = stab_step.figures(table({"g": second_order(0.6)}), margins_log(margins, reverse))
+    assert result["pm_min_deg"] == pytest.approx(40.7)
+    assert "dm_xp07" in lines[-1] and "between dm and dmg, x = +0.7" in lines[-1]
+    margins = dict(MARGINS, dm_xp07=46.8, dp_xm07=40.7)
+    result, lines = stab_step.figures(table({"g": second_order(0.6)}), margins_log(margins, reverse))
+    assert result["pm_min_deg"] == pytest.approx(40.7)
+    assert "dp_xm07" in lines[-1]
+    assert any("dm_x0 by Middlebrook/Tian probe between dm and dmg, x = 0" in line for line in lines)
+
+
+def test_negative_probed_margin_counts():
+    result, _ = stab_step.figures(table({"g": second_order(0.6)}), margins_log(dict(MARGINS, gpt=-12.5)))
+    assert result["pm_min_deg"] == pytest.approx(-12.5)
+
+
+def test_the_step_counts_when_it_is_the_least():
+    result, lines = stab_step.figures(table({"v12": second_order(0.3)}), LOG)
+    assert result["pm_min_deg"] == pytest.approx(33.27, abs=0.5)
+    assert lines[-1].startswith("worst: v12 (closed-loop step)")
+
+
+def test_a_step_named_as_a_probed_loop_fails():
+    with pytest.raises(stab_step.BadInput):
+        stab_step.figures(table({"dm_xp07": second_order(0.6)}), LOG)
 
 
 def test_no_overshoot_gives_the_bound():
@@ -81,17 +123,26 @@ def test_no_overshoot_gives_the_bound():
     assert result["pm_g_deg"] == pytest.approx(76.35, abs=0.1)
 
 
+def without(loop):
+    return margins_log({k: v for k, v in MARGINS.items() if k != loop})
+
+
+@pytest.mark.parametrize("loop", list(MARGINS))
+def test_a_missing_probed_loop_fails(loop):
+    with pytest.raises(stab_step.BadInput):
+        stab_step.figures(table({"g": second_order(0.5)}), without(loop))
+
+
 @pytest.mark.parametrize("step_text,log_text", [
     ("", LOG),
     (table({"g": second_order(0.5)}), "no margin here\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = abc\npm_gpt_deg = 85\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\n"),
-    (table({"g": second_order(0.5)}), "pm_gpt_deg = 85\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = abc\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = nan\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg = inf\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg =\n"),
-    (table({"g": second_order(0.5)}), "pm_cmfb_deg = 75\npm_gpt_deg =\n85\n"),
+    (table({"g": second_order(0.5)}), without("cmfb") + "pm_cmfb_deg = abc\n"),
+    (table({"g": second_order(0.5)}), without("dm_xp07") + "pm_dm_xp07_deg = abc\n"),
+    (table({"g": second_order(0.5)}), without("dp_xm07") + "pm_dp_xm07_deg = nan\n"),
+    (table({"g": second_order(0.5)}), without("dm_x0") + "pm_dm_x0_deg = inf\n"),
+    (table({"g": second_order(0.5)}), without("gpt") + "pm_gpt_deg =\n"),
+    (table({"g": second_order(0.5)}), without("dp_x0") + "pm_dp_x0_deg =\n85\n"),
+    (table({"g": second_order(0.5)}), without("dm_xm07") + "pm_dm_xm07_degx = 85\n"),
     (table({"g": lambda t: 0.5}), LOG),
     (table({"g": second_order(0.5)}).replace("time", "tiem", 1), LOG),
     (table({"g": second_order(0.5)}) + "\n1e-6 nan", LOG),

@@ -17,8 +17,9 @@ Vcn ctln 0 {0.9-xc/2}
 * OUT's input stand-in: 150 fF a side
 Cop o2p 0 150f
 Com o2m 0 150f
-* gpt and gptg, the two sides of S2's tail-replica loop, joined as badge joins them
-Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt badge_core
+* gpt/gptg, dp/dpg and dm/dmg, the two sides of S2's tail-replica loop and of
+* CTL's follower loops, joined as badge joins them
+Xdut vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt dp dp dm dm badge_core
 .control
 set noaskquit
 foreach xv -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7

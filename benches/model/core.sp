@@ -34,8 +34,9 @@ Rt3 fx_t3 t3 50
 Rt4 fx_t4 t4 50
 Rt5 fx_t5 t5 50
 Xbias vdd 0 iref en bias_ok ibc ibo v12 v10 badge_bias
-* gpt and gptg, the two sides of S2's tail-replica loop, joined as badge joins them
-Xcore vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt badge_core
+* gpt/gptg, dp/dpg and dm/dmg, the two sides of S2's tail-replica loop and of
+* CTL's follower loops, joined as badge joins them
+Xcore vdd 0 gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gpt dp dp dm dm badge_core
 Xtrim vdd 0 itr t0 t1 t2 t3 t4 t5 o2p o2m badge_trim
 * stand-ins: OUT's input pair and its reference diode (outside the block)
 Cop o2p 0 150f

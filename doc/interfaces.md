@@ -48,7 +48,7 @@ and clears it when cmp = 1.
 
 ## Subcircuits
 
-    .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gptg
+    .subckt badge_core  vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gptg dp dpg dm dmg
     .subckt badge_out   vdd vss inp inm outp outm vocm ibo cmo pg
     .subckt badge_trim  vdd vss itr t0 t1 t2 t3 t4 t5 tp tm
     .subckt badge_comp  vdd vss inp inm clk cmpen cmp
@@ -66,6 +66,9 @@ with no ideal element inside the IP. badge_core's gpt and gptg are likewise the
 two sides of S2's tail-replica loop (gpt: the replica pair's drains and CTL's
 sink of Ib(1+x); gptg: the gates of S2's tail master and its copies), joined
 in badge and brought out apart by badge_loops for the stab bench (review H6).
+dp/dpg and dm/dmg are the two sides of CTL's follower loops in the same way
+(dp, dm: M1's drain, its Ib source and its capacitor; dpg, dmg: the gates of
+the level-shifting followers that drive gnm and gnp).
 
 badge_trim: code c gives a current (2c - 63)*Iu into tp and the same out of tm
 (63 unit pairs in six binary groups, each group one device with m = 2^k, each a
