@@ -25,10 +25,6 @@
 *    capacitor (dm, dp) and the follower's gates (dmg, dpg), at x = +0.7, 0
 *    and -0.7: at +0.7 gnp drives the gates of 74 units and M2m carries
 *    Ib(1+x), at -0.7 the p side does. Names dm_xp07, dm_x0, dm_xm07, dp_...
-*    (A closed-loop step of 20 mV on ctlp read 65.9 deg from gnp's 4.0 %
-*    overshoot at ff_cold where this loop gain has 40.7 deg: the step enters
-*    at the loop's input pair, and its transfer to gnp is not the loop's
-*    second-order response, so it is gone.)
 * 4) badge_bias's v12 buffer (a two-stage Miller amplifier in unity gain,
 *    inside the bias block): closed-loop step in a transient at x = +0.7,
 *    the reference current stepped by 2 % (0.4 uA into iref, 0.2 ns edge)

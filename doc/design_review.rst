@@ -595,3 +595,10 @@ budget work".
      - `make` on a fresh clone (.ci/run)
      - `make` on a fresh clone printed the gain table (x = +0.7: 31.55 dB,
        194.9 MHz), in .ci/run of the CI run of 14b0bdb: met.
+   * - 23
+     - CTL's m-side follower loop had 40.7 deg at ff_cold.
+     - high
+     - Probed by double injection at port pairs dm/dmg, dp/dpg; Ccp, Ccm
+       28.5 x 17 um (failure note 110).
+     - stab bench
+     - 48.9 deg worst (ff_cold), sim at five corners: met.

@@ -384,9 +384,13 @@ class Drawing:
             gnets |= set(n for m in mims for n in m[:2])
             yb = y + self.channel_height(gnets, order) + 2.6
             terms, top = self.iso_row(yb, pockets, devices)
-            # MIMs beside the pockets, on the same gate channel
+            # MIMs beside the pockets, on the same gate channel: side by side
+            # from x, or each at its own x when x is a list
             x = args[3] if len(args) > 3 else 0.0
-            for top_net, bottom_net, w, l in mims:
+            xs = list(x) if isinstance(x, (list, tuple)) else None
+            for k, (top_net, bottom_net, w, l) in enumerate(mims):
+                if xs:
+                    x = xs[k]
                 terms += self.mim(x, yb - 1.95, w, l, top_net, bottom_net)
                 top = max(top, yb - 1.95 + l + 0.3)
                 x += w + 3.0
@@ -553,7 +557,7 @@ RESISTORS = {
     'c.Rdeg2': (1.41, 19.12, 'sd', 'sm'),
     'c.Rpm': (0.69, 6.95, 'gpmd', 'gpm'),
 }
-MIMS = {'c.Ccp': ('dp', 'vss', 17, 17), 'c.Ccm': ('dm', 'vss', 17, 17)}
+MIMS = {'c.Ccp': ('dp', 'vss', 28.5, 17), 'c.Ccm': ('dm', 'vss', 28.5, 17)}
 
 # gpt and gptg: the drain and gate sides of S2's tail-replica loop, each a
 # port on its own bus (labelled there), joined outside the core (badge) so
@@ -661,7 +665,10 @@ def core(out):
         sg = seg({'P': name}, '.', 'P')
         count([sg])
         pk.append((xc + (i - 1.5) * pocket, [sg], body))
-    y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
+    # Ccp left of the pockets and Ccm right of them, mirror images about xc
+    cw = MIMS['c.Ccp'][2]
+    y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']],
+                [xc - 2 * pocket - 6.0 - cw, xc + 2 * pocket + 6.0], order=ORDER)
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
     # M2p/M2m (A/B) inside, S1's level-shift feeds C/D and CTL's PMOS-master
     # feeds F/G between; S1's floors (2/1) at the centre

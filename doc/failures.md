@@ -1180,3 +1180,66 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     ways). Time: 204.9 s to 65.4 s for the two runs at tt and ss_cold
     (scripts/sim_time.py). Decision: kept; the planted fault out_cmfb_cap
     is judged on the AC loop and reruns this bench, so it gains alike.
+
+## CTL's follower loops (issue 23)
+
+110. **CTL's follower loops under 45 deg, attempt 1: Ccp and Ccm from
+    17 x 17 to 28.5 x 17 um (kept).** Cause: the stab bench's loop gain by
+    double injection between the core's ports dm and dmg (M1m's drain with
+    Ccm; the gates of the level-shifting follower XMfm) gave 40.72 deg at
+    ff_cold for the m side at x = +0.7 (crossover 155 MHz), 43.57-46.10 deg
+    at the other corners and 43.86 deg at ss_polylow (`signoff sim
+    signoff/badge.toml stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
+    and `signoff sim crossings/crossings.toml stab --corner
+    ss_polylow,ff_polyhigh,ss_cold_polylow,ff_hot_polyhigh -j 3` on commit
+    c91a76a); the step of 20 mV on ctlp that the bench read before gave
+    67.5 deg at tt, where the loop gain has 43.6. gnp carries the gates of
+    74 units at x = +0.7, so the follower's pole on it lies near the
+    crossover that Ccm sets on dm. Scratch runs on copies of that commit's
+    extracted ff_cold deck, the MIMs edited in its netlist, the m side at
+    x = +0.7 alone: both MIMs 19 x 19 um 43.9 deg, 20 x 20 45.4, 22 x 22
+    48.5, 24 x 24 51.6; a res_high_po in series with each 17 x 17 MIM
+    (5.73 x 8 um, about 0.5 kohm; 5.73 x 16 um, about 1 kohm) 48.4 and
+    53.8 deg; Ccp alone at 8 x 8 um lifted the m side to 51.7 deg, since the
+    two loops share sm and sp through Rdeg. Change: both MIMs at the area of
+    22 x 22 um (0.98 pF) drawn 28.5 x 17 um, so that their row keeps its
+    height (22 x 22 moved every row above it and reordered the extracted
+    devices), Ccp left of M1's pockets and Ccm right of them; the core's
+    area 44044 um2 (45131 with the two 17 x 17 MIMs side by side). No new
+    device, so the resistor's poly corner does not enter, and no current.
+    Runs on this change's tree, extracted core: stab at the five corners
+    (same command), pm_min_deg 52.206 tt, 54.282 ss_cold, 54.836 ss_hot,
+    48.867 ff_cold, 51.935 ff_hot, each the m side at x = +0.7 (crossover
+    121.2 MHz at ff_cold); the p side at x = -0.7 55.0-60.2 deg, both sides
+    at x = 0 59.1-70.1 deg, cmfb and gpt within 0.14 deg of before; the
+    crossed-poly cases 52.196 ss_polylow, 52.758 ff_polyhigh, 56.820
+    ss_cold_polylow, 53.880 ff_hot_polyhigh; with --schematic 48.813 deg at
+    ff_cold and 53.228 at tt. startup at the five corners 493.75 ns worst
+    (ss_hot; 390.14 at tt); ac at tt, ss_hot and ff_hot: range 29.236 dB,
+    law 1.5941 dB at ff_hot (1.3721 at tt), bandwidth 152.21 MHz at
+    ss_hot, as before; op: every nominal row equal to its digits
+    (sat_margin 52.3925 mV at ff_hot, diode_current_error 12.8517 %);
+    `signoff run signoff/core.toml -j 3`: SIGNOFF PASS, the folded-resistor
+    fault caught (-0.43 dB at ss_cold); the planted out_cmfb_cap applied to
+    the tree: stability 41.29 deg at tt (the CMFB loop). Draws: the
+    extracted netlist keeps its 480 devices in order but for the two MIMs
+    (Ccm from place 300 to 326; a MIM takes one mismatch draw), so the 25
+    devices between, S1's pair and sinks among them, take their
+    neighbour's draw; no placement of the MIMs tried (about 60 x positions
+    and widths) kept the order, Magic's order moving at random with them. op at
+    the five corners, seed 1 and seed 2: sat_margin_mismatch 25.85 to
+    9.39 mV and 17.99 to 13.31 mV, diode_error_mismatch 35.74 to 38.91 %
+    and 32.10 to 30.28 %, mismatch_op_3sigma 29.07 to 22.75 uA and 26.62 to
+    22.53, sat_margin_3sigma 11.93 to -3.87 mV and 3.25 to -0.21,
+    mismatch_op 33.96 to 32.43 uA (met); cal at the five corners: offset
+    13.65 mV, trim_span_sigma 70.99 mV (ss_cold), offset_x0 70.53 mV and
+    offset_xm07 77.20 mV (68.36 and 72.81 before); recalx 11.08 and
+    11.71 mV. The op bench on the schematic, whose device order the change
+    does not move, at ff_hot and ff_cold with samples (`signoff sim
+    signoff/badge.toml op --corner ff_hot,ff_cold --schematic -j 3`, on
+    commit c91a76a and on this change) gives every row equal to its digits
+    both ways (sat_margin_mismatch 17.2674 mV, diode_error_mismatch
+    25.528 %): a capacitor has no bearing on the operating point, and the
+    rows with samples moved with the deal alone (mismatch_draws). Costs:
+    CTL's loops respond more slowly (the dominant pole on dp and dm at
+    about 0.6 times its frequency); no row reads that. Decision: kept.
