@@ -296,10 +296,11 @@ Finds of the third step (model, logic, faults, datasheet)
        series pieces; the tool notes say that LVS compares no resistor body.
      - low
      - The planted layout slip is one that LVS cannot see: S1's level-shift
-       resistor folded into four pieces of the same total length, whose
-       extra heads raise it about 44 % (failure 61).
+       resistor folded into twelve pieces of the same total length, whose
+       extra heads raise it about 100 % (failures 61, 115).
      - fault layout_rls_folded in signoff/core.toml (faults check, CI)
-     - core_gain_range 22.5 dB at ss_cold under the slip (sim run): caught.
+     - core_gain_range -1.96 dB at ss_hot under the slip (signoff run
+       signoff/core.toml, failure 115): caught.
    * - M6
      - A user of the IP expects the held code readable, a code forced for
        test and a recalibration on request; the logic had none of them.

@@ -481,7 +481,7 @@ DEVICES = {
     's1.Mcm': (PL, 20, 0.5, 12, 'o1m', 'gps', 'ls1'),
     's1.Mps': (PL, 20, 0.5, 4, 'gpsd', 'gps', 'ls1'),
     's1.Mfc': (NF, 4, 0.5, 4, 'gpsf', 'gnp', 'vss'),
-    's1.Mfd': (NF, 4, 0.5, 38, 'ls1', 'gnp', 'vss'),
+    's1.Mfi': (PF, 20, 0.5, 13, 'ls1', 'gpm', 'vdd'),
     's1.Mfe': (NF, 2, 1, 3, 'ls1', 'ibc', 'vss'),
     # S2 (badge_gcp): inp/inm = o1p/o1m, outp/outm = o2p/o2m
     's2.M1': (PL, 10, 0.35, 8, 'o2m', 'o1p', 'tail2'),
@@ -525,7 +525,7 @@ DEVICES = {
 # res_high_po, one piece each as the schematics write them:
 # name: (w, l, net a, net b); the row decides which end is up
 RESISTORS = {
-    's1.Rls': (5.73, 4.39, 'vdd', 'ls1'),
+    's1.Rls': (5.73, 12.6, 'vdd', 'ls1'),
     's1.Rd': (5.73, 1.6, 'ls1', 'lsd1'),
     's1.Rps': (0.69, 2.0, 'gpsd', 'gps'),
     's1.Rfc': (0.69, 4.2, 'gps', 'gpsf'),
@@ -661,22 +661,19 @@ def core(out):
         pk.append((xc + (i - 1.5) * pocket, [sg], body))
     y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
-    # M2p/M2m (A/B) inside, S1's level-shift feeds C/D and CTL's PMOS-master
-    # feeds F/G between; S1's floors (2/1) at the centre
-    n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', D='s1.Mfd', A='c.M2p', B='c.M2m',
+    # M2p/M2m (A/B) inside, S1's steering master's feed C and CTL's
+    # PMOS-master feeds F/G between; S1's floors (2/1) at the centre
+    n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
-    left = '. TT DD TT CC DD TT DD FF TT GG TT DD TT PP MM BB PP MM AA PP MM'
+    left = '. TT TT CC TT FF TT GG TT TT PP MM BB PP MM AA PP MM'
     y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
             seg(n, left, half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
     # followers Mfp/Mfm (P/M) PMMP MPPM
     # (two islands, PMMP and MPPM, so that gnm and gnp get a dummy pair each)
     n = dict(P='c.Mfp', M='c.Mfm')
-    # S1's further level-shift feeds D (XMfd, 22 of its 38 fingers: the rest
-    # are in the NMOS row below) at both ends, where the row has room
-    d_ = dict(D='s1.Mfd')
-    y = row(y, seg(d_, '. DDDDDDDDDDD', half=1), seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
-            seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1), seg(d_, '. DDDDDDDDDDD', half=2))
+    y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
+            seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1))
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
     # (12 + 12 copies and 4 master fingers of 20/0.5: P and M in pairs with a
     # master finger between every four, the right half the left mirrored)
@@ -696,10 +693,10 @@ def core(out):
     y += 1.0
     # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
     # floors F/f (gptg) and G/g (gpm), the steering master's feed K, CTL's
-    # master B (gpm)
+    # master B (gpm); S1's level-shift feed I (gpm) at the ends and centre
     n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', F='s2.Mfp', f='s2.Mfm', G='s2.Mgp',
-             g='s2.Mgm', K='s2.Mpf', B='c.Mpm')
-    y = row(y, seg(n, '. TT PP TT MM F f TT PP G g TT MM T A K B', 'PAKBM'))
+             g='s2.Mgm', K='s2.Mpf', B='c.Mpm', I='s1.Mfi')
+    y = row(y, seg(n, '. III TT PP TT MM F f TT PP G g TT MM T A K B III', 'PAKIBM'))
     # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's
     # level-shift floor H
     n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', H='s2.Mph')

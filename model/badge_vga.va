@@ -91,7 +91,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
     parameter real vos1 = 0.0;                    // V, offset referred to S1's output (a sample's)
     parameter real voso = 0.0;                    // V, offset at the output, independent of x (a sample's)
-    parameter real idd = 0.004581 from [0:inf);   // A, supply current (core and OUT blocks)
+    parameter real idd = 0.004281 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;

@@ -14,6 +14,6 @@
 .include badge_ctl.spice
 .subckt badge_core vdd vss gp gm o2p o2m ctlp ctln v12 ibc itr o1p o1m gnp gnm gpt gptg
 Xctl vdd vss ctlp ctln v12 ibc itr gnp gnm gpt gpm gpf badge_ctl
-Xs1 vdd vss gp gm o1p o1m gnp gnm ibc badge_gcn
+Xs1 vdd vss gp gm o1p o1m gnp gnm ibc gpm badge_gcn
 Xs2 vdd vss o1p o1m o2p o2m gpt gptg gpm gpf badge_gcp
 .ends badge_core

@@ -6,10 +6,12 @@
 *   gnp  NMOS gate, Ib(1+x) per 4 units of 4/0.5     (Ib = 50 uA = I0/3)
 *   gnm  NMOS gate, Ib(1-x) per 4 units of 4/0.5
 *   gnf  NMOS gate, 2.5 uA per 2/1 unit (fixed, from iref)
+*   gpm  PMOS gate on vdd, Ib(1-x) per 3 units of 20/0.5 (XMfi, level shift)
 *   (the steering sources' master stands on LS1 itself, in this cell)
 * KCL at each output: diode + steer I0(1+x) = pair I0(1+x) + sink I0(1-x)
-* + floor f*I0, so diode = I0(1-x+f); LS1 carries (4+2f)*I0 plus
-* 10.5*Ib(1+x) and 7.5 uA, so R_LS sets Voff1 = vdd - LS1, rising with x.
+* + floor f*I0, so diode = I0(1-x+f); LS1 gives out (4+2f)*I0 plus
+* Ib(1+x) and 7.5 uA, and R_LS carries that less XMfi's 13/3*Ib(1-x), so
+* Voff1 = vdd - LS1 rises with x.
 * The diodes stand on lsd, Rd below LS1, where the steering sources and
 * their master stand.
 * Polarity: the device gated by inp drains into outm, so
@@ -17,23 +19,27 @@
 *
 * Units: m = N copies of a unit carry N times its current and share one
 * mismatch draw; mult = N scales that draw by 1/sqrt(N), as N devices would.
-.subckt badge_gcn vdd vss inp inm outp outm gnp gnm gnf
-* Level shift: R_LS from vdd to ls carries 4.3*I0 + 7.5 uA + Ib(1+x) of the
-* steering master and 9.5*Ib(1+x) of XMfd, 650 uA + 10.5*Ib(1+x) (1.18 mA
-* at x = 0, tt). The 10.5*Ib(1+x) makes Voff1 track x (the architecture's
-* provision): about 300 ohm (res_high_po 5.73 x 4.39 um) gives Voff1 =
-* 0.28 V at x = -0.7 and 0.54 V at +0.7 (tt; 0.26-0.52 V at ss_cold,
-* 0.29-0.54 V at ff_hot, op bench), so CM1 = vdd - Voff1 - Rd*I(diodes) -
-* Vsg(diode)
+.subckt badge_gcn vdd vss inp inm outp outm gnp gnm gnf gpm
+* Level shift: ls gives out the diodes' and steering sources' 2*(2+f)*I0,
+* the steering master's Ib(1+x) and XMfe's 7.5 uA, 652.5 uA + Ib(1+x) (tt).
+* XMfi (13 units of gpm) sources 13/3*Ib(1-x) of that into ls from vdd and
+* R_LS (res_high_po 5.73 x 12.6 um, 786 ohm at tt) the rest, 0.35 mA at
+* x = -0.7 and 0.69 mA at +0.7, so Voff1 = vdd - ls tracks x (the
+* architecture's provision) while vdd's current into ls stays 652.5 uA +
+* Ib(1+x): Voff1 = 0.27 V at x = -0.7, 0.40 V at 0 and 0.54 V at +0.7 (tt;
+* 0.25-0.51 V at ss_cold, 0.28-0.54 V at ff_hot; XMfi's Vsd, op bench on
+* the extracted core). CM1 = vdd - Voff1 - Rd*I(diodes) - Vsg(diode) then
 * rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair, and
-* falls at +0.7, where S2's tail needs its Vsd (review R5). A fixed Voff1 of
-* 0.30 V (400 ohm, with a complement Ib(1-x) for XMfd) left S2's tail 27 mV
-* over Vdsat at x = +0.7, ss_hot. With 3*Ib(1+x) in XMfd (433 ohm, 7.4 um)
-* S2's pair kept only 26 mV over Vdsat at ff_hot, x = -0.7, trim code 0;
-* Rd below (its 95 mV at x = -0.7) needs the stronger tracking to keep CM1
-* there (failure notes 99, 100). Voff1 follows iref * R of the same poly,
-* so it holds over the corners. The tracking costs about 0.85 mW at tt
-* (0.53 mW more than with 3*Ib(1+x), power bench).
+* falls at +0.7, where S2's tail needs its Vsd (review R5). Voff1 follows
+* iref * R of the same poly, so it holds over the corners. XMfi's Vsd is
+* Voff1: at x = -0.7, where it carries most (0.32-0.45 mA over the
+* corners), it keeps 100 mV over Vdsat at ff_hot and 130 mV at ss_cold (op
+* bench). Its master (CTL's XMpm) runs at a larger Vsd, so the copies give
+* less than 13/3*Ib(1-x) at x = -0.7; 13 units and 12.6 um were chosen
+* from sweeps of both at tt (schematic) for Voff1 at or under its former
+* 0.28 V at -0.7 and at or over 0.54 V at +0.7. Fed so, the tracking adds
+* nothing to vdd's current: the whole IP takes 7.58-7.59 mW at x = -0.7, 0
+* and +0.7 (power bench, tt; failure note 115).
 * Rd (res_high_po 5.73 x 1.6 um, about 160 ohm) carries the diodes' current
 * 2*I0(1-x+f): the steering sources' Vsd is the diode's Vsg plus that drop,
 * 20-22 mV at x = +0.7, where fast devices at 125 C leave the diode's Vsg
@@ -41,7 +47,7 @@
 * at ff_hot goes from 32 to 54 mV (op bench) without more width, which
 * costs S1's pole (failure notes 85, 100). It carries no differential
 * current, so the gain is unchanged.
-XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=4.39 mult=1
+XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=12.6 mult=1
 XRd ls lsd vss sky130_fd_pr__res_high_po w=5.73 l=1.6 mult=1
 * Input pair: lvt so the tail keeps >= 0.2 V at 0.95 V input CM, ss_cold;
 * W*L = 20 um2 a device for sigma(Vos) about 1 mV; gm/ID 12..19 over x.
@@ -86,8 +92,8 @@ XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 p
 * (op bench, schematic, tt, ss_cold, ff_hot): a larger Rps moves S1's diode
 * error at x = +0.7 down at every corner, and it is centred between tt and
 * ss_cold (negative) and ff_hot (positive), where the copies' Vsd is least.
-* XMfd (38 units of gnp, 9.5*Ib(1+x)) and XMfe (3 units of gnf) also hang on
-* ls, so that Voff1 tracks x (see R_LS above).
+* XMfe (3 units of gnf, 7.5 uA) also hangs on ls, and XMfi feeds it (see
+* R_LS above).
 XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
 * XMfc's drain sits Ib(1+x)*Rfc under gps, so at x = +0.7 it runs nearer the
@@ -97,7 +103,8 @@ XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
 * 115 mV over Vdsat at ss_cold, x = +0.7).
 XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=4.2 mult=1
 XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-XMfd ls gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=38 mult=38
+* XMfi: the level shift's feed from vdd, 13 units of gpm (see R_LS above).
+XMfi ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=13 mult=13
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
 * extracted netlist carries the real wiring wherever the core is simulated.

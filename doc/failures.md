@@ -1180,3 +1180,54 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     ways). Time: 204.9 s to 65.4 s for the two runs at tt and ss_cold
     (scripts/sim_time.py). Decision: kept; the planted fault out_cmfb_cap
     is judged on the AC loop and reruns this bench, so it gains alike.
+
+## Power over x and the law's whole window (issues 24 and 22)
+
+115. **Power at x = +0.7: S1's level shift fed from vdd by Ib(1-x)
+    copies, not drained by Ib(1+x) sinks (drawn; kept).** Cause: the power
+    bench at x = -0.7, 0 and +0.7 read 7.863, 8.489 and 9.259 mW at tt
+    (limit 9; the lead's commit 4fe3d04). S1's level shift drew 652.5 uA +
+    10.5 Ib(1+x) from vdd: XMfd (38 units of gnp, 9.5 Ib(1+x), 0.81 mA at
+    x = +0.7) sank the current that makes Voff1 track x through a 321 ohm
+    R_LS. Change: XMfd out; XMfi, 13 units of gpm (PMOS 20/0.5, 13/3
+    Ib(1-x)), sources into ls from vdd, and R_LS grows to 5.73 x 12.6 um
+    (786 ohm at tt), so R_LS carries 652.5 uA + Ib(1+x) less XMfi's current
+    and Voff1 still rises with x, while vdd's current into ls is what the
+    cell gives out, 652.5 uA + Ib(1+x). 13 units and 12.6 um from
+    schematic sweeps at tt (scratch operating points, 11-14 units, 9-13 um)
+    for Voff1 at or under its former 0.283 V at x = -0.7 and at or over
+    0.542 V at +0.7: 0.274 and 0.545 V. Layout: XMfd's 38 fingers out of
+    the NMOS rows; XMfi's 13 fingers in the PMOS 20/0.5 row on vdd (three at
+    each end of each half, one at the centre); R_LS in its place in the
+    resistor row. The planted fault layout_rls_folded no longer applied;
+    folded into four pieces of 3.15 um the new Rls read 25.49 dB of
+    core_gain_range at ss_cold (missed, limit 24: not caught), in six of
+    2.1 um 13.54 dB; it is regenerated as twelve pieces of 1.05 um, the
+    piece length of the former slip (DRC and LVS pass on it, `signoff run
+    signoff/core.toml --only lvs,drc` on a patched copy). Figures on the
+    extracted core (`signoff sim signoff/badge.toml BENCH --corner
+    tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` on this change,
+    against the README's CI run of 6069360):
+    - power (`power --corner tt`): 7.579, 7.525 and 7.588 mW at x = -0.7,
+      0 and +0.7 (7.863, 8.489, 9.259); worst 7.588 mW at x = +0.7, also
+      under the architecture's ceiling of 8 mW (row power_ceiling).
+    - op: sat_margin 52.30 mV at ff_hot (52.39; OUT's pair at x = -0.7,
+      code 0); S2's pair at x = -0.7 at ff_hot 56.7 to 67.3 mV (schematic,
+      CM1 higher there); XMfi itself 100 mV over Vdsat at ff_hot, 108-142 mV
+      elsewhere (x = -0.7, Vsd = Voff1 0.25-0.28 V); diode_current_error
+      13.00 % (12.85), diode_floor 46.09 uA (45.69), m_s2 0.2629 (0.2629).
+    - ac: law 1.615 dB at ff_hot (1.594 on the lead's benches), 1.328 tt,
+      1.433 ss_cold, 1.391 ss_hot, 1.398 ff_cold; range 29.12 dB at ff_hot
+      (29.24); bandwidth 152.49 MHz at ss_hot (152.22); gd_spread 0.378 ns.
+    - thd 0.674 % at ff_hot (0.676), thd_end_codes 0.800 % at ff_cold
+      (0.799); trim_span 302.59 mV at ff_hot (303.75), dnl 0.116 LSB;
+      startup 492.5 ns at ss_hot (493.2); stability 65.91 deg at ss_cold
+      (65.61 at ff_cold: gnp's loop carries 38 gates fewer); model_agreement
+      0.328 dB at ss_cold (0.330), model_range 29.04 dB at ff_hot (29.16).
+    - `signoff run signoff/core.toml`: SIGNOFF PASS, core_gain_range
+      34.08 dB at ss_hot (34.22), the regenerated fault caught at -1.96 dB
+      (ss_hot); core_area 44647 to 42862 um2.
+    The model's default card takes the model bench's idd at tt (5.209 to
+    4.281 mA). The rows with samples are judged on the drawing of note 116,
+    which follows this one. Costs: 1.2 mV of trim span at ff_hot, 0.02 dB of
+    law at ff_hot. Decision: kept.
