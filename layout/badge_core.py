@@ -473,8 +473,7 @@ DEVICES = {
     's1.Mt': (NF, 4, 0.5, 24, 'tail1', 'gnp', 'vss'),
     's1.Msp': (NF, 4, 0.5, 12, 'o1p', 'gnm', 'vss'),
     's1.Msm': (NF, 4, 0.5, 12, 'o1m', 'gnm', 'vss'),
-    's1.Mfp': (NF, 2, 1, 9, 'o1p', 'ibc', 'vss'),
-    's1.Mfm': (NF, 2, 1, 9, 'o1m', 'ibc', 'vss'),
+    's1.Mff': (NF, 2, 1, 20, 'tail1', 'ibc', 'vss'),
     's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'lsd1'),
     's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'lsd1'),
     's1.Mcp': (PL, 20, 0.5, 12, 'o1p', 'gps', 'ls1'),
@@ -662,11 +661,11 @@ def core(out):
     y = d.stack(y, 'iso', pk, devs, [MIMS['c.Ccp'], MIMS['c.Ccm']], xc + 2 * pocket + 6.0, order=ORDER)
     # NMOS on vss: S1's tail T outside, its sinks P/M among CTL's masters
     # M2p/M2m (A/B) inside, S1's steering master's feed C and CTL's
-    # PMOS-master feeds F/G between; S1's floors (2/1) at the centre
+    # PMOS-master feeds F/G between; S1's floor in its tail (2/1) at the centre
     n = dict(T='s1.Mt', P='s1.Msp', M='s1.Msm', C='s1.Mfc', A='c.M2p', B='c.M2m',
              F='c.Mfa', G='c.Mfb')
     left = '. TT TT CC TT FF TT GG TT TT PP MM BB PP MM AA PP MM'
-    y = row(y, seg(n, left, half=1), seg(dict(P='s1.Mfp', M='s1.Mfm'), '. PP MM PP MM', 'PM'),
+    y = row(y, seg(n, left, half=1), seg(dict(F='s1.Mff'), '. FFFFFFFFFF'),
             seg(n, left, half=2))
     # NMOS lvt: S1's pair ABBA (A = M1 on gp); CTL's level-shifting
     # followers Mfp/Mfm (P/M) PMMP MPPM

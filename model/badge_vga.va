@@ -43,8 +43,9 @@
 //
 // Each group of parameters names the block deck of benches/model.py that sets it; the
 // defaults are the typical corner's card (tt, extracted core), copied from
-// the model bench's run while the model was built (signoff sim ... model
-// --corner tt), so that the logic bench, which has no corner, runs the
+// the model bench's runs (signoff sim ... model --corner tt): S1's group and
+// idd from the tree of failure note 116, the rest from the run made while the
+// model was built, so that the logic bench, which has no corner, runs the
 // typical part; the datasheet prints each corner's card from the sign-off run.
 
 `include "disciplines.vams"
@@ -61,12 +62,14 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     // control
     parameter real vfs = 1.0 from (0:inf);        // V, full-scale control (architecture)
     parameter real xlim = 0.95 from (0:1);        // 1, |x| held below this
-    // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted
-    parameter real k1 = 1.017 from (0:inf);       // V/V
-    parameter real np1 = 0.8373 from (0:3);       // 1, pair's exponent
-    parameter real nd1 = 0.4639 from (-2:3);      // 1, diode's exponent
-    parameter real f1 = 0.025 from [0:inf);       // 1, floor current over I0
-    parameter real p1c = 4.347e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
+    // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted; its
+    // pair carries I0(1 + x + f) (the floor in its tail), which the fit folds
+    // into f1 and the exponents
+    parameter real k1 = 1.759 from (0:inf);       // V/V
+    parameter real np1 = 0.5314 from (0:3);       // 1, pair's exponent
+    parameter real nd1 = 0.983 from (-2:3);       // 1, diode's exponent
+    parameter real f1 = 0.575 from [0:inf);       // 1, floor current over I0
+    parameter real p1c = 4.082e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
     parameter real k2 = 0.7765 from (0:inf);      // V/V
     parameter real np2 = 0.8175 from (0:3);       // 1

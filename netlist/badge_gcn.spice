@@ -1,15 +1,16 @@
 * badge_gcn: S1, the first gain cell of BADGE (NMOS pair, lvt PMOS diode loads).
 *
-* Gain A = gm(pair at I0(1+x)) / gm(diode at I0(1-x+f)), about
-* sqrt((1+x)/(1-x+f)) in square law and steeper in moderate inversion.
+* Gain A = gm(pair at I0(1+x+f)) / gm(diode at I0(1-x+f)), about
+* sqrt((1+x+f)/(1-x+f)) in square law and steeper in moderate inversion.
 * I0 = 150 uA, f = 0.15. Currents come from CTL's masters (badge_ctl):
 *   gnp  NMOS gate, Ib(1+x) per 4 units of 4/0.5     (Ib = 50 uA = I0/3)
 *   gnm  NMOS gate, Ib(1-x) per 4 units of 4/0.5
 *   gnf  NMOS gate, 2.5 uA per 2/1 unit (fixed, from iref)
 *   gpm  PMOS gate on vdd, Ib(1-x) per 3 units of 20/0.5 (XMfi, level shift)
 *   (the steering sources' master stands on LS1 itself, in this cell)
-* KCL at each output: diode + steer I0(1+x) = pair I0(1+x) + sink I0(1-x)
-* + floor f*I0, so diode = I0(1-x+f); LS1 gives out (4+2f)*I0 plus
+* KCL at each output: diode + steer I0(1+x) = pair I0(1+x+f) + sink
+* I0(1-x), so diode = I0(1-x+f): the floor f*I0 that keeps each diode on
+* flows through the pair, from the tail (XMff). LS1 gives out (4+2f)*I0 plus
 * Ib(1+x) and 7.5 uA, and R_LS carries that less XMfi's 13/3*Ib(1-x), so
 * Voff1 = vdd - LS1 rises with x.
 * The diodes stand on lsd, Rd below LS1, where the steering sources and
@@ -54,7 +55,8 @@ XRd ls lsd vss sky130_fd_pr__res_high_po w=5.73 l=1.6 mult=1
 XM1 outm inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 XM2 outp inm tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46 ps=46
 * Tail 2*I0(1+x) = 6 * Ib(1+x): 24 units of CTL's gnp master (6x of its 4
-* units). Its Vds (0.22 V at x = +0.7, 0.3 V at -0.7) is near the master's
+* units), and the floor XMff below. Its Vds (0.25 V at x = +0.7, 0.34 V at
+* -0.7 at tt, op bench) is near the master's
 * (0.21-0.5 V), closest at x = +0.7, where the diode current is a small
 * difference of large copies (review R2).
 XMt tail gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
@@ -62,10 +64,19 @@ XMt tail gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * instances a side so that their mismatch is drawn apart.
 XMsp outp gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 XMsm outm gnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
-* Floor f*I0 = 22.5 uA at each output (9 units of gnf), so a diode never
-* starves at x = +0.7 or an overshoot to +0.8 (review R2).
-XMfp outp gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
-XMfm outm gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9 mult=9
+* Floor: 20 units of gnf in the tail, 2*f*I0 at the copies' Vds. A diode
+* still never starves at x = +0.7 or an overshoot to +0.8 (review R2), and
+* the pair does not run down to 0.3*I0 at x = -0.7: its current spans
+* 0.45-1.85 I0, so moderate inversion there bends the gain curve less over
+* the central 20 dB (law 1.36 dB at ff_hot, 1.34 at ss_cold, 1.03-1.08 at
+* the other corners; ac bench, extracted core). The range falls 2.5 dB
+* (26.63 dB at ff_hot); S1's outputs carry 18 drains fewer (bandwidth
+* 155.1 MHz at ss_hot). The copies stand at the tail's 0.21-0.39 V
+* (129-251 mV over Vdsat, op bench), and give about 4 % less than at a
+* diode's Vds: 20 units, not 18, keep S1's diode currents and floor where
+* 9 units at each output had them (diode_floor 46.1 uA at ss_hot; failure
+* note 116).
+XMff tail gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20
 * Diode loads: lvt PMOS from lsd (Rd below ls); 67-277 uA over x. W = 96
 * keeps Vsg at 277 uA (x = -0.7) near 0.55 V at tt, so that CM1 leaves S2's
 * pair its Vsd

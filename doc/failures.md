@@ -1231,3 +1231,81 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     4.281 mA). The rows with samples are judged on the drawing of note 116,
     which follows this one. Costs: 1.2 mV of trim span at ff_hot, 0.02 dB of
     law at ff_hot. Decision: kept.
+116. **The law over the whole central 20 dB, attempt 1: S1's floor in its
+    tail, not at its outputs (drawn; kept).** Cause: with the window's ends
+    judged (law.py, the lead's commit 4fe3d04) the law read 1.594 dB at
+    ff_hot, and 1.408-1.588 dB at four crossings (below). Analysis: stage
+    gains and the gain devices' gm at 1 MHz against x at 0.05 steps
+    (scratch deck of the whole IP on the schematic, tt and ff_hot, after
+    note 115): each stage's residual from the least-squares line over the
+    window is the pairs' gm term, concave (-0.82 dB at the window's low end
+    at tt, each pair), less the diodes' convex term (+0.24 S1, +0.11 S2);
+    S1's pair ran down to 0.3 I0 (43 uA, gm/ID 20 at tt) at x = -0.7, in
+    weak inversion, where its gm falls fastest. S2's diode is held in
+    strong inversion by THD (its exponent is about 0.5 over 110-320 uA in a
+    sweep of 10/0.3 against 16.7/0.5, which gave the same gm), and S1's
+    wider diode costs the bandwidth, so the pair was taken. Change: S1's
+    floor f I0 moves from the outputs (XMfp, XMfm, 9 units of gnf each) into
+    the tail (XMff, 20 units of gnf): the pair carries I0(1+x+f), the diode
+    still I0(1-x+f) by KCL, so the pair spans 0.45-1.85 I0. 18 units gave
+    S1's diode currents 3 % under their former values at x = +0.7 (the
+    copies stand at the tail's 0.21-0.39 V, not at the outputs'), the floor
+    45.4 uA at ss_hot against 46.2 (op, schematic); 20 units put both back
+    (46.27 uA, diode error 12.95 %) for 0.05 dB of law (ff_hot 1.292 to
+    1.350 dB, schematic). A line from the gm sweep (gm interpolated at each
+    pair's new current) had estimated 1.61 to 1.36 dB at ff_hot. Layout:
+    XMff's 20 fingers where the 18 floor fingers were, drains on tail1.
+    Figures on the extracted core (each command on this change; before:
+    the tree of note 115 with the same command, or 4fe3d04 where named):
+    - ac (`signoff sim signoff/badge.toml ac --corner
+      tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`): law 1.356 dB at ff_hot
+      (1.615), 1.341 ss_cold (1.433), 1.076 ss_hot (1.391), 1.040 ff_cold
+      (1.398), 1.032 tt (1.328); range 26.63 dB at ff_hot (29.12), 30.75
+      tt, 33.97 ss_cold, 29.87 ss_hot, 30.61 ff_cold; bandwidth 155.10 MHz
+      at ss_hot (152.49; pole_s1 296.7 to 311.4 MHz: 18 drains fewer on
+      S1's outputs); gd_spread 0.378 ns.
+    - crossings (`signoff sim crossings/crossings.toml ac --corner
+      ff_cold_lowv,ff_hot_highv,ss_cold_polylow,ff_hot_polyhigh -j 1`;
+      before: 4fe3d04): law 1.188 dB at ff_cold_lowv (1.588), 1.258 at
+      ff_hot_highv (1.540), 1.334 at ss_cold_polylow (1.466), 1.337 at
+      ff_hot_polyhigh (1.408); range 25.92 dB at ff_hot_highv (28.19), the
+      least; bandwidth 171.8 MHz at least.
+    - op (`op ... --samples 0`): sat_margin 52.31 mV at ff_hot, diode error
+      12.99 %, floor 46.14 uA at ss_hot, m_s2 0.2628; XMff 129-251 mV over
+      Vdsat.
+    - thd 0.666 % at ff_hot (0.674), thd_end_codes 0.829 % at ff_cold
+      (0.800); trim_span 302.48 mV at ff_hot (302.59), dnl 0.116 LSB;
+      startup 493.8 ns at ss_hot (492.5); stability 65.91 deg at ss_cold;
+      model_agreement 0.205 dB at ss_cold (0.328), model_range 26.74 dB at
+      ff_hot; power 7.589 mW at x = +0.7 (tt).
+    - `signoff run signoff/core.toml`: SIGNOFF PASS, core_gain_range
+      31.21 dB at ss_hot, layout_rls_folded caught at -4.36 dB.
+    - Rows with samples, extracted, new draws (`signoff sim
+      signoff/badge.toml op cal recalx -j 3`, and with `--seed 2`), seed 1
+      / seed 2: offset 11.72 / 12.02 mV, offset_recal_x0 7.72 / 10.78,
+      offset_recal_xm07 7.74 / 9.41, mismatch_op 35.05 / 33.23 uA (met);
+      trim_span_sigma 102.6 mV at ss_cold (missed; 59.7 on the CI run's
+      draws) / 84.27 (met; 148.8 on the former drawing's seed 2);
+      sat_margin_mismatch -4.46 / 1.57 mV (CTL's M1p at x = +1.0 and OUT's
+      cascodes lead it, as before), diode_error_mismatch 35.39 / 33.57 %,
+      mismatch_op_3sigma 26.49 / 21.56 uA, sat_margin_3sigma -29.85 /
+      -19.97 mV, offset_x0 122.3 / 76.7 mV, offset_xm07 168.4 / 97.8 mV.
+    - The same draws for both designs: on the schematic the device order
+      deals the draws, so 4fe3d04 and this change with XMff written as two
+      instances of 10 units where XMfp and XMfm stood (XMfi stands where
+      XMfd stood) get the same draws (`signoff sim signoff/badge.toml op
+      --schematic -j 3` and `cal --schematic --corner tt,ss_cold -j 3` in
+      a copy of each tree), 4fe3d04 / this change: mismatch_op 39.03 /
+      39.62 uA, sat_margin_mismatch 16.92 / 17.46 mV, diode_error_mismatch
+      31.51 / 31.17 %, mismatch_op_3sigma 30.72 / 31.83 uA,
+      sat_margin_3sigma 4.77 / 3.62 mV at ff_hot, offset 11.34 / 13.68 mV,
+      offset_x0 127.2 / 120.4 mV, offset_xm07 161.6 / 154.4 mV,
+      trim_span_sigma 113.6 / 110.1 mV at ss_cold. At ff_hot each sample's
+      least margin is the same or higher (S2's pair at x = -0.7: 22.6 to
+      42.5 mV in sample 3, note 115's higher CM1) but in sample 6 (25.61 to
+      25.32 mV), so the spread widens and the mean less 3 sigma falls by
+      1.15 mV, under a tenth of the row's pending 11.93 mV. The moves on
+      the extracted core are the new draws' (mismatch_draws).
+    Costs: 2.5 dB of range (26.63 dB at ff_hot, 25.92 dB at ff_hot_highv,
+    limit 24). Decision: kept; the law holds 1.5 dB at the five corners and
+    the four crossings, so gain_law leaves signoff/pending.
