@@ -8,11 +8,11 @@ path given as the first argument) and prints:
     range_db      gain at the largest x less gain at the smallest x (signed, so a
                   swapped control polarity shows as a negative range)
     law_err_db    largest distance, in dB, of the gain from a straight line in x
-                  fitted by least squares over the central 20 dB of the range:
-                  the settings whose gain lies within 10 dB of the range's
-                  middle and the two ends of that window, interpolated onto the
-                  curve between the settings that straddle them (fitted and
-                  judged alike), so the whole window is judged
+                  over the central 20 dB of the range (the x where the gain
+                  lies within 10 dB of the range's middle); the gain is taken
+                  straight between the settings, the line is its least-squares
+                  fit made uniformly in x over that whole window, and the
+                  distance is read over the whole window, its ends included
     bw_min_mhz    smallest -3 dB bandwidth over every setting
     gd_spread_ns  largest less smallest group delay at 50 MHz over every setting
     gain_max_db, gain_min_db
@@ -94,48 +94,70 @@ def pole_figures(values):
         {f"stage_{stage}_db": values[f"{stage}_db"] for stage in STAGES}
 
 
-def fit_line(xs, ys):
-    n = len(xs)
-    mx, my = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mx) ** 2 for x in xs)
-    slope = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
-    return slope, my - slope * mx
-
-
-def window_ends(xs, gains, low, high):
-    """The points of the curve, straight between neighbouring settings, where
-    the gain crosses low or high: [(x, gain)], so that the window's ends are
-    judged even where they fall between settings. A setting that lies exactly
-    on an end is one of the settings already, and gives no extra point."""
-    ends = []
+def window_pieces(xs, gains, low, high):
+    """The parts of the curve, straight between neighbouring settings, whose
+    gain lies within [low, high]: [(u, v, gain at u, gain at v)], u < v, in
+    order of x. A window end that falls between settings is cut there."""
+    pieces = []
     for (x0, g0), (x1, g1) in zip(zip(xs, gains), zip(xs[1:], gains[1:])):
-        for level in (low, high):
-            if (g0 - level) * (g1 - level) < 0:
-                ends.append((x0 + (level - g0) * (x1 - x0) / (g1 - g0), level))
-    return ends
+        if g0 == g1:
+            if low <= g0 <= high:
+                pieces.append((x0, x1, g0, g1))
+            continue
+        # the fractions of the segment at which the gain reaches low and high
+        t_low, t_high = ((level - g0) / (g1 - g0) for level in (low, high))
+        t0, t1 = max(0.0, min(t_low, t_high)), min(1.0, max(t_low, t_high))
+        if t1 > t0:
+            pieces.append((x0 + t0 * (x1 - x0), x0 + t1 * (x1 - x0),
+                           g0 + t0 * (g1 - g0), g0 + t1 * (g1 - g0)))
+    return pieces
+
+
+def fit_pieces(pieces):
+    """The least-squares line (slope, offset) fitted uniformly in x to the
+    pieces of a curve that is straight on each: it makes the integral of
+    (gain - slope*x - offset)^2 over the pieces least. The integrals are taken
+    about the pieces' middle, for accuracy, and the offset moved back."""
+    centre = (pieces[0][0] + pieces[-1][1]) / 2
+    s0 = s1 = s2 = sg = sxg = 0.0
+    for u, v, gu, gv in pieces:
+        u, v = u - centre, v - centre
+        q = (gv - gu) / (v - u)          # the piece's slope
+        p = gu - q * u                   # its gain at the centre
+        d1, d2, d3 = v - u, (v * v - u * u) / 2, (v ** 3 - u ** 3) / 3
+        s0, s1, s2 = s0 + d1, s1 + d2, s2 + d3
+        sg, sxg = sg + p * d1 + q * d2, sxg + p * d2 + q * d3
+    det = s0 * s2 - s1 * s1
+    if not det > 0:
+        raise BadInput("the central window has no width in x")
+    slope = (s0 * sxg - s1 * sg) / det
+    offset = (sg - slope * s1) / s0
+    return slope, offset - slope * centre
 
 
 def central_fit(xs, gains, span_db=20.0):
-    """The points of the central span_db of the range, as [(x, gain)]: the
-    settings within span_db/2 of the range's middle and the curve's crossings
-    of the window's two ends (window_ends), and the least-squares line (slope,
-    offset) through them (the datasheet draws it)."""
+    """The curve over the central span_db of the range, straight between the
+    settings and cut where it crosses the window's ends, as its corner points
+    [(x, gain)] in order of x, and the least-squares line (slope, offset)
+    fitted uniformly in x over that whole window (the datasheet draws it)."""
     top, bottom = max(gains), min(gains)
     if top - bottom < span_db:
         raise BadInput(f"the range is {top - bottom:.2f} dB, under the {span_db:g} dB over which the law is judged")
     middle = (top + bottom) / 2
-    chosen = [(x, g) for x, g in zip(xs, gains) if abs(g - middle) <= span_db / 2]
-    if len(chosen) < 3:
-        raise BadInput(f"only {len(chosen)} settings lie in the central {span_db:g} dB")
-    chosen = sorted(chosen + window_ends(xs, gains, middle - span_db / 2, middle + span_db / 2))
-    cx, cg = zip(*chosen)
-    return chosen, fit_line(cx, cg)
+    inside = [g for g in gains if abs(g - middle) <= span_db / 2]
+    if len(inside) < 3:
+        raise BadInput(f"only {len(inside)} settings lie in the central {span_db:g} dB")
+    pieces = window_pieces(xs, gains, middle - span_db / 2, middle + span_db / 2)
+    corners = sorted({(u, gu) for u, _, gu, _ in pieces} | {(v, gv) for _, v, _, gv in pieces})
+    return corners, fit_pieces(pieces)
 
 
 def law_error(xs, gains, span_db=20.0):
-    """Largest |gain - line| over the central span_db (central_fit's points)."""
-    chosen, (slope, offset) = central_fit(xs, gains, span_db)
-    return max(abs(g - (slope * x + offset)) for x, g in chosen), slope
+    """Largest |gain - line| over the whole central span_db, and the line's
+    slope. Between settings the curve and the line are both straight, so the
+    largest distance lies at one of central_fit's corner points."""
+    corners, (slope, offset) = central_fit(xs, gains, span_db)
+    return max(abs(g - (slope * x + offset)) for x, g in corners), slope
 
 
 def figures(points):

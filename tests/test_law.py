@@ -30,13 +30,54 @@ def test_known_line():
     assert result["bw_min_mhz"] == pytest.approx(300.0, rel=1e-6)
 
 
-def test_known_bump_in_the_centre():
+@pytest.mark.parametrize("height", [2.0, -2.0])
+def test_known_bump_in_the_centre(height):
     points = linear(slope=20.0)
-    points = [(x, g + (2.0 if x == 0.0 else 0.0), b, d) for x, g, b, d in points]
+    points = [(x, g + (height if x == 0.0 else 0.0), b, d) for x, g, b, d in points]
     err = law.figures(law.read_points(lines(points)))["law_err_db"]
-    # A 2 dB bump on one of the 21 central settings: the line moves by 2/21 dB
-    # there, so the largest residual is 2 - 2/21 = 1.905 dB (half of 2 would be 1).
-    assert err == pytest.approx(2.0 - 2.0 / 21, abs=2e-3)
+    # Straight between settings, a 2 dB bump at x = 0 is a tent 0.1 wide at its
+    # foot (area 0.1 dB x unit x) in the middle of a window of 20/20 = 1.0 unit
+    # of x: the line rises by 0.1/1.0 dB and keeps its slope, so the largest
+    # distance is 2 - 0.1 = 1.9 dB, up or down (a fit through the 21 settings
+    # alone would give 2 - 2/21 = 1.905, and half the bump 1).
+    assert err == pytest.approx(2.0 - 0.1, abs=1e-9)
+
+
+def parabola(c, xs, slope=24.0):
+    return [slope * x + c * x * x for x in xs]
+
+
+def parabola_answer(c, xs, slope=24.0):
+    """The known answer for gain = slope*x + c*x^2: on any window of half-width
+    h the least-squares line leaves c*((x - m)^2 - h^2/3), so the largest
+    distance is 2*|c|*h^2/3, at the window's ends. The window's ends solve the
+    quadratic at the range's middle less and plus 10 dB."""
+    gains = parabola(c, xs, slope)
+    middle = (max(gains) + min(gains)) / 2
+    ends = [(-slope + math.sqrt(slope * slope + 4 * c * level)) / (2 * c) for level in (middle - 10, middle + 10)]
+    h = (ends[1] - ends[0]) / 2
+    return 2 * abs(c) * h * h / 3
+
+
+@pytest.mark.parametrize("c", [3.0, -3.0])
+def test_known_parabola(c):
+    fine = [round(-0.7 + 0.001 * k, 3) for k in range(1401)]
+    err, _ = law.law_error(fine, parabola(c, fine))
+    # about 0.35 dB; straight segments 0.001 apart add at most c*0.001^2/8
+    assert err == pytest.approx(parabola_answer(c, fine), abs=1e-5)
+    assert 0.3 < err < 0.4
+
+
+def test_parabola_on_the_bench_steps_and_on_uneven_steps():
+    # The fit is uniform in x: settings dense on one side weigh no more than
+    # sparse ones. 0.05 steps on the left, 0.01 on the right: within the
+    # straight segments' own error (c*0.05^2/8 = 0.001 dB) of the known answer.
+    c = 3.0
+    coarse = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
+    uneven = [x for x in coarse if x < 0] + [round(0.01 * k, 2) for k in range(71)]
+    answer = parabola_answer(c, coarse)
+    assert law.law_error(coarse, parabola(c, coarse))[0] == pytest.approx(answer, abs=2e-3)
+    assert law.law_error(uneven, parabola(c, uneven))[0] == pytest.approx(answer, abs=2e-3)
 
 
 def test_only_the_central_20_db_is_judged():
@@ -46,22 +87,32 @@ def test_only_the_central_20_db_is_judged():
     assert law.figures(law.read_points(lines(points)))["law_err_db"] == pytest.approx(0.0, abs=1e-4)
 
 
+def test_a_setting_outside_the_window_is_not_judged():
+    # 24 dB per unit x: the window runs from -0.4167 to +0.4167; a setting at
+    # x = +0.60, 1 dB off (not the range's top), lies outside it and with its
+    # segments (0.55 to 0.65) away from the window's ends.
+    xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
+    gains = [24.0 * x + 10.0 + (1.0 if x == 0.6 else 0.0) for x in xs]
+    assert law.law_error(xs, gains)[0] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_window_ends_between_settings_are_on_the_curve():
     # 24 dB per unit x from -0.7 to +0.7: range -6.8..26.8 dB, middle 10 dB, so
     # the window's ends (0 and 20 dB) fall at x = -/+10/24 = -/+0.41667, between
     # the settings -0.45/-0.40 and 0.40/0.45: both are judged, on the line.
     xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
-    chosen, (slope, _) = law.central_fit(xs, [24.0 * x + 10.0 for x in xs])
-    ends = [(x, g) for x, g in chosen if x not in xs]
+    corners, (slope, offset) = law.central_fit(xs, [24.0 * x + 10.0 for x in xs])
+    ends = [(x, g) for x, g in corners if x not in xs]
     assert [round(x, 5) for x, _ in ends] == [-0.41667, 0.41667]
-    assert [g for _, g in ends] == [0.0, 20.0]
-    assert slope == pytest.approx(24.0, rel=1e-9)
+    assert [g for _, g in ends] == pytest.approx([0.0, 20.0], abs=1e-12)
+    assert (slope, offset) == pytest.approx((24.0, 10.0), rel=1e-9)
 
 
 def end_dip_case(at_low_end):
     """A line of 24 dB per unit x whose setting just outside one window end is
     3 dB off (down below the low end, up above the high end): the settings
-    inside lie on the line, and only the interpolated end leaves it."""
+    inside lie on the line, and only the curve between the end and the first
+    setting inside leaves it."""
     xs = [round(-0.7 + 0.05 * k, 2) for k in range(29)]
     gains = [24.0 * x + 10.0 for x in xs]
     where = xs.index(-0.45) if at_low_end else xs.index(0.45)
@@ -74,18 +125,16 @@ def test_a_bend_outside_the_settings_of_the_window_is_judged_at_its_end(at_low_e
     xs, gains = end_dip_case(at_low_end)
     # By hand: at the low end the segment runs from (-0.45, -3.8) to (-0.40, 0.4),
     # so gain 0 lies at x = -0.45 + 3.8/4.2 * 0.05 = -0.40476, where the line
-    # gives 0.286 dB; the other end (20 dB at x = 10/24) lies on the line. The
-    # high end mirrors it. The line is fitted through the 17 settings from -0.40
-    # to +0.40 and the two ends.
-    inside = [x for x in xs if -0.401 < x < 0.401]
+    # gives 0.286 dB. Against it, a fit made by numpy on the same curve sampled
+    # densely and uniformly in x over the window, read at the same samples.
     cut = -0.45 + 3.8 / 4.2 * 0.05
-    ends = [(cut, 0.0), (10.0 / 24, 20.0)] if at_low_end else [(-10.0 / 24, 0.0), (-cut, 20.0)]
-    px = inside + [x for x, _ in ends]
-    py = [24.0 * x + 10.0 for x in inside] + [g for _, g in ends]
-    slope, offset = numpy.polyfit(px, py, 1)
-    expected = max(abs(y - (slope * x + offset)) for x, y in zip(px, py))
+    lo, hi = (cut, 10.0 / 24) if at_low_end else (-10.0 / 24, -cut)
+    dense = numpy.linspace(lo, hi, 400001)
+    curve = numpy.interp(dense, xs, gains)
+    slope, offset = numpy.polyfit(dense, curve, 1)
+    expected = numpy.max(numpy.abs(curve - (slope * dense + offset)))
     err, _ = law.law_error(xs, gains)
-    assert err == pytest.approx(expected, rel=1e-9)
+    assert err == pytest.approx(expected, abs=1e-5)
     # the bent end is 0.286 dB off the line it came from and the fit takes a
     # little of that; the settings alone lie on the line and would judge 0 dB
     assert 0.2 < err < 0.286
