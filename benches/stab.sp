@@ -23,7 +23,7 @@
 *    with Ccm, the level-shifting follower XMfm onto gnp, M2m, sm and back
 *    to M1m's source; dp alike onto gnm), opened between M1's drain with its
 *    capacitor (dm, dp) and the follower's gates (dmg, dpg), at x = +0.7, 0
-*    and -0.7: at +0.7 gnp drives the gates of 74 units and M2m carries
+*    and -0.7: at +0.7 gnp drives the gates of 36 units and M2m carries
 *    Ib(1+x), at -0.7 the p side does. Names dm_xp07, dm_x0, dm_xm07, dp_...
 * 4) badge_bias's v12 buffer (a two-stage Miller amplifier in unity gain,
 *    inside the bias block): closed-loop step in a transient at x = +0.7,

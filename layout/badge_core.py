@@ -480,11 +480,11 @@ DEVICES = {
     's1.Mff': (NF, 2, 1, 20, 'tail1', 'ibc', 'vss'),
     's1.Mdp': (PL, 12, 0.35, 8, 'o1p', 'o1p', 'lsd1'),
     's1.Mdm': (PL, 12, 0.35, 8, 'o1m', 'o1m', 'lsd1'),
-    's1.Mcp': (PL, 20, 0.5, 12, 'o1p', 'gps', 'ls1'),
-    's1.Mcm': (PL, 20, 0.5, 12, 'o1m', 'gps', 'ls1'),
-    's1.Mps': (PL, 20, 0.5, 4, 'gpsd', 'gps', 'ls1'),
+    's1.Mcp': (PL, 24, 0.6, 12, 'o1p', 'gps', 'ls1'),
+    's1.Mcm': (PL, 24, 0.6, 12, 'o1m', 'gps', 'ls1'),
+    's1.Mps': (PL, 24, 0.6, 4, 'gpsd', 'gps', 'ls1'),
     's1.Mfc': (NF, 4, 0.5, 4, 'gpsf', 'gnp', 'vss'),
-    's1.Mfi': (PF, 20, 0.5, 13, 'ls1', 'gpm', 'vdd'),
+    's1.Mfi': (PF, 20, 0.5, 11, 'ls1', 'gpm', 'vdd'),
     's1.Mfe': (NF, 2, 1, 3, 'ls1', 'ibc', 'vss'),
     # S2 (badge_gcp): inp/inm = o1p/o1m, outp/outm = o2p/o2m
     's2.M1': (PL, 10, 0.35, 8, 'o2m', 'o1p', 'tail2'),
@@ -495,10 +495,12 @@ DEVICES = {
     's2.Mrm': (PL, 13.33, 0.35, 1, 'gpt', 'o1m', 'rt'),
     's2.Msp': (PF, 20, 0.5, 9, 'o2p', 'gpm', 'vdd'),
     's2.Msm': (PF, 20, 0.5, 9, 'o2m', 'gpm', 'vdd'),
-    's2.Mfp': (PF, 20, 0.5, 2, 'o2p', 'gptg', 'vdd'),
-    's2.Mfm': (PF, 20, 0.5, 2, 'o2m', 'gptg', 'vdd'),
-    's2.Mgp': (PF, 20, 0.5, 2, 'o2p', 'gpm', 'vdd'),
-    's2.Mgm': (PF, 20, 0.5, 2, 'o2m', 'gpm', 'vdd'),
+    's2.Mfp': (PF, 10, 0.5, 3, 'o2p', 'gptg', 'vdd'),
+    's2.Mfm': (PF, 10, 0.5, 3, 'o2m', 'gptg', 'vdd'),
+    's2.Mft': (PF, 10, 0.5, 2, 'tail2', 'gptg', 'vdd'),
+    's2.Mgp': (PF, 10, 0.5, 3, 'o2p', 'gpm', 'vdd'),
+    's2.Mgm': (PF, 10, 0.5, 3, 'o2m', 'gpm', 'vdd'),
+    's2.Mgt': (PF, 10, 0.5, 2, 'tail2', 'gpm', 'vdd'),
     's2.Mdp': (NL, 5, 0.3, 2, 'o2p', 'o2p', 'ls2'),
     's2.Mdm': (NL, 5, 0.3, 2, 'o2m', 'o2m', 'ls2'),
     's2.Mcp': (NF, 4, 0.5, 9, 'o2p', 'gns', 'ls2'),
@@ -528,7 +530,7 @@ DEVICES = {
 # res_high_po, one piece each as the schematics write them:
 # name: (w, l, net a, net b); the row decides which end is up
 RESISTORS = {
-    's1.Rls': (5.73, 12.6, 'vdd', 'ls1'),
+    's1.Rls': (5.73, 11.3, 'vdd', 'ls1'),
     's1.Rd': (5.73, 1.6, 'ls1', 'lsd1'),
     's1.Rps': (0.69, 2.0, 'gpsd', 'gps'),
     's1.Rfc': (0.69, 4.2, 'gps', 'gpsf'),
@@ -683,7 +685,7 @@ def core(out):
     y = row(y, seg(dict(A='s1.M1', B='s1.M2'), '. AABB'),
             seg(n, '. PMMP .', half=1), seg(n, '. MPPM .', half=1))
     # PMOS lvt on ls1: S1's diodes ABBA, its steering sources around their master
-    # (12 + 12 copies and 4 master fingers of 20/0.5: P and M in pairs with a
+    # (12 + 12 copies and 4 master fingers of 24/0.6: P and M in pairs with a
     # master finger between every four, the right half the left mirrored)
     y = row(y, seg(dict(A='s1.Mdp', B='s1.Mdm'), '. AABBBBAA'),
             seg(dict(P='s1.Mcp', M='s1.Mcm', S='s1.Mps'), '. PP MM S PP MM S PP MM'))
@@ -699,12 +701,16 @@ def core(out):
     y = row(y, seg(dict(P='s2.Mcp', M='s2.Mcm', S='s2.Mns'), '. PP MM S PP MM', 'PSM'),
             seg(n, '. PM .', half=1), seg(n, '. MP .', half=1))
     y += 1.0
-    # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M and their
-    # floors F/f (gptg) and G/g (gpm), the steering master's feed K, CTL's
-    # master B (gpm); S1's level-shift feed I (gpm) at the ends and centre
-    n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', F='s2.Mfp', f='s2.Mfm', G='s2.Mgp',
-             g='s2.Mgm', K='s2.Mpf', B='c.Mpm', I='s1.Mfi')
-    y = row(y, seg(n, '. III TT PP TT MM F f TT PP G g TT MM T A K B III', 'PAKIBM'))
+    # PMOS 20/0.5 on vdd: S2's tail T and its master A, sources P/M, the
+    # steering master's feed K, CTL's master B (gpm); S1's level-shift feed I
+    # (gpm) at the ends and centre. Beside them, 10/0.5 (half units): S2's
+    # floors F/f (gptg) and G/g (gpm) on its outputs, p and m mirror images,
+    # the odd fingers at the centre, and the floor's share in its tail, X
+    # (gptg) and Y (gpm)
+    n = dict(T='s2.Mt', A='s2.Mpt', P='s2.Msp', M='s2.Msm', K='s2.Mpf', B='c.Mpm', I='s1.Mfi')
+    h = dict(F='s2.Mfp', f='s2.Mfm', G='s2.Mgp', g='s2.Mgm', X='s2.Mft', Y='s2.Mgt')
+    y = row(y, seg(n, '. III TT PP TT MM TT PP TT MM T A K B II', 'PAKIBM'),
+            seg(h, '. X F f G g Y', 'GFfg'))
     # PMOS 4/1 on gpf: CTL's diode R, Ib sources U/V (dp, dm); S2's
     # level-shift floor H
     n = dict(R='c.Mpr', U='c.Mbp', V='c.Mbm', H='s2.Mph')

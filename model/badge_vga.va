@@ -42,10 +42,10 @@
 // OUT's input together).
 //
 // Each group of parameters names the block deck of benches/model.py that sets it; the
-// defaults are the typical corner's card (tt, extracted core), copied from
-// the model bench's runs (signoff sim ... model --corner tt): S1's group and
-// idd from the tree of failure note 116, the rest from the run made while the
-// model was built, so that the logic bench, which has no corner, runs the
+// defaults are the typical corner's card (tt, extracted core), copied whole
+// from the model bench's run of the tree that this file is in (signoff sim
+// ... model --corner tt, the card that the sign-off run prints), so that the
+// logic bench, which has no corner, runs the
 // typical part; the datasheet prints each corner's card from the sign-off run.
 
 `include "disciplines.vams"
@@ -65,26 +65,26 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     // S1: benches/model/core.sp, o1 over gp at 1 MHz against x, fitted; its
     // pair carries I0(1 + x + f) (the floor in its tail), which the fit folds
     // into f1 and the exponents
-    parameter real k1 = 1.759 from (0:inf);       // V/V
-    parameter real np1 = 0.5314 from (0:3);       // 1, pair's exponent
-    parameter real nd1 = 0.983 from (-2:3);       // 1, diode's exponent
-    parameter real f1 = 0.575 from [0:inf);       // 1, floor current over I0
-    parameter real p1c = 4.082e+08 from (0:inf);  // Hz, S1's pole at x = +0.7
+    parameter real k1 = 1.573 from (0:inf);       // V/V
+    parameter real np1 = 0.5347 from (0:3);       // 1, pair's exponent
+    parameter real nd1 = 0.9104 from (-2:3);      // 1, diode's exponent
+    parameter real f1 = 0.45 from [0:inf);        // 1, floor current over I0
+    parameter real p1c = 3.81e+08 from (0:inf);   // Hz, S1's pole at x = +0.7
     // S2: benches/model/core.sp, o2 over o1, fitted
-    parameter real k2 = 0.7765 from (0:inf);      // V/V
-    parameter real np2 = 0.8175 from (0:3);       // 1
-    parameter real nd2 = 0.1598 from (-2:3);      // 1
-    parameter real f2 = 0 from [0:inf);           // 1
-    parameter real p2c = 5.418e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
+    parameter real k2 = 1.014 from (0:inf);       // V/V
+    parameter real np2 = 0.586 from (0:3);        // 1
+    parameter real nd2 = 0.4646 from (-2:3);      // 1
+    parameter real f2 = 0.5325 from [0:inf);      // 1
+    parameter real p2c = 5.505e+08 from (0:inf);  // Hz, S2's pole at x = +0.7
     // TRIM: benches/model/core.sp, o2's step a code, code 0 to 63
     parameter real cmid = 31.5;                   // code of zero trim current (the DAC's half-LSB centring)
-    parameter real lsbc = 0.001103 from (0:inf);  // V, o2 step a code at x = +0.7
-    parameter real ntr = 0.2294 from [0:2);       // 1, its exponent, from the step at x = -0.7
+    parameter real lsbc = 0.001157 from (0:inf);  // V, o2 step a code at x = +0.7
+    parameter real ntr = 0.4036 from [0:2);       // 1, its exponent, from the step at x = -0.7
     // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
-    parameter real aout = 9.761 from (0:inf);     // V/V
-    parameter real pout = 3.608e+08 from (0:inf); // Hz
-    parameter real vsat = 1.91 from (0:inf);      // V, OUT's tanh compression, fitted to +-0.5 V out
-    parameter real vcmo = -0.001441;              // V, output CM less vocm
+    parameter real aout = 10.12 from (0:inf);     // V/V
+    parameter real pout = 3.611e+08 from (0:inf); // Hz
+    parameter real vsat = 1.89 from (0:inf);      // V, OUT's tanh compression, fitted to +-0.5 V out
+    parameter real vcmo = -0.001213;              // V, output CM less vocm
     parameter real rout = 100.0 from (0:inf);     // ohm a side
     // COMP: benches/model/out.sp (prefilter); the comp bench's samples (offset)
     parameter real pcmp = 2.2e+07 from (0:inf);   // Hz, prefilter pole
@@ -94,7 +94,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
     parameter real vos1 = 0.0;                    // V, offset referred to S1's output (a sample's)
     parameter real voso = 0.0;                    // V, offset at the output, independent of x (a sample's)
-    parameter real idd = 0.004281 from [0:inf);   // A, supply current (core and OUT blocks)
+    parameter real idd = 0.004288 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;

@@ -90,8 +90,8 @@ XMfp vdd dpg gnm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28
 XMfm vdd dmg gnp vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=9.28 pd=72 ps=72
 * Follower bias 40 uA (16 units) on gnm, 60 uA (24 units) on gnp: its 1/gm
 * against every copy's gate on the node is the loop's second pole. gnp
-* carries 74 units (S1's tail and steering feed, XMfd, XMfa, M2m) against
-* gnm's 32.
+* carries 36 units (S1's tail and its steering master's feed, XMfa, M2m)
+* against gnm's 32.
 XMfbp gnm ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 XMfbm gnp ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24 mult=24
 * M2: 4 units of 4/0.5, the masters gnm (p side, Ib(1-x)) and gnp (m side).
@@ -109,10 +109,11 @@ XRdeg2 sd sm vss sky130_fd_pr__res_high_po w=1.41 l=19.12 mult=1
 * below the follower's pole on gnm (gnp): MIM 28.5 x 17 um, about 0.98 pF
 * (17 x 17 gave 40.7 deg at ff_cold). Loop gain by double injection between
 * dp and dpg (dm and dmg), stab bench (`signoff sim signoff/badge.toml stab
-* --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core): least 48.9
-* deg at ff_cold, m side at x = +0.7 (crossover 121 MHz), 51.9-54.8 deg at
-* the other corners; the p side at x = -0.7 55.0-60.2 deg; crossed-poly
-* cases 52.2-56.8 deg (crossings configuration).
+* --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, extracted core, the tree of
+* failure note 117): least 57.2 deg at ff_cold, p side at x = -0.7, and
+* 59.4-61.7 deg there at the other corners; the m side at x = +0.7
+* 62.0-66.9 deg. 17 x 17 um had been judged with gnp carrying 74 units,
+* before failure note 115 took XMfd off it.
 XCcp dp vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=17 mult=1
 XCcm dm vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=17 mult=1
 * ---- S2's tail master (1+x) and its sources' master (1-x), on vdd

@@ -11,7 +11,7 @@
 * KCL at each output: diode + steer I0(1+x) = pair I0(1+x+f) + sink
 * I0(1-x), so diode = I0(1-x+f): the floor f*I0 that keeps each diode on
 * flows through the pair, from the tail (XMff). LS1 gives out (4+2f)*I0 plus
-* Ib(1+x) and 7.5 uA, and R_LS carries that less XMfi's 13/3*Ib(1-x), so
+* Ib(1+x) and 7.5 uA, and R_LS carries that less XMfi's 11/3*Ib(1-x), so
 * Voff1 = vdd - LS1 rises with x.
 * The diodes stand on lsd, Rd below LS1, where the steering sources and
 * their master stand.
@@ -23,24 +23,26 @@
 .subckt badge_gcn vdd vss inp inm outp outm gnp gnm gnf gpm
 * Level shift: ls gives out the diodes' and steering sources' 2*(2+f)*I0,
 * the steering master's Ib(1+x) and XMfe's 7.5 uA, 652.5 uA + Ib(1+x) (tt).
-* XMfi (13 units of gpm) sources 13/3*Ib(1-x) of that into ls from vdd and
-* R_LS (res_high_po 5.73 x 12.6 um, 786 ohm at tt) the rest, 0.35 mA at
-* x = -0.7 and 0.69 mA at +0.7, so Voff1 = vdd - ls tracks x (the
-* architecture's provision) while vdd's current into ls stays 652.5 uA +
-* Ib(1+x): Voff1 = 0.27 V at x = -0.7, 0.40 V at 0 and 0.54 V at +0.7 (tt;
-* 0.25-0.51 V at ss_cold, 0.28-0.54 V at ff_hot; XMfi's Vsd, op bench on
-* the extracted core). CM1 = vdd - Voff1 - Rd*I(diodes) - Vsg(diode) then
-* rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair, and
-* falls at +0.7, where S2's tail needs its Vsd (review R5). Voff1 follows
-* iref * R of the same poly, so it holds over the corners. XMfi's Vsd is
-* Voff1: at x = -0.7, where it carries most (0.32-0.45 mA over the
-* corners), it keeps 100 mV over Vdsat at ff_hot and 130 mV at ss_cold (op
-* bench). Its master (CTL's XMpm) runs at a larger Vsd, so the copies give
-* less than 13/3*Ib(1-x) at x = -0.7; 13 units and 12.6 um were chosen
-* from sweeps of both at tt (schematic) for Voff1 at or under its former
-* 0.28 V at -0.7 and at or over 0.54 V at +0.7. Fed so, the tracking adds
-* nothing to vdd's current: the whole IP takes 7.58-7.59 mW at x = -0.7, 0
-* and +0.7 (power bench, tt; failure note 115).
+* XMfi (11 units of gpm) sources 11/3*Ib(1-x) of that into ls from vdd and
+* R_LS (res_high_po 5.73 x 11.3 um, about 705 ohm at tt) the rest, so
+* Voff1 = vdd - ls tracks x (the architecture's provision) while vdd's
+* current into ls stays 652.5 uA + Ib(1+x): Voff1 = 0.29 V at x = -0.7,
+* 0.39 V at 0 and 0.50 V at +0.7 (tt; 0.27-0.48 V at ss_cold, 0.29-0.51 V
+* at ff_hot; schematic op). CM1 = vdd - Voff1 - Rd*I(diodes) - Vsg(diode)
+* then rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair,
+* and falls at +0.7, where S2's tail needs its Vsd (review R5). It falls by
+* no more than that needs: S2's tail keeps over 200 mV over Vdsat at
+* x = +0.7 at every corner, while S1's pair, whose Vds is CM1 less its
+* tail, ran 60 mV over Vdsat there (slow, cold, input CM 1.05 V) with the
+* 13 units and 12.6 um of failure note 115, and its output conductance
+* flattened the law's top (1.55 dB at ss, 1.7 V, -40 C, low poly). With 11
+* units and 11.3 um CM1 stands 48 mV higher at +0.7 and 17 mV lower at
+* -0.7 (tt), S1's pair keeps 100 mV more there, and the law is 1.38 dB in
+* that case (failure note 117). Voff1 follows iref * R of the same poly, so
+* it holds over the corners. XMfi's Vsd is Voff1: at x = -0.7, where it
+* carries most, it keeps 115 mV over Vdsat at ff_hot and 145 mV at ss_cold
+* (schematic op). Fed so, the tracking adds nothing to vdd's current
+* (failure note 115).
 * Rd (res_high_po 5.73 x 1.6 um, about 160 ohm) carries the diodes' current
 * 2*I0(1-x+f): the steering sources' Vsd is the diode's Vsg plus that drop,
 * 20-22 mV at x = +0.7, where fast devices at 125 C leave the diode's Vsg
@@ -48,7 +50,7 @@
 * at ff_hot goes from 32 to 54 mV (op bench) without more width, which
 * costs S1's pole (failure notes 85, 100). It carries no differential
 * current, so the gain is unchanged.
-XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=12.6 mult=1
+XRls vdd ls vss sky130_fd_pr__res_high_po w=5.73 l=11.3 mult=1
 XRd ls lsd vss sky130_fd_pr__res_high_po w=5.73 l=1.6 mult=1
 * Input pair: lvt so the tail keeps >= 0.2 V at 0.95 V input CM, ss_cold;
 * W*L = 20 um2 a device for sigma(Vos) about 1 mV; gm/ID 12..19 over x.
@@ -87,15 +89,16 @@ XMdm outm outm lsd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=8 ad=13.9 as=1
 * on ls itself, so master and copy see the same source potential (review R1;
 * a separate replica node missed by 20 mV moved the copies 20%). Their Vsd is
 * only the diode's Vsg, 0.24 V at ff, 1.7 V, 125 C and x = +0.7, where 9 x
-* 10/0.5 had a Vdsat of 0.315 V and left saturation (review H5: the law
-* 1.82 dB there). 12 x 20/0.5 a side, 2.67 times the width at the same
-* current: Vdsat 0.21 V there, 32 mV under their Vsd (op bench, extracted
-* core), and the law 1.37 dB. Four times the width (18 x 20/0.5) kept 62 mV
-* but its drains took the bandwidth to 147 MHz at ss_hot on the extracted
-* core; these take it to 153 MHz (failure notes 85, 86).
-XMcp outp gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
-XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
-* Master: 4 units of 20/0.5 fed Ib(1+x) by 4 units of gnp (XMfc). Its drain
+* 10/0.5 had a Vdsat of 0.315 V and left saturation (review H5). 12 x 20/0.5
+* a side (failure notes 85, 86) kept them in saturation, but near its edge
+* at x >= +0.45 with fast devices at heat, where their output conductance,
+* which grows with I0(1+x), loaded S1 most at the law's top. 12 x 24/0.6, at
+* the same W/L and Vdsat, have a fifth less of it there (the law at ff_hot
+* 1.41 against 1.46 dB, failure note 117); 18 x 20/0.5 had taken the
+* bandwidth to 147 MHz at ss_hot through their drains (note 86).
+XMcp outp gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
+XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=12 mult=12
+* Master: 4 units of 24/0.6 fed Ib(1+x) by 4 units of gnp (XMfc). Its drain
 * sits Ib(1+x)*Rps above its gate, so its Vsd is its Vsg less that drop, near
 * the copies' Vsd (the diode's Vsg, ls - CM1) at x = +0.7. The wider master's
 * Vsg is lower, so the drop is less than the 2.85 k of the 3 x 10/0.5 master:
@@ -105,7 +108,7 @@ XMcm outm gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 p
 * ss_cold (negative) and ff_hot (positive), where the copies' Vsd is least.
 * XMfe (3 units of gnf, 7.5 uA) also hangs on ls, and XMfi feeds it (see
 * R_LS above).
-XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
+XMps gpsd gps ls vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
 * XMfc's drain sits Ib(1+x)*Rfc under gps, so at x = +0.7 it runs nearer the
 * tail's Vds (0.22 V): the tail and its opposing steering current then err
@@ -114,8 +117,8 @@ XRps gpsd gps vss sky130_fd_pr__res_high_po w=0.69 l=2.0 mult=1
 * 115 mV over Vdsat at ss_cold, x = +0.7).
 XRfc gps gpsf vss sky130_fd_pr__res_high_po w=0.69 l=4.2 mult=1
 XMfc gpsf gnp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-* XMfi: the level shift's feed from vdd, 13 units of gpm (see R_LS above).
-XMfi ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=13 mult=13
+* XMfi: the level shift's feed from vdd, 11 units of gpm (see R_LS above).
+XMfi ls gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=11 mult=11
 XMfe ls gnf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 * No estimated wire loads: the cell is drawn (layout/badge_core.py), and its
 * extracted netlist carries the real wiring wherever the core is simulated.

@@ -1,7 +1,8 @@
 * badge_gcp: S2, the second gain cell of BADGE, the flipped mirror of S1
 * (lvt PMOS pair, NMOS diode loads standing on LS2 = vss + Voff2).
 *
-* Gain A = gm(pair at I0(1+x)) / gm(diode at I0(1-x+f2)); I0 = 150 uA, f2 = 4/9.
+* Gain A = gm(pair at I0(1+x+g)) / gm(diode at I0(1-x+f2)); I0 = 150 uA,
+* f2 = 4/9, g = 1/9 (the share of the floor in the tail).
 * Currents come from CTL's masters (badge_ctl):
 *   gpt  the tail-replica loop's drain side: the replica pair's drains, which
 *        CTL sinks by Ib(1+x) (badge_ctl's XMfa)
@@ -13,9 +14,9 @@
 *   gpm  PMOS gate on vdd, Ib(1-x) per 3 units of 20/0.5
 *   gpf  PMOS gate on vdd, 2.5 uA per 4/1 unit (fixed, from iref)
 *   (the steering sinks' master stands on LS2 itself, in this cell)
-* KCL at each output: diode = pair I0(1+x) + source I0(1-x) + floor f2*I0
-* - steering sink I0(1+x) = I0(1-x+f2); LS2 carries (4+2*f2)*I0 plus the
-* master's Ib(1+x) + 7.5 uA, so Voff2 rises a little with x.
+* KCL at each output: diode = pair I0(1+x+g) + source I0(1-x) + floor
+* (f2-g)*I0 - steering sink I0(1+x) = I0(1-x+f2); LS2 carries (4+2*f2)*I0
+* plus the master's Ib(1+x) + 7.5 uA, so Voff2 rises a little with x.
 * Polarity: the device gated by inp drains into outm, so
 * outp - outm = +A (inp - inm).
 *
@@ -43,7 +44,8 @@ XRls4 ls vss vss sky130_fd_pr__res_high_po w=5.73 l=10.82 mult=1
 * 0.35-0.55 V over x; its Cgg is half of S1's output node.
 XM1 outm inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
 XM2 outp inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=92 ps=92
-* Tail 2*I0(1+x) = 6 * Ib(1+x): 18 units of the gptg master XMpt (3 units).
+* Tail 2*I0(1+x) = 6 * Ib(1+x): 18 units of the gptg master XMpt (3 units),
+* and the floor's share 2*g*I0 beside it (XMft, XMgt, see the floors).
 * Its Vsd is only 0.28-0.47 V (the tail node is CM1 + Vsg of the pair), so the
 * master stands on a replica of the tail node (rt): its drain feeds a replica
 * pair, a sixth of a pair device each (80/6 um) at the pair's current density,
@@ -56,7 +58,7 @@ XM2 outp inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=11
 * joined drains; it adds a sixth of the pair's gate capacitance at S1's
 * outputs. The loop (gptg, about 2 pF of gates, against rt at 1/gm) is a
 * diode with a fast cascode: its second pole is near 2 GHz. Its gate side
-* (gptg: the 28 gate fingers of XMt, XMpt, XMfp, XMfm, XMpf) and its drain
+* (gptg: the 32 gate fingers of XMt, XMpt, XMfp, XMfm, XMft, XMpf) and its drain
 * side (gpt: XMrp, XMrm and CTL's sink) are separate ports, joined in badge,
 * so that the stab bench probes the loop between them.
 XMt tail gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18 mult=18
@@ -66,17 +68,29 @@ XMrm gpt inm rt vdd sky130_fd_pr__pfet_01v8_lvt w=13.33 l=0.35 nf=1 ad=3.87 as=3
 * Sources I0(1-x) into each output: 9 units of gpm; one instance a side.
 XMsp outp gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
 XMsm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=9 mult=9
-* Floor f2*I0 into each output, f2 = 4/9 (66.7 uA at tt): 2 units of gptg and
-* 2 of gpm, 2/3*(Ib(1+x) + Ib(1-x)) = 4/3*Ib whatever x is. S2's floor is
-* three times S1's, so that its diode carries 0.74*I0 at x = +0.7 and sits in
-* strong inversion (THD, review F1), and so that full-scale trim (+-30 uA)
-* leaves it at least 0.2*I0 at x = +0.8 (review F3). Four 20 um units put
-* less drain on the node than 27 units of gpf would. The gptg units stand at
-* 0.7 V against their master's 0.3 V, about 5 % over: 2.5 uA of the floor.
-XMfp outp gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-XMfm outm gptg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-XMgp outp gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
-XMgm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2
+* Floor f2*I0 under each diode, f2 = 4/9 (66.7 uA at tt), 4/3*Ib whatever x
+* is, from units of gptg and gpm in equal numbers (Ib(1+x) + Ib(1-x)).
+* S2's floor is three times S1's, so that its diode carries 0.74*I0 at
+* x = +0.7 and sits in strong inversion (THD, review F1), and so that
+* full-scale trim (+-30 uA) leaves it at least 0.2*I0 at x = +0.8 (review
+* F3). A quarter of it, g = 1/9 of I0 a side, flows in the tail (XMft,
+* XMgt) and so through the pair, as S1's whole floor does (failure note
+* 116): the diode still carries I0(1-x+f2) (KCL above), while the pair
+* carries I0(1+x+g), 0.41*I0 and not 0.3*I0 at x = -0.7, so moderate
+* inversion bends the law's low end less (failure note 117: 1.41 dB at
+* most over the five corners and four crossings at 0.95-1.05 V input CM,
+* schematic, against 1.65). It costs range at that end (25.4 dB at ff_hot
+* against 26.6). Half units (10/0.5) carry the split: three a kind at each
+* output, two a kind in the tail, the same width in all as the four 20 um
+* units a side before. The gptg units at the outputs stand at 0.7 V
+* against their master's 0.3 V, about 5 % over: 2.5 uA of the floor; those
+* in the tail stand at the tail's Vsd, as the tail does.
+XMfp outp gptg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XMfm outm gptg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XMgp outp gpm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XMgm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XMft tail gptg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+XMgt tail gpm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 * Diode loads: lvt NMOS on ls, W = 10, L = 0.3, in strong inversion where
 * THD is made. The swing here at 0.8 Vppd out is about +-23 mV a side, and
 * the diode carries least at x = +0.7 (119 uA at tt), where m = gm/ID * swing

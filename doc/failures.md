@@ -1394,3 +1394,87 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     Costs: 2.5 dB of range (26.63 dB at ff_hot, 25.92 dB at ff_hot_highv,
     limit 24). Decision: kept; the law holds 1.5 dB at the five corners and
     the four crossings, so gain_law leaves signoff/pending.
+
+117. **The law over the whole central 20 dB, attempt 2: the top's output
+    conductance, the low end's floor and S1's level shift (drawn; kept).**
+    Cause: with the line fitted uniformly in x over the whole window (issue
+    28; benches/law.py) the law read 1.608 dB at ff_hot and 1.609 dB at
+    ss_cold_polylow, 1.646 at ff_hot with the input CM at 1.05 V (the
+    issue's run). Analysis (scratch decks on the schematic: stage gains at
+    1 MHz and each gain device's gm and gds at 0.05 steps of x, then the
+    stage gains recomputed with one group's gds set to zero): the devices
+    whose current grows as I0(1+x) (S1's steering sources, S1's and S2's
+    pairs) load each cell's output more as x rises, while the diode's gm
+    falls, so the top flattens. Zeroing all gds took the law at ff_hot from
+    1.61 to 1.04 dB; S1's steering sources alone to 1.25 (they run 66 mV
+    over Vdsat at x = +0.7 with fast devices at heat), S2's pair to 1.47;
+    at ss_cold_polylow with a 1.05 V input CM, S1's pair (59 mV over Vdsat
+    at x = +0.7: its Vds is CM1 less its tail, and CM1 is lowest there) and
+    S2's pair lead. At the low end S2's pair runs down to 0.3 I0 in
+    moderate inversion. A lower gds raises the top's gain and lowers S1's
+    pole with it (steering sources at 1.0 um: pole_s1 382 to 288 MHz at
+    ss_hot, schematic, dropped), so each change was weighed against the
+    bandwidth at ss_hot, the range at ff_hot_highv and the sat margins.
+    Changes (schematic figures are the whole-window law at 0.95 / 1.00 /
+    1.05 V input CM):
+    - S2's floor, a quarter of it (g = 1/9 of I0 a side) in its tail
+      (XMft, XMgt, half units 10/0.5; the output floors three half units a
+      kind): the pair spans 0.41-1.81 I0, the diode still I0(1-x+f2). Alone:
+      ff_hot 1.43 / 1.47 / 1.50 dB, ss_cold_polylow 1.25 / 1.39 / 1.55;
+      range at ff_hot 24.99 dB against 26.65 (ac bench, schematic); g = 2/9
+      gave 1.35 dB at ff_hot but a range of 23.5 dB at ff_hot_highv, and
+      was dropped.
+    - S1's level shift: XMfi 13 to 11 units, R_LS 12.6 to 11.3 um. Voff1
+      0.29 / 0.39 / 0.50 V at x = -0.7 / 0 / +0.7 (tt; 0.275 / 0.40 / 0.546
+      before), so CM1 stands 48 mV higher at +0.7, where S2's tail keeps
+      over 200 mV, and 17 mV lower at -0.7, where S2's pair keeps its
+      margin (op bench). 9 units and 10.5 um gave the most at
+      ss_cold_polylow (1.24 dB at 1.05 V) but left S2's pair 38 mV over
+      Vdsat at x = -0.7 at ff_hot, code 0; 9 units and 9.55 um cost 4 MHz
+      of bandwidth at ss_hot (schematic 171.6 MHz).
+    - S1's steering sources and their master 20/0.5 to 24/0.6 (same W/L
+      and Vdsat, a fifth less gds at the top): ff_hot 1.46 to 1.41 dB at
+      1.05 V; 18 x 20/0.5 had cost 147 MHz at ss_hot (note 86).
+    Together (schematic): the law at most 1.41 dB over the five corners and
+    the four crossings of issue 22 at 0.95, 1.00 and 1.05 V input CM (ff_hot
+    1.349 / 1.382 / 1.412, ss_cold_polylow 1.155 / 1.265 / 1.375,
+    ff_hot_highv 1.268 / 1.295 / 1.318, ss_cold 1.075 / 1.147 / 1.223, tt
+    0.965 / 1.022 / 1.069). Layout: the steering row at 24/0.6 fingers,
+    S2's floors and the tail's share as a segment of 10/0.5 fingers beside
+    S2's 20/0.5 row (outputs' floors mirrored, odd fingers at the centre),
+    XMfi 11 fingers, R_LS 11.3 um; DRC and LVS clean, area 42337 um2
+    (41651); the planted fault layout_rls_folded rewritten for 11.3 um
+    (twelve pieces) and caught (`signoff run signoff/core.toml`: SIGNOFF
+    PASS). Figures on the extracted core, this change:
+    - ac (`signoff sim signoff/badge.toml ac --corner
+      tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`): law 1.371 dB at ff_hot
+      (1.608), 1.02-1.15 at the other corners; range 25.44 dB at ff_hot
+      (26.63); bandwidth 151.84 MHz at ss_hot (155.15; pole_s1 311 to 290
+      MHz: the top's gain rose with its lower gds); gd_spread 0.408 ns.
+    - crossings (`signoff sim crossings/crossings.toml ac`, the eight
+      crossings): law 1.371 dB at most, range 24.62 dB at ff_hot_highv the
+      least, bandwidth 169.2 MHz at least; and with the input CM at 1.05 V
+      (the scratch deck on the extracted core): ff_hot 1.410, ss_cold_polylow
+      1.367, ff_hot_highv 1.316 dB, range 24.61 dB.
+    - trim, thd, stab, power at the five corners: trim_span 318.0 mV at
+      ff_hot, thd 0.654 %, thd_end 0.881 % at ff_cold, stability 57.2 deg
+      at ff_cold, power 7.601 mW at tt (x = +0.7 the worst); trim_span at
+      ff_hot_polyhigh 303.6 mV (304.1).
+    - op on the schematic (`op --schematic --samples 0`): sat_margin 50.65
+      mV at ff_hot (50.56), diode error 12.78 % (12.96), diode floor 46.78
+      uA (46.27), m_s2 0.2625.
+    - The same draws for both designs (the schematic deals the draws in
+      device order; the tree before this change with XMft and XMgt written
+      in, gates on vdd and so off, gets the same draws: `signoff sim
+      signoff/badge.toml op --schematic -j 2` and `cal --schematic --corner
+      tt,ss_cold -j 2` in a copy of each tree), before / after:
+      sat_margin_mismatch 2.82 / 4.38 mV, diode_error_mismatch 31.65 /
+      29.78 %, mismatch_op_3sigma 31.76 / 31.76 uA, sat_margin_3sigma -8.30
+      / -6.08 mV, trim_span_sigma 135.3 / 141.1 mV (4 % worse, under the
+      tenth that would drop the change), offset_x0 124.1 / 129.0 mV (4 %),
+      offset_xm07 159.6 / 156.2 mV, mismatch_op 39.43 / 39.51 uA, offset
+      12.80 / 12.31 mV. The rows with samples on the extracted core move
+      with the drawing's new draws (mismatch_draws).
+    Costs: 1.2 dB of range at ff_hot (25.44 dB) and 1.3 dB at ff_hot_highv
+    (24.62 dB, limit 24), 3.3 MHz of bandwidth at ss_hot (151.84 MHz, limit
+    150). Decision: kept; gain_law leaves signoff/pending.
