@@ -596,10 +596,39 @@ budget work".
      - `make` on a fresh clone (.ci/run)
      - `make` on a fresh clone printed the gain table (x = +0.7: 31.55 dB,
        194.9 MHz), in .ci/run of the CI run of 14b0bdb: met.
+   * - 22
+     - Law judged at the settings, not the window's ends.
+     - medium
+     - Ends judged; S1's floor in its tail (note 116).
+     - ac bench
+     - Replaced by issue 28.
    * - 23
-     - CTL's m-side follower loop had 40.7 deg at ff_cold.
+     - CTL's m-side follower loop: 40.7 deg at ff_cold.
      - high
-     - Probed by double injection at port pairs dm/dmg, dp/dpg; Ccp, Ccm
-       28.5 x 17 um (failure note 110).
+     - Double injection at dm/dmg, dp/dpg; Ccp, Ccm 28.5 x 17 um (note 110).
      - stab bench
-     - 48.9 deg worst (ff_cold), sim at five corners: met.
+     - 57.2 deg worst, CI run of 841f9cf: met.
+   * - 24
+     - Power judged at x = 0 alone; trim span under 300 mV at ff_hot_polyhigh.
+     - medium
+     - S1's level shift fed from vdd (note 115); trim units 0.90 (note 108).
+     - power, trim
+     - 7.60 mW (CI of 841f9cf); 303.6 mV (crossings): met.
+   * - 25
+     - Datasheet: clock 10-25 MHz, en = 0 as power-down; power-up order and held code unstated.
+     - medium
+     - Pin table and calibration section corrected.
+     - datasheet tests
+     - Regenerated: met.
+   * - 28
+     - Law 1.61 dB at ff_hot: gds growing with x flattened the top.
+     - high
+     - Quarter of S2's floor in its tail; CM1 higher at +0.7; S1's steering 24/0.6 (note 117).
+     - ac, crossings
+     - 1.371 dB (CI run of 841f9cf): met.
+   * - 29
+     - Documents quoted former drawings; model defaults stale; input CM claim too wide.
+     - medium
+     - Regenerated from one CI run; tt card copied; inp/inm row narrowed.
+     - datasheet tests, CI
+     - Met.

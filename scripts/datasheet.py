@@ -83,7 +83,9 @@ SOURCES = {
 # port table; checked against netlist/badge.spice's port list.
 PINS = [
     ("vdd, vss", "supply", "1.7-1.9 V", "one supply"),
-    ("inp, inm", "in", "CM 1.0 V +-50 mV", "signal input, from the anti-alias filter (benches: 100 ohm a side)"),
+    ("inp, inm", "in", "CM 1.0 V +-50 mV; the calibration cancels the offset at a 1.0 V CM, and a CM away "
+     "from it moves the offset with the part's offset before trim (at 1.05 V, slow and cold, a part can exceed 25 mV)",
+     "signal input, from the anti-alias filter (benches: 100 ohm a side)"),
     ("outp, outm", "out", "CM = vocm", "signal output, to the ADC driver; outp - outm = +A(x) (inp - inm); 0.4 pF load each"),
     ("vocm", "in", "0.9 V", "output common-mode reference (benches: through 1 kohm); no DC load"),
     ("ctlp, ctln", "in", "CM 0.9 V, +-0.7 V differential", "gain control, x = (ctlp - ctln) / 1.0 V; x = +0.7 is the highest gain (benches: 1 kohm a pin)"),

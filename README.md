@@ -144,52 +144,52 @@ Still pending (signoff/pending):
 
 A release is not cut: `signoff run --release` was not run, and by its rules it
 cannot pass while signoff/pending holds open items that are neither met nor
-recorded out of reach. In the CI run above signoff/badge.toml ends SIGNOFF
-OPEN and signoff/core.toml SIGNOFF PASS. Every row of the specification is
-met at the five corners of the locked limits (ff_hot, fast devices at 1.7 V
-and 125 C, is the fifth), and so are the project's nominal rows, sat_margin
-(52.39 mV at ff_hot) and diode_current_error (12.85 %) among them; the
-project rows that miss are each on the pending list with their figures:
-- offset_x0 and offset_xm07 (reviews G2, H1): 68.4 and 72.8 mV at ss_cold
+recorded out of reach. In the CI run that the table above names,
+signoff/badge.toml ends SIGNOFF OPEN and signoff/core.toml SIGNOFF PASS.
+Every row of the specification is met at the five corners of the locked
+limits: the law is 1.371 dB at most (ff_hot) against the line fitted over
+the whole central 20 dB (failure note 117), the range 25.44 dB at least
+(ff_hot), the bandwidth 151.84 MHz at least (ss_hot, thin), THD 0.654 %,
+power 7.60 mW at tt (x = +0.7, the worst of three settings; the architecture's
+ceiling of 8 mW is met too), the stability 57.2 deg at least (ff_cold, every
+loop by its loop gain). The project's nominal rows are met, sat_margin
+(50.87 mV at ff_hot, thin) and diode_current_error (12.83 %) among them. At
+the crossings (`make crossings`, doc/crossings.md) the law is 1.371 dB at
+most and the range 24.62 dB at least (ff_hot_highv). The project rows that
+miss are each on the pending list with their figures:
+- offset_x0 and offset_xm07 (reviews G2, H1): 95.7 and 97.9 mV at ss_cold
   after the one calibration at x = +0.7, recorded out of reach with their
   three attempts (failure notes 71-73). In use the offset is held at the gain
   in use by a recalibration (recal, en kept high, 1.53 us): rows
-  offset_recal_x0 and offset_recal_xm07 hold 9.99 and 6.94 mV worst (10
+  offset_recal_x0 and offset_recal_xm07 hold 9.68 and 8.97 mV worst (10
   samples at tt and ss_cold); the datasheet says how to use it, and
   doc/recal_sweep.md how far a code holds as x moves.
-- sat_margin_mismatch (25.85 mV against 50, at ff_hot) and
-  diode_error_mismatch (35.7 % against 15 %), each with three attempts
-  (notes 80-82, 83-86), now judged at all five corners.
-- mismatch_op_3sigma (29.07 uA against 30) and sat_margin_3sigma (11.93 mV
-  against 50), the rows with statistic 3sigma of the fourth review (H3);
-  one attempt on the floor (note 106, dropped).
-- mismatch_draws: a drawn change deals new mismatch draws, so rows with
-  samples pass or miss on one set of draws (failure note 74): trim_span_sigma
-  is met on CI's draws (59.7 mV at ss_cold against 85.7) and missed on seed 2
-  (148.8 mV).
-- The architecture's design ceiling on power, 8 mW, is exceeded: 8.49 mW at
-  tt (row power_ceiling, reported; the specification's limit of 9 mW is
-  met), the cost of failure notes 98-100.
+- The rows with mismatch samples on the drawn core's draws: mismatch_op
+  (25.29 uA against 30, ss_cold sample 2; met on the former drawing's
+  draws), sat_margin_mismatch (-5.69 mV against 50, ff_hot),
+  diode_error_mismatch (42.6 % against 15), mismatch_op_3sigma (16.31 uA
+  against 30), sat_margin_3sigma (-15.27 mV against 50) and trim_span_sigma
+  (148.1 mV against 85.7). A drawn change deals new draws (mismatch_draws):
+  on the same draws the schematic before and after failure note 117 gives
+  39.43 and 39.51 uA, 2.82 and 4.38 mV, 31.7 and 29.8 %, 31.76 and 31.76 uA,
+  -8.30 and -6.08 mV, 135.3 and 141.1 mV.
 
 CI's cost (reviews G6, H4): the summed simulation time of the sign-off and of
-`make`'s ac run is 7798.5 s in the run above (2.17 CPU-hours, over CI's budget
-of 2), and 6753.3 s and 6995.7 s in the clean CI runs of 14b0bdb and 4992234,
-with the same benches and every figure equal: the machine's spread is 15 %,
-and the budget stands at its edge on this machine. Against 7983.6 s in the CI
-run of d1aebdc and 7241 s in the fourth review's clean CI run of f579a9c, the
-fifth corner and the new rows are paid for in two runs of three. It is 39-46 %
-of the 17101.2 s of the sign-off run of 2c0448b, against the 18 % asked
-(pending ci_time). The cal bench's 110 whole-IP transients are 2215 s of it,
-the op bench's 55 runs 1262 s and recalx's 20 runs 1115 s. On a machine 2.3
-times slower with only 2 cores, CI would need about 2.5 hours, over its 120
-minutes.
+`make`'s ac run is 7561.8 s in the CI run of 841f9cf (2.10 CPU-hours, over
+CI's budget of 2; 1215 s of wall time on 8 cores); 6753.3-7798.5 s in three
+clean runs of earlier commits with equal figures, so the machine's spread is
+about 15 % and the budget stands at its edge. The cal bench's 110 whole-IP
+transients are 2298.5 s of it, the op bench's 55 runs 1143.0 s and recalx's
+20 runs 879.7 s. On a machine 2.3 times slower with only 2 cores, CI would
+need about 2.4 hours, over its 120 minutes (pending ci_time).
 
 The planted faults (tests/faults/, signoff's faults check) are a mirror
 ratio off in the bias block (caught by the model's range), OUT's common-mode
 loop capacitor drawn a sixteenth of its area (caught by stability), S1's
-level-shift resistor folded in four pieces in the layout, which LVS passes
+level-shift resistor folded in twelve pieces in the layout, which LVS passes
 (caught by core_gain_range on the extracted core), and the SAR's decision
-inverted (caught by logic_bench); all four were caught in the CI run above.
+inverted (caught by logic_bench); all four were caught in the CI run that
+the table names.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), and the records too long
 for CI, [doc/records.md](doc/records.md), are generated from that CI run

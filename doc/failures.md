@@ -1473,8 +1473,23 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
       / -6.08 mV, trim_span_sigma 135.3 / 141.1 mV (4 % worse, under the
       tenth that would drop the change), offset_x0 124.1 / 129.0 mV (4 %),
       offset_xm07 159.6 / 156.2 mV, mismatch_op 39.43 / 39.51 uA, offset
-      12.80 / 12.31 mV. The rows with samples on the extracted core move
-      with the drawing's new draws (mismatch_draws).
+      12.80 / 12.31 mV. On seed 2 (`op --schematic --corner ss_cold,ff_hot
+      --seed 2`): mismatch_op 37.88 / 37.91 uA, mismatch_op_3sigma 26.48 /
+      25.80 uA, diode_error_mismatch 33.09 / 32.45 %, sat_margin_mismatch
+      14.26 / 14.31 mV, sat_margin_3sigma -4.89 / -4.68 mV.
+    - The rows with samples on the extracted core, new draws (the CI run of
+      841f9cf, and `op --seed 2`, `cal --seed 2 --corner tt,ss_cold` on it),
+      seed 1 / seed 2: mismatch_op 25.29 / 28.13 uA (missed; 35.04 / 34.87
+      at ss_cold on the landed drawing b79e2f3), mismatch_op_3sigma 16.31 /
+      15.38 uA (24.17 / 25.33 there), diode_error_mismatch 42.60 / 37.82 %,
+      sat_margin_mismatch -5.69 / -1.57 mV, sat_margin_3sigma -15.27 /
+      -19.38 mV, trim_span_sigma 148.1 / 143.6 mV, offset 14.53 / 9.92 mV.
+      Both seeds read lower there, while the same draws on the schematic,
+      where the operating point is the extracted core's (capacitance only is
+      extracted), move by at most 4 % on both seeds; the nominal S1 floor at
+      ss_cold fell 2.7 uA (54.2 to 51.5 uA, schematic). So the misses are
+      put to the new draws (mismatch_draws), and mismatch_op joins
+      signoff/pending with its figures.
     Costs: 1.2 dB of range at ff_hot (25.44 dB) and 1.3 dB at ff_hot_highv
     (24.62 dB, limit 24), 3.3 MHz of bandwidth at ss_hot (151.84 MHz, limit
     150). Decision: kept; gain_law leaves signoff/pending.

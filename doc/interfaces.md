@@ -10,7 +10,7 @@ corner is named; corners are tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ss_hot 1.7 V
 
 | net | from | to | level |
 |---|---|---|---|
-| inp, inm | bench, 100 ohm a side | badge_insw | CM 1.0 V +-50 mV |
+| inp, inm | bench, 100 ohm a side | badge_insw | CM 1.0 V +-50 mV; the calibration cancels the offset at a 1.0 V CM, and a CM away from it moves the offset with the part's offset before trim (at 1.05 V, slow and cold, a part can exceed 25 mV) |
 | gp, gm | badge_insw | badge_core (S1 gates) | = inp/inm in signal mode; tied to v10 during cal |
 | o2p, o2m | badge_core (S2 outputs) | badge_out inputs, badge_trim outputs | CM about 0.75-0.95 V (S2's NMOS diode loads on LS2 = vss + ~0.35 V); small-signal impedance about 1 kohm at x = +0.7 |
 | outp, outm | badge_out | pins (0.4 pF each), badge_comp | CM = vocm = 0.9 V, 0.8 Vppd differential at most |
