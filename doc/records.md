@@ -10,42 +10,42 @@ recorded as they came.
 ## Gain against x in 0.01 steps (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 6069360, 2026-12-24 09:29 UTC
+- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
 - status: ran, 1.4 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
-| tt | 33.52 | 1.338 | 21.57 | 0.5063 | 1 | 31.54 |
-| ss_cold | 37.25 | 1.42 | 25.29 | 0.6093 | 1 | 32.49 |
-| ss_hot | 32.73 | 1.36 | 21.29 | 0.4906 | 1 | 29.85 |
-| ff_cold | 33.2 | 1.405 | 21.3 | 0.5007 | 1 | 31.9 |
-| ff_hot | 29.16 | 1.724 | 19.52 | 0.4643 | 1 | 26.15 |
+| tt | 29.19 | 0.985 | 18.9 | 0.3742 | 1 | 32.34 |
+| ss_cold | 32.29 | 1.111 | 21.13 | 0.4428 | 1 | 33.68 |
+| ss_hot | 28.58 | 0.9932 | 18.72 | 0.3635 | 1 | 30.69 |
+| ff_cold | 28.95 | 0.9898 | 18.58 | 0.3711 | 1 | 32.75 |
+| ff_hot | 25.55 | 1.473 | 16.96 | 0.3529 | 1 | 27.1 |
 
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 6069360, 2026-12-24 09:29 UTC
-- status: ran, 10.3 s
+- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
+- status: ran, 8.3 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
-| tt | 0.3641 | 70.37 | 48.81 | 48.81 | 0.7885 | 0.0106 |
-| ss_cold | 0.3323 | 71.47 | 49.6 | 49.6 | 0.7894 | 0.009498 |
-| ss_hot | 0.4964 | 68.08 | 46.11 | 46.11 | 0.7836 | 0.01288 |
-| ff_cold | 0.3365 | 71.36 | 49.49 | 49.49 | 0.7903 | 0.01016 |
-| ff_hot | 0.8043 | 64.66 | 41.92 | 41.92 | 0.7785 | 0.01971 |
+| tt | 0.368 | 69.93 | 48.72 | 48.72 | 0.7884 | 0.00966 |
+| ss_cold | 0.3323 | 71.06 | 49.6 | 49.6 | 0.7894 | 0.008277 |
+| ss_hot | 0.4966 | 67.63 | 46.11 | 46.11 | 0.7836 | 0.01169 |
+| ff_cold | 0.3365 | 71.05 | 49.49 | 49.49 | 0.7903 | 0.00922 |
+| ff_hot | 0.8044 | 64.24 | 41.92 | 41.92 | 0.7785 | 0.01766 |
 
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 6069360, 2026-12-24 09:29 UTC
-- status: ran, 136.5 s
+- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
+- status: ran, 135.1 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 10.75 | 6.123 | 17 | 45 | 0 | 1.766 |
+| tt | 1000 | 997 | 11.71 | 6.682 | 0 | 63 | 0 | 1.766 |
 
-- offsets drawn from sigma 47.8 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.18 mV a code on the typical card: sigma 4.28 LSB, seed 20261223
+- offsets drawn from sigma 116.3 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.70 mV a code on the typical card: sigma 9.94 LSB, seed 20261223
 - the logic runs around the model's defaults (the typical card); residual_max_mv and residual_rms_mv are over the offsets within the trim span
