@@ -246,4 +246,4 @@ refuses any other with an error that says why.
 | tests/ | tests of every measurement the project writes, the logic's bench and co-simulation test; tests/cases/ holds inputs written here, tests/faults/ the planted faults (patches that signoff applies to a copy) |
 | model/ | the Verilog-A model of the IP (OpenVAF) and its Makefile fragment |
 | scripts/ | the README's results table, the datasheet's generator and the records |
-| doc/ | the datasheet (generated) and its plots, records (generated), interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7, the third step's finds, G1-G8), design failures (doc/failures.md), the records of the attempts on rows recorded out of reach (doc/out_of_reach/), the recalibration sweep (doc/recal_sweep.md) |
+| doc/ | the datasheet (generated) and its plots, records (generated), interfaces, the review table (doc/design_review.rst: R1-R14, the second review, F1-F7, the third step's finds, G1-G8, H1-H6, N1 and the rows of issues 22-25, 28 and 29), design failures (doc/failures.md), the records of the attempts on rows recorded out of reach (doc/out_of_reach/), the recalibration sweep (doc/recal_sweep.md), the run at the crossings (doc/crossings.md) |
