@@ -31,14 +31,12 @@
 * at ff_hot; schematic op). CM1 = vdd - Voff1 - Rd*I(diodes) - Vsg(diode)
 * then rises at x = -0.7, where S2's diode Vgs lifts CM2 under S2's pair,
 * and falls at +0.7, where S2's tail needs its Vsd (review R5). It falls by
-* no more than that needs: S2's tail keeps over 200 mV over Vdsat at
-* x = +0.7 at every corner, while S1's pair, whose Vds is CM1 less its
-* tail, ran 60 mV over Vdsat there (slow, cold, input CM 1.05 V) with the
-* 13 units and 12.6 um of failure note 115, and its output conductance
-* flattened the law's top (1.55 dB at ss, 1.7 V, -40 C, low poly). With 11
-* units and 11.3 um CM1 stands 48 mV higher at +0.7 and 17 mV lower at
-* -0.7 (tt), S1's pair keeps 100 mV more there, and the law is 1.38 dB in
-* that case (failure note 117). Voff1 follows iref * R of the same poly, so
+* no more than that needs: at x = +0.7 S2's tail keeps 208 mV or more over
+* Vdsat at the five corners and four crossings, and S1's pair, whose Vds is
+* CM1 less its tail, 107 mV at ss_cold and ss_cold_polylow with a 1.05 V
+* input CM, its least (schematic op). A lower CM1 there (13 units and 12.6
+* um, 60 mV for the pair) let the pair's output conductance flatten the
+* law's top (failure note 117). Voff1 follows iref * R of the same poly, so
 * it holds over the corners. XMfi's Vsd is Voff1: at x = -0.7, where it
 * carries most, it keeps 115 mV over Vdsat at ff_hot and 145 mV at ss_cold
 * (schematic op). Fed so, the tracking adds nothing to vdd's current

@@ -76,13 +76,11 @@ XMsm outm gpm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=4
 * F3). A quarter of it, g = 1/9 of I0 a side, flows in the tail (XMft,
 * XMgt) and so through the pair, as S1's whole floor does (failure note
 * 116): the diode still carries I0(1-x+f2) (KCL above), while the pair
-* carries I0(1+x+g), 0.41*I0 and not 0.3*I0 at x = -0.7, so moderate
-* inversion bends the law's low end less (failure note 117: 1.41 dB at
-* most over the five corners and four crossings at 0.95-1.05 V input CM,
-* schematic, against 1.65). It costs range at that end (25.4 dB at ff_hot
-* against 26.6). Half units (10/0.5) carry the split: three a kind at each
-* output, two a kind in the tail, the same width in all as the four 20 um
-* units a side before. The gptg units at the outputs stand at 0.7 V
+* carries I0(1+x+g), 0.41*I0 at x = -0.7, so moderate inversion bends
+* the law's low end less (failure note 117). It costs range at that end
+* (25.44 dB at ff_hot, ac bench). Half units (10/0.5) carry the split:
+* three a kind at each output, two a kind in the tail. The gptg units at
+* the outputs stand at 0.7 V
 * against their master's 0.3 V, about 5 % over: 2.5 uA of the floor; those
 * in the tail stand at the tail's Vsd, as the tail does.
 XMfp outp gptg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3

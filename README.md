@@ -166,15 +166,10 @@ miss are each on the pending list with their figures:
   offset_recal_x0 and offset_recal_xm07 hold 9.68 and 8.97 mV worst (10
   samples at tt and ss_cold); the datasheet says how to use it, and
   doc/recal_sweep.md how far a code holds as x moves.
-- The rows with mismatch samples on the drawn core's draws: mismatch_op
-  (25.29 uA against 30, ss_cold sample 2; met on the former drawing's
-  draws), sat_margin_mismatch (-5.69 mV against 50, ff_hot),
-  diode_error_mismatch (42.6 % against 15), mismatch_op_3sigma (16.31 uA
-  against 30), sat_margin_3sigma (-15.27 mV against 50) and trim_span_sigma
-  (148.1 mV against 85.7). A drawn change deals new draws (mismatch_draws):
-  on the same draws the schematic before and after failure note 117 gives
-  39.43 and 39.51 uA, 2.82 and 4.38 mV, 31.7 and 29.8 %, 31.76 and 31.76 uA,
-  -8.30 and -6.08 mV, 135.3 and 141.1 mV.
+- The rows with mismatch samples on the drawn core's draws, mismatch_op
+  among them (met on the former drawing's draws), with their figures in the
+  pending list above; a drawn change deals new draws (mismatch_draws), and
+  failure note 117 gives the same draws before and after its change.
 
 CI's cost (reviews G6, H4): the summed simulation time of the sign-off and of
 `make`'s ac run is 7978.9 s in the CI run that the table names (2.22
