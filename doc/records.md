@@ -10,8 +10,8 @@ recorded as they came.
 ## Gain against x in 0.01 steps (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
-- status: ran, 1.4 s
+- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
+- status: ran, 1.6 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
@@ -25,8 +25,8 @@ recorded as they came.
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
-- status: ran, 8.3 s
+- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
+- status: ran, 9.9 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
@@ -40,8 +40,8 @@ recorded as they came.
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit 5b27ba6, 2026-12-25 04:42 UTC
-- status: ran, 135.1 s
+- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
+- status: ran, 125.1 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
