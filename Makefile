@@ -7,7 +7,8 @@
 #   make model    the Verilog-A model, compiled (build/model/badge_vga.osdi)
 #   make signoff  the whole sign-off, every configuration in signoff/
 #   make layout   badge_core's GDS (build/layout), make layout-png its picture
-#   make crossings  each block's shortest bench at the crossings, outside CI
+#   make crossings  each block's shortest bench at the crossings, and the calibration
+#                   with mismatch at the supply and temperature crossings, outside CI
 #   make datasheet-curves  the datasheet's curve benches at tt
 #   make datasheet RUN=... RUN_NAME="..."  doc/datasheet.md and its plots
 #   make recal-sweep  the recalibration sweep at tt, outside CI (doc/recal_sweep.md)
@@ -51,10 +52,16 @@ include layout/layout.mk
 include datasheet.mk
 include records.mk
 
-# Each block's shortest bench at the specification's crossings (outside CI:
-# crossings/ is not under signoff/); the table goes to doc/crossings.md.
+# Each block's shortest bench at the specification's crossings, and the
+# calibration with mismatch at the crossings of supply and temperature
+# (outside CI: crossings/ is not under signoff/); the tables go to
+# doc/crossings.md.
 .PHONY: crossings
-# The table is kept for a failed run too, and make still fails with it.
+# Both configurations run, each table is kept for a failed run too, and make
+# still fails with either.
 crossings: logic layout
 	@status=0; $(SIGNOFF) run crossings/crossings.toml || status=$$?; \
-	cp build/signoff/crossings/spec/table.md build/crossings-table.md && exit $$status
+	cp build/signoff/crossings/spec/table.md build/crossings-table.md || status=1; \
+	$(SIGNOFF) run crossings/calibration.toml || status=$$?; \
+	cp build/signoff/calibration/spec/table.md build/calibration-table.md || status=1; \
+	exit $$status

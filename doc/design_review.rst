@@ -632,3 +632,9 @@ budget work".
      - Regenerated from one CI run; tt card copied; inp/inm row narrowed.
      - datasheet tests, CI
      - Met.
+   * - 32
+     - Offset 51 mV after calibration at ss, 1.9 V, -40 C: tail part beyond the trim's reach.
+     - high
+     - crossings/calibration.toml, 50 samples at eight crossings; wider trim breaks thd_end (notes 118, 119).
+     - make crossings
+     - 59.9 mV, sample 45: pending.

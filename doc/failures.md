@@ -1493,3 +1493,50 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     Costs: 1.2 dB of range at ff_hot (25.44 dB) and 1.3 dB at ff_hot_highv
     (24.62 dB, limit 24), 3.3 MHz of bandwidth at ss_hot (151.84 MHz, limit
     150). Decision: kept; gain_law leaves signoff/pending.
+
+## The trim's reach at the crossings of supply and temperature
+
+118. **The offset after calibration at ss, 1.9 V, -40 C on a part in the
+    spread's tail, attempt 1: the trim's units at 1.20 of the reference
+    (dropped).** Cause: at x = +0.7 the offset before trim follows the IP's
+    gain, which is highest with slow devices, cold, at the top of the
+    supply (35.0 dB at ss, 1.9 V, -40 C against 33.6 dB at ss_cold), while
+    the trim's reach at the output follows iref, S2's diode and OUT's gain.
+    A hundred samples at that crossing (`signoff sim
+    crossings/calibration.toml cal --corner ss_cold_highv --samples 100 --at
+    xsweep=0 -j 8`, tree of 16b41ae) give a sigma of 154 mV before trim and,
+    in sample 45, -441.0 mV: the search ends at code 63 and leaves 59.9 mV
+    against 25 (the other 99 samples within 14.8 mV). Code 63
+    removes 381 mV there, 2.5 sigma. Referred to S1's input the
+    spread is about 2.8-3.5 mV sigma at every corner and crossing (the
+    offset's sigma over the gain at x = +0.7), and the reach 6.4 mV (ss, 1.9
+    V, -40 C) to 14.1 mV (ff_hot, where the 300 mV span row binds). Change
+    (schematic block badge_trim): the units at 1.20 of the reference (0.5/6.667
+    sources, 0.5/13.333 sinks; span x 1.33). The tail part is trimmed: 17.9
+    mV at most over 48 samples at the crossing (the LSB grows to about 15
+    mV). Costs: thd_end_codes 1.178 % at ff_cold (0.881 %), as the part
+    that needs an end code now carries an input offset a third larger; at
+    ff_cold the end codes' HD2 comes from S1 (its output o1 1.10 % THD at
+    code 0 against 0.40 % at S2's output at mid-code: scratch copy of the
+    thd bench with o1 added to fourier), where the offset's current
+    unbalances S1's diodes at 0.45 I0 and its pair. Dropped.
+
+119. **The same, attempt 2: the trim's units at 1.035 of the reference
+    (dropped).** Change: 0.5/7.73 sources, 0.5/15.46 sinks (span x 1.15,
+    about 438 mV at code 63 for sample 45, from the 381 mV above; its cal
+    run was not made, as the rows below fail). Figures (`signoff sim signoff/badge.toml
+    thd --corner ff_cold`, `signoff sim crossings/crossings.toml thd
+    --corner ff_cold_lowv`, `signoff sim signoff/badge.toml op trim --corner
+    ff_hot --samples 0`): thd_end_codes 1.013 % at ff_cold and 1.110 % at
+    ff, 1.7 V, -40 C (0.965 % now), sat_margin 40.32 mV at ff_hot (50.87:
+    OUT's pair at x = -0.7 and an end code, where the output stands a full
+    span off), span 363.7 mV at ff_hot, DNL 0.172 LSB. Dropped.
+    What is left: thd_end_codes at ff, -40 C caps the reach referred to
+    S1's input near 8-9 mV (HD2 grows with that offset), the 300 mV span row
+    asks 13.3 mV at ff_hot, and covering 3.5 sigma asks about 10 mV at
+    every corner; no law of the trim current over corners meets all three
+    while the spread stays near 3 mV. The offset before trim itself
+    (trim_span_sigma) was attacked in notes 75-77 (S1's pair, S2's sinks,
+    S2's diodes), each paid in S1's or S2's pole, which the bandwidth row
+    cannot spare. The row stays missed at the crossing, in signoff/pending
+    as calibration:spec:offset, with the figure of note 118.
