@@ -12,9 +12,11 @@
 .include ../netlist/badge.spice
 .include include/fixture.sp
 .param xc=0
-* Input: CM 1.0 V, 1 V differential AC, through 100 ohm a side.
-Vip fx_ip 0 dc 1.0 ac 0.5
-Vim fx_im 0 dc 1.0 ac 0.5 180
+* Input: CM vicm (1.0 V; rows at the pin table's ends, 0.95 and 1.05 V, set
+* it), 1 V differential AC, through 100 ohm a side.
+.param vicm=1.0
+Vip fx_ip 0 dc {vicm} ac 0.5
+Vim fx_im 0 dc {vicm} ac 0.5 180
 Rip fx_ip inp 100
 Rim fx_im inm 100
 .include include/ctl.sp
