@@ -638,3 +638,9 @@ budget work".
      - crossings/calibration.toml, 50 samples at eight crossings; wider trim breaks thd_end (notes 118, 119).
      - make crossings
      - 59.9 mV, sample 45: pending.
+   * - 33
+     - Bandwidth 149.5 MHz at ss_hot with the input CM at 0.95 V.
+     - low
+     - Rows at 0.95 and 1.05 V; OUT 1.1 times the current at equal densities, RL and RS a tenth lower (note 120).
+     - ac
+     - 151.91 MHz at ss_hot, 0.95 V (signoff sim ac): met.

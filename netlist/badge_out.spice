@@ -7,25 +7,29 @@
 * joins cmo and pg).
 * Polarity: outp - outm = +A (inp - inm); the pair device gated by inp drains on outm.
 *
-* Gain A = Gm (RL || ro_load), Gm = gm / (1 + gm RS/2): gm about 17 mS at 0.98 mA a
-* side (gm/ID about 17), RS 40 ohm, so Gm about 12.5 mS; RL 1.23 kohm || ro_load
-* about 6 kohm, so A about 10 (19.9 dB at tt, 19.1-20.8 dB over the corners, ac
-* bench). The degeneration (gm RS/2 about 0.35) makes A lean on the poly ratio
+* Gain A = Gm (RL || ro_load), Gm = gm / (1 + gm RS/2): gm about 19 mS at 1.08 mA a
+* side (gm/ID about 17), RS 36.4 ohm, so Gm about 14 mS; RL 1.12 kohm || ro_load
+* about 5.5 kohm, so A about 10 (19.4 dB at x = +0.7 at ss_hot, ac bench's
+* stage_out_db). The degeneration (gm RS/2 about 0.35) makes A lean on the poly ratio
 * RL/RS and cuts the spread of gm over corners; it also lowers HD3, and the wide
 * pair's low Vgs gives the tails their headroom. HD3 is set by vod / (2 I RL).
 * The gain of 10 leaves S2's diodes +-21 mV a side at 0.8 Vppd (m of S2's diode
 * 0.23-0.27, review R3); with RS 63 ohm at this current it was 0.32 at ss_cold.
 * Output pole 1/(2 pi (RL || ro_load) Cout): Cout = 0.4 pF pin + about 0.1 pF of
 * own drains and wiring; RL is +21% at ss_hot (poly high and hot), where the
-* ac bench shows OUT's own pole at about 300 MHz.
+* ac bench shows OUT's own pole at 317 MHz. The stage runs 1.1 times the
+* current of a 1.23 kohm / 40 ohm design at the same densities, with RL and RS
+* a tenth lower: the same gain, Vdsat and I*RL (so HD3), its pole a tenth
+* higher for the whole IP's bandwidth at ss_hot with the input CM at 0.95 V
+* (152 MHz against 149.5; failure note 120), for 0.36 mW at tt.
 * CM loop: error amplifier (gm about 80 uS into cmo = pg, about 1 pF of load gates
 * plus CC) then the loads (2 x gm about 10 mS into the outputs' CM node). CC from
 * cmo to the tap adds a zero at gm_ea / CC that keeps the phase near -105 degrees
 * at the crossing (about 200 MHz; 70-77 degrees of margin over the corners). The
 * tap is a differential virtual ground, so CC loads only the common mode.
-* Bias: ibo (20 uA sourced in) into MB0; each tail is 57 x MB0 in width (about
-* 0.98 mA at tt at the tails' low Vds; 1.05 mA with 64.5 x, 0.45 mW more than the
-* 8 mW design ceiling allowed), the error amplifier's tail a half. The cascode
+* Bias: ibo (20 uA sourced in) into MB0; each tail is 63 x MB0 in width (about
+* 1.08 mA at tt at the tails' low Vds; the IP's power at tt is 7.97 mW against
+* the 8 mW design ceiling, power bench), the error amplifier's tail a half. The cascode
 * gate rides on the tail nodes: a 20 uA source from ibo (MRP, through MNB and
 * MPB) feeds a cascode replica diode (MCD, 1/50 of a cascode) and two 20.4 kohm
 * resistors, one to each tail, so the pair keeps Vds = 10 uA x 20.4 kohm, about
@@ -33,11 +37,9 @@
 * I R holds over corners.
 * Headroom limit: the tails sit at (input CM - Vgs of the pair), so at ss_cold they
 * need an input CM of about 0.9 V or more for 50 mV over Vdsat (0.85 V gives 25 mV).
-* With mismatch CM2 and the pair's Vgs move: at 120/0.15 a side and tails of
-* 456 um the tails kept 46.7 mV over Vdsat in one sample at ss_cold (x = +0.7,
-* code 63; op bench, review G7). The pair at 150 um (Vgs about 10 mV lower)
-* and every device on ibo 1.25 x wider (the tails' density, and so Vdsat,
-* lower; currents unchanged) give 58.9 mV there (failure notes 80, 82).
+* With mismatch CM2 and the pair's Vgs move, so the pair and the tails run at
+* a low density (the pair 170 um a side at 1.08 mA, the tails 630 um): Vgs
+* and the tails' Vdsat low (failure notes 80, 82).
 *
 * Ports: vdd vss, inp inm (from S2, CM 0.75-0.95 V), outp outm (0.4 pF each),
 * vocm (0.9 V, gate only), ibo (20 uA in), cmo (error amplifier out), pg (load gates).
@@ -47,41 +49,45 @@
 * --- bias: ibo diode and tail mirrors (nfet_01v8 L = 0.3, gm/ID about 18) ---
 * diode at 20 uA, W 10 um; the tails keep its density (2 uA/um, Vdsat about 0.075 V)
 XMB0 ibo ibo vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1
-* two tails, one a side, 57 x MB0 in width (570 um): 0.98 mA each at Vds of about 0.18 V
+* two tails, one a side, 63 x MB0 in width (630 um in 42
+* fingers of 15 um): 1.08 mA each at Vds of about 0.18 V
 * (the short device loses about 20% against MB0 at 0.7 V); the tail nodes sit at
 * input CM - Vgs(pair), about 0.15-0.2 V at 0.85 V in
-XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=570 l=0.3 nf=38 ad=84.58 as=84.58 pd=597.6 ps=597.6 m=1
-XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=570 l=0.3 nf=38 ad=84.58 as=84.58 pd=597.6 ps=597.6 m=1
+XMTP tailp ibo vss vss sky130_fd_pr__nfet_01v8 w=630 l=0.3 nf=42 ad=93.48 as=93.48 pd=660.5 ps=660.5 m=1
+XMTM tailm ibo vss vss sky130_fd_pr__nfet_01v8 w=630 l=0.3 nf=42 ad=93.48 as=93.48 pd=660.5 ps=660.5 m=1
 * error amplifier tail, 0.5 x MB0 = 10 uA (about 8 uA at its Vds)
 XMET etail ibo vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
 
-* --- input pair: nfet_01v8_lvt L = 0.15, 0.98 mA a side at gm/ID about 17 ---
-* wide and short: Vgs about 0.65 V at tt (tail headroom), about 110 fF of gate on
-* S2's node (S2's own pole 370 MHz at ss_hot, 400 MHz at 120 um; bandwidth
-* 160.3 MHz against 163.8, ac bench); separate instances so that mismatch is
+* --- input pair: nfet_01v8_lvt L = 0.15, 1.08 mA a side at gm/ID about 17 ---
+* wide and short: Vgs about 0.65 V at tt (tail headroom), about 125 fF of gate on
+* S2's node (S2's own pole 356 MHz at ss_hot, ac bench, input CM 0.95 V), 17
+* fingers of 10 um; separate instances so that mismatch is
 * drawn for each
-XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=15 ad=21.75 as=25.38 pd=154.4 ps=180.1 m=1
-XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=15 ad=21.75 as=25.38 pd=154.4 ps=180.1 m=1
-* degeneration RS between the sources, 40 ohm: twelve res_high_po of 481 ohm in
-* parallel, each at the fitted width 5.73 um and 7.2 um long (heads 12 %; the
+XM1 xm inp tailp vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=17 ad=24.65 as=28.76 pd=175.0 ps=204.1 m=1
+XM2 xp inm tailm vss sky130_fd_pr__nfet_01v8_lvt w=170 l=0.15 nf=17 ad=24.65 as=28.76 pd=175.0 ps=204.1 m=1
+* degeneration RS between the sources, 36.4 ohm: twelve res_high_po of 436 ohm in
+* parallel, each at the fitted width 5.73 um and 6.41 um long (heads 13 %; the
 * former five 2 x 0.71 um pieces were half head, which has its own corner and
 * no tc); no DC current flows in it
-XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS6 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS7 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS8 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS9 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS10 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS11 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRS12 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRS1 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS2 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS3 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS4 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS5 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS6 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS7 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS8 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS9 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS10 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS11 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
+XRS12 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
 * --- cascodes: keep the pair's Cgd off Miller multiplication (review R3, R4) ---
-* nfet_01v8_lvt L = 0.15, W 50: Vdsat about 0.13 V, drain about 25 fF on each output
-XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
-XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 m=1
+* nfet_01v8_lvt L = 0.15, W 55 in 11 fingers of 5 um: Vdsat about 0.13 V, drain about
+* 28 fF on each output. Fingers of 5.5 um fall in another of the kit's width
+* bins, whose Vdsat is 13 mV higher (failure note 120), so every device here
+* keeps its finger width and takes fingers instead
+XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=55 l=0.15 nf=11 ad=7.975 as=9.57 pd=58.2 ps=69.8 m=1
+XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=55 l=0.15 nf=11 ad=7.975 as=9.57 pd=58.2 ps=69.8 m=1
 
 * --- cascode bias that follows the tail nodes ---
 * cascode-bias source: 20 uA from ibo through its own PMOS mirror (MNB into
@@ -108,18 +114,18 @@ XMCD vcas vcas vsh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 XRSHP vsh tailp vss sky130_fd_pr__res_high_po w=0.69 l=42.2
 XRSHM vsh tailm vss sky130_fd_pr__res_high_po w=0.69 l=42.2
 
-* --- PMOS loads: pfet_01v8_lvt L = 0.5, 0.98 mA at gm/ID about 6 ---
+* --- PMOS loads: pfet_01v8_lvt L = 0.5, 1.08 mA at gm/ID about 6 ---
 * lvt so the gate (pg) sits at about 0.7-1.1 V, inside the error amplifier's output range;
 * Vdsat about 0.35 V, so Vsd >= 0.6 V (ss_cold 1.7 V, output at 1.1 V) keeps them
-* clear of the saturation edge, whose bend added HD3 at L = 1; ro about 6 kohm
-XMP1 outm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
-XMP2 outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 m=1
+* clear of the saturation edge, whose bend added HD3 at L = 1; ro about 5.5 kohm
+XMP1 outm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=165 l=0.5 nf=11 ad=23.93 as=28.71 pd=168.2 ps=201.9 m=1
+XMP2 outp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=165 l=0.5 nf=11 ad=23.93 as=28.71 pd=168.2 ps=201.9 m=1
 
-* --- load resistors RL = 1.23 kohm each to the centre tap (res_high_po at the
-* fitted width 2.85 um): 345.8/(w+0.156) head + 325 (l+0.247)/w body = 115 + 1115
-* ohm (heads 9 %), so RL/RS is a ratio of bodies
-XRL1 outp tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
-XRL2 outm tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
+* --- load resistors RL = 1.12 kohm each to the centre tap (res_high_po at the
+* fitted width 2.85 um): 345.8/(w+0.156) head + 325 (l+0.247)/w body = 115 + 1003
+* ohm (heads 10 %), so RL/RS is a ratio of bodies
+XRL1 outp tap vss sky130_fd_pr__res_high_po w=2.85 l=8.55
+XRL2 outm tap vss sky130_fd_pr__res_high_po w=2.85 l=8.55
 
 * --- CM error amplifier: 5 transistors, tap on the non-inverting side ---
 * tap up -> MEA1 more current -> MEP1/MEP2 mirror more -> cmo up -> loads less -> outputs down
@@ -127,8 +133,8 @@ XRL2 outm tap vss sky130_fd_pr__res_high_po w=2.85 l=9.53
 * about 0.2 V at ss_cold
 XMEA1 ed tap etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMEA2 cmo vocm etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-* mirror near the loads' density (about 4 uA in W/L = 0.75/0.5 against 0.98 mA in
-* 150/0.5): at balance cmo = vdd - Vsg(load), so the loop starts near its operating point
+* mirror near the loads' density (about 4 uA in W/L = 0.75/0.5 against 1.08 mA in
+* 165/0.5): at balance cmo = vdd - Vsg(load), so the loop starts near its operating point
 XMEP1 ed ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 XMEP2 cmo ed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.5 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 * CM loop capacitor, about 0.5 pF (MIM, 2 fF/um2), cmo to tap

@@ -1540,3 +1540,40 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     S2's diodes), each paid in S1's or S2's pole, which the bandwidth row
     cannot spare. The row stays missed at the crossing, in signoff/pending
     as calibration:spec:offset, with the figure of note 118.
+
+120. **The bandwidth at ss_hot with the input CM at 0.95 V (kept).** Cause:
+    at the low end of the pin table's input CM S1's pair has more Vds, its
+    output conductance falls, and at x = +0.7 S1's gain rises (8.42 against
+    8.12 dB) while its pole falls (279 against 290 MHz); since note 117
+    raised the top of the curve, the margin at 1.0 V (151.84 MHz) no longer
+    covers it: 149.53 MHz at ss_hot, 0.95 V (`signoff sim signoff/badge.toml
+    ac --corner ss_hot --at vicm=0.95,1.0 -j 2`, tree of 16b41ae; OUT's own
+    pole 292 MHz, S2's 375). S1's pole is the law's top, so the bandwidth is
+    bought back in OUT, the pole that costs power alone. Change (schematic
+    block badge_out): every device on ibo's current path 1.1 times wider at
+    the same current density (tails 630 um, pair 170 um, cascodes 55 um,
+    loads 165 um), RL 1.23 to 1.12 kohm and RS 40 to 36.4 ohm, so gain,
+    Vdsat and I*RL stay and OUT's pole rises a tenth. First cut, dropped:
+    the same widths in the same number of fingers put the cascodes' 5.5 um
+    fingers in another width bin of the kit, whose Vdsat is 13 mV higher
+    (0.189 against 0.176 V at ff_hot, x = -0.7, code 0): sat_margin 34.48
+    mV at ff_hot (OUT's cascode xm4), against 50.87. Kept: each device keeps
+    its finger width and takes fingers (cascodes 11 of 5 um, pair 17 of 10
+    um, tails 42 of 15 um, loads 11 of 15 um). Figures (schematic OUT,
+    extracted core; `signoff sim signoff/badge.toml` BENCH, corners as
+    named): bandwidth at ss_hot 151.91 MHz at 0.95 V (pole_out 317.5 MHz,
+    pole_s2 355.8 MHz: the wider pair's gate on S2's node), law 0.974 dB
+    and range 28.89 dB there; sat_margin 50.69 mV at ff_hot (OUT's pair
+    xm2, x = -0.7, code 0); thd 0.667 % at ff_hot, thd_end_codes 0.874 % at
+    ff_cold; power 7.966 mW at tt (7.601), x = -0.7 the worst; stability
+    57.16 deg at ff_cold (57.2); startup 485.5 ns at ss_hot; trim_span 317.8
+    mV at ff_hot; op with mismatch at the five corners (the same draws: no
+    device was added): sat_margin_mismatch -6.58 mV (-5.69), sat_margin_3sigma
+    -15.84 mV (-15.27), each under 2 % more short of 50, mismatch_op 25.29 uA,
+    diode_error_mismatch 42.60 %, mismatch_op_3sigma 16.31 uA (unchanged).
+    At both ends of the input CM, the five corners (`signoff sim
+    signoff/badge.toml ac --at vicm=0.95,1.05 -j 2`): bandwidth 151.91 MHz
+    at least (ss_hot, 0.95 V; 156.34 at 1.05 V, 194.6 MHz or more
+    elsewhere), law 1.401 dB at most (ff_hot, 1.05 V), range 25.28 dB at
+    least (ff_hot, 1.05 V).
+    Cost: 0.36 mW at tt, 0.03 mW under the architecture's 8 mW ceiling.
