@@ -17,11 +17,11 @@
 * 0.23-0.27, review R3); with RS 63 ohm at this current it was 0.32 at ss_cold.
 * Output pole 1/(2 pi (RL || ro_load) Cout): Cout = 0.4 pF pin + about 0.1 pF of
 * own drains and wiring; RL is +21% at ss_hot (poly high and hot), where the
-* ac bench shows OUT's own pole at 317 MHz. The stage runs 1.1 times the
-* current of a 1.23 kohm / 40 ohm design at the same densities, with RL and RS
-* a tenth lower: the same gain, Vdsat and I*RL (so HD3), its pole a tenth
-* higher for the whole IP's bandwidth at ss_hot with the input CM at 0.95 V
-* (152 MHz against 149.5; failure note 120), for 0.36 mW at tt.
+* ac bench shows OUT's own pole at 317 MHz. The current (1.08 mA a side) is
+* set by that pole: with RL and RS scaled to it at fixed densities, the gain,
+* Vdsat and I*RL (so HD3) stay, and the pole carries the whole IP's bandwidth
+* at ss_hot with the input CM at 0.95 V, the pin table's low end (151.9 MHz,
+* ac bench; failure note 120).
 * CM loop: error amplifier (gm about 80 uS into cmo = pg, about 1 pF of load gates
 * plus CC) then the loads (2 x gm about 10 mS into the outputs' CM node). CC from
 * cmo to the tap adds a zero at gm_ea / CC that keeps the phase near -105 degrees
@@ -84,8 +84,8 @@ XRS12 tailp tailm vss sky130_fd_pr__res_high_po w=5.73 l=6.41
 * --- cascodes: keep the pair's Cgd off Miller multiplication (review R3, R4) ---
 * nfet_01v8_lvt L = 0.15, W 55 in 11 fingers of 5 um: Vdsat about 0.13 V, drain about
 * 28 fF on each output. Fingers of 5.5 um fall in another of the kit's width
-* bins, whose Vdsat is 13 mV higher (failure note 120), so every device here
-* keeps its finger width and takes fingers instead
+* bins, whose Vdsat is 13 mV higher (failure note 120): every device here is
+* drawn in fingers of the width it was sized at
 XM3 outm vcas xm vss sky130_fd_pr__nfet_01v8_lvt w=55 l=0.15 nf=11 ad=7.975 as=9.57 pd=58.2 ps=69.8 m=1
 XM4 outp vcas xp vss sky130_fd_pr__nfet_01v8_lvt w=55 l=0.15 nf=11 ad=7.975 as=9.57 pd=58.2 ps=69.8 m=1
 
