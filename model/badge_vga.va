@@ -81,10 +81,10 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real lsbc = 0.001157 from (0:inf);  // V, o2 step a code at x = +0.7
     parameter real ntr = 0.4036 from [0:2);       // 1, its exponent, from the step at x = -0.7
     // OUT: benches/model/out.sp (0.4 pF and the comparator as its load)
-    parameter real aout = 10.12 from (0:inf);     // V/V
-    parameter real pout = 3.611e+08 from (0:inf); // Hz
+    parameter real aout = 10.19 from (0:inf);     // V/V
+    parameter real pout = 3.928e+08 from (0:inf); // Hz
     parameter real vsat = 1.89 from (0:inf);      // V, OUT's tanh compression, fitted to +-0.5 V out
-    parameter real vcmo = -0.001213;              // V, output CM less vocm
+    parameter real vcmo = -0.001244;              // V, output CM less vocm
     parameter real rout = 100.0 from (0:inf);     // ohm a side
     // COMP: benches/model/out.sp (prefilter); the comp bench's samples (offset)
     parameter real pcmp = 2.2e+07 from (0:inf);   // Hz, prefilter pole
@@ -94,7 +94,7 @@ module badge_vga(inp, inm, outp, outm, vocm, ctlp, ctln, cal,
     parameter real vos = 0.0;                     // V, input-referred offset (a sample's)
     parameter real vos1 = 0.0;                    // V, offset referred to S1's output (a sample's)
     parameter real voso = 0.0;                    // V, offset at the output, independent of x (a sample's)
-    parameter real idd = 0.004288 from [0:inf);   // A, supply current (core and OUT blocks)
+    parameter real idd = 0.004491 from [0:inf);   // A, supply current (core and OUT blocks)
     parameter real vth = 0.9 from (0:inf);        // V, logic threshold of cal and t0..t5
 
     real x, scal, vin, a1, a2, g1, g2, w1, w2, code, vtrim, vod;
