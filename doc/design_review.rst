@@ -637,7 +637,7 @@ budget work".
      - high
      - crossings/calibration.toml, 50 samples at eight crossings; wider trim breaks thd_end (notes 118, 119).
      - make crossings
-     - 59.9 mV, sample 45: pending.
+     - 59.38 mV, sample 45 (make crossings): pending.
    * - 33
      - Bandwidth 149.5 MHz at ss_hot with the input CM at 0.95 V.
      - low
