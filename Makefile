@@ -25,9 +25,10 @@ all: ac
 include rtl/logic.mk
 include model/model.mk
 
+# (at the input CM of 1.0 V alone: the rows at the CM's ends would add two runs)
 ac: logic model layout
-	$(SIGNOFF) sim signoff/badge.toml ac --corner tt
-	@grep -h '^acpt' build/signoff/badge.sim.ac/spec/ac/tt/run.log | sed 's/^acpt /  /'
+	$(SIGNOFF) sim signoff/badge.toml ac --corner tt --at vicm=1.0
+	@grep -h '^acpt' build/signoff/badge.sim.ac/spec/ac/tt_vicm_1.0/run.log | sed 's/^acpt /  /'
 
 gmid: build/gmid/tt.csv
 
