@@ -33,13 +33,13 @@ SWEEP ?= build/signoff/sweep
 
 .PHONY: datasheet datasheet-curves datasheet-draft recal-sweep
 
-recal-sweep: logic layout
+recal-sweep: logic model layout
 	$(SIGNOFF) sim $(CURVES_CONFIG) curve_recal --corner tt --samples 10 -j 2 --out $(SWEEP)
 	$(PYTHON) scripts/recal_sweep.py $(SWEEP)/spec/curve_recal \
 		--run "signoff sim signoff/badge.toml curve_recal --corner tt --samples 10 -j 2 (seed 1, extracted core) on commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')" \
 		--csv doc/recal_sweep.csv --png doc/plots/recal_sweep.png
 
-datasheet-curves: logic layout
+datasheet-curves: logic model layout
 	$(SIGNOFF) sim $(CURVES_CONFIG) $(CURVE_BENCHES) --corner tt -j 2 --out $(CURVES)
 	@tree=clean; test -z "$$(git status --porcelain)" || tree=dirty; \
 	{ echo "signoff sim at tt on commit $$(git rev-parse --short HEAD)$$( [ $$tree = clean ] || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"; \
