@@ -643,4 +643,4 @@ budget work".
      - low
      - Rows at 0.95 and 1.05 V; OUT 1.1 times the current at equal densities, RL and RS a tenth lower (note 120).
      - ac
-     - 151.91 MHz at ss_hot, 0.95 V (signoff sim ac): met.
+     - 151.91 MHz at ss_hot, 0.95 V (CI run of b6f0494): met.

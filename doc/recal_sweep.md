@@ -10,8 +10,8 @@ no row reads the bench, so `signoff run` leaves it out.
     signoff sim signoff/badge.toml curve_recal --corner tt --samples 10 -j 2 --out build/signoff/sweep
 
 Bench curve_recal, benches/curves/recal_sweep.sp, run by `make recal-sweep`
-on a clean clone of commit 841f9cf (the drawing of failure note 117, whose
-CI run the README's table names), on 2026-12-25: the whole IP (badge_core as Magic's extraction of its drawn
+on a clean clone of commit b6f0494 (the commit of the CI run that the
+README's table names), on 2026-12-25: the whole IP (badge_core as Magic's extraction of its drawn
 layout, capacitance only; every other block on its schematic), the
 calibration logic through d_cosim, 10 fixed-seed mismatch samples (seed 1, the
 draws of the cal bench's samples: the power-up codes are the cal bench's), tt,
@@ -21,17 +21,16 @@ each run: the power-up calibration at x = +0.7, then x stepped from +0.7 to
 raised, en kept high), x stepped from -0.7 to +0.7 with that code; x set to 0
 and a recalibration there, x stepped from +0.7 to -0.7 with that code. Each
 step of x (10 ns, through 1 kohm a pin) is followed by 60 ns to settle and the
-output averaged over one clock period (50 ns). 1303.5 s of one core for the 10
-runs and their setup (scripts/sim_time.py on build/signoff/sweep; the machine
-ran other jobs at the time, so the figure is high). scripts/recal_sweep.py
+output averaged over one clock period (50 ns). 1011.8 s of one core for the 10
+runs and their setup (scripts/sim_time.py on build/signoff/sweep). scripts/recal_sweep.py
 wrote doc/recal_sweep.csv (the table below, which scripts/datasheet.py reads)
 and doc/plots/recal_sweep.png from the run folders:
 
     python3 scripts/recal_sweep.py build/signoff/sweep/spec/curve_recal --run "..." \
         --csv doc/recal_sweep.csv --png doc/plots/recal_sweep.png
 
-Earlier records of this sweep (commits 775817a and 14b0bdb, on former
-drawings and draws) gave the same picture: a code holds 25 mV over a band of
+Earlier records of this sweep (commits 775817a, 14b0bdb and 841f9cf, on
+former drawings, draws or OUT) gave the same picture: a code holds 25 mV over a band of
 0.2 to 0.8 of x about the gain where it was made.
 
 `make recal-sweep` runs both steps again (the bench, then the summary, naming
@@ -44,38 +43,38 @@ with each calibration's code held (doc/recal_sweep.csv):
 
 | x | code of the power-up calibration at +0.7 | code of the recalibration at 0 | code of the recalibration at -0.7 |
 |---|---|---|---|
-| +0.7 | 14.61 (s5) | 108.07 (s2) | 137.94 (s6) |
-| +0.6 | 26.81 (s8) | 74.45 (s2) | 113.96 (s6) |
-| +0.5 | 42.30 (s8) | 54.93 (s6) | 95.53 (s6) |
-| +0.4 | 53.37 (s8) | 41.79 (s6) | 80.95 (s6) |
-| +0.3 | 61.47 (s8) | 31.19 (s6) | 69.11 (s6) |
-| +0.2 | 67.49 (s8) | 22.41 (s6) | 59.24 (s6) |
-| +0.1 | 72.01 (s8) | 14.96 (s6) | 50.83 (s6) |
-| +0.0 | 75.39 (s8) | 8.49 (s6) | 43.51 (s6) |
-| -0.1 | 77.89 (s8) | 9.90 (s1) | 37.01 (s6) |
-| -0.2 | 79.69 (s8) | 11.77 (s1) | 31.14 (s6) |
-| -0.3 | 80.90 (s8) | 14.84 (s9) | 25.75 (s6) |
-| -0.4 | 81.61 (s8) | 18.59 (s9) | 20.73 (s6) |
-| -0.5 | 81.87 (s8) | 22.08 (s9) | 15.97 (s6) |
-| -0.6 | 82.15 (s6) | 25.32 (s9) | 11.42 (s6) |
-| -0.7 | 85.27 (s6) | 28.34 (s9) | 7.69 (s4) |
-| within 25 mV | x = +0.7 only | x from -0.5 to +0.2 | x from -0.7 to -0.4 |
+| +0.7 | 15.71 (s5) | 109.43 (s2) | 137.95 (s6) |
+| +0.6 | 26.09 (s3) | 75.56 (s2) | 113.79 (s6) |
+| +0.5 | 41.25 (s8) | 54.34 (s6) | 95.23 (s6) |
+| +0.4 | 53.08 (s2) | 41.10 (s6) | 80.54 (s6) |
+| +0.3 | 61.33 (s2) | 30.42 (s6) | 68.61 (s6) |
+| +0.2 | 67.01 (s2) | 21.57 (s6) | 58.67 (s6) |
+| +0.1 | 71.17 (s8) | 14.63 (s5) | 50.20 (s6) |
+| +0.0 | 74.58 (s8) | 9.13 (s5) | 42.82 (s6) |
+| -0.1 | 77.10 (s8) | 12.88 (s8) | 36.28 (s6) |
+| -0.2 | 78.91 (s8) | 16.26 (s8) | 30.37 (s6) |
+| -0.3 | 80.13 (s8) | 18.89 (s8) | 24.94 (s6) |
+| -0.4 | 80.84 (s8) | 20.89 (s8) | 19.88 (s6) |
+| -0.5 | 81.10 (s8) | 22.32 (s8) | 15.09 (s6) |
+| -0.6 | 83.73 (s6) | 25.36 (s9) | 10.50 (s6) |
+| -0.7 | 86.87 (s6) | 28.41 (s9) | 11.39 (s1) |
+| within 25 mV | x = +0.7 only | x from -0.5 to +0.2 | x from -0.7 to -0.3 |
 
-- At the calibration's own gain the worst offsets are 14.61 mV (+0.7, sample
-  5: the offset row at tt reads 14.53 mV in the CI run of 841f9cf, on the
-  same draws), 8.49 mV (0, sample 6) and 7.69 mV (-0.7, sample 4): the
-  recalx bench's rows at tt read 8.46 and 7.71 mV in that CI run (their
+- At the calibration's own gain the worst offsets are 15.71 mV (+0.7, sample
+  5: the offset row at tt reads 15.63 mV in the CI run of b6f0494, on the
+  same draws), 9.13 mV (0, sample 5) and 11.39 mV (-0.7, sample 1): the
+  recalx bench's rows at tt read 9.20 and 11.38 mV in that CI run (their
   reading windows differ by a few tens of ns).
-- The power-up code held at x = 0 and -0.7 gives 75.39 and 85.27 mV worst,
-  as rows offset_x0 and offset_xm07 read at tt in that CI run (75.4 and 85.3
-  mV).
-- A code holds 25 mV over 0.1 to 0.7 of x about where it was made, least
+- The power-up code held at x = 0 and -0.7 gives 74.58 and 86.87 mV worst,
+  as rows offset_x0 and offset_xm07 read at tt in that CI run (74.57 and
+  86.88 mV).
+- A code holds 25 mV over 0 to 0.7 of x about where it was made, least
   towards the high gain: the power-up code made at +0.7 leaves x = +0.6 at
-  26.81 mV, and codes made at -0.7, 0 and +0.7 leave x from +0.3 to +0.6 over
+  26.09 mV, and codes made at -0.7, 0 and +0.7 leave x from +0.3 to +0.6 over
   25 mV, so a chip that keeps codes a gain band needs more bands towards the
   high gain on these draws, or recalibrates after each AGC step.
-- The codes over the samples span 18-51 (power-up at +0.7), 14-46 (at 0) and
-  11-48 (at -0.7).
+- The codes over the samples span 18-51 (power-up at +0.7), 14-45 (at 0) and
+  11-47 (at -0.7).
 
 ![offset with a code held](plots/recal_sweep.png)
 

@@ -10,42 +10,42 @@ recorded as they came.
 ## Gain against x in 0.01 steps (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
+- cards from the sign-off run in `build/signoff/badge`; commit b6f0494, 2026-12-25 10:54 UTC
 - status: ran, 1.6 s
 
 | corner | range_db | law_err_db | slope_db | max_step_db | rising | gain_max_db |
 |---|---|---|---|---|---|---|
-| tt | 29.19 | 0.985 | 18.9 | 0.3742 | 1 | 32.34 |
-| ss_cold | 32.29 | 1.111 | 21.13 | 0.4428 | 1 | 33.68 |
-| ss_hot | 28.58 | 0.9932 | 18.72 | 0.3635 | 1 | 30.69 |
-| ff_cold | 28.95 | 0.9898 | 18.58 | 0.3711 | 1 | 32.75 |
-| ff_hot | 25.55 | 1.473 | 16.96 | 0.3529 | 1 | 27.1 |
+| tt | 29.19 | 0.985 | 18.9 | 0.3742 | 1 | 32.41 |
+| ss_cold | 32.29 | 1.111 | 21.13 | 0.4428 | 1 | 33.75 |
+| ss_hot | 28.58 | 0.9932 | 18.72 | 0.3635 | 1 | 30.75 |
+| ff_cold | 28.95 | 0.9898 | 18.58 | 0.3711 | 1 | 32.81 |
+| ff_hot | 25.55 | 1.473 | 16.96 | 0.3529 | 1 | 27.16 |
 
 
 ## Long spectrum at maximum gain, 20 MHz, 0.8 Vppd out (model)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
-- status: ran, 9.9 s
+- cards from the sign-off run in `build/signoff/badge`; commit b6f0494, 2026-12-25 10:54 UTC
+- status: ran, 10.7 s
 
 | corner | thd_pct | hd2_db | hd3_db | sfdr_db | vout_ppd | ain_v |
 |---|---|---|---|---|---|---|
-| tt | 0.368 | 69.93 | 48.72 | 48.72 | 0.7884 | 0.00966 |
-| ss_cold | 0.3323 | 71.06 | 49.6 | 49.6 | 0.7894 | 0.008277 |
-| ss_hot | 0.4966 | 67.63 | 46.11 | 46.11 | 0.7836 | 0.01169 |
-| ff_cold | 0.3365 | 71.05 | 49.49 | 49.49 | 0.7903 | 0.00922 |
-| ff_hot | 0.8044 | 64.24 | 41.92 | 41.92 | 0.7785 | 0.01766 |
+| tt | 0.3682 | 69.78 | 48.71 | 48.71 | 0.7886 | 0.00959 |
+| ss_cold | 0.3325 | 70.98 | 49.59 | 49.59 | 0.7896 | 0.008216 |
+| ss_hot | 0.503 | 67.43 | 46 | 46 | 0.7837 | 0.01161 |
+| ff_cold | 0.3333 | 71.07 | 49.57 | 49.57 | 0.7905 | 0.009154 |
+| ff_hot | 0.8172 | 64.07 | 41.78 | 41.78 | 0.7783 | 0.01754 |
 
 
 ## Calibration over seeded offsets (model and the logic through d_cosim, tt)
 
 - command: `scripts/records.py build/signoff/badge build/records gain spectrum cal`
-- cards from the sign-off run in `build/signoff/badge`; commit f0d16ca, 2026-12-25 05:35 UTC
-- status: ran, 125.1 s
+- cards from the sign-off run in `build/signoff/badge`; commit b6f0494, 2026-12-25 10:54 UTC
+- status: ran, 138.6 s
 
 | corner | seeds | in_span | residual_max_mv | residual_rms_mv | code_min | code_max | misses | done_max_us |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 997 | 11.71 | 6.682 | 0 | 63 | 0 | 1.766 |
+| tt | 1000 | 997 | 11.79 | 6.737 | 0 | 63 | 0 | 1.766 |
 
-- offsets drawn from sigma 116.3 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.70 mV a code on the typical card: sigma 9.94 LSB, seed 20261223
+- offsets drawn from sigma 117.1 mV at the output (RMS of the 50 offset_before_trim values of the run), 11.79 mV a code on the typical card: sigma 9.93 LSB, seed 20261223
 - the logic runs around the model's defaults (the typical card); residual_max_mv and residual_rms_mv are over the offsets within the trim span
