@@ -1528,7 +1528,7 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     thd --corner ff_cold`, `signoff sim crossings/crossings.toml thd
     --corner ff_cold_lowv`, `signoff sim signoff/badge.toml op trim --corner
     ff_hot --samples 0`): thd_end_codes 1.013 % at ff_cold and 1.110 % at
-    ff, 1.7 V, -40 C (0.965 % now), sat_margin 40.32 mV at ff_hot (50.87:
+    ff, 1.7 V, -40 C (0.965 % before), sat_margin 40.32 mV at ff_hot (50.87:
     OUT's pair at x = -0.7 and an end code, where the output stands a full
     span off), span 363.7 mV at ff_hot, DNL 0.172 LSB. Dropped.
     What is left: thd_end_codes at ff, -40 C caps the reach referred to
@@ -1576,4 +1576,5 @@ KLayout deck sky130A_mr.drc, Magic's full rules, netgen LVS).
     at least (ss_hot, 0.95 V; 156.34 at 1.05 V, 194.6 MHz or more
     elsewhere), law 1.401 dB at most (ff_hot, 1.05 V), range 25.28 dB at
     least (ff_hot, 1.05 V).
-    Cost: 0.36 mW at tt, 0.03 mW under the architecture's 8 mW ceiling.
+    Cost: 0.38 mW at tt: 7.983 mW in the CI run of b6f0494, 0.017 mW under
+    the architecture's 8 mW ceiling (the specification's limit is 9 mW).
