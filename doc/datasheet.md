@@ -315,7 +315,7 @@ The output offset against x has three parts with different laws: one referred to
 
 Open items (signoff/pending of the tree that generated this document): rows not met and parts not built, each with its reason:
 
-- `ci_time`: open: the summed simulation time of signoff run on both configurations and of make's ac run is 10945.6 s in the CI run of b6f0494 (3.04 CPU-hours, over CI's budget of 2; CI wall time 1691 s on 8 cores), and 10357.8 s in the CI run of a714913 (the same circuit and figures, with make's ac run at three input CMs), against 7561.8-8137.9 s in the CI runs of 841f9cf, 5b27ba6, 06a7dca and f0d16ca and 6753.3-7798.5 s in three clean CI runs of earlier commits; of the rise, the ac rows at the input CM's ends add 10 runs (ac 813.4 s for 15 runs against 217.4 s for 5 in the run of 841f9cf), while the rest is the machine: the cal bench's 110 runs took 3181.9 s against 2298.5 s though OUT's change (failure note 120) leaves its work equal (tt sample 1, serial on one core, before / after: 8390 / 8454 iterations, 2345 / 2358 time points; the same deck took 18.2-23.8 s over three runs of each tree), and benches that do not hold OUT moved too (stab 142.4 to 207.9 s, recalx 879.7 to 1595.5 s); its largest parts in the run of b6f0494: cal 3181.9 s (110 whole-IP transients), recalx 1595.5 s (20 runs of two recalibrations each), op 1528.7 s (55 runs), ac 813.4 s, thd 805.0 s, trim 568.8 s, the model's planted fault's rerun 442.3 s, comp 397.8 s, model 378.7 s, recal 240.8 s, startup 219.4 s, stab 207.9 s; on a machine 2.3 times slower with 2 cores CI would take well over its 120 minutes of wall time; changes so far: failure notes 90-95, 105 and 107 (97, 103 and 104 dropped); 39-46 % of the 17101.2 s of the sign-off run of 2c0448b in the runs before these rows, against the 18 % asked
+- `ci_time`: open: the summed simulation time of signoff run on both configurations and of make's ac run is 10945.6 s in the CI run of b6f0494 (3.04 CPU-hours, over CI's budget of 2; CI wall time 1691 s on 8 cores), 10357.8 s in the CI run of a714913 (the same circuit and figures, with make's ac run at three input CMs), and 10551.7 and 9282.7 s in the CI runs of b478ebf and 7b0f32b (documents only; values.csv equal to b6f0494's), against 7561.8-8137.9 s in the CI runs of 841f9cf, 5b27ba6, 06a7dca and f0d16ca and 6753.3-7798.5 s in three clean CI runs of earlier commits; of the rise, the ac rows at the input CM's ends add 10 runs (ac 813.4 s for 15 runs against 217.4 s for 5 in the run of 841f9cf), while the rest is the machine: the cal bench's 110 runs took 3181.9 s against 2298.5 s though OUT's change (failure note 120) leaves its work equal (tt sample 1, serial on one core, before / after: 8390 / 8454 iterations, 2345 / 2358 time points; the same deck took 18.2-23.8 s over three runs of each tree), and benches that do not hold OUT moved too (stab 142.4 to 207.9 s, recalx 879.7 to 1595.5 s); its largest parts in the run of b6f0494: cal 3181.9 s (110 whole-IP transients), recalx 1595.5 s (20 runs of two recalibrations each), op 1528.7 s (55 runs), ac 813.4 s, thd 805.0 s, trim 568.8 s, the model's planted fault's rerun 442.3 s, comp 397.8 s, model 378.7 s, recal 240.8 s, startup 219.4 s, stab 207.9 s; on a machine 2.3 times slower with 2 cores CI would take well over its 120 minutes of wall time; changes so far: failure notes 90-95, 105 and 107 (97, 103 and 104 dropped); 39-46 % of the 17101.2 s of the sign-off run of 2c0448b in the runs before these rows, against the 18 % asked
 - `badge:spec:mismatch_op`: 25.29 uA (at least 30) at ss_cold sample 2, S2's diode at x = +0.8 with the trim at an end code; 34.54 at ss_cold sample 8, least at the other corners 40.12 tt, 37.54 ss_hot, 43.46 ff_cold, 60.37 ff_hot (the CI run of 841f9cf), and 28.13 uA on seed 2 at ss_cold (S1's diode; `signoff sim signoff/badge.toml op --seed 2 -j 3` on that commit); the landed drawing before it met the row, 35.04 and 34.87 uA at ss_cold on seeds 1 and 2 (`op --corner ss_cold`, commit b79e2f3); the drawing of failure note 117 deals new draws (mismatch_draws): on the schematic, whose draws stay put when the tree before that change has the two new instances written in (off), the same draws give before / after 39.43 / 39.51 uA on seed 1 and 37.88 / 37.91 uA on seed 2 (failure note 117), so the miss is put to the new draws, though both extracted seeds read low; the nominal floor at ss_cold is 51.3 uA (54.0 before; which of the three changes of note 117 moved it was not isolated); not mended yet
 - `badge:spec:sat_margin_mismatch`: -6.58 mV (at least 50) at ff_hot sample 5 in the CI run of b6f0494 (-2.18 at ss_hot, 40.90 tt, 43.43 ss_cold, 61.91 ff_cold; OUT at 1.1 times the current, failure note 120, on the same draws), -5.69 mV in the CI run of 841f9cf (-0.83 at ss_hot, 42.15 tt, 42.55 ss_cold, 62.86 ff_cold; OUT's input pair at x = -0.7 with the trim at an end code leads at ss_hot and ff_hot), and -1.57 mV on seed 2 at ff_hot (`signoff sim signoff/badge.toml op --seed 2 -j 3` on that commit); the drawing of failure note 117 deals new draws (mismatch_draws): on the schematic, whose draws stay put when the tree before that change has the two new instances written in (off), the same draws give before / after 2.82 / 4.38 mV on seed 1 and 14.26 / 14.31 mV on seed 2 (failure note 117); three attempts on the row (notes 80-82: OUT's pair and tails wider, CTL's followers wider (dropped), OUT's cascode bias resistors) and three on the nominal margin at ff_hot (notes 98-100, which took it from 25.99 to 52.39 mV; 50.87 mV now); with a nominal margin of 1-38 mV over 50 at each corner, the spread with mismatch still takes samples under; not mended yet
 - `badge:spec:diode_error_mismatch`: 42.60 % (at most 15) at ss_cold sample 2 (the CI run of 841f9cf; 28.68 ff_cold, 26.25 ff_hot, 24.77 ss_hot, 24.58 tt), and 37.82 % on seed 2 at ss_cold (`signoff sim signoff/badge.toml op --seed 2 -j 3` on that commit); 34.38 and 30.52 % on the landed drawing before it (`op --corner ss_cold`, seeds 1 and 2, commit b79e2f3); the drawing of failure note 117 deals new draws (mismatch_draws): on the schematic, whose draws stay put when the tree before that change has the two new instances written in (off), the same draws give before / after 31.65 / 29.78 % on seed 1 and 33.09 / 32.45 % on seed 2 (failure note 117); at x = +0.7 each diode carries a small difference of currents near 255 uA, so each 1 % of a copy ratio is about 4 % of the diode; three attempts: S1's and S2's shared steering masters at four times their area (notes 83, 84, schematic, dropped) and S1's steering sources at 2.67 times their width (notes 85, 86); the nominal error is 12.83 % at most; what is left is each side's own copies, the shared masters' common error and the tail's share of the pair's offset
